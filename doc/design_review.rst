@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who read only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R9 are from the first review. S1 and S2 are the cases of the second review that held for the plan. A finding whose part a later issue builds stays open until that part and its cover exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A whole-row fit of 0.69 Rdr (Cdr + C) leaves 16% residual on the clkinv_4 fall row at 0.12 ns, so the ring load and the example link fall on refused rows.
+     - high
+     - Fit over the grid loads that bracket the load, interpolate between slew rows and gate the residual in that window.
+     - Open. The driver model is not built yet (``brief:command:driver``).
+   * - R2
+     - ``abc -liberty`` stops on the six-cell library, because none of its cells has a two-input function.
+     - high
+     - Map with the gate types that the library functions realise (``abc -g``), then a generated techmap, and prove the result equal to the RTL.
+     - Open. Yosys mapping is not built yet (``brief:check:yosys_map``). signoff's liberty check reads every written library with Yosys.
+   * - R3
+     - Equation (1) with a linear driver overestimates long resistive links by 10% to 14% (buf_8 into met2 1000 um, 100 fF, 1000 um).
+     - high
+     - Judge the current-source driver into the RC network, and keep equation (1) printed with a class figure chosen on the fit set.
+     - Open. The link model is not built yet (``brief:command:link``).
+   * - R4
+     - Full re-simulation after refinement put CI at about 84 minutes on two cores.
+     - high
+     - One ngspice process a job with one copy of the cell a load, the slew stepped by ``alter`` within the process, jobs cut into groups of slew values and started longest first, refined grids committed from ``eclink char --refine``, CI on the committed grid with one pass of centre points, limits as counts.
+     - The benchmark in ``doc/benchmark.rst`` and the CI time on two cores. Tests: ``tests/test_grids.py`` (refinement rules and count limits).
+   * - R5
+     - The kit names every delay template del_1_7_7 while the load ranges differ by cell, so per-cell templates with refined indices break merge.
+     - high
+     - One placeholder template a table size (del_1_ROWS_COLUMNS, index values 1, 2, 3 and so on) and index_1 and index_2 on every table. Merge compares templates by name, variables and size.
+     - Fixed in the writer: ``tests/test_products.py`` checks every table of the fresh libraries against its template. The merge half stays open with ``brief:command:merge``.
+   * - R6
+     - ebufn_2 with A high and 10 fF stays at 1.8 V after TE_B rises, so a 10% disable measure never triggers.
+     - high
+     - A pull resistor to the opposite rail beside the load, with its value and definition in the cell comment, and an early ``signoff run --only arcs`` on ebufn_2.
+     - Open. ebufn_2 is not characterised yet (``brief:cell:ebufn_2``).
+   * - R7
+     - 0.0185589123 scaled by 0.5 and back gives 0.0185589124, and a typed 0.9523809524 for 1/1.05 turns 5 into 5.0000000001.
+     - medium
+     - Exact K in rational arithmetic, extra decimals where K is below 1, and round trips compared by value.
+     - Open. ``eclink scale`` is not built yet (``brief:command:scale``). See S1, which shows that this fix is not enough.
+   * - R8
+     - The swapped-wire fault moves equation (1) by 9.3 ps (4.4%) on the example link, inside the accuracy bound.
+     - medium
+     - The catching test compares the evaluator term by term with a hand calculation at met2 2000 um, 200 fF, met2 200 um and at one mixed-layer link.
+     - Open. The link evaluator is not built yet (``brief:fault:swap_link_wires``).
+   * - R9
+     - The plan multiplied the measured output time by the slew derate, while the input rule divides.
+     - low
+     - The transition table value is the measured threshold time divided by the derate, the inverse of the input rule.
+     - Fixed. ``tests/test_thresholds.py`` checks both rules at a derate of 0.5 and that they are inverse.
+   * - S1
+     - Extra decimals only where K is below 1 cannot restore 1.01 after ``--cap 1.05`` (1.0605 is printed as 1.06, and 1.06 / 1.05 rounds to 1.0095). K = 1/3 fails in the other order (0.01, 0.0033, 0.0099). The named test value K = 0.5 always gives a finite decimal and hides the fault.
+     - medium
+     - Not built yet. The rule that ``eclink scale`` must keep: print the exact product where its decimal is finite, otherwise add guard digits and record the source decimals in the file so that the inverse scale rounds back to them. Test K = 1.05 and K = 1/3 in both orders.
+     - Open with ``brief:command:scale``, whose reason states this rule.
+   * - S2
+     - CI ran pytest before the products existed, so no step judged the fresh libraries, links and rings. Only the committed samples were tested.
+     - medium
+     - ``make test`` now extracts and characterises first, then runs pytest, whose product tests read the fresh ``build/cells`` and fail when a signed cell is missing, then runs signoff. The link and ring products join the same order when they are built.
+     - ``tests/test_products.py`` in every CI run.

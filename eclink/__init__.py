@@ -1,0 +1,3 @@
+# eclink package
+
+__version__ = "0.1.0"

@@ -1,0 +1,362 @@
+# Characterisation flow
+
+import math
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tqdm import tqdm
+
+from ..errors import EclinkError
+from ..kit import Corner
+from . import grids as grid_rules
+from .arcs import combinational_arcs
+from .grids import point_key
+from .jobs import DelayJob, PinCapJob, job_rows, run_delay_job, run_pincap_job
+from .shipped import ShippedLibrary
+from .writer import cell_group, library_group, write_library
+
+# Fewest rows (slew values) a delay job
+MIN_ROWS = 4
+
+# Accuracy bound that the tables must hold between grid points
+BOUND = grid_rules.Bound(percent=5.0, picoseconds=2.0)
+
+
+@dataclass
+class CellPlan:
+    name: str
+    netlist: Path
+    ports: list
+    pins: dict
+    arcs: list
+    grids: dict
+    grid_source: str
+
+
+@dataclass
+class CharResult:
+    written: list = field(default_factory=list)
+    failed: dict = field(default_factory=dict)
+    jobs: int = 0
+    points: int = 0
+    transients: int = 0
+    cpu_seconds: float = 0.0
+    wall_seconds: float = 0.0
+    cores: int = 1
+
+    def summary(self):
+        text = (
+            f"char: {len(self.written)} cells written, {len(self.failed)} failed, "
+            f"{self.jobs} jobs, {self.points} points, {self.wall_seconds:.0f} s on {self.cores} cores"
+        )
+        for cell, reason in sorted(self.failed.items()):
+            text += f"\n  {cell}: {reason}"
+        return text
+
+
+def plan_cell(kit, shipped, cell, netlist_dir, grid_dir, corner):
+    netlist = Path(netlist_dir) / f"{cell}.spice"
+    if not netlist.exists():
+        raise EclinkError(f"cell {cell} has no extracted netlist {netlist}; run eclink extract first")
+    group = shipped.cell(cell)
+    ports = kit.ports(cell)
+
+    # Read pin directions and functions from the kit
+    pins = {}
+    for pin in group.groups("pin"):
+        pins[pin.name] = {
+            "direction": pin.attr("direction"),
+            "function": pin.attr("function"),
+            "three_state": pin.attr("three_state"),
+            "power": pin.attr("related_power_pin") or "VPWR",
+            "ground": pin.attr("related_ground_pin") or "VGND",
+        }
+    inputs = [name for name, info in pins.items() if info["direction"] == "input"]
+    arcs = []
+    for name, info in pins.items():
+        if info["direction"] in ("output", "inout") and info["function"]:
+            if info["three_state"]:
+                raise EclinkError(f"cell {cell}: three-state pin {name} is not characterised by this release")
+            arcs += combinational_arcs(info["function"], name, inputs)
+    if not arcs:
+        raise EclinkError(f"cell {cell}: no output pin with a function")
+
+    # Take the committed grid, else the kit's index values
+    committed = grid_rules.load_grid(grid_dir, corner, cell) or {}
+    grids = {}
+    source = "committed" if committed else "kit"
+    for arc in arcs:
+        if arc.key in committed:
+            grids[arc.key] = (committed[arc.key]["index_1"], committed[arc.key]["index_2"])
+            continue
+        indices = shipped.arc_indices(cell, arc.pin, arc.related_pin)
+        if indices is None:
+            raise EclinkError(f"cell {cell}: no grid for arc {arc.key}, committed or in the kit")
+        grids[arc.key] = indices
+        if committed:
+            source = "mixed"
+    return CellPlan(cell, netlist, ports, pins, arcs, grids, source)
+
+
+class Runner:
+    """Runs delay jobs on a pool of threads, each one ngspice process."""
+
+    def __init__(self, shipped, corner, models, vdd, jobs, run_root):
+        self.shipped = shipped
+        self.corner = corner
+        self.models = models
+        self.vdd = vdd
+        self.workers = jobs or os.cpu_count() or 1
+        self.run_root = Path(run_root)
+        self.cache = {}
+        self.result = None
+
+    def simulate(self, plans, wanted, label):
+        """Simulate the wanted points of every arc state that are not cached.
+
+        wanted: {(cell, arc key): [(slew, load), ...]}. Returns {cell: error}.
+        """
+        pieces = []
+        for plan in plans:
+            for arc in plan.arcs:
+                points = wanted.get((plan.name, arc.key), [])
+                for number, state in enumerate(arc.states):
+                    cached = self.cache.setdefault((plan.name, arc.key, number), {})
+                    fresh = sorted({point for point in points if point not in cached})
+                    if fresh:
+                        pieces.append((plan, arc, number, state, job_rows(fresh)))
+
+        # Cut the rows into jobs: enough jobs to keep every worker busy, but never
+        # fewer than MIN_ROWS rows a job, because each job loads the models again
+        total_rows = sum(len(rows) for *_, rows in pieces)
+        size = max(MIN_ROWS, math.ceil(total_rows / (2 * self.workers)))
+        jobs = []
+        for plan, arc, number, state, rows in pieces:
+            for start in range(0, len(rows), size):
+                chunk = rows[start:start + size]
+                folder = f"{arc.related_pin}_{arc.pin}_s{number}_{label}_r{start}"
+                points = [(slew, load) for slew, loads in chunk for load in loads]
+                jobs.append((plan, arc, number, DelayJob(
+                    plan.name, plan.netlist, arc.related_pin, arc.pin, state, points, plan.ports,
+                    self.run_root / plan.name / folder, name=folder,
+                )))
+
+        # Start the longest jobs first
+        jobs.sort(key=lambda item: -item[3].cost)
+        errors = {}
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            futures = {
+                pool.submit(run_delay_job, job, self.shipped.thresholds, self.corner, self.models, self.vdd): (plan, arc, number, job)
+                for plan, arc, number, job in jobs
+            }
+            progress = tqdm(total=len(futures), desc=f"char {label}", unit="job", disable=None)
+            for future in as_completed(futures):
+                plan, arc, number, job = futures[future]
+                progress.update(1)
+                try:
+                    results = future.result()
+                except EclinkError as error:
+                    errors.setdefault(plan.name, str(error))
+                    continue
+                self.cache[(plan.name, arc.key, number)].update(results)
+                if self.result:
+                    self.result.jobs += 1
+                    self.result.points += len(job.points)
+                    self.result.transients += len({slew for slew, _ in job.points})
+            progress.close()
+        return errors
+
+    def tables(self, plan, arc, points):
+        """Slowest value over the side states at each point, for every table."""
+        tables = {name: {} for name in grid_rules.TABLES}
+        for point in points:
+            for name in grid_rules.TABLES:
+                tables[name][point] = max(
+                    self.cache[(plan.name, arc.key, number)][point][name] for number in range(len(arc.states))
+                )
+        return tables
+
+
+def wanted_points(plans, with_axes):
+    wanted = {}
+    for plan in plans:
+        for arc in plan.arcs:
+            index_1, index_2 = plan.grids[arc.key]
+            points = grid_rules.grid_points(index_1, index_2) + grid_rules.centre_points(index_1, index_2)
+            if with_axes:
+                points += grid_rules.axis_points(index_1, index_2)
+            wanted[(plan.name, arc.key)] = [(point_key(x), point_key(y)) for x, y in points]
+    return wanted
+
+
+def arc_misses(runner, plan, arc, share, with_axes):
+    index_1, index_2 = plan.grids[arc.key]
+    keyed_1 = [point_key(value) for value in index_1]
+    keyed_2 = [point_key(value) for value in index_2]
+    grid = [(x, y) for x in keyed_1 for y in keyed_2]
+    between = [(point_key(x), point_key(y)) for x, y in grid_rules.centre_points(index_1, index_2)]
+    if with_axes:
+        between += [(point_key(x), point_key(y)) for x, y in grid_rules.axis_points(index_1, index_2)]
+    tables = runner.tables(plan, arc, grid)
+    simulated = runner.tables(plan, arc, between)
+    misses = grid_rules.check_midpoints(keyed_1, keyed_2, tables, simulated, BOUND, share)
+    ratios = grid_rules.error_ratios(keyed_1, keyed_2, tables, simulated, BOUND)
+    return ratios, misses
+
+
+def describe_misses(arc, misses):
+    worst = max(misses, key=lambda miss: abs(miss[3] - miss[4]) / miss[5])
+    name, slew, load, estimate, reference, allowed = worst
+    return (
+        f"arc {arc.key}: {len(misses)} points between grid points miss the bound, worst {name} at "
+        f"slew {slew:g} ns load {load:g} pF: table {estimate * 1000:.2f} ps against ngspice "
+        f"{reference * 1000:.2f} ps (allowed {allowed * 1000:.2f} ps)"
+    )
+
+
+def refine_grids(runner, plans, grid_dir, corner_name):
+    failed = {}
+    active = list(plans)
+    for number in range(1, grid_rules.MAX_PASSES + 2):
+        errors = runner.simulate(active, wanted_points(active, with_axes=True), f"refine{number}")
+        failed.update(errors)
+        active = [plan for plan in active if plan.name not in failed]
+        again = []
+        for plan in active:
+            changed = False
+            for arc in plan.arcs:
+                ratios, misses = arc_misses(runner, plan, arc, grid_rules.REFINE_SHARE, with_axes=True)
+                if not misses:
+                    continue
+                if number > grid_rules.MAX_PASSES:
+                    failed[plan.name] = "refinement did not converge: " + describe_misses(arc, misses)
+                    break
+                index_1, index_2 = plan.grids[arc.key]
+                new_1, new_2 = grid_rules.split(
+                    [point_key(value) for value in index_1], [point_key(value) for value in index_2], misses, ratios
+                )
+                if len(new_1) > grid_rules.MAX_VALUES or len(new_2) > grid_rules.MAX_VALUES:
+                    failed[plan.name] = (
+                        f"refinement needs more than {grid_rules.MAX_VALUES} index values: " + describe_misses(arc, misses)
+                    )
+                    break
+                plan.grids[arc.key] = (new_1, new_2)
+                changed = True
+            if plan.name not in failed and changed:
+                again.append(plan)
+        for plan in active:
+            if plan.name not in failed and plan not in again:
+                grid_rules.save_grid(grid_dir, corner_name, plan.name, plan.grids)
+        active = again
+        if not active:
+            break
+    return failed
+
+
+def pincap_results(runner, plans, failed):
+    jobs = []
+    for plan in plans:
+        if plan.name in failed:
+            continue
+        inputs = [name for name, info in plan.pins.items() if info["direction"] == "input"]
+        outputs = [name for name, info in plan.pins.items() if info["direction"] in ("output", "inout")]
+        sensitizing = {}
+        for pin in inputs:
+            states = [arc.states[0].values for arc in plan.arcs if arc.related_pin == pin]
+            sensitizing[pin] = states[0] if states else {other: False for other in inputs if other != pin}
+        jobs.append(PinCapJob(
+            plan.name, plan.netlist, inputs, sensitizing, plan.ports, outputs,
+            runner.run_root / plan.name / "pincap", name="pincap",
+        ))
+    results = {}
+    with ThreadPoolExecutor(max_workers=runner.workers) as pool:
+        futures = {
+            pool.submit(run_pincap_job, job, runner.shipped.thresholds, runner.corner, runner.models, runner.vdd): job
+            for job in jobs
+        }
+        for future in as_completed(futures):
+            job = futures[future]
+            try:
+                results[job.cell] = future.result()
+            except EclinkError as error:
+                failed.setdefault(job.cell, str(error))
+    return results
+
+
+def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extracted", grid_dir="grids",
+                 jobs=None, refine=False, run_root="build/run"):
+    started = time.time()
+    cpu_start = os.times()
+    corner = Corner.parse(corner_name)
+
+    # Resolve the cells
+    if cells:
+        names = [kit.full_name(cell) for cell in cells]
+    else:
+        names = sorted(path.stem for path in Path(netlist_dir).glob(f"{kit.prefix}*.spice"))
+        if not names:
+            raise EclinkError(f"no extracted netlists in {netlist_dir}; run eclink extract first")
+
+    shipped = ShippedLibrary(kit.liberty(corner_name), names)
+    if abs(shipped.vdd - corner.vdd) > 1e-9 or abs(shipped.operating["temperature"] - corner.temp) > 1e-9:
+        raise EclinkError(f"{shipped.path}: operating conditions do not match corner {corner_name}")
+
+    plans = [plan_cell(kit, shipped, name, netlist_dir, grid_dir, corner_name) for name in names]
+    runner = Runner(shipped, corner, str(kit.models), shipped.vdd, jobs, Path(run_root) / "char" / corner_name)
+    result = CharResult(cores=runner.workers)
+    runner.result = result
+
+    # Simulate grids and the points between them
+    if refine:
+        failed = refine_grids(runner, plans, grid_dir, corner_name)
+    else:
+        failed = runner.simulate(plans, wanted_points(plans, with_axes=False), "grid")
+        for plan in plans:
+            if plan.name in failed:
+                continue
+            for arc in plan.arcs:
+                _, misses = arc_misses(runner, plan, arc, 1.0, with_axes=False)
+                if misses:
+                    failed[plan.name] = describe_misses(arc, misses)
+                    break
+
+    capacitances = pincap_results(runner, plans, failed)
+    result.jobs += len(capacitances)
+    result.transients += len(capacitances)
+
+    # Write one library a cell
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    for plan in plans:
+        if plan.name in failed:
+            continue
+        tables = {}
+        for arc in plan.arcs:
+            index_1, index_2 = plan.grids[arc.key]
+            keyed_1 = [point_key(value) for value in index_1]
+            keyed_2 = [point_key(value) for value in index_2]
+            values = runner.tables(plan, arc, [(x, y) for x in keyed_1 for y in keyed_2])
+            tables[arc.key] = (keyed_1, keyed_2, values)
+        templates = {(len(index_1), len(index_2)) for index_1, index_2, _ in tables.values()}
+        comment = (
+            f"Generated by eclink char at {corner_name} from ngspice runs on the extracted netlist "
+            f"{plan.netlist.name}. The header attributes are copied from the kit Liberty of the same "
+            f"corner, and every table value and capacitance comes from those runs."
+        )
+        library = library_group(f"eclink_{corner_name}", shipped, comment, templates)
+        library.add(cell_group(
+            plan.name, kit.area(plan.name), shipped.cell(plan.name), plan.pins, plan.arcs, tables,
+            capacitances[plan.name],
+        ))
+        result.written.append(write_library(out / f"{plan.name}.lib", library))
+
+    result.failed = failed
+    cpu_end = os.times()
+    result.cpu_seconds = (cpu_end.children_user + cpu_end.children_system) - (
+        cpu_start.children_user + cpu_start.children_system
+    )
+    result.wall_seconds = time.time() - started
+    return result

@@ -1,0 +1,301 @@
+# Delay and pin capacitance jobs
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import EclinkError
+from ..spice import DECK_DIR, fill_template, run_deck
+
+POWER_NODES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+# Time before the first edge, for the operating point to hold
+LEAD_NS = 0.1
+
+# Settling after an edge: output within this share of the swing from its rail
+SETTLE_SHARE = 0.02
+
+# Extra settling time a pF of load; buf_8 at 5 pF rises with a 6.6 ns transition
+SETTLE_NS_PER_PF = 6.0
+
+# Corners of each input ramp, as PWL points
+RAMP_SEGMENTS = 10
+AFTER_RAMP_NS = (0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064)
+
+# Largest time step of every transient
+MAX_STEP = "5p"
+
+MEASURES = ("d1", "d2", "t1", "t2", "s1", "s2")
+
+# Pin capacitance is taken at this input slew (ns) with the output unloaded
+PINCAP_SLEW_NS = 0.1
+
+
+class JobError(EclinkError):
+    pass
+
+
+def format_number(value):
+    return f"{value:.9g}"
+
+
+@dataclass
+class DelayJob:
+    cell: str
+    netlist: Path
+    related_pin: str
+    pin: str
+    state: object
+    points: list
+    ports: list
+    run_dir: Path
+    name: str = ""
+    results: dict = field(default_factory=dict)
+
+    @property
+    def cost(self):
+        slews = {slew for slew, _ in self.points}
+        return (len(self.points) + 10 * len(slews)) * max(1, self.transistors) * (1 + max(slews))
+
+    @property
+    def transistors(self):
+        try:
+            return sum(1 for line in Path(self.netlist).read_text().splitlines() if line[:1] in "XxMm")
+        except OSError:
+            return 1
+
+    def port_nodes(self, slew_node, out_node):
+        nodes = []
+        for port in self.ports:
+            if port == self.related_pin:
+                nodes.append(slew_node)
+            elif port == self.pin:
+                nodes.append(out_node)
+            elif port in self.state.values:
+                nodes.append("vdd" if self.state.values[port] else "0")
+            elif port in POWER_NODES:
+                nodes.append(POWER_NODES[port])
+            else:
+                raise JobError(f"{self.cell}: port {port} is neither an input, the output nor a supply")
+        return " ".join(nodes)
+
+
+def ramp_points(vdd, first, rise_time, second, fall_time, unit=1e-9):
+    """PWL points of a rising then a falling straight ramp; times given in ns.
+
+    Each ramp is cut into RAMP_SEGMENTS pieces and followed by a few close
+    points, because ngspice places a time point at every PWL corner and the
+    measures of a fast edge are only as good as the points along it.
+    """
+    points = [(0.0, 0.0)]
+    for start, duration, low, high in ((first, rise_time, 0.0, vdd), (second, fall_time, vdd, 0.0)):
+        for step in range(RAMP_SEGMENTS + 1):
+            points.append((start + duration * step / RAMP_SEGMENTS, low + (high - low) * step / RAMP_SEGMENTS))
+        for after in AFTER_RAMP_NS:
+            points.append((start + duration + after, high))
+    return " ".join(f"{format_number(time * unit)} {format_number(level)}" for time, level in points)
+
+
+def edge_plan(thresholds, slew, load):
+    """Times of the two input edges and the end of the run, in ns."""
+    longest = max(thresholds.ramp_time(slew, edge) for edge in ("rise", "fall"))
+    half = 2.0 + 2.0 * longest + 8.0 + SETTLE_NS_PER_PF * load
+    first = LEAD_NS
+    second = first + half
+    stop = second + half
+    return first, second, stop
+
+
+def job_rows(points):
+    """Group the points of a job by slew: [(slew, [loads])]."""
+    rows = {}
+    for slew, load in points:
+        rows.setdefault(slew, []).append(load)
+    return [(slew, sorted(loads)) for slew, loads in sorted(rows.items())]
+
+
+def delay_deck(job, thresholds, corner, models, vdd):
+    rows = job_rows(job.points)
+    copies_needed = max(len(loads) for _, loads in rows)
+    output_rises_first = job.state.positive
+    output_one = "rise" if output_rises_first else "fall"
+    output_two = "fall" if output_rises_first else "rise"
+    low_one, high_one = thresholds.levels(vdd, output_one)
+    low_two, high_two = thresholds.levels(vdd, output_two)
+
+    # Fill one copy a load column
+    copies = [
+        fill_template(DECK_DIR / "delay_copy.sp", {
+            "copy": copy,
+            "ports": job.port_nodes("in", f"out{copy}"),
+            "cell": job.cell,
+        }).rstrip("\n")
+        for copy in range(copies_needed)
+    ]
+
+    # Fill one transient a row, then its measures
+    blocks, expected = [], []
+    for row, (slew, loads) in enumerate(rows):
+        first, second, stop = edge_plan(thresholds, slew, max(loads))
+        padded = loads + [loads[-1]] * (copies_needed - len(loads))
+        blocks.append(fill_template(DECK_DIR / "delay_row.sp", {
+            "points": ramp_points(
+                vdd, first, thresholds.ramp_time(slew, "rise"), second, thresholds.ramp_time(slew, "fall")
+            ),
+            "loads": "\n".join(f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(padded)),
+            "step": "10p",
+            "stop": f"{format_number(stop)}n",
+            "max_step": MAX_STEP,
+        }).rstrip("\n"))
+        for copy in range(len(loads)):
+            blocks.append(fill_template(DECK_DIR / "delay_measures.sp", {
+                "row": row,
+                "copy": copy,
+                "input_level_one": format_number(thresholds.input_level(vdd, "rise")),
+                "input_edge_one": "rise",
+                "input_level_two": format_number(thresholds.input_level(vdd, "fall")),
+                "input_edge_two": "fall",
+                "output_level_one": format_number(thresholds.output_level(vdd, output_one)),
+                "output_edge_one": output_one,
+                "output_level_two": format_number(thresholds.output_level(vdd, output_two)),
+                "output_edge_two": output_two,
+                "slew_from_one": format_number(low_one if output_rises_first else high_one),
+                "slew_to_one": format_number(high_one if output_rises_first else low_one),
+                "slew_from_two": format_number(high_two if output_rises_first else low_two),
+                "slew_to_two": format_number(low_two if output_rises_first else high_two),
+                "settle_one": f"{format_number(second)}n",
+                "settle_two": f"{format_number(stop - 0.01)}n",
+            }).rstrip("\n"))
+            expected += [f"r{row}_{kind}_{copy}" for kind in MEASURES]
+
+    deck = fill_template(DECK_DIR / "delay.sp", {
+        "cell": job.cell,
+        "arc": f"{job.related_pin}:{job.pin}",
+        "state": job.state.when() or "none",
+        "models": models,
+        "process": corner.process,
+        "netlist": Path(job.netlist).resolve(),
+        "temp": format_number(corner.temp),
+        "vdd": format_number(vdd),
+        "copies": "\n".join(copies),
+        "rows": "\n".join(blocks),
+    })
+    return deck, expected, rows
+
+
+def run_delay_job(job, thresholds, corner, models, vdd):
+    """Simulate every point of a job and return {(slew, load): {table: ns}}."""
+    deck, expected, rows = delay_deck(job, thresholds, corner, models, vdd)
+    measures = run_deck(deck, job.run_dir, expected=expected, name="delay")
+    rises_first = job.state.positive
+    results = {}
+    for row, (slew, loads) in enumerate(rows):
+        for copy, load in enumerate(loads):
+            value = {kind: measures[f"r{row}_{kind}_{copy}"] for kind in MEASURES}
+            where = (
+                f"{job.cell} {job.related_pin}:{job.pin} state {job.state.when() or 'none'} "
+                f"at slew {slew:g} ns, load {load:g} pF, run {job.run_dir}"
+            )
+
+            # Check that each edge settled before the next
+            for key, high in (("s1", rises_first), ("s2", not rises_first)):
+                target = vdd if high else 0.0
+                if abs(value[key] - target) > SETTLE_SHARE * vdd:
+                    raise JobError(f"{where}: output did not settle ({value[key]:.3f} V against {target} V)")
+            for key in ("t1", "t2"):
+                if value[key] <= 0:
+                    raise JobError(f"{where}: transition {key} is not positive")
+
+            first = {"cell": value["d1"], "transition": thresholds.transition(value["t1"])}
+            second = {"cell": value["d2"], "transition": thresholds.transition(value["t2"])}
+            rise, fall = (first, second) if rises_first else (second, first)
+            results[(slew, load)] = {
+                "cell_rise": rise["cell"] * 1e9,
+                "rise_transition": rise["transition"] * 1e9,
+                "cell_fall": fall["cell"] * 1e9,
+                "fall_transition": fall["transition"] * 1e9,
+            }
+    job.results = results
+    return results
+
+
+@dataclass
+class PinCapJob:
+    cell: str
+    netlist: Path
+    pins: list
+    sensitizing: dict
+    ports: list
+    outputs: list
+    run_dir: Path
+    enables_off: dict = field(default_factory=dict)
+    results: dict = field(default_factory=dict)
+    name: str = ""
+
+    @property
+    def cost(self):
+        return len(self.pins) * 10
+
+
+def pincap_deck(job, thresholds, corner, models, vdd):
+    first = LEAD_NS
+    ramp_rise = thresholds.ramp_time(PINCAP_SLEW_NS, "rise")
+    ramp_fall = thresholds.ramp_time(PINCAP_SLEW_NS, "fall")
+    window = 3.0
+    second = first + ramp_rise + window
+    stop = second + ramp_fall + window
+    blocks, measures, expected = [], [], []
+    for index, pin in enumerate(job.pins):
+        values = job.sensitizing[pin]
+        nodes = []
+        for port in job.ports:
+            if port == pin:
+                nodes.append(f"in{index}")
+            elif port in job.outputs:
+                nodes.append(f"out{index}_{port}")
+            elif port in values:
+                nodes.append("vdd" if values[port] else "0")
+            elif port in POWER_NODES:
+                nodes.append(POWER_NODES[port])
+            else:
+                raise JobError(f"{job.cell}: port {port} has no level in the pin capacitance deck")
+        blocks.append(fill_template(DECK_DIR / "pincap_copy.sp", {
+            "index": index,
+            "ports": " ".join(nodes),
+            "cell": job.cell,
+            "points": ramp_points(vdd, first, ramp_rise, second, ramp_fall),
+        }).rstrip("\n"))
+        measures.append(fill_template(DECK_DIR / "pincap_measures.sp", {
+            "index": index,
+            "from_one": format_number(first),
+            "to_one": format_number(second),
+            "from_two": format_number(second),
+            "to_two": format_number(stop),
+        }).rstrip("\n"))
+        expected += [f"qr_{index}", f"qf_{index}"]
+    deck = fill_template(DECK_DIR / "pincap.sp", {
+        "cell": job.cell,
+        "models": models,
+        "process": corner.process,
+        "netlist": Path(job.netlist).resolve(),
+        "temp": format_number(corner.temp),
+        "vdd": format_number(vdd),
+        "copies": "\n".join(blocks),
+        "stop": format_number(stop),
+        "measures": "\n".join(measures),
+    })
+    return deck, expected
+
+
+def run_pincap_job(job, thresholds, corner, models, vdd):
+    """Return {pin: (rise_capacitance, fall_capacitance)} in pF."""
+    deck, expected = pincap_deck(job, thresholds, corner, models, vdd)
+    measures = run_deck(deck, job.run_dir, expected=expected, name="pincap")
+    results = {}
+    for index, pin in enumerate(job.pins):
+        rise = abs(measures[f"qr_{index}"]) / vdd * 1e12
+        fall = abs(measures[f"qf_{index}"]) / vdd * 1e12
+        if rise <= 0 or fall <= 0:
+            raise JobError(f"{job.cell} pin {pin}: no charge measured, run {job.run_dir}")
+        results[pin] = (rise, fall)
+    job.results = results
+    return results

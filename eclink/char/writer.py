@@ -1,0 +1,111 @@
+# Liberty cell writer
+
+import copy
+
+from ..liberty import Attribute, Comment, Group, quote, write_file
+from .grids import TABLES
+
+# Table values and capacitances are written with this many decimals (ns, pF)
+DECIMALS = 6
+
+
+def number(value):
+    return f"{value:.{DECIMALS}f}"
+
+
+def index_text(values):
+    return quote(", ".join(f"{value:.10g}" for value in values))
+
+
+def row_text(values):
+    return quote(", ".join(number(value) for value in values))
+
+
+def template_name(rows, columns):
+    return f"del_1_{rows}_{columns}"
+
+
+def template_group(rows, columns):
+    return Group.new("lu_table_template", [template_name(rows, columns)], [
+        Attribute.simple("variable_1", quote("input_net_transition")),
+        Attribute.simple("variable_2", quote("total_output_net_capacitance")),
+        Attribute.complex("index_1", [index_text(range(1, rows + 1))]),
+        Attribute.complex("index_2", [index_text(range(1, columns + 1))]),
+    ])
+
+
+def table_group(kind, index_1, index_2, values):
+    rows = [row_text([values[(slew, load)] for load in index_2]) for slew in index_1]
+    return Group.new(kind, [template_name(len(index_1), len(index_2))], [
+        Attribute.complex("index_1", [index_text(index_1)]),
+        Attribute.complex("index_2", [index_text(index_2)]),
+        Attribute.complex("values", rows),
+    ])
+
+
+def library_group(name, shipped, comment, templates):
+    library = Group.new("library", [name])
+    library.prologue.append(Comment.new(comment))
+    for item in shipped.copied_header():
+        library.add(copy.deepcopy(item))
+    for rows, columns in sorted(templates):
+        library.add(template_group(rows, columns))
+    return library
+
+
+def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comment=None):
+    """Build one cell group.
+
+    pins: ordered {name: {"direction": ..., "function": ..., "three_state": ...}}
+    arcs: list of Arc; tables: {arc key: (index_1, index_2, {table: {(slew, load): ns}})}
+    capacitances: {pin: (rise pF, fall pF)}
+    """
+    group = Group.new("cell", [cell])
+    if comment:
+        group.add(Comment.new(comment))
+    group.add(Attribute.simple("area", f"{area:.6f}"))
+    footprint = shipped_cell.attr("cell_footprint")
+    if footprint:
+        group.add(Attribute.simple("cell_footprint", quote(footprint)))
+    for pg_pin in shipped_cell.groups("pg_pin"):
+        group.add(Group.new("pg_pin", [pg_pin.name], [
+            Attribute.simple(item.name, item.value) for item in pg_pin.attributes() if not item.is_complex
+        ]))
+
+    for name, info in pins.items():
+        pin = Group.new("pin", [name])
+        group.add(pin)
+        if name in capacitances:
+            rise, fall = capacitances[name]
+            pin.add(Attribute.simple("capacitance", number((rise + fall) / 2)))
+        pin.add(Attribute.simple("direction", quote(info["direction"])))
+        if name in capacitances:
+            pin.add(Attribute.simple("fall_capacitance", number(capacitances[name][1])))
+        if info.get("function"):
+            pin.add(Attribute.simple("function", quote(info["function"])))
+        pin_arcs = [arc for arc in arcs if arc.pin == name]
+        if pin_arcs:
+            largest = max(tables[arc.key][1][-1] for arc in pin_arcs)
+            pin.add(Attribute.simple("max_capacitance", number(largest)))
+        pin.add(Attribute.simple("related_ground_pin", quote(info.get("ground", "VGND"))))
+        pin.add(Attribute.simple("related_power_pin", quote(info.get("power", "VPWR"))))
+        if name in capacitances:
+            pin.add(Attribute.simple("rise_capacitance", number(capacitances[name][0])))
+        if info.get("three_state"):
+            pin.add(Attribute.simple("three_state", quote(info["three_state"])))
+
+        for arc in pin_arcs:
+            index_1, index_2, values = tables[arc.key]
+            timing = Group.new("timing", [])
+            pin.add(timing)
+            timing.add(Attribute.simple("related_pin", quote(arc.related_pin)))
+            timing.add(Attribute.simple("timing_sense", quote(arc.timing_sense)))
+            timing.add(Attribute.simple("timing_type", quote(arc.timing_type)))
+            for kind in TABLES:
+                timing.add(table_group(kind, index_1, index_2, values[kind]))
+    return group
+
+
+def write_library(path, library):
+    write_file(library, path)
+    return path

@@ -1,0 +1,7 @@
+library ("garbled") {
+    delay_model : "table_lookup";
+    cell ("inv") {
+        area : 1.25;
+        pin ("A") {
+            direction : "input";
+        }

@@ -1,0 +1,8 @@
+library ("garbled") {
+    cell ("inv") {
+        pin ("Y") {
+            direction : "output";
+            function : "(!A);
+        }
+    }
+}

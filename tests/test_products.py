@@ -1,0 +1,113 @@
+# Fresh Liberty products of make lib
+
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from eclink.char.shipped import ShippedLibrary
+from eclink.char.thresholds import NAMES as THRESHOLD_NAMES
+from eclink.kit import Kit
+from eclink.liberty import parse_file
+from eclink.spice import run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILT = ROOT / "build" / "cells"
+COMMITTED = ROOT / "lib" / "cells"
+CORNER = "tt_025C_1v80"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def signed_cells():
+    configuration = tomllib.loads((ROOT / "signoff" / "eclink.toml").read_text())
+    return configuration["library"]["cells"]
+
+
+@pytest.fixture(scope="module")
+def libraries():
+    found = {}
+    for cell in signed_cells():
+        path = BUILT / f"{cell}.lib"
+        assert path.exists(), f"{path} was not built; run make lib before the product tests"
+        found[cell] = parse_file(path)
+    return found
+
+
+def test_every_signed_cell_is_built_and_committed(libraries):
+    print(f"products: {len(libraries)} fresh libraries")
+    for cell in libraries:
+        assert (COMMITTED / f"{cell}.lib").exists(), f"{cell} has no committed sample in lib/cells"
+
+
+def test_header_matches_kit(libraries):
+    shipped = ShippedLibrary(Kit().liberty(CORNER))
+    for cell, library in libraries.items():
+        for name in THRESHOLD_NAMES:
+            assert float(library.attr(name)) == float(shipped.library.attr(name)), f"{cell} {name}"
+        assert library.attr("time_unit") == "1ns"
+        assert library.complex("capacitive_load_unit") == [["1.0000000000", "pf"]]
+        assert library.prologue and "eclink char" in library.prologue[0].text
+
+
+def test_tables_carry_their_own_indices(libraries):
+    for cell, library in libraries.items():
+        templates = {group.name: group for group in library.groups("lu_table_template")}
+        timings = [timing for pin in library.group("cell", cell).groups("pin") for timing in pin.groups("timing")]
+        assert timings, f"{cell} has no timing group"
+        for timing in timings:
+            for kind in TABLES:
+                table = timing.group(kind)
+                assert table is not None, f"{cell} lacks {kind}"
+                index_1 = table.complex("index_1")[0][0].split(",")
+                index_2 = table.complex("index_2")[0][0].split(",")
+                rows = table.complex("values")[0]
+                assert table.name == f"del_1_{len(index_1)}_{len(index_2)}"
+                assert table.name in templates
+                assert len(rows) == len(index_1)
+                assert all(len(row.split(",")) == len(index_2) for row in rows)
+
+
+def test_pins_have_capacitance_and_limits(libraries):
+    for cell, library in libraries.items():
+        group = library.group("cell", cell)
+        for pin in group.groups("pin"):
+            if pin.attr("direction") == "input":
+                for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                    assert float(pin.attr(name)) > 0, f"{cell} {pin.name} {name}"
+            else:
+                last_load = max(
+                    float(timing.group("cell_rise").complex("index_2")[0][0].split(",")[-1])
+                    for timing in pin.groups("timing")
+                )
+                assert float(pin.attr("max_capacitance")) == pytest.approx(last_load)
+        assert len(group.groups("pg_pin")) == 4
+
+
+def test_pin_capacitance_against_a_second_simulation(libraries, tmp_path):
+    """clkinv_4 A by a constant-slope current, a different method from charge over swing."""
+    print("products: clkinv_4 A capacitance by a second simulation")
+    kit = Kit()
+    cell = "sky130_fd_sc_hd__clkinv_4"
+    pin = libraries[cell].group("cell", cell).group("pin", "A")
+    written = float(pin.attr("capacitance"))
+
+    # Ramp 0 to 1.8 V in 2 ns: average current over the middle of the ramp over the slope
+    deck = f"""* clkinv_4 input capacitance by ramp current
+.lib "{kit.models}" tt
+.include "{ROOT / 'build' / 'extracted' / (cell + '.spice')}"
+.temp 25
+vsupply vdd 0 1.8
+vin in 0 pwl(0 0 1n 0 3n 1.8 6n 1.8 8n 0)
+x1 in 0 0 vdd vdd out {cell}
+.control
+tran 5p 9n 0 5p
+meas tran rise avg i(vin) from=1.2n to=2.8n
+meas tran fall avg i(vin) from=6.2n to=7.8n
+.endc
+.end
+"""
+    measures = run_deck(deck, tmp_path, expected=["rise", "fall"], name="ramp_current")
+    slope = 1.8 / 2e-9
+    second = (abs(measures["rise"]) + abs(measures["fall"])) / 2 / slope * 1e12
+    print(f"products: written {written * 1000:.2f} fF, ramp current {second * 1000:.2f} fF")
+    assert written == pytest.approx(second, rel=0.25)

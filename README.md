@@ -1,0 +1,67 @@
+# eclink
+
+eclink characterises sky130 standard cells into Liberty and models the delay of long loaded links between them. Every number that it writes comes from its own ngspice runs on netlists that it extracts from the kit's layouts with Magic. The first corner is tt_025C_1v80 of sky130A with sky130_fd_sc_hd.
+
+## Quick start
+
+On a fresh machine, from the root of a clone, you need two commands. The first installs eclink into `.venv` and runs the main job, which extracts and characterises the sample cells at tt:
+
+    make lib
+
+The second builds the same products afresh, runs the tests on them and signs them off:
+
+    make test
+
+`make test` extracts the cells, characterises them, runs pytest on the fresh libraries, then runs `signoff run signoff/eclink.toml` and prints `signoff/pending`. CI runs `.ci/run`, which installs the Debian and Python packages first and then calls `make test`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Magic | extraction of each cell layout, C only |
+| ngspice 45 | every simulation, one thread a run |
+| `signoff` | sign-off of the written Liberty (logic, liberty, arcs, reference, rebuilt) |
+| OpenSTA, Yosys | read by `signoff` |
+
+`signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`.
+
+The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Python dependencies (click, numpy, tqdm, pytest) come from PyPI through `pyproject.toml`. Every package named in the statement of work that this release uses is served, so no stand-in is used.
+
+## Commands
+
+    eclink extract sky130_fd_sc_hd__clkinv_4 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__nand3_2
+    eclink char --corner tt_025C_1v80 -o build/cells
+
+`extract` runs Magic in batch mode once for each cell, in its own folder under `build/run/extract/`, and writes `build/extracted/CELL.spice` with the kit's port order and every device and coupling capacitance. `char` reads the header of the kit Liberty of the corner (units, thresholds, slew derate, operating conditions, voltage_map) and the cell attributes (function, pg_pin groups), simulates the delay and transition tables and the pin capacitances, and writes one Liberty file a cell. It never reads a table value of the kit.
+
+Both commands accept short cell names (`clkinv_4`). A failed run, an unknown cell or a kit that is not installed ends the command with a non-zero status and a message that names the cell and the run folder. A cell whose run fails is left out, and nothing is written in place of a failed value.
+
+## Characterisation
+
+One ngspice process serves one job: a cell, an arc, a side state and a group of slew values. The job holds one copy of the cell for each load and steps the slew with `alter`, one transient a slew value, both edges in each transient. `-j N` runs N jobs at once, the longest first.
+
+| Quantity | Definition |
+|---|---|
+| Input edge | straight ramp whose 20% to 80% time, divided by the slew derate, is the index value |
+| Delay | input crossing of input_threshold_pct to output crossing of output_threshold_pct |
+| Transition | output 20% to 80% time, divided by the slew derate |
+| Pin capacitance | charge delivered by the input source over the swing, rise and fall, at 0.1 ns with the output unloaded |
+| Table value of an arc | the slowest side state at each grid point |
+
+The index grids are committed in `grids/tt_025C_1v80/CELL.json`. An ordinary run simulates that grid and the centre of every grid rectangle, and a centre whose interpolated value misses 5% or 2 ps fails the cell. `eclink char --refine` starts from the kit's index values, simulates every midpoint along both axes and at the centres, and splits each interval whose midpoint misses half that bound, for at most three passes and 16 values an index. You commit the grids that it writes.
+
+## Sign-off and open items
+
+`signoff/eclink.toml` includes the locked `signoff/eclink.limits.toml` and adds the fresh libraries in `build/cells/`, the cells, the extracted netlists and a `[[rebuilt]]` entry that holds the committed `lib/cells/*.lib` to the fresh build. `signoff/pending` lists every part of the statement of work that is not built yet, one row each with its reason. A test fails when a row names an accuracy check, because an accuracy miss must fail CI instead.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `eclink/` | the package: `kit.py`, `spice.py`, `extract/`, `char/` (deck templates in `char/decks/`), `liberty/` |
+| `grids/` | committed index grids |
+| `lib/cells/` | committed Liberty samples, one a cell |
+| `signoff/` | sign-off configuration, locked limits, open items |
+| `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
+| `doc/` | design review table, benchmark and kit median |
+| `scripts/` | `bench.py` (`make bench`) |
