@@ -18,7 +18,7 @@ TRANSIENT = re.compile(r"Transient analysis time\s*=\s*([0-9.eE+-]+)")
 def model_load_seconds(kit, cell, run_dir):
     """Wall time of a deck that loads the models and solves one operating point."""
     deck = (
-        f"* model loading time\n.lib \"{kit.models}\" tt\n.include \"{Path('build/extracted') / (cell + '.spice')}\"\n"
+        f"* model loading time\n.lib \"{kit.models}\" tt\n.include \"{(Path('build/extracted') / (cell + '.spice')).resolve()}\"\n"
         f"vsupply vdd 0 1.8\nx1 vdd 0 0 vdd vdd out {cell}\n.control\nop\n.endc\n.end\n"
     )
     started = time.time()
@@ -38,6 +38,9 @@ def main():
     out = Path(arguments.out)
     shutil.rmtree(out, ignore_errors=True)
     cells = arguments.cells.split(",")
+    print("bench: timing the model load")
+    load = model_load_seconds(kit, kit.full_name(cells[0]), out / "load")
+
     print(f"bench: characterising {len(cells)} cells on {arguments.jobs} cores")
     result = characterise(
         kit, arguments.corner, out / "cells", cells=cells, jobs=arguments.jobs, run_root=out / "run"
@@ -54,8 +57,6 @@ def main():
             raise SystemExit(f"bench: {log} reports no transient analysis time")
         transient += float(found[-1])
 
-    print("bench: timing the model load")
-    load = model_load_seconds(kit, kit.full_name(cells[0]), out / "run" / "load")
     limit = (result.jobs * load + transient) / result.cores
 
     rows = [

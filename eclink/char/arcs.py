@@ -139,6 +139,7 @@ class Function:
 class SideState:
     values: dict
     positive: bool
+    edge_rises: bool = True
 
     def when(self):
         return "&".join(name if level else f"!{name}" for name, level in sorted(self.values.items()))
@@ -153,6 +154,14 @@ class Arc:
 
     @property
     def timing_sense(self):
+        if self.timing_type in ("three_state_enable", "three_state_disable"):
+            # Sense of a control pin: the edge that enables or disables
+            edges = {state.edge_rises for state in self.states}
+            if edges == {True}:
+                return "positive_unate"
+            if edges == {False}:
+                return "negative_unate"
+            return "non_unate"
         senses = {state.positive for state in self.states}
         if senses == {True}:
             return "positive_unate"
@@ -184,4 +193,54 @@ def combinational_arcs(function_text, pin, inputs=None):
                 arc.states.append(SideState(values, positive=high))
         if arc.states:
             arcs.append(arc)
+    return arcs
+
+
+def three_state_arcs(function_text, three_state_text, pin, inputs):
+    """Data arcs while enabled, and the enable and disable arcs of a three-state pin.
+
+    The three_state function is true where the pin is high impedance. For an
+    enable or disable state, positive says that the output rises on that edge.
+    """
+    function = Function(function_text)
+    disabled = Function(three_state_text)
+    inputs = sorted(inputs)
+    unknown = (set(function.inputs) | set(disabled.inputs)) - set(inputs)
+    if unknown:
+        raise FunctionError(f"pin {pin} names {', '.join(sorted(unknown))}, not an input")
+    arcs = []
+
+    # Data arcs with the output driven on both sides of the edge
+    for related in function.inputs:
+        others = [name for name in inputs if name != related]
+        arc = Arc(related, pin)
+        for levels in itertools.product((False, True), repeat=len(others)):
+            values = dict(zip(others, levels))
+            if disabled.evaluate({**values, related: False}) or disabled.evaluate({**values, related: True}):
+                continue
+            low = function.evaluate({**values, related: False})
+            high = function.evaluate({**values, related: True})
+            if low != high:
+                arc.states.append(SideState(values, positive=high))
+        if arc.states:
+            arcs.append(arc)
+
+    # Enable and disable arcs of each control input
+    for related in disabled.inputs:
+        others = [name for name in inputs if name != related]
+        enable = Arc(related, pin, timing_type="three_state_enable")
+        disable = Arc(related, pin, timing_type="three_state_disable")
+        for levels in itertools.product((False, True), repeat=len(others)):
+            values = dict(zip(others, levels))
+            off_when_low = disabled.evaluate({**values, related: False})
+            off_when_high = disabled.evaluate({**values, related: True})
+            if off_when_low == off_when_high:
+                continue
+            enabling_level = not off_when_high
+            driven = function.evaluate({**values, related: enabling_level})
+            enable.states.append(SideState(values, positive=driven, edge_rises=enabling_level))
+            disable.states.append(SideState(values, positive=not driven, edge_rises=not enabling_level))
+        for arc in (enable, disable):
+            if arc.states:
+                arcs.append(arc)
     return arcs

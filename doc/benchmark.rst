@@ -1,0 +1,101 @@
+Characterisation benchmark and kit median
+==========================================
+
+The figures below are from runs on the development machine (8 cores, 24 GiB) on 2026-12-19, on the committed grids of clkinv_4, buf_8 and nand3_2 at tt_025C_1v80. Each table names the run that made it. You repeat the benchmark with ``make bench``, which characterises the sample cells into ``build/bench/`` and prints the table.
+
+Benchmark
+---------
+
+Run: ``scripts/bench.py --cells clkinv_4,buf_8,nand3_2 -j 6`` under ``taskset -c 2-7`` (6 cores), while the CI run below held the other two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Jobs (delay and pin capacitance)
+     - 18
+   * - Points (grid and centres)
+     - 1216
+   * - Transients (one a slew value of a job)
+     - 114
+   * - Wall time
+     - 277.1 s
+   * - ngspice CPU time
+     - 1199.7 s
+   * - Model load, one deck with one cell
+     - 5.78 s
+   * - Bare transient time, summed over every job
+     - 1075.3 s
+   * - Limit: jobs times model load plus bare transient time, over 6 cores
+     - 196.6 s
+   * - Wall time over limit
+     - 1.41
+
+The ratio above 1 comes from the tail of the run, where the last long buf_8 jobs hold a few cores while the others are idle, and from Python and file handling between runs. The bare transient time is 90% of the CPU time, so a smaller point cost would need a coarser time step, which the accuracy at small loads does not allow (a 20 ps step put fast transitions 2 ps off a 1 ps step run).
+
+Per point this is 0.99 s of CPU time. The reference figure of the plan, 0.46 s a point, was taken with a 7 by 7 grid and no refinement. The committed grids hold 11 to 14 values an index, and a point here uses a 5 ps largest time step.
+
+CI on two cores
+---------------
+
+Run: ``.ci/run`` on a clean clone of main (commit d22a831) with ``HOME`` empty and ``CI=true``, under ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - ``eclink char`` (8 jobs, 1216 points, 2 cores)
+     - 609 s
+   * - Whole ``make test`` (set-up, extraction, characterisation, pytest, signoff)
+     - 651 s
+   * - Whole ``.ci/run``
+     - 654 s
+
+The limit for CI is 60 minutes on two cores.
+
+Kit median
+----------
+
+Run: ``signoff run signoff/eclink.toml`` in the same CI run, figure ``kit_median_error_tt_025C_1v80_extracted_pct`` of its ``report.json``. The bound is 10% for extracted netlists, with a goal of 5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Netlists
+     - Compared points
+     - Median error
+   * - tt_025C_1v80
+     - C-only extraction by Magic
+     - 2652
+     - 5.27%
+
+The goal of 5% is missed by 0.27 points. The medians by cell and table, read from signoff's ``models/reference.tt_025C_1v80.csv`` of the same run, show where the distance lies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - clkinv_4
+     - 4.12%
+     - 3.72%
+     - 4.65%
+     - 4.08%
+   * - buf_8
+     - 9.92%
+     - 2.82%
+     - 14.03%
+     - 10.11%
+   * - nand3_2
+     - 7.68%
+     - 3.32%
+     - 6.18%
+     - 5.21%
+
+The rising output of buf_8 is the largest contributor. Resistance extraction is the later option for closing the goal, and it is chosen only by a measured median.
