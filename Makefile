@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
-CELLS := clkinv_4 buf_8 nand3_2
+CELLS := clkinv_4 buf_8 nand3_2 a22oi_1 mux2_4 ebufn_2
 JOBS ?= $(shell nproc)
 
 .PHONY: all setup lib extract char refine test pytest signoff pending bench clean

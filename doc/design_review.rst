@@ -40,8 +40,8 @@ The plan was reviewed before any design work by reviewers who read only the stat
    * - R6
      - ebufn_2 with A high and 10 fF stays at 1.8 V after TE_B rises, so a 10% disable measure never triggers.
      - high
-     - A pull resistor to the opposite rail beside the load, with its value and definition in the cell comment, and an early ``signoff run --only arcs`` on ebufn_2.
-     - Open. ebufn_2 is not characterised yet (``brief:cell:ebufn_2``).
+     - A 10 kohm pull resistor to the opposite rail beside the load, and the disable delay taken to the output moving 10% of the swing from its driven level (the pull moves that level 0.25 V off the rail, so a level fixed at 10% of the rail was never crossed). The definition is written into the cell comment. The early ``signoff run --only arcs`` on ebufn_2 showed that signoff does not simulate three_state_disable entries. It also showed that signoff starts an enable from an output that floated at the operating point before it was pulled to the other rail, which is 4% faster than an output held from the operating point, so the enable deck now does the same.
+     - The project's own disable check (``eclink.char.check``) in ``tests/test_products.py`` on every CI run, a hand calculation of the disable transition at the largest load, ``tests/test_three_state.py`` (a disable deck whose measure fails), and the 'tool:' row ``brief:check:three_state_disable`` in ``signoff/pending``.
    * - R7
      - 0.0185589123 scaled by 0.5 and back gives 0.0185589124, and a typed 0.9523809524 for 1/1.05 turns 5 into 5.0000000001.
      - medium

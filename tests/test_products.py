@@ -111,3 +111,70 @@ meas tran fall avg i(vin) from=6.2n to=7.8n
     second = (abs(measures["rise"]) + abs(measures["fall"])) / 2 / slope * 1e12
     print(f"products: written {written * 1000:.2f} fF, ramp current {second * 1000:.2f} fF")
     assert written == pytest.approx(second, rel=0.25)
+
+
+def test_disable_tables_against_direct_runs(libraries, tmp_path):
+    """The own check that stands in for signoff on three_state_disable."""
+    from eclink.char.check import check_disable, worst
+    from eclink.char.shipped import ShippedLibrary
+    from eclink.kit import Corner
+
+    kit = Kit()
+    thresholds = ShippedLibrary(kit.liberty(CORNER)).thresholds
+    cells = [cell for cell, library in libraries.items()
+             if any(timing.attr("timing_type") == "three_state_disable"
+                    for pin in library.group("cell", cell).groups("pin") for timing in pin.groups("timing"))]
+    assert cells, "no written cell has a three_state_disable arc"
+    for cell in cells:
+        rows = check_disable(BUILT / f"{cell}.lib", kit, Corner.parse(CORNER), thresholds,
+                             ROOT / "build" / "extracted", tmp_path)
+        for row in rows:
+            print(f"disable check: {cell} {row.text()}")
+        assert all(row.passed for row in rows), worst(rows).text()
+
+
+def test_disable_transition_by_hand(libraries):
+    """At the largest load the disabled output is an RC decay through the pull resistor."""
+    import math
+
+    from eclink.char.jobs import PULL_OHMS
+    from eclink.liberty import table_from_group
+
+    cell = "sky130_fd_sc_hd__ebufn_2"
+    library = libraries[cell]
+    pin = library.group("cell", cell).group("pin", "Z")
+    timing = next(t for t in pin.groups("timing") if t.attr("timing_type") == "three_state_disable")
+    table = table_from_group(timing.group("rise_transition"), library)
+    load = table.index_2[-1]
+    z_capacitance = float(pin.attr("capacitance"))
+
+    # 20% to 80% of an RC step takes RC ln 4
+    expected = math.log(4) * PULL_OHMS * (load + z_capacitance) * 1e-3
+    written = table.lookup(table.index_1[0], load)
+    print(f"products: disable rise transition {written * 1000:.1f} ps, by hand {expected * 1000:.1f} ps")
+    assert written == pytest.approx(expected, rel=0.10)
+
+
+def test_arcs_match_the_kit_arcs(libraries):
+    """Related pin, timing type and sense of every arc, against the kit Liberty of the corner.
+
+    The kit writes the select of mux2_4 as two timing groups, one positive_unate
+    and one negative_unate, where eclink writes one non_unate arc.
+    """
+    shipped = ShippedLibrary(Kit().liberty(CORNER), list(libraries))
+
+    def arcs(group):
+        senses = {}
+        for pin in group.groups("pin"):
+            for timing in pin.groups("timing"):
+                key = (pin.name, timing.attr("related_pin"), timing.attr("timing_type") or "combinational")
+                senses.setdefault(key, set()).add(timing.attr("timing_sense"))
+        return {
+            key: "non_unate" if value == {"positive_unate", "negative_unate"} else "/".join(sorted(value))
+            for key, value in senses.items()
+        }
+
+    for cell, library in libraries.items():
+        written = arcs(library.group("cell", cell))
+        print(f"products: {cell} arcs {sorted(written.items())}")
+        assert written == arcs(shipped.cell(cell))

@@ -171,7 +171,9 @@ class Arc:
 
     @property
     def key(self):
-        return f"{self.related_pin}:{self.pin}"
+        if self.timing_type == "combinational":
+            return f"{self.related_pin}:{self.pin}"
+        return f"{self.related_pin}:{self.pin}:{self.timing_type}"
 
 
 def combinational_arcs(function_text, pin, inputs=None):

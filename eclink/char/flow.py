@@ -1,7 +1,9 @@
 # Characterisation flow
 
+import itertools
 import math
 import os
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -12,14 +14,18 @@ from tqdm import tqdm
 from ..errors import EclinkError
 from ..kit import Corner
 from . import grids as grid_rules
-from .arcs import combinational_arcs
+from .arcs import Function, combinational_arcs, three_state_arcs
 from .grids import point_key
-from .jobs import DelayJob, PinCapJob, job_rows, run_delay_job, run_pincap_job
+from .jobs import DISABLE_SHARE, PULL_OHMS, DelayJob, PinCapJob, job_rows, run_delay_job, run_pincap_job
 from .shipped import ShippedLibrary
 from .writer import cell_group, library_group, write_library
 
-# Fewest rows (slew values) a delay job
+# Job mode of each timing type
+MODES = {"combinational": "combinational", "three_state_enable": "enable", "three_state_disable": "disable"}
+
+# Fewest and most rows (slew values) a delay job
 MIN_ROWS = 4
+MAX_ROWS = 8
 
 # Accuracy bound that the tables must hold between grid points
 BOUND = grid_rules.Bound(percent=5.0, picoseconds=2.0)
@@ -79,8 +85,9 @@ def plan_cell(kit, shipped, cell, netlist_dir, grid_dir, corner):
     for name, info in pins.items():
         if info["direction"] in ("output", "inout") and info["function"]:
             if info["three_state"]:
-                raise EclinkError(f"cell {cell}: three-state pin {name} is not characterised by this release")
-            arcs += combinational_arcs(info["function"], name, inputs)
+                arcs += three_state_arcs(info["function"], info["three_state"], name, inputs)
+            else:
+                arcs += combinational_arcs(info["function"], name, inputs)
     if not arcs:
         raise EclinkError(f"cell {cell}: no output pin with a function")
 
@@ -92,13 +99,34 @@ def plan_cell(kit, shipped, cell, netlist_dir, grid_dir, corner):
         if arc.key in committed:
             grids[arc.key] = (committed[arc.key]["index_1"], committed[arc.key]["index_2"])
             continue
-        indices = shipped.arc_indices(cell, arc.pin, arc.related_pin)
+        indices = shipped.arc_indices(cell, arc.pin, arc.related_pin, arc.timing_type)
         if indices is None:
             raise EclinkError(f"cell {cell}: no grid for arc {arc.key}, committed or in the kit")
         grids[arc.key] = indices
         if committed:
             source = "mixed"
     return CellPlan(cell, netlist, ports, pins, arcs, grids, source)
+
+
+class Progress:
+    """A tqdm bar on a terminal, and a line at every tenth of the jobs elsewhere."""
+
+    def __init__(self, total, label):
+        self.total = total
+        self.label = label
+        self.done = 0
+        self.bar = tqdm(total=total, desc=label, unit="job") if sys.stderr.isatty() else None
+
+    def update(self, count):
+        self.done += count
+        if self.bar:
+            self.bar.update(count)
+        elif self.total and (self.done * 10 // self.total) != ((self.done - count) * 10 // self.total):
+            print(f"{self.label}: {self.done} of {self.total} jobs done", flush=True)
+
+    def close(self):
+        if self.bar:
+            self.bar.close()
 
 
 class Runner:
@@ -129,19 +157,20 @@ class Runner:
                     if fresh:
                         pieces.append((plan, arc, number, state, job_rows(fresh)))
 
-        # Cut the rows into jobs: enough jobs to keep every worker busy, but never
-        # fewer than MIN_ROWS rows a job, because each job loads the models again
+        # Cut the rows into jobs: enough jobs to keep every worker busy and to keep
+        # the tail short, but at least MIN_ROWS rows a job, because each job loads
+        # the models again (about 6 s)
         total_rows = sum(len(rows) for *_, rows in pieces)
-        size = max(MIN_ROWS, math.ceil(total_rows / (2 * self.workers)))
+        size = min(MAX_ROWS, max(MIN_ROWS, math.ceil(total_rows / (4 * self.workers))))
         jobs = []
         for plan, arc, number, state, rows in pieces:
             for start in range(0, len(rows), size):
                 chunk = rows[start:start + size]
-                folder = f"{arc.related_pin}_{arc.pin}_s{number}_{label}_r{start}"
+                folder = f"{arc.related_pin}_{arc.pin}_{MODES[arc.timing_type]}_s{number}_{label}_r{start}"
                 points = [(slew, load) for slew, loads in chunk for load in loads]
                 jobs.append((plan, arc, number, DelayJob(
                     plan.name, plan.netlist, arc.related_pin, arc.pin, state, points, plan.ports,
-                    self.run_root / plan.name / folder, name=folder,
+                    self.run_root / plan.name / folder, name=folder, mode=MODES[arc.timing_type],
                 )))
 
         # Start the longest jobs first
@@ -152,7 +181,7 @@ class Runner:
                 pool.submit(run_delay_job, job, self.shipped.thresholds, self.corner, self.models, self.vdd): (plan, arc, number, job)
                 for plan, arc, number, job in jobs
             }
-            progress = tqdm(total=len(futures), desc=f"char {label}", unit="job", disable=None)
+            progress = Progress(len(futures), f"char {label}")
             for future in as_completed(futures):
                 plan, arc, number, job = futures[future]
                 progress.update(1)
@@ -170,13 +199,18 @@ class Runner:
         return errors
 
     def tables(self, plan, arc, points):
-        """Slowest value over the side states at each point, for every table."""
-        tables = {name: {} for name in grid_rules.TABLES}
+        """Slowest value over the side states at each point, for every table that a state gives."""
+        tables = {}
         for point in points:
-            for name in grid_rules.TABLES:
-                tables[name][point] = max(
-                    self.cache[(plan.name, arc.key, number)][point][name] for number in range(len(arc.states))
-                )
+            found = {}
+            for number in range(len(arc.states)):
+                for name, value in self.cache[(plan.name, arc.key, number)][point].items():
+                    found.setdefault(name, []).append(value)
+            for name, values in found.items():
+                tables.setdefault(name, {})[point] = max(values)
+        for name, values in tables.items():
+            if len(values) != len(points):
+                raise EclinkError(f"{plan.name} arc {arc.key}: table {name} is not filled at every point")
         return tables
 
 
@@ -256,6 +290,16 @@ def refine_grids(runner, plans, grid_dir, corner_name):
     return failed
 
 
+def driver_off(three_state, inputs):
+    """First input vector, counting up from all low, that turns the driver off."""
+    function = Function(three_state)
+    for levels in itertools.product((False, True), repeat=len(inputs)):
+        values = dict(zip(inputs, levels))
+        if function.evaluate(values):
+            return values
+    raise EclinkError(f"three_state {three_state!r} is never true, so the driver cannot be turned off")
+
+
 def pincap_results(runner, plans, failed):
     jobs = []
     for plan in plans:
@@ -265,10 +309,20 @@ def pincap_results(runner, plans, failed):
         outputs = [name for name, info in plan.pins.items() if info["direction"] in ("output", "inout")]
         sensitizing = {}
         for pin in inputs:
-            states = [arc.states[0].values for arc in plan.arcs if arc.related_pin == pin]
+            states = [
+                arc.states[0].values for arc in plan.arcs
+                if arc.related_pin == pin and arc.timing_type == "combinational"
+            ]
             sensitizing[pin] = states[0] if states else {other: False for other in inputs if other != pin}
+
+        # Drive a three-state output itself, with its driver off
+        driven = list(inputs)
+        for pin in outputs:
+            if plan.pins[pin]["three_state"]:
+                sensitizing[pin] = driver_off(plan.pins[pin]["three_state"], inputs)
+                driven.append(pin)
         jobs.append(PinCapJob(
-            plan.name, plan.netlist, inputs, sensitizing, plan.ports, outputs,
+            plan.name, plan.netlist, driven, sensitizing, plan.ports, outputs,
             runner.run_root / plan.name / "pincap", name="pincap",
         ))
     results = {}
@@ -284,6 +338,27 @@ def pincap_results(runner, plans, failed):
             except EclinkError as error:
                 failed.setdefault(job.cell, str(error))
     return results
+
+
+def three_state_comment(plan):
+    """Definitions of the three-state measurements, written into the cell."""
+    pins = [name for name, info in plan.pins.items() if info["three_state"]]
+    if not pins:
+        return None
+    text = []
+    for pin in pins:
+        controls = sorted({arc.related_pin for arc in plan.arcs if arc.pin == pin and arc.timing_type != "combinational"})
+        off = driver_off(plan.pins[pin]["three_state"], [n for n, i in plan.pins.items() if i["direction"] == "input"])
+        off_text = ", ".join(f"{name}={int(level)}" for name, level in off.items())
+        text.append(
+            f"{pin}: three_state_enable from {', '.join(controls)} at its input threshold to {pin} at its output "
+            f"threshold, with {pin} starting high impedance at the other rail. three_state_disable from the same "
+            f"edge to {pin} moving {DISABLE_SHARE:.0%} of the swing away from its driven level, with {PULL_OHMS:.0f} ohm "
+            f"from {pin} to the other rail beside the load, and its transition is the time that {pin} takes between the slew thresholds of its way from the driven "
+            f"level to the other rail under the same pull. The capacitance of {pin} is charge over swing with "
+            f"the driver off ({off_text})."
+        )
+    return " ".join(text)
 
 
 def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extracted", grid_dir="grids",
@@ -349,7 +424,7 @@ def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extra
         library = library_group(f"eclink_{corner_name}", shipped, comment, templates)
         library.add(cell_group(
             plan.name, kit.area(plan.name), shipped.cell(plan.name), plan.pins, plan.arcs, tables,
-            capacitances[plan.name],
+            capacitances[plan.name], comment=three_state_comment(plan),
         ))
         result.written.append(write_library(out / f"{plan.name}.lib", library))
 

@@ -93,6 +93,8 @@ def check_midpoints(index_1, index_2, tables, simulated, bound, share=1.0):
     """
     misses = []
     for name in TABLES:
+        if name not in simulated:
+            continue
         for point, reference in sorted(simulated[name].items()):
             if point in tables[name]:
                 continue
@@ -154,6 +156,8 @@ def error_ratios(index_1, index_2, tables, simulated, bound):
     """Worst error over the allowed error at each point between grid points."""
     ratios = {}
     for name in TABLES:
+        if name not in simulated:
+            continue
         for point, reference in simulated[name].items():
             if point in tables[name]:
                 continue

@@ -17,6 +17,15 @@ SETTLE_SHARE = 0.02
 # Extra settling time a pF of load; buf_8 at 5 pF rises with a 6.6 ns transition
 SETTLE_NS_PER_PF = 6.0
 
+# Disable arcs: pull resistor to the other rail, and the share of the swing
+# that the output must move from its driven level. A disabled output with only
+# a capacitive load holds its level, so without the pull no measure can end.
+PULL_OHMS = 10000.0
+
+# Enable arcs: the output is held at the other rail through this resistance
+HOLD_OHMS = 5000.0
+DISABLE_SHARE = 0.1
+
 # Corners of each input ramp, as PWL points
 RAMP_SEGMENTS = 10
 AFTER_RAMP_NS = (0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064)
@@ -49,6 +58,7 @@ class DelayJob:
     ports: list
     run_dir: Path
     name: str = ""
+    mode: str = "combinational"
     results: dict = field(default_factory=dict)
 
     @property
@@ -184,6 +194,8 @@ def delay_deck(job, thresholds, corner, models, vdd):
 
 def run_delay_job(job, thresholds, corner, models, vdd):
     """Simulate every point of a job and return {(slew, load): {table: ns}}."""
+    if job.mode in ("enable", "disable"):
+        return run_edge_job(job, thresholds, corner, models, vdd)
     deck, expected, rows = delay_deck(job, thresholds, corner, models, vdd)
     measures = run_deck(deck, job.run_dir, expected=expected, name="delay")
     rises_first = job.state.positive
@@ -214,6 +226,153 @@ def run_delay_job(job, thresholds, corner, models, vdd):
                 "cell_fall": fall["cell"] * 1e9,
                 "fall_transition": fall["transition"] * 1e9,
             }
+    job.results = results
+    return results
+
+def single_ramp_points(vdd, first, duration, rises, unit=1e-9):
+    """PWL points of one straight ramp, cut as in ramp_points."""
+    low, high = (0.0, vdd) if rises else (vdd, 0.0)
+    points = [(0.0, low)]
+    for step in range(RAMP_SEGMENTS + 1):
+        points.append((first + duration * step / RAMP_SEGMENTS, low + (high - low) * step / RAMP_SEGMENTS))
+    for after in AFTER_RAMP_NS:
+        points.append((first + duration + after, high))
+    return " ".join(f"{format_number(time * unit)} {format_number(level)}" for time, level in points)
+
+
+def hold_plan(load):
+    """Conductance steps of the enable hold, and the time it ends, in ns.
+
+    The hold is switched on after the operating point and off before the
+    edge, so that the nodes inside the cell keep the charge that a real
+    high-impedance interval leaves them. An output held from the operating
+    point instead gives an enable 4% slower on ebufn_2.
+    """
+    on = LEAD_NS + 0.3
+    off = on + max(1.5, 10 * HOLD_OHMS * (load + 0.02) * 1e-3)
+    conductance = format_number(1.0 / HOLD_OHMS)
+    points = [(0.0, "0"), (on, "0"), (on + 0.03, conductance), (off, conductance), (off + 0.03, "0")]
+    text = " ".join(f"{format_number(time * 1e-9)} {value}" for time, value in points)
+    return text, off + 0.03 + 0.3
+
+
+def edge_deck(job, thresholds, corner, models, vdd):
+    """Deck of an enable or disable job: one control edge a transient."""
+    rows = job_rows(job.points)
+    copies_needed = max(len(loads) for _, loads in rows)
+    rises = job.state.positive
+    control_rises = job.state.edge_rises
+    input_edge = "rise" if control_rises else "fall"
+    output_edge = "rise" if rises else "fall"
+    # Disable ends where the output has left its driven level, which the pull
+    # moves off the rail, by a share of the swing
+    output_level = thresholds.output_level(vdd, output_edge)
+    measure_template = "edge_measures.sp" if job.mode == "enable" else "edge_disable_measures.sp"
+
+    # Fill one copy a load column, with its hold or pull
+    copies = []
+    for copy in range(copies_needed):
+        start_level = 0.0 if rises else vdd
+        if job.mode == "enable":
+            hold = f"bhold{copy} out{copy} 0 i=v(hold)*(v(out{copy})-({format_number(start_level)}))"
+        else:
+            hold = f"rpull{copy} out{copy} {'vdd' if rises else '0'} {format_number(PULL_OHMS)}"
+        copies.append(fill_template(DECK_DIR / "edge_copy.sp", {
+            "copy": copy,
+            "ports": job.port_nodes("in", f"out{copy}"),
+            "cell": job.cell,
+            "hold": hold,
+        }).rstrip("\n"))
+
+    # Fill one transient a row, then its measures
+    blocks, expected = [], []
+    low, high = thresholds.levels(vdd, output_edge)
+    for row, (slew, loads) in enumerate(rows):
+        ramp = thresholds.ramp_time(slew, input_edge)
+        first, _, stop = edge_plan(thresholds, slew, max(loads))
+        stop = first + (stop - first) / 2
+        hold_alter = ""
+        if job.mode == "enable":
+            hold_points, released = hold_plan(max(loads))
+            first, stop = released, stop - first + released
+            hold_alter = f"alter @vhold[pwl] = [ {hold_points} ]"
+        padded = loads + [loads[-1]] * (copies_needed - len(loads))
+        blocks.append(fill_template(DECK_DIR / "edge_row.sp", {
+            "points": single_ramp_points(vdd, first, ramp, control_rises),
+            "hold_alter": hold_alter,
+            "loads": "\n".join(f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(padded)),
+            "step": "10p",
+            "stop": f"{format_number(stop)}n",
+            "max_step": MAX_STEP,
+        }).rstrip("\n"))
+        for copy in range(len(loads)):
+            blocks.append(fill_template(DECK_DIR / measure_template, {
+                "row": row,
+                "copy": copy,
+                "input_level": format_number(thresholds.input_level(vdd, input_edge)),
+                "input_edge": input_edge,
+                "output_level": format_number(output_level),
+                "output_edge": output_edge,
+                "before": f"{format_number(first)}n",
+                "offset": format_number(DISABLE_SHARE * vdd if rises else -DISABLE_SHARE * vdd),
+                "final": format_number(vdd if rises else 0.0),
+                "lower_share": format_number(getattr(thresholds, f"slew_lower_threshold_pct_{output_edge}") / 100),
+                "upper_share": format_number(getattr(thresholds, f"slew_upper_threshold_pct_{output_edge}") / 100),
+                "settle": f"{format_number(stop - 0.01)}n",
+            }).rstrip("\n"))
+            if job.mode == "enable":
+                blocks.append(fill_template(DECK_DIR / "edge_transition.sp", {
+                    "row": row,
+                    "copy": copy,
+                    "slew_from": format_number(low if rises else high),
+                    "slew_to": format_number(high if rises else low),
+                    "output_edge": output_edge,
+                }).rstrip("\n"))
+            expected += [f"r{row}_d_{copy}", f"r{row}_s_{copy}", f"r{row}_t_{copy}"]
+
+    deck = fill_template(DECK_DIR / "edge.sp", {
+        "cell": job.cell,
+        "arc": f"{job.related_pin}:{job.pin}",
+        "mode": job.mode,
+        "state": job.state.when() or "none",
+        "pull_ohms": format_number(PULL_OHMS),
+        "hold_ohms": format_number(HOLD_OHMS),
+        "hold_source": "vhold hold 0 pwl(0 0 1 0)" if job.mode == "enable" else "",
+        "models": models,
+        "process": corner.process,
+        "netlist": Path(job.netlist).resolve(),
+        "temp": format_number(corner.temp),
+        "vdd": format_number(vdd),
+        "copies": "\n".join(copies),
+        "rows": "\n".join(blocks),
+    })
+    return deck, expected, rows
+
+
+def run_edge_job(job, thresholds, corner, models, vdd):
+    deck, expected, rows = edge_deck(job, thresholds, corner, models, vdd)
+    measures = run_deck(deck, job.run_dir, expected=expected, name=job.mode)
+    rises = job.state.positive
+    edge = "rise" if rises else "fall"
+    results = {}
+    for row, (slew, loads) in enumerate(rows):
+        for copy, load in enumerate(loads):
+            where = (
+                f"{job.cell} {job.related_pin}:{job.pin} {job.mode} state {job.state.when() or 'none'} "
+                f"at slew {slew:g} ns, load {load:g} pF, run {job.run_dir}"
+            )
+            settled = measures[f"r{row}_s_{copy}"]
+            target = vdd if rises else 0.0
+            if abs(settled - target) > SETTLE_SHARE * vdd:
+                raise JobError(f"{where}: output did not settle ({settled:.3f} V against {target} V)")
+            transition = measures[f"r{row}_t_{copy}"]
+            if transition <= 0:
+                raise JobError(f"{where}: transition is not positive")
+            values = {
+                f"cell_{edge}": measures[f"r{row}_d_{copy}"] * 1e9,
+                f"{edge}_transition": thresholds.transition(transition) * 1e9,
+            }
+            results[(slew, load)] = values
     job.results = results
     return results
 

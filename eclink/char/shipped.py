@@ -125,7 +125,7 @@ class ShippedLibrary:
             raise HeaderError(f"{self.path}: no cell {name}")
         return group
 
-    def arc_indices(self, cell, pin, related_pin):
+    def arc_indices(self, cell, pin, related_pin, timing_type="combinational"):
         """index_1 and index_2 of the kit's cell_rise table of an arc."""
         pin_group = self.cell(cell).group("pin", pin)
         if pin_group is None:
@@ -133,7 +133,7 @@ class ShippedLibrary:
         for timing in pin_group.groups("timing"):
             if timing.attr("related_pin") != related_pin:
                 continue
-            if timing.attr("timing_type") not in (None, "combinational"):
+            if (timing.attr("timing_type") or "combinational") != timing_type:
                 continue
             table = timing.group("cell_rise") or timing.group("cell_fall")
             if table is None:

@@ -86,7 +86,7 @@ def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comme
         pin_arcs = [arc for arc in arcs if arc.pin == name]
         if pin_arcs:
             largest = max(tables[arc.key][1][-1] for arc in pin_arcs)
-            pin.add(Attribute.simple("max_capacitance", number(largest)))
+            pin.add(Attribute.simple("max_capacitance", f"{largest:.10g}"))
         pin.add(Attribute.simple("related_ground_pin", quote(info.get("ground", "VGND"))))
         pin.add(Attribute.simple("related_power_pin", quote(info.get("power", "VPWR"))))
         if name in capacitances:
@@ -102,7 +102,8 @@ def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comme
             timing.add(Attribute.simple("timing_sense", quote(arc.timing_sense)))
             timing.add(Attribute.simple("timing_type", quote(arc.timing_type)))
             for kind in TABLES:
-                timing.add(table_group(kind, index_1, index_2, values[kind]))
+                if kind in values:
+                    timing.add(table_group(kind, index_1, index_2, values[kind]))
     return group
 
 

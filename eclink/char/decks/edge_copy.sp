@@ -1,0 +1,3 @@
+x$copy $ports $cell
+cload$copy out$copy 0 1e-15
+$hold

@@ -1,0 +1,118 @@
+# Three-state arcs, worst-state pick and driver-off decks
+
+from pathlib import Path
+
+import pytest
+
+from eclink.char.arcs import Arc, SideState, three_state_arcs
+from eclink.char.flow import CellPlan, Runner, driver_off
+from eclink.char.jobs import DelayJob, PinCapJob, pincap_deck, run_delay_job
+from eclink.char.thresholds import Thresholds
+from eclink.errors import EclinkError
+from eclink.kit import Corner, Kit
+
+CASES = Path(__file__).parent / "cases" / "char"
+THRESHOLDS = Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0)
+CORNER = Corner.parse("tt_025C_1v80")
+PORTS = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+
+
+def test_ebufn_arcs():
+    print("three-state: ebufn_2 arcs from (A) and three_state (TE_B)")
+    arcs = {arc.key: arc for arc in three_state_arcs("(A)", "(TE_B)", "Z", ["A", "TE_B"])}
+    assert set(arcs) == {"A:Z", "TE_B:Z:three_state_enable", "TE_B:Z:three_state_disable"}
+
+    data = arcs["A:Z"]
+    assert data.timing_sense == "positive_unate"
+    assert [state.values for state in data.states] == [{"TE_B": False}]
+
+    enable = arcs["TE_B:Z:three_state_enable"]
+    assert enable.timing_sense == "negative_unate"
+    assert {(state.values["A"], state.positive, state.edge_rises) for state in enable.states} == {
+        (False, False, False), (True, True, False)
+    }
+
+    disable = arcs["TE_B:Z:three_state_disable"]
+    assert disable.timing_sense == "positive_unate"
+    assert {(state.values["A"], state.positive, state.edge_rises) for state in disable.states} == {
+        (False, True, True), (True, False, True)
+    }
+
+
+def test_active_high_enable():
+    arcs = {arc.key: arc for arc in three_state_arcs("(A)", "(!EN)", "Z", ["A", "EN"])}
+    assert arcs["EN:Z:three_state_enable"].timing_sense == "positive_unate"
+    assert arcs["EN:Z:three_state_disable"].timing_sense == "negative_unate"
+    assert arcs["A:Z"].states[0].values == {"EN": True}
+
+
+def test_unknown_control_fails():
+    with pytest.raises(EclinkError, match="not an input"):
+        three_state_arcs("(A)", "(OE)", "Z", ["A", "TE_B"])
+
+
+def runner_with(values_by_state, names=("cell_rise",)):
+    arc = Arc("A", "Y", [SideState({"B": False}, True), SideState({"B": True}, True)])
+    plan = CellPlan("cell", Path("cell.spice"), [], {}, [arc], {}, "kit")
+    runner = Runner(None, CORNER, "models", 1.8, 1, Path("run"))
+    for number, values in enumerate(values_by_state):
+        runner.cache[("cell", arc.key, number)] = {
+            point: {name: value for name in names} for point, value in values.items()
+        }
+    return runner, plan, arc
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.20), (0.20, 0.30)])
+def test_worst_state_is_picked_in_both_orders(first, second):
+    print(f"three-state: states at {first} and {second} ns")
+    runner, plan, arc = runner_with([{(0.1, 0.01): first, (0.2, 0.01): 0.1}, {(0.1, 0.01): second, (0.2, 0.01): 0.4}])
+    tables = runner.tables(plan, arc, [(0.1, 0.01), (0.2, 0.01)])
+    assert tables["cell_rise"][(0.1, 0.01)] == max(first, second)
+    assert tables["cell_rise"][(0.2, 0.01)] == 0.4
+
+
+def test_states_that_give_other_tables_combine():
+    arc = Arc("TE_B", "Z", [SideState({"A": False}, False, False), SideState({"A": True}, True, False)],
+              timing_type="three_state_enable")
+    plan = CellPlan("cell", Path("cell.spice"), [], {}, [arc], {}, "kit")
+    runner = Runner(None, CORNER, "models", 1.8, 1, Path("run"))
+    runner.cache[("cell", arc.key, 0)] = {(0.1, 0.01): {"cell_fall": 0.05, "fall_transition": 0.02}}
+    runner.cache[("cell", arc.key, 1)] = {(0.1, 0.01): {"cell_rise": 0.06, "rise_transition": 0.03}}
+    tables = runner.tables(plan, arc, [(0.1, 0.01)])
+    assert set(tables) == {"cell_fall", "fall_transition", "cell_rise", "rise_transition"}
+
+
+def test_table_missing_at_a_point_fails():
+    runner, plan, arc = runner_with([{(0.1, 0.01): 0.2}, {(0.1, 0.01): 0.3}])
+    runner.cache[("cell", arc.key, 1)][(0.2, 0.01)] = {"cell_fall": 0.1}
+    runner.cache[("cell", arc.key, 0)][(0.2, 0.01)] = {"cell_fall": 0.1}
+    with pytest.raises(EclinkError, match="not filled"):
+        runner.tables(plan, arc, [(0.1, 0.01), (0.2, 0.01)])
+
+
+def test_driver_off_vector():
+    assert driver_off("(TE_B)", ["A", "TE_B"]) == {"A": False, "TE_B": True}
+    assert driver_off("(!EN)", ["A", "EN"]) == {"A": False, "EN": False}
+    with pytest.raises(EclinkError, match="never true"):
+        driver_off("(TE_B&!TE_B)", ["A", "TE_B"])
+
+
+def test_output_capacitance_deck_holds_driver_off(tmp_path):
+    print("three-state: Z capacitance deck ties TE_B high")
+    job = PinCapJob(
+        "sky130_fd_sc_hd__ebufn_2", CASES / "stuck_ebufn.spice", ["A", "Z"],
+        {"A": {"TE_B": False}, "Z": {"A": False, "TE_B": True}}, PORTS, ["Z"], tmp_path,
+    )
+    deck, expected = pincap_deck(job, THRESHOLDS, CORNER, "models.lib", 1.8)
+    lines = [line for line in deck.splitlines() if line.startswith("x1 ")]
+    assert lines == ["x1 0 vdd 0 0 vdd vdd in1 sky130_fd_sc_hd__ebufn_2"]
+    assert "qr_1" in expected and "qf_1" in expected
+
+
+def test_disable_measure_that_cannot_end_fails_the_job(tmp_path):
+    print("three-state: a disable whose output never moves must fail")
+    state = SideState({"A": False}, positive=True, edge_rises=True)
+    job = DelayJob("sky130_fd_sc_hd__ebufn_2", CASES / "stuck_ebufn.spice", "TE_B", "Z", state,
+                   [(0.1, 0.01)], PORTS, tmp_path, mode="disable")
+    with pytest.raises(EclinkError, match="failed"):
+        run_delay_job(job, THRESHOLDS, CORNER, str(Kit().models), 1.8)

@@ -1,6 +1,6 @@
 # eclink
 
-eclink characterises sky130 standard cells into Liberty and models the delay of long loaded links between them. Every number that it writes comes from its own ngspice runs on netlists that it extracts from the kit's layouts with Magic. The first corner is tt_025C_1v80 of sky130A with sky130_fd_sc_hd.
+eclink characterises sky130 standard cells into Liberty and models the delay of long loaded links between them. Every number that it writes comes from its own ngspice runs on netlists that it extracts from the kit's layouts with Magic. The first corner is tt_025C_1v80 of sky130A with sky130_fd_sc_hd, on six cells: clkinv_4, buf_8, nand3_2, a22oi_1, mux2_4 and ebufn_2.
 
 ## Quick start
 
@@ -29,7 +29,7 @@ The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Python dep
 
 ## Commands
 
-    eclink extract sky130_fd_sc_hd__clkinv_4 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__nand3_2
+    eclink extract clkinv_4 buf_8 nand3_2 a22oi_1 mux2_4 ebufn_2
     eclink char --corner tt_025C_1v80 -o build/cells
 
 `extract` runs Magic in batch mode once for each cell, in its own folder under `build/run/extract/`, and writes `build/extracted/CELL.spice` with the kit's port order and every device and coupling capacitance. `char` reads the header of the kit Liberty of the corner (units, thresholds, slew derate, operating conditions, voltage_map) and the cell attributes (function, pg_pin groups), simulates the delay and transition tables and the pin capacitances, and writes one Liberty file a cell. It never reads a table value of the kit.
@@ -47,6 +47,12 @@ One ngspice process serves one job: a cell, an arc, a side state and a group of 
 | Transition | output 20% to 80% time, divided by the slew derate |
 | Pin capacitance | charge delivered by the input source over the swing, rise and fall, at 0.1 ns with the output unloaded |
 | Table value of an arc | the slowest side state at each grid point |
+| three_state_enable | control input threshold to output threshold, the output starting high impedance at the other rail (it floats at the operating point, is pulled there through 5 kohm and is released 0.3 ns before the edge) |
+| three_state_disable | control input threshold to the output moving 10% of the swing away from its driven level, with 10 kohm from the output to the other rail beside the load |
+| three_state_disable transition | the output between the slew thresholds of its way from the driven level to the other rail, under the same pull |
+| Three-state output capacitance | charge over swing at the output with the driver off |
+
+Arcs come from the function strings of the kit Liberty. For each input, every side-input vector that makes the output sensitive is simulated, so a22oi_1 has three side states an input and the select of mux2_4 has two (non_unate). The definitions of the three-state measurements are also written into the comment of the cell. signoff does not simulate three_state_disable entries, so the project checks those tables itself (`eclink.char.check`), on and between grid points, against 5% or 2 ps, and `signoff/pending` keeps the item open with a row whose reason starts with 'tool:'.
 
 The index grids are committed in `grids/tt_025C_1v80/CELL.json`. An ordinary run simulates that grid and the centre of every grid rectangle, and a centre whose interpolated value misses 5% or 2 ps fails the cell. `eclink char --refine` starts from the kit's index values, simulates every midpoint along both axes and at the centres, and splits each interval whose midpoint misses half that bound, for at most three passes and 16 values an index. You commit the grids that it writes.
 
