@@ -7,7 +7,7 @@ CORNER := tt_025C_1v80
 CELLS := clkinv_4 buf_8 nand3_2 a22oi_1 mux2_4 ebufn_2
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup lib extract char refine test pytest signoff pending bench clean
+.PHONY: all setup lib extract char libraries refine test pytest scale-test signoff pending bench bench-liberty clean
 
 all: lib
 
@@ -20,14 +20,20 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-# Extract and characterise the sample cells at tt
-lib: setup extract char
+# Extract and characterise the sample cells at tt, then write the library products
+lib: setup extract char libraries
 
 extract: setup
 	$(BIN)/eclink extract $(CELLS)
 
 char: setup
 	$(BIN)/eclink char --corner $(CORNER) -o build/cells -j $(JOBS)
+
+libraries: setup
+	mkdir -p build/lib
+	$(BIN)/eclink merge build/cells/*.lib -o build/lib/ecl_tt.lib
+	$(BIN)/eclink subset build/lib/ecl_tt.lib --cells clkinv_4,buf_8 -o build/lib/ecl_tt_subset.lib
+	$(BIN)/eclink scale build/lib/ecl_tt.lib --cap 1.05 -o build/lib/ecl_tt_cap105.lib
 
 # Developer run: refine the index grids and rewrite grids/
 refine: setup extract
@@ -39,6 +45,9 @@ test: lib pytest signoff pending
 pytest: setup
 	$(BIN)/python -m pytest -q -rA tests
 
+scale-test: setup
+	$(BIN)/python -m pytest -q tests/test_scale.py
+
 signoff:
 	signoff run signoff/eclink.toml
 
@@ -48,6 +57,9 @@ pending:
 
 bench: setup extract
 	$(BIN)/python scripts/bench.py --corner $(CORNER) -j $(JOBS) --cells $(shell echo $(CELLS) | tr ' ' ',')
+
+bench-liberty: setup
+	$(BIN)/python scripts/bench_liberty.py
 
 clean:
 	rm -rf build

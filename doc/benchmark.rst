@@ -99,3 +99,22 @@ The goal of 5% is missed by 0.27 points. The medians by cell and table, read fro
      - 5.21%
 
 The rising output of buf_8 is the largest contributor. Resistance extraction is the later option for closing the goal, and it is chosen only by a measured median.
+
+Liberty reader
+--------------
+
+Run: ``scripts/bench_liberty.py`` (``make bench-liberty``) under ``taskset -c 7``, one run that reads the kit's sky130_fd_sc_hd tt_025C_1v80 Liberty (12.8 MB, 173157 lines, 428 cells) with eclink's reader, writes it back, checks that the written text equals the source, and reads the same text with liberty-parser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - eclink parse
+     - 1.41 s
+   * - eclink write
+     - 0.15 s
+   * - liberty-parser parse
+     - 6.91 s
+   * - liberty-parser over eclink parse
+     - 4.89

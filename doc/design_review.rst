@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who read only the stat
      - The kit names every delay template del_1_7_7 while the load ranges differ by cell, so per-cell templates with refined indices break merge.
      - high
      - One placeholder template a table size (del_1_ROWS_COLUMNS, index values 1, 2, 3 and so on) and index_1 and index_2 on every table. Merge compares templates by name, variables and size.
-     - Fixed in the writer: ``tests/test_products.py`` checks every table of the fresh libraries against its template. The merge half stays open with ``brief:command:merge``.
+     - Fixed. ``tests/test_products.py`` checks every table of the fresh libraries against its template. ``tests/test_edit.py`` merges clkinv_4 with buf_8 (other grids and template sizes) and fails a same-named template of another size. CI merges the six cells into the library that signoff judges.
    * - R6
      - ebufn_2 with A high and 10 fF stays at 1.8 V after TE_B rises, so a 10% disable measure never triggers.
      - high
@@ -45,8 +45,8 @@ The plan was reviewed before any design work by reviewers who read only the stat
    * - R7
      - 0.0185589123 scaled by 0.5 and back gives 0.0185589124, and a typed 0.9523809524 for 1/1.05 turns 5 into 5.0000000001.
      - medium
-     - Exact K in rational arithmetic, extra decimals where K is below 1, and round trips compared by value.
-     - Open. ``eclink scale`` is not built yet (``brief:command:scale``). See S1, which shows that this fix is not enough.
+     - Exact K in rational arithmetic on the decimal text of each value, and round trips compared by value. The decimals rule of the plan was replaced (see S1).
+     - Fixed. ``tests/test_scale.py`` at K = 1.05, 0.5 and 1/1.05 as a ratio in both orders, and a rounded reciprocal (0.952381) that must be reported as not the inverse. The ``[[fault]]`` entry with ``tests/faults/halve_scale_factor.patch`` must make that test fail.
    * - R8
      - The swapped-wire fault moves equation (1) by 9.3 ps (4.4%) on the example link, inside the accuracy bound.
      - medium
@@ -60,8 +60,8 @@ The plan was reviewed before any design work by reviewers who read only the stat
    * - S1
      - Extra decimals only where K is below 1 cannot restore 1.01 after ``--cap 1.05`` (1.0605 is printed as 1.06, and 1.06 / 1.05 rounds to 1.0095). K = 1/3 fails in the other order (0.01, 0.0033, 0.0099). The named test value K = 0.5 always gives a finite decimal and hides the fault.
      - medium
-     - Not built yet. The rule that ``eclink scale`` must keep: print the exact product where its decimal is finite, otherwise add guard digits and record the source decimals in the file so that the inverse scale rounds back to them. Test K = 1.05 and K = 1/3 in both orders.
-     - Open with ``brief:command:scale``, whose reason states this rule.
+     - An exact product with a finite decimal is printed in full. Otherwise it is rounded with guard decimals, and every scale step is recorded in a comment of the library with the decimals it added. When the factors of a unit multiply to exactly 1, each value is rounded back to the decimals it had before the history began.
+     - Fixed. ``tests/test_scale.py`` runs 1.01 with 1.05 and 0.01 with 1/3 in both orders, and the committed cell libraries at 1.05, 0.5 and 1/1.05, equal by value and by text.
    * - S2
      - CI ran pytest before the products existed, so no step judged the fresh libraries, links and rings. Only the committed samples were tested.
      - medium

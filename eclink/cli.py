@@ -68,5 +68,56 @@ def char(corner, out_dir, cells, kit_name, netlists, grids, jobs, refine, run_di
         sys.exit(1)
 
 
+@main.command()
+@click.argument("libraries", nargs=-1, required=True)
+@click.option("-o", "--out", "out_path", required=True, help="merged Liberty file")
+@click.option("--name", default=None, help="library name (default: that of the first input)")
+def merge(libraries, out_path, name):
+    """Merge Liberty files with equal headers into one library."""
+    from .liberty.edit import merge_files
+
+    click.echo(merge_files(libraries, out_path, name=name))
+
+
+@main.command()
+@click.argument("library")
+@click.option("--cells", required=True, help="comma-separated cells; short names take the library prefix")
+@click.option("-o", "--out", "out_path", default=None, help="output file (default: standard output)")
+def subset(library, cells, out_path):
+    """Keep the header and the named cells of a library."""
+    from .liberty.edit import subset_file
+
+    text, summary = subset_file(library, cells.split(","), out_path)
+    if out_path is None:
+        click.echo(text, nl=False)
+    else:
+        click.echo(summary)
+
+
+@main.command()
+@click.argument("library")
+@click.option("--cap", default=None, help="capacitance factor, a decimal or a ratio such as 1/1.05")
+@click.option("--time", "time_factor", default=None, help="time factor")
+@click.option("--res", default=None, help="resistance factor")
+@click.option("-o", "--out", "out_path", required=True)
+def scale(library, cap, time_factor, res, out_path):
+    """Scale every value and index of a unit by an exact factor."""
+    from .liberty.scale import scale_file
+
+    click.echo(scale_file(library, out_path, cap=cap, time=time_factor, res=res))
+
+
+@main.command()
+@click.argument("first")
+@click.argument("second")
+@click.option("--hist", is_flag=True, help="also write histograms as a PNG")
+@click.option("--png", default=None, help="PNG path for --hist (default: build/diff/FIRST_vs_SECOND.png, by file stem)")
+def diff(first, second, hist, png):
+    """Compare the tables of two Liberty files."""
+    from .liberty.diff import diff_files
+
+    click.echo(diff_files(first, second, hist=hist, png=png))
+
+
 if __name__ == "__main__":
     main()

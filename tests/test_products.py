@@ -178,3 +178,21 @@ def test_arcs_match_the_kit_arcs(libraries):
         written = arcs(library.group("cell", cell))
         print(f"products: {cell} arcs {sorted(written.items())}")
         assert written == arcs(shipped.cell(cell))
+
+
+def written_files():
+    """Every Liberty file that make lib writes; a missing one fails."""
+    files = [BUILT / f"{cell}.lib" for cell in signed_cells()]
+    files += [ROOT / "build" / "lib" / name for name in ("ecl_tt.lib", "ecl_tt_subset.lib", "ecl_tt_cap105.lib")]
+    return files
+
+
+@pytest.mark.parametrize("path", written_files(), ids=lambda path: path.name)
+def test_liberty_parser_reads_every_written_file(path):
+    from eclink.liberty.crosscheck import cross_check
+
+    assert path.exists(), f"{path} was not written by make lib"
+    counts, differences = cross_check(path)
+    print(f"products: liberty-parser on {path.name}: {counts}, {len(differences)} differences")
+    assert counts["tables"] > 0
+    assert differences == [], differences[:5]

@@ -1,0 +1,3 @@
+cell ("demo__inv_1") {
+    area : 3.75 ;
+}

@@ -25,7 +25,7 @@ The second builds the same products afresh, runs the tests on them and signs the
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`.
 
-The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Python dependencies (click, numpy, tqdm, pytest) come from PyPI through `pyproject.toml`. Every package named in the statement of work that this release uses is served, so no stand-in is used.
+The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Python dependencies (click, matplotlib, numpy, tqdm, pytest, liberty-parser) come from PyPI through `pyproject.toml`. Every package named in the statement of work that this release uses is served, so no stand-in is used.
 
 ## Commands
 
@@ -56,9 +56,27 @@ Arcs come from the function strings of the kit Liberty. For each input, every si
 
 The index grids are committed in `grids/tt_025C_1v80/CELL.json`. An ordinary run simulates that grid and the centre of every grid rectangle, and a centre whose interpolated value misses 5% or 2 ps fails the cell. `eclink char --refine` starts from the kit's index values, simulates every midpoint along both axes and at the centres, and splits each interval whose midpoint misses half that bound, for at most three passes and 16 values an index. You commit the grids that it writes.
 
+## Liberty library
+
+eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`), which keeps every group, attribute and comment in order and every number as its source text, so a file that is read and written again is unchanged to the last byte. A file that does not parse ends the command with an error that names the file and line.
+
+    eclink merge build/cells/*.lib -o build/lib/ecl_tt.lib
+    eclink subset build/lib/ecl_tt.lib --cells clkinv_4,buf_8 -o build/lib/ecl_tt_subset.lib
+    eclink scale build/lib/ecl_tt.lib --cap 1.05 -o build/lib/ecl_tt_cap105.lib
+    eclink diff build/lib/ecl_tt.lib other.lib --hist
+
+| Command | What it does |
+|---|---|
+| `merge` | Joins libraries whose timing header is equal (units, thresholds, slew derate, nominal conditions, operating conditions, voltage maps). Templates are compared by name, variables and size. A header attribute that differs, a template of the same name and another shape, or a cell that appears twice ends the command with an error that names it. |
+| `subset` | Keeps the header and the named cells. Short names take the library prefix. |
+| `scale` | Multiplies every value and index of a unit by an exact factor (see Scaling). |
+| `diff` | Matches cells, pins, arcs and tables by name, interpolates where the grids differ, and prints for each table type the median, mean and worst relative error with a text histogram. `--hist` also writes the histograms as a PNG under `build/diff/`. A cell, pin, arc or table in one file only is listed. |
+
+`make lib` merges the characterised cells into `build/lib/ecl_tt.lib`, which signoff judges, and writes a subset and a scaled copy beside it. The tests read every one of these files and the per-cell files a second time with liberty-parser from PyPI and compare cells, pins, arcs, capacitances and every table number with eclink's own reading. `lib/ecl_tt.lib` is committed as the sample of the merged library.
+
 ## Sign-off and open items
 
-`signoff/eclink.toml` includes the locked `signoff/eclink.limits.toml` and adds the fresh libraries in `build/cells/`, the cells, the extracted netlists and a `[[rebuilt]]` entry that holds the committed `lib/cells/*.lib` to the fresh build. `signoff/pending` lists every part of the statement of work that is not built yet, one row each with its reason. A test fails when a row names an accuracy check, because an accuracy miss must fail CI instead.
+`signoff/eclink.toml` includes the locked `signoff/eclink.limits.toml` and adds the fresh merged library `build/lib/ecl_tt.lib`, the cells, the extracted netlists, `[[rebuilt]]` entries that hold the committed `lib/cells/*.lib` and `lib/ecl_tt.lib` to the fresh build, and a `[[fault]]` for the planted bug of the statement of work (`tests/faults/halve_scale_factor.patch`, which must make `make scale-test` fail). `signoff/pending` lists every part of the statement of work that is not built yet, one row each with its reason. A test fails when a row names an accuracy check, because an accuracy miss must fail CI instead.
 
 ## Layout
 
@@ -66,8 +84,30 @@ The index grids are committed in `grids/tt_025C_1v80/CELL.json`. An ordinary run
 |---|---|
 | `eclink/` | the package: `kit.py`, `spice.py`, `extract/`, `char/` (deck templates in `char/decks/`), `liberty/` |
 | `grids/` | committed index grids |
-| `lib/cells/` | committed Liberty samples, one a cell |
+| `lib/` | committed Liberty samples: `ecl_tt.lib` (merged) and `cells/`, one a cell |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
 | `doc/` | design review table, benchmark and kit median |
-| `scripts/` | `bench.py` (`make bench`) |
+| `scripts/` | `bench.py` (`make bench`) and `bench_liberty.py` (`make bench-liberty`) |
+
+## Scaling
+
+`eclink scale` multiplies every value of a unit in a library by an exact factor and writes the result to a new file:
+
+    eclink scale lib/cells/sky130_fd_sc_hd__buf_8.lib --cap 1.05 --time 1/1.05 -o build/buf_8_scaled.lib
+
+A factor is a decimal (`1.05`) or a ratio of decimals (`1/1.05`), and it must be above zero. It is applied in rational arithmetic to the decimal text of each value, so no binary rounding takes place. The header units do not change.
+
+| Option | Values scaled |
+|---|---|
+| `--cap` | pin `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_capacitance`, `min_capacitance`, and each table index whose template variable is a capacitance (`total_output_net_capacitance`) |
+| `--time` | delay, transition and constraint table values, `max_transition`, `default_max_transition`, and each table index whose template variable is a time (`input_net_transition`, `related_pin_transition`, `constrained_pin_transition`) |
+| `--res` | resistance attributes such as `pulling_resistance` |
+
+The unit of a table index is taken from the `variable_N` of the table's template. A variable, a table kind or a template that eclink does not know ends the command with an error that names it. The placeholder indices of the templates (1, 2, 3) are left as they are.
+
+When the exact product has a finite decimal expansion, it is written in full with the decimals of the source value plus those that the factor adds (1.01 scaled by 1.05 is written 1.0605). A factor such as 1/3 or 1/1.05 gives products without a finite expansion. These are rounded to nearest, with enough extra decimals that the error stays below a hundredth of a unit in the last source decimal once the inverse factor is applied (0.01 scaled by 1/3 is written 0.00333).
+
+Every step is recorded as a comment at the top of the library group, for example `/* eclink scale cap 21/20, 2 more decimals */`. When the product of the factors of a unit comes back to exactly 1, each value of that unit is rounded to its current decimals less the decimals that the history added, and the comments of that unit are removed. A file scaled by K and then by 1/K, in either order, is therefore the source again, by value and by text for the files that eclink writes. You must give the inverse exactly. A rounded reciprocal such as 0.952381 after 1.05 does not cancel the history, and the values stay scaled. A file that was edited after scaling, so that a value has fewer decimals than the history added, cannot be restored and is refused.
+
+`eclink.liberty.scale.round_trip_restores(source, scaled_back)` compares two libraries value by value and returns the places where they differ, so an empty list means that the round trip restored the source.
