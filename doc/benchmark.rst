@@ -39,40 +39,47 @@ Per point this is 0.99 s of CPU time. The reference figure of the plan, 0.46 s a
 CI on two cores
 ---------------
 
-Run: ``.ci/run`` on a clean clone of main (commit d22a831) with ``HOME`` empty and ``CI=true``, under ``taskset -c 0,1``.
+Run: ``.ci/run`` on a clean clone of main (commit cdf8007, six cells) with ``HOME`` empty and ``CI=true``, under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
+     - Count
      - Time
-   * - ``eclink char`` (8 jobs, 1216 points, 2 cores)
-     - 609 s
+   * - Delay jobs on the committed grids (``eclink char``, 2 cores)
+     - 27 cell-arc-states in 86 jobs, 4518 points
+     - 1163 s
+   * - pytest
+     - 168 tests
+     - 44 s
    * - Whole ``make test`` (set-up, extraction, characterisation, pytest, signoff)
-     - 651 s
+     - 
+     - 1227 s
    * - Whole ``.ci/run``
-     - 654 s
+     - 
+     - 1230 s
 
-The limit for CI is 60 minutes on two cores.
+The limit for CI is 60 minutes on two cores. The earlier three-cell run (commit d22a831) took 609 s for 1216 points in 8 jobs, so the point cost on two cores is about 0.26 s of wall time, or 0.5 s of CPU time.
 
-Kit median
-----------
+Kit median and arc errors
+-------------------------
 
-Run: ``signoff run signoff/eclink.toml`` in the same CI run, figure ``kit_median_error_tt_025C_1v80_extracted_pct`` of its ``report.json``. The bound is 10% for extracted netlists, with a goal of 5%.
+Run: ``signoff run signoff/eclink.toml`` in the same six-cell CI run, figure ``kit_median_error_tt_025C_1v80_extracted_pct`` of its ``report.json``, and the 112 delay and slew items of its arcs check. The bound on the kit median is 10% for extracted netlists, with a goal of 5%. The bound on an arc is 5% or 2 ps, whichever is larger, against the slowest side state that signoff simulates.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Netlists
-     - Compared points
-     - Median error
-   * - tt_025C_1v80
-     - C-only extraction by Magic
-     - 2652
-     - 5.27%
+   * - Figure
+     - Value
+   * - Kit median, six cells, C-only extraction by Magic
+     - 5.21%
+   * - Worst arc item against its bound
+     - 0.43 of the bound: mux2_4 A0 to X fall slew at 23 ps and 52 fF, table 122.12 ps against 124.79 ps (2.14%)
+   * - Worst arc item in percent
+     - 2.14% (the same item)
 
-The goal of 5% is missed by 0.27 points. The medians by cell and table, read from signoff's ``models/reference.tt_025C_1v80.csv`` of the same run, show where the distance lies:
+The goal of 5% for the kit median is missed by 0.21 points. The three-cell run of commit d22a831 gave 5.27% on 2652 points, and its medians by cell and table show where the distance lies:
 
 .. list-table::
    :header-rows: 1

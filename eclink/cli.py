@@ -119,5 +119,28 @@ def diff(first, second, hist, png):
     click.echo(diff_files(first, second, hist=hist, png=png))
 
 
+@main.command()
+@click.argument("library")
+@click.option("--cell", required=True, help="cell, short or full name")
+@click.option("--arc", "arc_name", required=True, help="RELATED:PIN, for example A:X")
+@click.option("--load", default=None, help="load: pF, or with a SPICE suffix (93f)")
+@click.option("--slew", default=None, help="input slew: ns, or with a SPICE suffix (100p); default 0.1 ns")
+@click.option("--csm", is_flag=True, help="build the current-source driver from a held-output ngspice run")
+@click.option("--kit", "kit_name", default="sky130A", show_default=True)
+@click.option("--netlists", default="build/extracted", show_default=True)
+@click.option("--run-dir", default="build/run", show_default=True)
+def driver(library, cell, arc_name, load, slew, csm, kit_name, netlists, run_dir):
+    """Fit Rdr and Cdr to an arc's delay table, or build its current-source driver."""
+    kit = Kit(kit_name)
+    if csm:
+        from .link.csm import csm_command
+
+        click.echo(csm_command(library, kit, cell, arc_name, slew=slew, load=load, netlist_dir=netlists, run_root=run_dir))
+    else:
+        from .link.driver import driver_command
+
+        click.echo(driver_command(library, kit, cell, arc_name, load=load, slew=slew))
+
+
 if __name__ == "__main__":
     main()

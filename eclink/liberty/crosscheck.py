@@ -66,12 +66,11 @@ def _parser_summary(path):
                     tables = timing.get_groups(kind)
                     if not tables:
                         continue
+                    present = {attribute.name for attribute in tables[0].attributes}
                     for name in ARRAYS:
-                        try:
+                        if name in present:
                             array = tables[0].get_array(name)
-                        except Exception:
-                            continue
-                        summary[key + (kind, name)] = [list(map(float, row)) for row in array]
+                            summary[key + (kind, name)] = [list(map(float, row)) for row in array]
     return summary
 
 

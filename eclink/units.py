@@ -1,0 +1,37 @@
+# SPICE numbers and library units
+
+import re
+
+from .errors import EclinkError
+
+SUFFIXES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
+
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)$", re.IGNORECASE)
+
+
+def spice_number(text, unit=""):
+    """Value in SI units of a SPICE number such as 93f, 400u, 1.5meg or 0.1n.
+
+    A trailing unit name (93fF, 400um) is allowed when it is the given unit.
+    """
+    match = NUMBER.match(str(text).strip())
+    if not match:
+        raise EclinkError(f"{text!r} is not a number with an optional SPICE suffix")
+    value, suffix, rest = match.groups()
+    if rest and rest.lower() != unit.lower():
+        raise EclinkError(f"{text!r}: unexpected unit {rest!r}")
+    return float(value) * (SUFFIXES[suffix.lower()] if suffix else 1.0)
+
+
+def library_value(text, scale, unit=""):
+    """A value in library units: a plain number is taken as it is, a suffixed one is converted.
+
+    scale is the size of the library unit in SI units (1e-12 for pF, 1e-9 for ns).
+    """
+    plain = str(text).strip()
+    try:
+        return float(plain)
+    except ValueError:
+        return spice_number(plain, unit) / scale
