@@ -142,5 +142,29 @@ def driver(library, cell, arc_name, load, slew, csm, kit_name, netlists, run_dir
         click.echo(driver_command(library, kit, cell, arc_name, load=load, slew=slew))
 
 
+@main.command()
+@click.option("--driver", "driver_cell", required=True, help="driver cell, for example buf_8")
+@click.option("--arc", "arc_name", default=None, help="driver arc RELATED:PIN (default: the cell's first input to its output)")
+@click.option("--tx", required=True, help="driver-side wire LAYER:LENGTH[:WIDTH], for example met2:400u")
+@click.option("--lump", required=True, help="lumped capacitance, for example 50f")
+@click.option("--rx", required=True, help="receiver-side wire LAYER:LENGTH[:WIDTH]")
+@click.option("--load", "load_pin", required=True, help="receiver CELL:PIN, for example nand3_2:A")
+@click.option("--slew", default="0.1", show_default=True, help="input slew: ns, or with a SPICE suffix")
+@click.option("--lib", "library", default="build/lib/ecl_tt.lib", show_default=True)
+@click.option("--spef", default=None, help="write the link as SPEF to this file")
+@click.option("--deck", "deck_dir", default=None, help="also run the 20-segment ngspice deck in this folder")
+@click.option("--kit", "kit_name", default="sky130A", show_default=True)
+@click.option("--netlists", default="build/extracted", show_default=True)
+def link(driver_cell, arc_name, tx, lump, rx, load_pin, slew, library, spef, deck_dir, kit_name, netlists):
+    """Delay of a driver, wire, lump, wire and receiver link."""
+    from .link.report import link_command
+
+    kit = Kit(kit_name)
+    click.echo(link_command(
+        kit, library, driver_cell, arc_name, tx, lump, rx, load_pin, slew,
+        spef=spef, deck_dir=deck_dir, netlist_dir=netlists,
+    ))
+
+
 if __name__ == "__main__":
     main()

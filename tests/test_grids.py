@@ -5,7 +5,8 @@ import json
 import pytest
 
 from eclink.char import grids
-from eclink.char.grids import Bound, GridError, bilinear, check_midpoints, error_ratios, split
+from eclink.bounds import Bound
+from eclink.char.grids import GridError, bilinear, check_midpoints, error_ratios, split
 
 BOUND = Bound(percent=5.0, picoseconds=2.0)
 

@@ -7,10 +7,10 @@ from ..errors import EclinkError
 from ..liberty import parse_file, table_from_group
 from ..spice import DECK_DIR, fill_template, run_deck
 from .arcs import three_state_arcs
-from .grids import Bound
+from ..bounds import TABLE
 from .jobs import DISABLE_SHARE, PULL_OHMS, POWER_NODES, format_number
 
-BOUND = Bound(percent=5.0, picoseconds=2.0)
+BOUND = TABLE
 
 
 class CheckError(EclinkError):

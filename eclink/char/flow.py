@@ -11,6 +11,7 @@ from pathlib import Path
 
 from tqdm import tqdm
 
+from .. import bounds
 from ..errors import EclinkError
 from ..kit import Corner
 from . import grids as grid_rules
@@ -28,7 +29,7 @@ MIN_ROWS = 4
 MAX_ROWS = 8
 
 # Accuracy bound that the tables must hold between grid points
-BOUND = grid_rules.Bound(percent=5.0, picoseconds=2.0)
+BOUND = bounds.TABLE
 
 
 @dataclass

@@ -1,7 +1,6 @@
 # Index grids and their refinement
 
 import json
-from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import EclinkError
@@ -18,15 +17,6 @@ REFINE_SHARE = 0.5
 
 class GridError(EclinkError):
     pass
-
-
-@dataclass(frozen=True)
-class Bound:
-    percent: float
-    picoseconds: float
-
-    def allowed(self, reference_ns, share=1.0):
-        return share * max(self.percent / 100.0 * abs(reference_ns), self.picoseconds / 1000.0)
 
 
 def point_key(value):

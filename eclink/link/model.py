@@ -1,0 +1,121 @@
+# Link description and its RC network
+
+from dataclasses import dataclass, field
+
+from ..errors import EclinkError
+from ..units import spice_number
+from .solver import RCNetwork
+from .tech import layer
+
+# Pi segments a wire, in the solver, the SPEF and the ngspice deck
+SEGMENTS = 20
+
+DRIVER_NODE = "drv"
+JUNCTION_NODE = "j"
+RECEIVER_NODE = "rcv"
+
+
+class LinkError(EclinkError):
+    pass
+
+
+@dataclass(frozen=True)
+class Wire:
+    layer: str
+    length_um: float
+    width_um: float
+    ohms_per_um: float
+    farads_per_um: float
+
+    @property
+    def resistance(self):
+        return self.ohms_per_um * self.length_um
+
+    @property
+    def capacitance(self):
+        return self.farads_per_um * self.length_um
+
+    def text(self):
+        return f"{self.layer}:{self.length_um:g}u:{self.width_um:g}u"
+
+
+@dataclass(frozen=True)
+class Link:
+    driver: str
+    arc: str
+    tx: Wire
+    lump_f: float
+    rx: Wire
+    receiver: str
+    receiver_pin: str
+    slew_ns: float = 0.1
+    tied: dict = field(default_factory=dict, compare=False)
+
+    @property
+    def wire_resistance(self):
+        return self.tx.resistance + self.rx.resistance
+
+    @property
+    def total_capacitance(self):
+        """Wire and lump capacitance, without the receiver pin, in F."""
+        return self.tx.capacitance + self.rx.capacitance + self.lump_f
+
+
+def parse_wire(text, tlef):
+    """LAYER:LENGTH[:WIDTH], lengths in metres with SPICE suffixes (met2:400u, met2:400u:0.28u)."""
+    parts = str(text).strip().split(":")
+    if len(parts) not in (2, 3) or not parts[0]:
+        raise LinkError(f"wire {text!r} is not LAYER:LENGTH or LAYER:LENGTH:WIDTH")
+    routing = layer(tlef, parts[0])
+    try:
+        length_um = spice_number(parts[1], "m") * 1e6
+        width_um = spice_number(parts[2], "m") * 1e6 if len(parts) == 3 else routing.width_um
+    except EclinkError as error:
+        raise LinkError(f"wire {text!r}: {error}") from None
+    if length_um < 0:
+        raise LinkError(f"wire {text!r}: the length is negative")
+    if width_um < routing.width_um * (1 - 1e-9):
+        raise LinkError(f"wire {text!r}: {width_um:g} um is below the minimum width {routing.width_um:g} um")
+    return Wire(parts[0], length_um, width_um, routing.resistance(width_um), routing.capacitance(width_um))
+
+
+def no_wire(tlef, name="met2"):
+    return parse_wire(f"{name}:0u", tlef)
+
+
+def parse_lump(text):
+    value = spice_number(text, "F")
+    if value < 0:
+        raise LinkError(f"lump {text!r} is negative")
+    return value
+
+
+def add_wire(network, wire, start, end, segments=SEGMENTS, prefix="w"):
+    """Pi segments of one wire from start to end; returns the inner node names."""
+    if wire.length_um == 0:
+        return []
+    nodes = [start] + [f"{prefix}{index}" for index in range(1, segments)] + [end]
+    resistance = wire.resistance / segments
+    capacitance = wire.capacitance / segments
+    for index in range(segments):
+        network.add_resistor(nodes[index], nodes[index + 1], resistance)
+        network.add_capacitor(nodes[index], capacitance / 2)
+        network.add_capacitor(nodes[index + 1], capacitance / 2)
+    return nodes[1:-1]
+
+
+def link_network(link, receiver_cap_f, segments=SEGMENTS):
+    """The link as an RC network: returns the network and the receiver node name.
+
+    A wire of zero length joins its two ends, so the lump then sits on the
+    driver or the receiver node.
+    """
+    network = RCNetwork()
+    junction = JUNCTION_NODE if link.tx.length_um > 0 else DRIVER_NODE
+    receiver = RECEIVER_NODE if link.rx.length_um > 0 else junction
+    add_wire(network, link.tx, DRIVER_NODE, junction, segments, prefix="tx")
+    add_wire(network, link.rx, junction, receiver, segments, prefix="rx")
+    network.add_capacitor(junction, link.lump_f)
+    network.add_capacitor(receiver, receiver_cap_f)
+    network.add_capacitor(DRIVER_NODE, 0.0)
+    return network, receiver

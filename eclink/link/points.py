@@ -1,0 +1,154 @@
+# Link points and their gates
+
+import csv
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import bounds
+from ..errors import EclinkError
+from .equation import wire_resistance_ratio
+from .model import Link, parse_lump, parse_wire
+
+FIELDS = ["set", "name", "driver", "arc", "tx", "lump", "rx", "load", "slew_ns"]
+SETS = ("fit", "unseen")
+
+
+class PointsError(EclinkError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    set: str
+    name: str
+    link: Link
+
+
+def read_points(path, kit):
+    """Link points from a CSV file; a garbled row is an error naming its line."""
+    path = Path(path)
+    if not path.exists():
+        raise PointsError(f"{path} does not exist")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != FIELDS:
+            raise PointsError(f"{path}: the header is {reader.fieldnames}, not {FIELDS}")
+        points = []
+        for number, row in enumerate(reader, start=2):
+            if None in row or any(value is None or not value.strip() for value in row.values()):
+                raise PointsError(f"{path}:{number}: the row does not have {len(FIELDS)} filled fields")
+            if row["set"] not in SETS:
+                raise PointsError(f"{path}:{number}: set {row['set']!r} is neither fit nor unseen")
+            if ":" not in row["load"]:
+                raise PointsError(f"{path}:{number}: load {row['load']!r} is not CELL:PIN")
+            receiver, receiver_pin = row["load"].split(":", 1)
+            try:
+                slew = float(row["slew_ns"])
+                link = Link(
+                    kit.full_name(row["driver"]), row["arc"], parse_wire(row["tx"], kit.tlef), parse_lump(row["lump"]),
+                    parse_wire(row["rx"], kit.tlef), kit.full_name(receiver), receiver_pin, slew,
+                )
+            except (EclinkError, ValueError) as error:
+                raise PointsError(f"{path}:{number}: {error}") from None
+            if not slew > 0:
+                raise PointsError(f"{path}:{number}: slew {slew} ns is not positive")
+            points.append(Point(row["set"], row["name"], link))
+    names = [point.name for point in points]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise PointsError(f"{path}: names used twice: {', '.join(repeated)}")
+    if not points:
+        raise PointsError(f"{path} holds no point")
+    return points
+
+
+@dataclass(frozen=True)
+class Result:
+    point: Point
+    edge: str
+    deck: float
+    csm: float
+    equation: float
+    ratio: float
+
+    @property
+    def csm_error(self):
+        return (self.csm - self.deck) / self.deck
+
+    @property
+    def equation_error(self):
+        return (self.equation - self.deck) / self.deck
+
+    @property
+    def in_class(self):
+        return self.ratio <= bounds.EQUATION_CLASS_RATIO
+
+    def csm_ratio(self, bound=bounds.LINK):
+        """Error over its allowed error; above 1 misses the bound."""
+        return abs(self.csm - self.deck) * 1e9 / bound.allowed(self.deck * 1e9)
+
+    def equation_ratio(self, bound=bounds.EQUATION_CLASS):
+        return abs(self.equation - self.deck) * 1e9 / bound.allowed(self.deck * 1e9)
+
+
+def worst(results, measure):
+    """The result with the largest measure(result); an empty list is an error."""
+    if not results:
+        raise PointsError("no result to pick the worst from")
+    return max(results, key=measure)
+
+
+def link_gate_misses(results, bound=bounds.LINK):
+    return [result for result in results if result.point.set == "unseen" and result.csm_ratio(bound) > 1.0]
+
+
+def equation_class_misses(results, bound=bounds.EQUATION_CLASS):
+    return [
+        result for result in results
+        if result.point.set == "unseen" and result.in_class and result.equation_ratio(bound) > 1.0
+    ]
+
+
+def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None, deck=None, csm=None):
+    """Deck, current-source and equation (1) delays of every point, rise and fall.
+
+    The three evaluators are passed in so that a test can stand in for one.
+    """
+    run_root = Path(run_root)
+
+    def one(point):
+        decks = deck(point.link, kit, library, run_root / point.name)
+        rows = []
+        for edge in ("rise", "fall"):
+            result = equation(point.link, library, edge)
+            rows.append(Result(
+                point, edge, decks[edge], csm(point.link, library, cache, edge), result.total,
+                wire_resistance_ratio(point.link, result.rdr_kohm),
+            ))
+        return rows
+
+    # Take the held-output runs first, one a driver and slew, then run the decks in parallel
+    for point in points:
+        cache.get(point.link.driver, point.link.arc, point.link.slew_ns)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = [row for rows in pool.map(one, points) for row in rows]
+    return results
+
+
+def write_results(results, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow([
+            "set", "name", "edge", "wire_r_over_rdr", "deck_ps", "csm_ps", "csm_error_pct", "equation_ps",
+            "equation_error_pct", "equation_class",
+        ])
+        for result in results:
+            writer.writerow([
+                result.point.set, result.point.name, result.edge, f"{result.ratio:.3f}", f"{result.deck * 1e12:.2f}",
+                f"{result.csm * 1e12:.2f}", f"{100 * result.csm_error:+.2f}", f"{result.equation * 1e12:.2f}",
+                f"{100 * result.equation_error:+.2f}", "inside" if result.in_class else "outside",
+            ])
+    return path

@@ -1,0 +1,84 @@
+# eclink link command
+
+from pathlib import Path
+
+from .. import bounds
+from ..errors import EclinkError
+from ..kit import Corner
+from ..liberty import parse_file
+from ..units import library_value
+from .equation import evaluate, format_terms, wire_resistance_ratio
+from .evaluate import EDGES, DriverCache, csm_delay, receiver_capacitance
+from .model import Link, parse_lump, parse_wire
+
+
+def first_arc(library, cell):
+    """RELATED:PIN of the cell's first combinational timing arc."""
+    group = next((item for item in library.groups("cell") if item.name == cell), None)
+    if group is None:
+        raise EclinkError(f"driver cell {cell} is not in the library")
+    for pin in group.groups("pin"):
+        for timing in pin.groups("timing"):
+            if (timing.attr("timing_type") or "combinational") == "combinational":
+                return f"{timing.attr('related_pin')}:{pin.name}"
+    raise EclinkError(f"driver cell {cell} has no combinational arc")
+
+
+def build_link(kit, library, driver, arc, tx, lump, rx, load, slew):
+    if ":" not in load:
+        raise EclinkError(f"load {load!r} is not CELL:PIN")
+    receiver, pin = load.split(":", 1)
+    driver = kit.full_name(driver)
+    slew_ns = library_value(slew, 1e-9)
+    if not slew_ns > 0:
+        raise EclinkError(f"slew {slew!r} is not positive")
+    return Link(
+        driver, arc or first_arc(library, driver), parse_wire(tx, kit.tlef), parse_lump(lump),
+        parse_wire(rx, kit.tlef), kit.full_name(receiver), pin, slew_ns,
+    )
+
+
+def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=None, deck_dir=None,
+                 netlist_dir="build/extracted", run_root="build/run"):
+    library = parse_file(library_path)
+    link = build_link(kit, library, driver, arc, tx, lump, rx, load, slew)
+    lines = [
+        f"link: {link.driver} {link.arc}, tx {link.tx.text()}, lump {link.lump_f * 1e15:g} fF, "
+        f"rx {link.rx.text()}, receiver {link.receiver}:{link.receiver_pin}, slew {link.slew_ns:g} ns",
+        f"wire: tx {link.tx.resistance:.1f} ohm {link.tx.capacitance * 1e15:.2f} fF, "
+        f"rx {link.rx.resistance:.1f} ohm {link.rx.capacitance * 1e15:.2f} fF",
+    ]
+
+    # Evaluate equation (1) and mark its class
+    for edge in EDGES:
+        result = evaluate(link, library, edge)
+        ratio = wire_resistance_ratio(link, result.rdr_kohm)
+        inside = ratio <= bounds.EQUATION_CLASS_RATIO
+        lines.append(
+            f"equation (1) {edge}: {result.total * 1e12:.2f} ps, wire resistance {ratio:.2f} Rdr, "
+            + ("inside its class" if inside else
+               f"OUTSIDE its class (wire resistance above {bounds.EQUATION_CLASS_RATIO:g} Rdr), not for sign-off")
+        )
+        lines.append(format_terms(result))
+
+    # Solve the current-source delay, which is the judged one
+    cache = DriverCache(library_path, kit, netlist_dir=netlist_dir, run_root=run_root)
+    delays = {edge: csm_delay(link, library, cache, edge) for edge in EDGES}
+    for edge in EDGES:
+        lines.append(f"current-source delay {edge}: {delays[edge] * 1e12:.2f} ps")
+
+    if spef:
+        from .spef import write_spef
+
+        crx = receiver_capacitance(library, link.receiver, link.receiver_pin, "rise")
+        pin = link.arc.split(":", 1)[1]
+        lines.append(f"SPEF: {write_spef(link, crx, spef, driver_pin=pin)}")
+    if deck_dir:
+        from .deck import run_link_deck
+
+        corner = Corner.parse(library.attr("default_operating_conditions"))
+        simulated = run_link_deck(link, kit, library_path, corner, Path(deck_dir))
+        for edge in EDGES:
+            error = (delays[edge] - simulated[edge]) / simulated[edge]
+            lines.append(f"ngspice deck {edge}: {simulated[edge] * 1e12:.2f} ps (current-source delay {100 * error:+.2f}%)")
+    return "\n".join(lines)

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# Link points: deck, current-source delay and equation (1)
+
+import argparse
+import os
+from pathlib import Path
+
+from eclink.kit import Kit
+from eclink.liberty import parse_file
+from eclink.link.deck import run_link_deck
+from eclink.link.equation import evaluate
+from eclink.link.evaluate import DriverCache, csm_delay
+from eclink.link.points import evaluate_points, read_points, write_results
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run the link points of one set or both")
+    parser.add_argument("--points", default="tests/cases/link_points.csv")
+    parser.add_argument("--set", dest="chosen", choices=("fit", "unseen", "all"), default="all")
+    parser.add_argument("--lib", default="build/lib/ecl_tt.lib")
+    parser.add_argument("--out", default="build/link")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    arguments = parser.parse_args()
+
+    kit = Kit()
+    library = parse_file(arguments.lib)
+    points = [point for point in read_points(arguments.points, kit) if arguments.chosen in ("all", point.set)]
+    print(f"link points: {len(points)} points of set {arguments.chosen}, {arguments.jobs} jobs")
+    out = Path(arguments.out)
+    cache = DriverCache(arguments.lib, kit, run_root=out / "run")
+    corner = library.attr("default_operating_conditions")
+
+    def deck(link, kit, library_path, run_dir):
+        return run_link_deck(link, kit, library_path, corner, run_dir)
+
+    results = evaluate_points(
+        points, arguments.lib, kit, cache, out / "run", jobs=arguments.jobs,
+        equation=lambda link, library_path, edge: evaluate(link, library, edge),
+        deck=lambda link, kit, library_path, run_dir: deck(link, kit, arguments.lib, run_dir),
+        csm=lambda link, library_path, cache, edge: csm_delay(link, library, cache, edge),
+    )
+    path = write_results(results, out / f"points_{arguments.chosen}.csv")
+    print(path.read_text())
+
+
+if __name__ == "__main__":
+    main()
