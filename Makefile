@@ -7,7 +7,7 @@ CORNER := tt_025C_1v80
 CELLS := clkinv_4 buf_8 nand3_2 a22oi_1 mux2_4 ebufn_2
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup lib extract char libraries refine test pytest scale-test signoff pending bench bench-liberty clean
+.PHONY: all setup lib extract char libraries refine test pytest scale-test equation-test signoff pending bench bench-liberty clean
 
 all: lib
 
@@ -47,6 +47,9 @@ pytest: setup
 
 scale-test: setup
 	$(BIN)/python -m pytest -q tests/test_scale.py
+
+equation-test: setup
+	$(BIN)/python -m pytest -q tests/test_equation.py
 
 signoff:
 	signoff run signoff/eclink.toml

@@ -15,8 +15,8 @@ The plan was reviewed before any design work by reviewers who read only the stat
    * - R1
      - A whole-row fit of 0.69 Rdr (Cdr + C) leaves 16% residual on the clkinv_4 fall row at 0.12 ns, so the ring load and the example link fall on refused rows.
      - high
-     - Fit over the grid loads that bracket the load, interpolate between slew rows and gate the residual in that window.
-     - Open. The driver model is not built yet (``brief:command:driver``).
+     - Fit over at least three grid loads around the load (C/3 to 3C), by least squares in relative error, blend Rdr and Cdr between the two slew rows, and refuse a window whose residual is over 5%.
+     - Fixed. ``tests/test_driver.py`` holds the driver term within 1% of the table at buf_8 with 93 fF at 0.1 ns and at clkinv_4 with 47 fF at its ring slew, and refuses a window just past 5%. Three clkinv_4 fall windows at 1.5 ns are refused (5.14% to 5.34%).
    * - R2
      - ``abc -liberty`` stops on the six-cell library, because none of its cells has a two-input function.
      - high
@@ -25,8 +25,8 @@ The plan was reviewed before any design work by reviewers who read only the stat
    * - R3
      - Equation (1) with a linear driver overestimates long resistive links by 10% to 14% (buf_8 into met2 1000 um, 100 fF, 1000 um).
      - high
-     - Judge the current-source driver into the RC network, and keep equation (1) printed with a class figure chosen on the fit set.
-     - Open. The link model is not built yet (``brief:command:link``).
+     - The judged link delay is the current-source driver (held-output current table and fitted Cout) in the link's RC network. Equation (1) is printed with its terms and a class chosen on the fit rows.
+     - Fixed for the judged delay: ``tests/test_link_gates.py`` holds every unseen link point within 5% or 2 ps of the 20-segment deck (worst +3.84%). Equation (1) still misses its class bound on the unseen rows (+11.66% at 0.72 Rdr) and stands in ``signoff/pending``.
    * - R4
      - Full re-simulation after refinement put CI at about 84 minutes on two cores.
      - high
@@ -50,8 +50,8 @@ The plan was reviewed before any design work by reviewers who read only the stat
    * - R8
      - The swapped-wire fault moves equation (1) by 9.3 ps (4.4%) on the example link, inside the accuracy bound.
      - medium
-     - The catching test compares the evaluator term by term with a hand calculation at met2 2000 um, 200 fF, met2 200 um and at one mixed-layer link.
-     - Open. The link evaluator is not built yet (``brief:fault:swap_link_wires``).
+     - The catching test compares the evaluator term by term with a hand calculation within 0.1% at met2 2000 um, 200 fF, met2 200 um (the swap moves the lump term by 222.8 ps) and at one mixed-layer link.
+     - Fixed. ``tests/test_equation.py``, and the ``[[fault]]`` entry with ``tests/faults/swap_link_wires.patch``, which signoff plants in a copy and which must make ``make equation-test`` fail.
    * - R9
      - The plan multiplied the measured output time by the slew derate, while the input rule divides.
      - low

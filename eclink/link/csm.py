@@ -29,6 +29,9 @@ TABLE_STEP = 1e-12
 # Held-output run length after the input ramp ends
 HOLD_TAIL_NS = 1.0
 
+# Longer tails to try, in turn, when a held output has not settled (mux2_4 needs more than 1 ns)
+LONGER_TAILS_NS = (2.0, 4.0)
+
 # Settling: over the last tenth of a run, every level's current moves less
 # than this share of the largest current in the table
 SETTLE_WINDOW = 0.1
@@ -589,6 +592,17 @@ class CsmResult:
     run_dir: Path
 
 
+def settled_run(setup, kit, slew_ns, run_dir, tail_ns=HOLD_TAIL_NS):
+    """A held-output run, repeated with the longer tails until every level settles."""
+    tails = [tail_ns] + [tail for tail in LONGER_TAILS_NS if tail > tail_ns]
+    for number, tail in enumerate(tails):
+        try:
+            return held_output_run(setup, kit, slew_ns, run_dir, tail_ns=tail)
+        except CsmError as error:
+            if "does not settle" not in str(error) or number == len(tails) - 1:
+                raise
+
+
 def build_driver(library, kit, cell, arc_name, slew_ns, load_pf=DEFAULT_LOAD_PF, netlist_dir="build/extracted",
                  run_root="build/run", table_dir="build/csm", tail_ns=HOLD_TAIL_NS):
     """Held-output run, Cout fit and stored tables of both edges of an arc."""
@@ -596,7 +610,7 @@ def build_driver(library, kit, cell, arc_name, slew_ns, load_pf=DEFAULT_LOAD_PF,
         raise CsmError(f"slew {slew_ns:g} ns is not positive")
     setup = arc_setup(library, kit, cell, arc_name, netlist_dir)
     run_dir = Path(run_root) / f"csm_{setup.short}_{setup.related}_{setup.pin}_{slew_ns:g}"
-    tables = held_output_run(setup, kit, slew_ns, run_dir, tail_ns=tail_ns)
+    tables = settled_run(setup, kit, slew_ns, run_dir, tail_ns=tail_ns)
 
     fits, paths = {}, {}
     for edge in EDGES:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from ..errors import EclinkError
 from ..liberty import parse_file
-from .csm import (CurrentSourceDriver, arc_setup, fit_cout, held_output_run, nearest_loads, output_share)
+from .csm import CurrentSourceDriver, arc_setup, fit_cout, nearest_loads, output_share, settled_run
 from .model import DRIVER_NODE, link_network
 from .solver import solve
 
@@ -47,7 +47,7 @@ class DriverCache:
         if key not in self.entries:
             setup = arc_setup(self.library, self.kit, cell, arc, self.netlist_dir)
             folder = self.run_root / f"link_csm_{setup.short}_{setup.related}_{setup.pin}_{slew_ns:g}"
-            self.entries[key] = (setup, held_output_run(setup, self.kit, slew_ns, folder))
+            self.entries[key] = (setup, settled_run(setup, self.kit, slew_ns, folder))
         return self.entries[key]
 
 

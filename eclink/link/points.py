@@ -128,10 +128,10 @@ def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None
             ))
         return rows
 
-    # Take the held-output runs first, one a driver and slew, then run the decks in parallel
-    for point in points:
-        cache.get(point.link.driver, point.link.arc, point.link.slew_ns)
+    # Take the held-output runs first, one a driver and slew, then run the decks, all in parallel
+    drivers = sorted({(point.link.driver, point.link.arc, point.link.slew_ns) for point in points})
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        list(pool.map(lambda key: cache.get(*key), drivers))
         results = [row for rows in pool.map(one, points) for row in rows]
     return results
 

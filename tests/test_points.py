@@ -1,0 +1,77 @@
+# Link point rules
+
+from pathlib import Path
+
+import pytest
+
+from eclink import bounds
+from eclink.kit import Kit
+from eclink.link.points import (Point, PointsError, Result, equation_class_misses, link_gate_misses, read_points,
+                                worst)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_committed_points_read():
+    points = read_points(CASES / "link_points.csv", Kit())
+    sets = {point.set for point in points}
+    print(f"points: {len(points)} link points")
+    assert sets == {"fit", "unseen"}
+    assert any(point.name == "statement_example" and point.set == "unseen" for point in points)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled.csv", "met9"),
+    ("bad_set.csv", "neither fit nor unseen"),
+    ("short_row.csv", "filled fields"),
+])
+def test_garbled_points_fail(name, message):
+    with pytest.raises(PointsError, match=message):
+        read_points(CASES / "points" / name, Kit())
+
+
+def test_missing_points_fail(tmp_path):
+    with pytest.raises(PointsError, match="does not exist"):
+        read_points(tmp_path / "none.csv", Kit())
+
+
+def result(deck_ps, csm_ps, equation_ps=None, ratio=0.5, chosen="unseen", name="x", edge="rise"):
+    point = Point(chosen, name, None)
+    equation_ps = csm_ps if equation_ps is None else equation_ps
+    return Result(point, edge, deck_ps * 1e-12, csm_ps * 1e-12, equation_ps * 1e-12, ratio)
+
+
+def test_link_bound_just_past_percentage():
+    print("points: 5% of 200 ps is 10 ps")
+    assert not link_gate_misses([result(200.0, 209.9)])
+    assert link_gate_misses([result(200.0, 210.1)])
+
+
+def test_link_bound_just_past_picosecond_floor():
+    assert not link_gate_misses([result(20.0, 21.9)])
+    assert link_gate_misses([result(20.0, 22.1)])
+
+
+def test_fit_rows_are_not_gated():
+    assert not link_gate_misses([result(200.0, 260.0, chosen="fit")])
+
+
+def test_equation_class_bound_inside_only():
+    inside = result(200.0, 200.0, 220.1, ratio=bounds.EQUATION_CLASS_RATIO)
+    outside = result(200.0, 200.0, 260.0, ratio=bounds.EQUATION_CLASS_RATIO * 1.001)
+    assert equation_class_misses([inside]) == [inside]
+    assert equation_class_misses([outside]) == []
+    assert not equation_class_misses([result(200.0, 200.0, 219.9, ratio=0.5)])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_in_both_orders(order):
+    small = result(200.0, 203.0, name="small")
+    large = result(200.0, 194.0, name="large")
+    rows = [small, large] if order == 0 else [large, small]
+    assert worst(rows, lambda row: row.csm_ratio()).point.name == "large"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(PointsError):
+        worst([], lambda row: row.csm_ratio())

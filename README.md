@@ -74,9 +74,17 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
 
 `make lib` merges the characterised cells into `build/lib/ecl_tt.lib`, which signoff judges, and writes a subset and a scaled copy beside it. The tests read every one of these files and the per-cell files a second time with liberty-parser from PyPI and compare cells, pins, arcs, capacitances and every table number with eclink's own reading. `lib/ecl_tt.lib` is committed as the sample of the merged library.
 
+## Driver and link models
+
+    eclink driver lib/ecl_tt.lib --cell buf_8 --arc A:X
+    eclink driver lib/ecl_tt.lib --cell buf_8 --arc A:X --csm --slew 0.1
+    eclink link --driver buf_8 --tx met2:400u --lump 50f --rx met2:100u --load nand3_2:A
+
+`driver` fits Rdr and Cdr of delay = a Rdr (Cdr + C) locally to an arc's delay table, or with `--csm` builds the current-source driver from one held-output ngspice run. `link` prints equation (1) of the first reference document term by term and marks whether the link lies in its class, then the current-source delay, which is the judged link delay, and with `--spef` and `--deck` writes the SPEF and runs the 20-segment ngspice deck. The driver models guide (`doc/driver.rst`) and the link guide (`doc/link.rst`) give the method, the gates and the measured figures.
+
 ## Sign-off and open items
 
-`signoff/eclink.toml` includes the locked `signoff/eclink.limits.toml` and adds the fresh merged library `build/lib/ecl_tt.lib`, the cells, the extracted netlists, `[[rebuilt]]` entries that hold the committed `lib/cells/*.lib` and `lib/ecl_tt.lib` to the fresh build, and a `[[fault]]` for the planted bug of the statement of work (`tests/faults/halve_scale_factor.patch`, which must make `make scale-test` fail). `signoff/pending` lists every part of the statement of work that is not built yet, one row each with its reason. A test fails when a row names an accuracy check, because an accuracy miss must fail CI instead.
+`signoff/eclink.toml` includes the locked `signoff/eclink.limits.toml` and adds the fresh merged library `build/lib/ecl_tt.lib`, the cells, the extracted netlists, `[[rebuilt]]` entries that hold the committed `lib/cells/*.lib` and `lib/ecl_tt.lib` to the fresh build, and a `[[fault]]` for each planted bug of the statement of work: `tests/faults/halve_scale_factor.patch` must make `make scale-test` fail and `tests/faults/swap_link_wires.patch` must make `make equation-test` fail. `signoff/pending` lists every part of the statement of work that is not built yet, one row each with its reason. A test fails when a row names an accuracy check, because an accuracy miss must fail CI instead.
 
 ## Layout
 
@@ -87,8 +95,8 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
 | `lib/` | committed Liberty samples: `ecl_tt.lib` (merged) and `cells/`, one a cell |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
-| `doc/` | design review table, benchmark and kit median |
-| `scripts/` | `bench.py` (`make bench`) and `bench_liberty.py` (`make bench-liberty`) |
+| `doc/` | design review table, benchmark and kit median, driver models, link model |
+| `scripts/` | `bench.py` (`make bench`), `bench_liberty.py` (`make bench-liberty`) and `link_points.py` |
 
 ## Scaling
 
