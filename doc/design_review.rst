@@ -20,8 +20,8 @@ The plan was reviewed before any design work by reviewers who read only the stat
    * - R2
      - ``abc -liberty`` stops on the six-cell library, because none of its cells has a two-input function.
      - high
-     - Map with the gate types that the library functions realise (``abc -g``), then a generated techmap, and prove the result equal to the RTL.
-     - Open. Yosys mapping is not built yet (``brief:check:yosys_map``). signoff's liberty check reads every written library with Yosys.
+     - Map with the gate types that the library functions realise, found by searching ties and joins of each cell's inputs against the gate truth tables, with ``abc -g`` and a techmap generated from the library, and prove the result equal to the RTL with two miters.
+     - Fixed. ``tests/test_synth_gate.py`` maps every written library with a complete proof (the 4-bit adder on the six-cell library gives 30 cells), and ``tests/test_synth.py`` fails the adder on the clkinv_4 and buf_8 subset with a clear error.
    * - R3
      - Equation (1) with a linear driver overestimates long resistive links by 10% to 14% (buf_8 into met2 1000 um, 100 fF, 1000 um).
      - high

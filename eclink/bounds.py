@@ -28,3 +28,7 @@ LINK = Bound(percent=5.0, picoseconds=2.0)
 # above 10% was 1.34 (+12.8%), so the boundary lies between them.
 EQUATION_CLASS_RATIO = 1.0
 EQUATION_CLASS = Bound(percent=10.0, picoseconds=4.0)
+
+# OpenSTA with the link SPEF against ngspice, over a whole timed path from input port to output port.
+# There is no picosecond floor, because every timed path is longer than 0.2 ns and 10% of it is already 20 ps.
+PATH = Bound(percent=10.0, picoseconds=0.0)

@@ -1,0 +1,113 @@
+/* Made-up cells that ABC maps directly: an inverter, a buffer, a two-input NAND, a three-state buffer and tie cells */
+library (abc_small) {
+    delay_model : table_lookup ;
+    time_unit : "1ns" ;
+    capacitive_load_unit (1, pf) ;
+    cell (inv) {
+        area : 1 ;
+        pin (A) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (Y) {
+            direction : output ;
+            function : "(!A)" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : negative_unate ;
+                cell_rise (scalar) { values ("0.05") ; }
+                cell_fall (scalar) { values ("0.04") ; }
+                rise_transition (scalar) { values ("0.03") ; }
+                fall_transition (scalar) { values ("0.03") ; }
+            }
+        }
+    }
+    cell (buf) {
+        area : 2 ;
+        pin (A) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (X) {
+            direction : output ;
+            function : "(A)" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : positive_unate ;
+                cell_rise (scalar) { values ("0.05") ; }
+                cell_fall (scalar) { values ("0.04") ; }
+                rise_transition (scalar) { values ("0.03") ; }
+                fall_transition (scalar) { values ("0.03") ; }
+            }
+        }
+    }
+    cell (nand2) {
+        area : 2 ;
+        pin (A) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (B) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (Y) {
+            direction : output ;
+            function : "(!A) | (!B)" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : negative_unate ;
+                cell_rise (scalar) { values ("0.05") ; }
+                cell_fall (scalar) { values ("0.04") ; }
+                rise_transition (scalar) { values ("0.03") ; }
+                fall_transition (scalar) { values ("0.03") ; }
+            }
+            timing () {
+                related_pin : "B" ;
+                timing_sense : negative_unate ;
+                cell_rise (scalar) { values ("0.05") ; }
+                cell_fall (scalar) { values ("0.04") ; }
+                rise_transition (scalar) { values ("0.03") ; }
+                fall_transition (scalar) { values ("0.03") ; }
+            }
+        }
+    }
+    cell (ebuf) {
+        area : 3 ;
+        pin (A) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (TE_B) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (Z) {
+            direction : output ;
+            function : "(A)" ;
+            three_state : "(TE_B)" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : positive_unate ;
+                cell_rise (scalar) { values ("0.05") ; }
+                cell_fall (scalar) { values ("0.04") ; }
+                rise_transition (scalar) { values ("0.03") ; }
+                fall_transition (scalar) { values ("0.03") ; }
+            }
+        }
+    }
+    cell (tiehi) {
+        area : 1 ;
+        pin (HI) {
+            direction : output ;
+            function : "1" ;
+        }
+    }
+    cell (tielo) {
+        area : 1 ;
+        pin (LO) {
+            direction : output ;
+            function : "0" ;
+        }
+    }
+}

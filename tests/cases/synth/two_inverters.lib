@@ -1,0 +1,95 @@
+/* Made-up inverters of different area and a three-state buffer beside a plain one */
+library (two_inverters) {
+    delay_model : table_lookup ;
+    time_unit : "1ns" ;
+    capacitive_load_unit (1, pf) ;
+    cell (inv_small) {
+        area : 1 ;
+        pin (A) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (Y) {
+            direction : output ;
+            function : "(!A)" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : negative_unate ;
+                cell_rise (scalar) { values ("0.05") ; }
+                cell_fall (scalar) { values ("0.04") ; }
+                rise_transition (scalar) { values ("0.03") ; }
+                fall_transition (scalar) { values ("0.03") ; }
+            }
+        }
+    }
+    cell (inv_large) {
+        area : 3 ;
+        pin (A) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (Y) {
+            direction : output ;
+            function : "(!A)" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : negative_unate ;
+                cell_rise (scalar) { values ("0.05") ; }
+                cell_fall (scalar) { values ("0.04") ; }
+                rise_transition (scalar) { values ("0.03") ; }
+                fall_transition (scalar) { values ("0.03") ; }
+            }
+        }
+    }
+    cell (ebuf) {
+        area : 2 ;
+        pin (A) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (TE_B) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (Z) {
+            direction : output ;
+            function : "(A)" ;
+            three_state : "(TE_B)" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : positive_unate ;
+                cell_rise (scalar) { values ("0.05") ; }
+                cell_fall (scalar) { values ("0.04") ; }
+                rise_transition (scalar) { values ("0.03") ; }
+                fall_transition (scalar) { values ("0.03") ; }
+            }
+            timing () {
+                related_pin : "TE_B" ;
+                timing_sense : positive_unate ;
+                cell_rise (scalar) { values ("0.05") ; }
+                cell_fall (scalar) { values ("0.04") ; }
+                rise_transition (scalar) { values ("0.03") ; }
+                fall_transition (scalar) { values ("0.03") ; }
+            }
+        }
+    }
+    cell (buf) {
+        area : 4 ;
+        pin (A) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (X) {
+            direction : output ;
+            function : "(A)" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : positive_unate ;
+                cell_rise (scalar) { values ("0.05") ; }
+                cell_fall (scalar) { values ("0.04") ; }
+                rise_transition (scalar) { values ("0.03") ; }
+                fall_transition (scalar) { values ("0.03") ; }
+            }
+        }
+    }
+}

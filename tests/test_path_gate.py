@@ -1,0 +1,91 @@
+# Timed path gate on the fresh library
+
+import os
+from pathlib import Path
+
+import pytest
+
+from eclink import bounds
+from eclink.kit import Kit
+from eclink.link.model import Link, parse_lump, parse_wire
+from eclink.link.points import read_points
+from eclink.path import (EDGES, PathError, compare_paths, evaluate_paths, format_table, path_cells, path_misses,
+                         run_path_deck, sta_delays, worst_row, write_table)
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARY = ROOT / "build" / "lib" / "ecl_tt.lib"
+NETLISTS = ROOT / "build" / "extracted"
+OUT = ROOT / "build" / "path"
+
+# The example link, two unseen buf_8 to nand3_2 links, and an inverting driver whose path does not invert
+NAMES = ("statement_example", "wire_dominated_lump", "mixed_met3_met2", "clkinv_long")
+EXAMPLE = ("met2:400u", "50f", "met2:100u")
+
+
+@pytest.fixture(scope="module")
+def setting():
+    assert LIBRARY.exists(), f"{LIBRARY} was not built; run make lib before the path gate"
+    kit = Kit()
+    points = {point.name: point for point in read_points(ROOT / "tests" / "cases" / "link_points.csv", kit)}
+    missing = [name for name in NAMES if name not in points]
+    assert not missing, f"link points {missing} are not in the link points"
+    assert all(points[name].set == "unseen" for name in NAMES)
+    return kit, {name: points[name].link for name in NAMES}
+
+
+@pytest.fixture(scope="module")
+def rows(setting):
+    kit, links = setting
+    print(f"path gate: {len(links)} paths, OpenSTA with the link SPEF and ngspice, one deck a thread")
+    rows = evaluate_paths(links, LIBRARY, kit, OUT, netlist_dir=NETLISTS, jobs=os.cpu_count() or 1)
+    path = write_table(rows, OUT / "paths.csv")
+    print(f"path gate: {path}")
+    print(format_table(rows))
+    return rows
+
+
+def test_statement_example_is_the_example_link(setting):
+    kit, links = setting
+    link = links["statement_example"]
+    expected = Link(kit.full_name("buf_8"), "A:X", parse_wire(EXAMPLE[0], kit.tlef), parse_lump(EXAMPLE[1]),
+                    parse_wire(EXAMPLE[2], kit.tlef), kit.full_name("nand3_2"), "A", 0.1)
+    print("path gate: statement_example is buf_8 A:X, met2:400u, 50f, met2:100u into nand3_2 A at 0.1 ns")
+    assert link == expected
+
+
+def test_every_path_edge_within_bound(rows):
+    assert [(row.link, row.edge) for row in rows] == [(name, edge) for name in NAMES for edge in EDGES]
+    top = worst_row(rows)
+    print(f"path gate: worst {top.link} {top.edge} {100 * top.error:+.2f}%, {top.ratio:.3f} of the bound")
+    misses = path_misses(rows)
+    assert not misses, [(row.link, row.edge, f"{100 * row.error:+.2f}%") for row in misses]
+
+
+def test_edges_at_y(rows):
+    print("path gate: buf_8 paths invert, the clkinv_4 path does not")
+    for row in rows:
+        inverting = row.link != "clkinv_long"
+        assert row.output == ({"rise": "fall", "fall": "rise"}[row.edge] if inverting else row.edge)
+
+
+def test_gate_catches_a_missing_wire(setting, rows, tmp_path):
+    kit, links = setting
+    link = links["wire_dominated_lump"]
+    bare = Link(link.driver, link.arc, parse_wire("met2:0u", kit.tlef), 0.0, parse_wire("met2:0u", kit.tlef),
+                link.receiver, link.receiver_pin, link.slew_ns)
+    print("path gate: OpenSTA without the wire and lump of wire_dominated_lump, against its ngspice delays")
+    cells = path_cells(bare, kit, LIBRARY, NETLISTS)
+    sta = sta_delays(bare, cells, LIBRARY, tmp_path)
+    spice = {row.edge: row.spice_ns for row in rows if row.link == "wire_dominated_lump"}
+    faulted = compare_paths({"bare": sta}, {"bare": spice}, bound=bounds.PATH)
+    print(format_table(faulted))
+    assert len(path_misses(faulted)) == 2
+
+
+def test_settle_check_catches_a_heavy_load(setting, tmp_path):
+    kit, links = setting
+    link = links["statement_example"]
+    print("path gate: the example with 0.2 pF on y, which cannot settle within the run")
+    cells = path_cells(link, kit, LIBRARY, NETLISTS)
+    with pytest.raises(PathError, match="not within"):
+        run_path_deck(link, cells, kit, tmp_path, load_pf=0.2)

@@ -82,6 +82,10 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
 
 `driver` fits Rdr and Cdr of delay = a Rdr (Cdr + C) locally to an arc's delay table, or with `--csm` builds the current-source driver from one held-output ngspice run. `link` prints equation (1) of the first reference document term by term and marks whether the link lies in its class, then the current-source delay, which is the judged link delay, and with `--spef` and `--deck` writes the SPEF and runs the 20-segment ngspice deck. The driver models guide (`doc/driver.rst`) and the link guide (`doc/link.rst`) give the method, the gates and the measured figures.
 
+## Timed paths and mapping
+
+OpenSTA times a path from an input port through the link's driver, the link SPEF and the receiver to an output port with `sta/path.tcl`, and `tests/test_path_gate.py` holds it within 10% of the same path in ngspice. Yosys maps a small design onto every library that eclink writes, with the gate types that the library's functions realise, and proves the mapped netlist equal to the RTL (`eclink.synth`, scripts in `synth/`). The guide `doc/paths.rst` gives both with their results.
+
 ## Sign-off and open items
 
 `signoff/eclink.toml` includes the locked `signoff/eclink.limits.toml` and adds the fresh merged library `build/lib/ecl_tt.lib`, the cells, the extracted netlists, `[[rebuilt]]` entries that hold the committed `lib/cells/*.lib` and `lib/ecl_tt.lib` to the fresh build, and a `[[fault]]` for each planted bug of the statement of work: `tests/faults/halve_scale_factor.patch` must make `make scale-test` fail and `tests/faults/swap_link_wires.patch` must make `make equation-test` fail. `signoff/pending` lists every part of the statement of work that is not built yet, one row each with its reason. A test fails when a row names an accuracy check, because an accuracy miss must fail CI instead.
@@ -92,6 +96,7 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
 |---|---|
 | `eclink/` | the package: `kit.py`, `spice.py`, `extract/`, `char/` (deck templates in `char/decks/`), `liberty/` |
 | `grids/` | committed index grids |
+| `sta/`, `synth/` | Tcl for OpenSTA and Yosys scripts |
 | `lib/` | committed Liberty samples: `ecl_tt.lib` (merged) and `cells/`, one a cell |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
