@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who read only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R9 are from the first review. S1 and S2 are the cases of the second review that held for the plan. A finding whose part a later issue builds stays open until that part and its cover exist.
+The plan was reviewed before any design work by reviewers who read only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R9 are from the first review. S1 and S2 are the cases of the second review that held for the plan. C1 to C7 are from the review of the changes made to the plan during the build (characterisation jobs, refinement, three-state definitions, scale decimals, current-source driver, equation (1) class, merged library, pin capacitance), by one reviewer who read only the statement of work, the plan and the list of changes. A finding whose part a later issue builds stays open until that part and its cover exist.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,39 @@ The plan was reviewed before any design work by reviewers who read only the stat
      - medium
      - ``make test`` now extracts and characterises first, then runs pytest, whose product tests read the fresh ``build/cells`` and fail when a signed cell is missing, then runs signoff. The link and ring products join the same order when they are built.
      - ``tests/test_products.py`` in every CI run.
+   * - C1
+     - At ebufn_2's largest load (128 fF) a 5 kohm hold of 1.5 ns leaves Z at 0.13 V, and the enable delay comes out 13.8% fast.
+     - high
+     - Already handled in the build: the hold lasts ten time constants of 5 kohm and the load plus 20 fF (7.4 ns at 128 fF), which the list of changes gave only as "at least 1.5 ns". The deck now also measures Z when the edge begins and fails the job when it is more than 1% of the swing from the rail (the floating output drifts about 6 mV in the 0.3 ns before the edge).
+     - ``tests/test_three_state.py`` (a hold of two time constants at 100 fF must fail the job).
+   * - C2
+     - With A high and 10 kohm to ground, ebufn_2's driven level is 1.03 V, so the output moves 10% of the swing before TE_B reaches 50% at slow slews: disable delays of -29 ps to -780 ps at 0.12 ns to 1.5 ns, and a disable transition that is the fixture's RC (1.8 ns at 128 fF).
+     - high
+     - Still open, and listed in ``signoff/pending``. Two other definitions were tried on ebufn_2 and not taken: the cell's own output current falling to 10% (its tables did not refine within 16 index values, because the turn-off depends on how far the pulled node moves), and a 100 kohm pull (still -126 ps at 1.5 ns, and delays and transitions set by the fixture's RC).
+     - ``brief:check:three_state_disable_definition`` in ``signoff/pending``.
+   * - C3
+     - The own disable check simulates the same definition again, so the reviewer could not see it fail.
+     - medium
+     - The check deck takes the cell current from the sum of the load and pull branches and is built apart from the characterisation decks. A library whose disable rise and fall tables are swapped must fail it.
+     - ``tests/test_products.py`` (swapped disable tables fail 4 of 8 checks).
+   * - C4
+     - Equation (1) inside its class misses twice the bound on an unseen row (+11.7%), and the plan allows at most 10%.
+     - high
+     - Still open, and listed. The class was chosen on the fit rows and is not changed after the unseen rows ran. Equation (1) is printed and never judged, and its row must stay in ``signoff/pending`` with the measured figure until a class chosen on fit rows passes on newly written unseen rows.
+     - ``tests/test_link_gates.py`` requires the row while the figure misses and forbids it once it passes.
+   * - C5
+     - A library scaled by 1/1.05 merged with an unscaled one cannot be scaled back exactly, because the scale history is kept once a library.
+     - medium
+     - Merge refuses inputs whose scale histories differ and names both files.
+     - ``tests/test_edit.py`` (both orders).
+   * - C6
+     - With a fixed number of guard decimals, K = 1/3000 cannot be undone (0.0000100999 comes back as 0.0000100998).
+     - low
+     - Wrong for the build: the guard decimals follow the factor. 0.0000100999 scaled by 1/3000 is written 0.0000000033666333 and comes back as 0.0000100999.
+     - A run of ``eclink scale`` at K = 1/3000 and back (2026-12-19).
+   * - C7
+     - The kit writes ebufn_2 disable transitions as scalar 0, so a relative error against them divides by zero.
+     - low
+     - Already handled: ``eclink diff`` compares a value below 1e-6 of the unit as an absolute difference, and lists a scalar table against a two-dimensional one as not compared.
+     - ``tests/test_diff.py``.
+

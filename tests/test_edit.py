@@ -441,3 +441,16 @@ def test_cli_errors_exit_1(tmp_path):
     result = runner.invoke(main, ["subset", str(CLKINV), "--cells", "nosuch_1"])
     assert result.exit_code == 1
     assert "nosuch_1" in result.output
+
+
+def test_merge_refuses_different_scale_histories(tmp_path):
+    print("edit: a scaled and an unscaled library must not merge")
+    from eclink.liberty.scale import scale_file
+
+    scaled = tmp_path / "clkinv_4_scaled.lib"
+    scale_file(str(CELLS / "sky130_fd_sc_hd__clkinv_4.lib"), str(scaled), cap="1/1.05")
+    with pytest.raises(LibertyError, match="scale histories differ"):
+        merge_files([scaled, CELLS / "sky130_fd_sc_hd__buf_8.lib"], tmp_path / "out.lib")
+    with pytest.raises(LibertyError, match="scale histories differ"):
+        merge_files([CELLS / "sky130_fd_sc_hd__buf_8.lib", scaled], tmp_path / "out.lib")
+    assert not (tmp_path / "out.lib").exists()

@@ -133,26 +133,29 @@ def test_disable_tables_against_direct_runs(libraries, tmp_path):
         assert all(row.passed for row in rows), worst(rows).text()
 
 
-def test_disable_transition_by_hand(libraries):
-    """At the largest load the disabled output is an RC decay through the pull resistor."""
-    import math
-
-    from eclink.char.jobs import PULL_OHMS
-    from eclink.liberty import table_from_group
+def test_disable_check_fails_on_swapped_edges(libraries, tmp_path):
+    """The own disable check must fail on a library whose disable rise and fall tables are swapped."""
+    from eclink.char.check import check_disable
+    from eclink.char.shipped import ShippedLibrary
+    from eclink.kit import Corner
+    from eclink.liberty import write_file
 
     cell = "sky130_fd_sc_hd__ebufn_2"
-    library = libraries[cell]
+    library = parse_file(BUILT / f"{cell}.lib")
     pin = library.group("cell", cell).group("pin", "Z")
     timing = next(t for t in pin.groups("timing") if t.attr("timing_type") == "three_state_disable")
-    table = table_from_group(timing.group("rise_transition"), library)
-    load = table.index_2[-1]
-    z_capacitance = float(pin.attr("capacitance"))
+    for first, second in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        one, other = timing.group(first), timing.group(second)
+        one.kind, other.kind = second, first
+    swapped = tmp_path / "swapped.lib"
+    write_file(library, swapped)
 
-    # 20% to 80% of an RC step takes RC ln 4
-    expected = math.log(4) * PULL_OHMS * (load + z_capacitance) * 1e-3
-    written = table.lookup(table.index_1[0], load)
-    print(f"products: disable rise transition {written * 1000:.1f} ps, by hand {expected * 1000:.1f} ps")
-    assert written == pytest.approx(expected, rel=0.10)
+    kit = Kit()
+    thresholds = ShippedLibrary(kit.liberty(CORNER)).thresholds
+    rows = check_disable(swapped, kit, Corner.parse(CORNER), thresholds, ROOT / "build" / "extracted", tmp_path / "run")
+    failed = [row for row in rows if not row.passed]
+    print(f"products: swapped disable tables fail {len(failed)} of {len(rows)} checks")
+    assert failed
 
 
 def test_arcs_match_the_kit_arcs(libraries):

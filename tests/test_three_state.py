@@ -116,3 +116,20 @@ def test_disable_measure_that_cannot_end_fails_the_job(tmp_path):
                    [(0.1, 0.01)], PORTS, tmp_path, mode="disable")
     with pytest.raises(EclinkError, match="failed"):
         run_delay_job(job, THRESHOLDS, CORNER, str(Kit().models), 1.8)
+
+
+def test_enable_whose_hold_ends_early_fails(tmp_path, monkeypatch):
+    print("three-state: an enable whose output is not yet at the other rail must fail")
+    from eclink.char import jobs
+
+    # Hold for about two time constants of 5 kohm and 100 fF, so the output is still 0.2 V off the rail
+    monkeypatch.setattr(jobs, "hold_plan", lambda load: (
+        "0 0 0.4e-9 0 0.43e-9 2e-4 1.4e-9 2e-4 1.43e-9 0", 1.5,
+    ))
+    netlist = Path(__file__).resolve().parents[1] / "build" / "extracted" / "sky130_fd_sc_hd__ebufn_2.spice"
+    assert netlist.exists(), f"{netlist} was not extracted; run make lib first"
+    state = SideState({"A": True}, positive=True, edge_rises=False)
+    job = DelayJob("sky130_fd_sc_hd__ebufn_2", netlist, "TE_B", "Z", state, [(0.1, 0.1)], PORTS, tmp_path,
+                   mode="enable")
+    with pytest.raises(EclinkError, match="when the edge began"):
+        run_delay_job(job, THRESHOLDS, CORNER, str(Kit().models), 1.8)

@@ -22,8 +22,11 @@ SETTLE_NS_PER_PF = 6.0
 # a capacitive load holds its level, so without the pull no measure can end.
 PULL_OHMS = 10000.0
 
-# Enable arcs: the output is held at the other rail through this resistance
+# Enable arcs: the output is held at the other rail through this resistance,
+# and must be within this share of the swing of that rail when the edge begins
+# (the floating output drifts about 6 mV in the 0.3 ns between release and edge)
 HOLD_OHMS = 5000.0
+HOLD_SHARE = 0.01
 DISABLE_SHARE = 0.1
 
 # Corners of each input ramp, as PWL points
@@ -329,6 +332,8 @@ def edge_deck(job, thresholds, corner, models, vdd):
                     "output_edge": output_edge,
                 }).rstrip("\n"))
             expected += [f"r{row}_d_{copy}", f"r{row}_s_{copy}", f"r{row}_t_{copy}"]
+            if job.mode == "enable":
+                expected.append(f"r{row}_h_{copy}")
 
     deck = fill_template(DECK_DIR / "edge.sp", {
         "cell": job.cell,
@@ -361,6 +366,13 @@ def run_edge_job(job, thresholds, corner, models, vdd):
                 f"{job.cell} {job.related_pin}:{job.pin} {job.mode} state {job.state.when() or 'none'} "
                 f"at slew {slew:g} ns, load {load:g} pF, run {job.run_dir}"
             )
+            # Check that the enable started from the other rail
+            if job.mode == "enable":
+                held = measures[f"r{row}_h_{copy}"]
+                start = 0.0 if rises else vdd
+                if abs(held - start) > HOLD_SHARE * vdd:
+                    raise JobError(f"{where}: output was at {held:.4f} V, not at {start} V, when the edge began")
+
             settled = measures[f"r{row}_s_{copy}"]
             target = vdd if rises else 0.0
             if abs(settled - target) > SETTLE_SHARE * vdd:

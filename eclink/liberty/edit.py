@@ -266,6 +266,22 @@ def collect_templates(root: Group, known: dict) -> list[Group]:
 # Commands
 
 
+def scale_history(root: Group) -> list[str]:
+    return [item.body for item in root.comments() if item.body.startswith("eclink scale")]
+
+
+def check_scale_history(first: Group, other: Group) -> None:
+    """Refuse to merge libraries scaled differently.
+
+    The scale history is kept once a library, so a merged library can only
+    be scaled back exactly when every input carries the same history.
+    """
+    if scale_history(first) != scale_history(other):
+        raise LibertyError(
+            f"scale histories differ: {where(first)} has {scale_history(first) or 'none'}, "
+            f"{where(other)} has {scale_history(other) or 'none'}")
+
+
 def merge_files(paths, out_path, name=None) -> str:
     paths = list(paths)
     if not paths:
@@ -277,6 +293,7 @@ def merge_files(paths, out_path, name=None) -> str:
 
     # Compare headers with the first file
     for other in roots[1:]:
+        check_scale_history(first, other)
         check_attributes(first, other)
         check_voltage_maps(first, other)
         check_operating_conditions(first, other)
