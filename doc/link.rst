@@ -514,6 +514,68 @@ Run: ``scripts/link_points.py`` on the committed ``lib/ecl_tt.lib`` of this rele
 
 The worst unseen current-source errors come where the receiver is a small inverter input driven by clkinv_4 (+3.84%, fall) and where nand3_2 drives (+3.68%, fall). Both drivers hold their output during the held-output run, so the Miller coupling of the receiver and the driver's own output stage is missing from the table, which is the main error left.
 
+Equation (1) playback
+^^^^^^^^^^^^^^^^^^^^^
+
+Equation (1) is played back in ngspice as the second simulation of its figure: the library ramp drives Rdr into Cdr on the driver node, then the link's own pi segments, the lump and the receiver pin capacitance, with no cell. The closed form must lie within 10% of its playback, and a driver with Rdr doubled or taken from the other edge must miss (``tests/test_playback.py``).
+
+Run: ``tests/test_playback.py`` and the same playback at two more links, on the committed ``lib/ecl_tt.lib``, 2026-12-19.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Link (buf_8 into nand3_2:A, 0.1 ns)
+     - Edge
+     - Equation (1)
+     - Playback
+     - Error
+     - Rdr doubled
+     - Other edge's driver
+   * - met2 400u, 50 fF, met2 100u
+     - rise
+     - 199.1 ps
+     - 208.4 ps
+     - -4.5%
+     - -48.3%
+     - -6.8%
+   * - 
+     - fall
+     - 201.8 ps
+     - 213.5 ps
+     - -5.5%
+     - -48.6%
+     - -3.2%
+   * - met2 2000u, 200 fF, met2 200u
+     - rise
+     - 819.5 ps
+     - 858.9 ps
+     - -4.6%
+     - -37.2%
+     - +10.0%
+   * - 
+     - fall
+     - 678.4 ps
+     - 745.1 ps
+     - -9.0%
+     - -36.2%
+     - -21.0%
+   * - met3 1000u, 100 fF, met2 500u (the test)
+     - rise
+     - 333.3 ps
+     - 341.7 ps
+     - -2.5%
+     - -48.3%
+     - +19.2%
+   * - 
+     - fall
+     - 267.6 ps
+     - 279.5 ps
+     - -4.3%
+     - -48.2%
+     - -21.7%
+
+The closed form stays below its own network by 2% to 9%, because its coefficients are those of a step while the library drives a ramp. Against the transistor deck it is above, by up to 17%, because the linear driver is too strong a model of a ramp-driven cell on a resistive link. On the example link a driver taken from the other edge stays within 7%, so the test uses the mixed-layer link, where it moves the result by about 20%.
+
 Ordering
 ^^^^^^^^
 
