@@ -14,6 +14,7 @@ from ..kit import Corner
 from ..liberty import parse_file, table_from_group
 from ..spice import fill_template, run_deck
 from ..units import library_value
+from . import driver
 from .solver import EDGES, RCNetwork, check_edge, solve
 
 DECK_DIR = Path(__file__).parent / "decks"
@@ -62,23 +63,17 @@ def load_library(path):
 
 
 def find_cell(library, name):
-    cells = library.groups("cell")
-    for cell in cells:
-        if cell.name == name:
-            return cell
-    matches = [cell for cell in cells if cell.name.endswith("__" + name)]
-    if len(matches) == 1:
-        return matches[0]
-    if matches:
-        raise CsmError(f"cell {name} is ambiguous: {', '.join(cell.name for cell in matches)}")
-    raise CsmError(f"cell {name} is not in the library")
+    try:
+        return driver.find_cell(library, name)
+    except driver.DriverError as error:
+        raise CsmError(str(error)) from None
 
 
 def split_arc(arc_name):
-    parts = [part.strip() for part in arc_name.split(":")]
-    if len(parts) != 2 or not all(parts):
-        raise CsmError(f"arc {arc_name!r} is not of the form RELATED:PIN (A:X)")
-    return parts
+    try:
+        return list(driver.split_arc(arc_name))
+    except driver.DriverError as error:
+        raise CsmError(str(error)) from None
 
 
 def find_timing(cell, related, pin_name):
