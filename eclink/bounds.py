@@ -32,3 +32,6 @@ EQUATION_CLASS = Bound(percent=10.0, picoseconds=4.0)
 # OpenSTA with the link SPEF against ngspice, over a whole timed path from input port to output port.
 # There is no picosecond floor, because every timed path is longer than 0.2 ns and 10% of it is already 20 ps.
 PATH = Bound(percent=10.0, picoseconds=0.0)
+
+# Predicted ring period against the transistor-level ring deck, at every stage count
+RING = Bound(percent=10.0, picoseconds=0.0)

@@ -166,5 +166,29 @@ def link(driver_cell, arc_name, tx, lump, rx, load_pin, slew, library, spef, dec
     ))
 
 
+@main.command()
+@click.option("--stage", "stage_cell", required=True, help="inverting stage cell, for example clkinv_4")
+@click.option("--stages", required=True, help="odd stage counts, comma-separated, for example 21,41")
+@click.option("--link", "link_text", required=True, help="link of every stage: tx=LAYER:LEN,lump=C[,rx=LAYER:LEN]")
+@click.option("--lib", "library", default="build/lib/ecl_tt.lib", show_default=True)
+@click.option("--simulate", is_flag=True, help="also run each ring deck in ngspice and compare the periods")
+@click.option("--measured", default=None, help="CSV of measured frequencies: stages,link,frequency_hz")
+@click.option("--slew-start", default="0.1", show_default=True,
+              help="start of the slew iteration: ns, or with a SPICE suffix")
+@click.option("--kit", "kit_name", default="sky130A", show_default=True)
+@click.option("--netlists", default="build/extracted", show_default=True)
+@click.option("--run-dir", default="build/ro", show_default=True)
+@click.option("-j", "--jobs", type=int, default=None, help="ring decks at once (default: one a stage count)")
+def ro(stage_cell, stages, link_text, library, simulate, measured, slew_start, kit_name, netlists, run_dir, jobs):
+    """Ring oscillator period with one link in each stage."""
+    from .ro import ro_command
+
+    kit = Kit(kit_name)
+    click.echo(ro_command(
+        kit, library, stage_cell, stages, link_text, simulate=simulate, measured=measured, slew_start=slew_start,
+        netlist_dir=netlists, run_root=run_dir, jobs=jobs,
+    ))
+
+
 if __name__ == "__main__":
     main()

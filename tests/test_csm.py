@@ -348,3 +348,17 @@ def test_command_with_unknown_cell_fails(netlists, tmp_path):
 def test_non_positive_slew_fails(kit, netlists, tmp_path):
     with pytest.raises(EclinkError, match="not positive"):
         csm.build_driver(LIBRARY, kit, "buf_8", "A:X", 0.0, netlist_dir=netlists, run_root=tmp_path, table_dir=tmp_path)
+
+
+def test_data_that_ends_a_few_parts_in_a_billion_early_is_read(tmp_path):
+    print("csm: ngspice's nine-digit stop time is not a short run")
+    from eclink.link.csm import read_wrdata
+    stop = 1.2523456789e-09
+    for end, passes in ((stop * (1 - 5e-9), True), (stop * (1 - 2e-6), False)):
+        path = tmp_path / "held.txt"
+        path.write_text(f"time i1\n0 0.0\n{stop / 2:.9e} 1.0\n{end:.9e} 0.5\n")
+        if passes:
+            read_wrdata(path, ["i1"], stop)
+        else:
+            with pytest.raises(CsmError, match="short"):
+                read_wrdata(path, ["i1"], stop)

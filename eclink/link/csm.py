@@ -30,6 +30,9 @@ TABLE_STEP = 1e-12
 # Held-output run length after the input ramp ends
 HOLD_TAIL_NS = 1.0
 
+# Share of the planned stop time by which the data may end early
+STOP_SHARE = 1e-6
+
 # Longer tails to try, in turn, when a held output has not settled (mux2_4 needs more than 1 ns)
 LONGER_TAILS_NS = (2.0, 4.0)
 
@@ -365,7 +368,8 @@ def read_wrdata(path, names, stop):
     data = np.array(rows)
     if len(data) < 2 or not np.all(np.diff(data[:, 0]) > 0) or data[0, 0] != 0:
         raise CsmError(f"held-output data {path}: times do not start at 0 and increase")
-    if data[-1, 0] < stop * (1 - 1e-9):
+    # ngspice writes times to nine digits, so the last time may fall a few parts in 1e9 short
+    if data[-1, 0] < stop * (1 - STOP_SHARE):
         raise CsmError(f"held-output data {path} is short: it ends at {data[-1, 0]:.4g} s of {stop:.4g} s")
     return data[:, 0], data[:, 1:].T
 

@@ -82,6 +82,12 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
 
 `driver` fits Rdr and Cdr of delay = a Rdr (Cdr + C) locally to an arc's delay table, or with `--csm` builds the current-source driver from one held-output ngspice run. `link` prints equation (1) of the first reference document term by term and marks whether the link lies in its class, then the current-source delay, which is the judged link delay, and with `--spef` and `--deck` writes the SPEF and runs the 20-segment ngspice deck. The driver models guide (`doc/driver.rst`) and the link guide (`doc/link.rst`) give the method, the gates and the measured figures.
 
+## Ring oscillators
+
+    eclink ro --stage clkinv_4 --stages 21,41 --link tx=met3:200u,lump=20f --simulate
+
+`ro` predicts the period of a ring of one inverting cell with one link in each stage as N (t_rise + t_fall), with the stage delays from the current-source link model and the input slews from a fixed point of the transition tables. With `--simulate` it runs the ring in ngspice with the extracted netlists and 20-segment links, and with `--measured FILE.csv` it prints measured frequencies beside both. `tests/test_ro_gate.py` holds the prediction within 10% of the simulated ring at 21 and 41 stages. The guide `doc/ring.rst` gives the method and the results.
+
 ## Timed paths and mapping
 
 OpenSTA times a path from an input port through the link's driver, the link SPEF and the receiver to an output port with `sta/path.tcl`, and `tests/test_path_gate.py` holds it within 10% of the same path in ngspice. Yosys maps a small design onto every library that eclink writes, with the gate types that the library's functions realise, and proves the mapped netlist equal to the RTL (`eclink.synth`, scripts in `synth/`). The guide `doc/paths.rst` gives both with their results.
@@ -100,7 +106,7 @@ OpenSTA times a path from an input port through the link's driver, the link SPEF
 | `lib/` | committed Liberty samples: `ecl_tt.lib` (merged) and `cells/`, one a cell |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
-| `doc/` | design review table, benchmark and kit median, driver models, link model |
+| `doc/` | design review table, benchmark and kit median, driver models, link model, timed paths and mapping, ring oscillators |
 | `scripts/` | `bench.py` (`make bench`), `bench_liberty.py` (`make bench-liberty`) and `link_points.py` |
 
 ## Scaling
