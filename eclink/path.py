@@ -20,6 +20,7 @@ from .link.model import DRIVER_NODE, SEGMENTS, link_network
 from .link.spef import write_spef
 from .spice import fill_template, run_deck
 
+READ_SCRIPT = Path(__file__).resolve().parents[1] / "sta" / "read.tcl"
 SCRIPT = Path(__file__).resolve().parents[1] / "sta" / "path.tcl"
 
 MODULE = "link_path"
@@ -177,6 +178,27 @@ def run_sta(library_path, verilog, spef, slew_ns, load_pf=OUTPUT_LOAD_PF, script
     if result.returncode != 0:
         raise PathError(f"sta exited with status {result.returncode} on {verilog}: {result.stdout.strip()[-300:]}")
     return result.stdout
+
+
+def read_with_sta(library_path, script=READ_SCRIPT):
+    """Read one Liberty file with OpenSTA; returns its cell count, and any warning or error fails."""
+    sta = shutil.which("sta")
+    if not sta:
+        raise PathError("OpenSTA (sta) is not on PATH")
+    if not Path(library_path).is_file():
+        raise PathError(f"Liberty file {library_path} does not exist")
+    result = subprocess.run(
+        [sta, "-no_init", "-no_splash", "-exit", str(script)], env=dict(os.environ, ECLINK_LIBERTY=str(library_path)),
+        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+    )
+    problems = [line.strip() for line in result.stdout.splitlines() if "Warning" in line or "Error" in line]
+    if result.returncode != 0 or problems:
+        shown = "; ".join(problems[:3]) or result.stdout.strip()[-300:]
+        raise PathError(f"OpenSTA on {library_path}: status {result.returncode}: {shown}")
+    counts = [line.split()[2] for line in result.stdout.splitlines() if line.startswith("eclink read ")]
+    if len(counts) != 1:
+        raise PathError(f"OpenSTA on {library_path}: no cell count in its output")
+    return int(counts[0])
 
 
 def parse_report(text, outputs=None):

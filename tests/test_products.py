@@ -199,3 +199,23 @@ def test_liberty_parser_reads_every_written_file(path):
     print(f"products: liberty-parser on {path.name}: {counts}, {len(differences)} differences")
     assert counts["tables"] > 0
     assert differences == [], differences[:5]
+
+
+# signoff reads the merged library itself, so this reads the other written files
+@pytest.mark.parametrize(
+    "path", [path for path in written_files() if path.name != "ecl_tt.lib"], ids=lambda path: path.name,
+)
+def test_opensta_reads_every_written_file(path):
+    from eclink.path import read_with_sta
+
+    assert path.exists(), f"{path} was not written by make lib"
+    cells = read_with_sta(path)
+    print(f"products: OpenSTA reads {path.name} with {cells} cells and no warning")
+    assert cells >= 1
+
+
+def test_opensta_read_of_a_garbled_file_fails():
+    from eclink.path import PathError, read_with_sta
+
+    with pytest.raises(PathError):
+        read_with_sta(ROOT / "tests" / "cases" / "header" / "truncated.lib")
