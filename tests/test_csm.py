@@ -1,6 +1,7 @@
 # Current-source driver
 
 import dataclasses
+import os
 from pathlib import Path
 
 import numpy as np
@@ -47,13 +48,17 @@ def built(netlists, tmp_path_factory):
     print("csm: held-output run of buf_8 A:X at slew 0.1 ns")
     folder = tmp_path_factory.mktemp("csm")
     runner = CliRunner()
-    with runner.isolated_filesystem(temp_dir=folder) as place:
+    started = os.getcwd()
+    os.chdir(folder)
+    try:
         result = runner.invoke(main, [
             "driver", str(LIBRARY), "--cell", "buf_8", "--arc", "A:X", "--csm", "--slew", "0.1",
             "--netlists", str(netlists),
         ])
+    finally:
+        os.chdir(started)
     print(result.output)
-    return result, Path(place)
+    return result, Path(folder)
 
 
 @pytest.fixture(scope="module")
