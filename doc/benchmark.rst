@@ -39,7 +39,7 @@ Per point this is 0.99 s of CPU time. The reference figure of the plan, 0.46 s a
 CI on two cores
 ---------------
 
-Run: ``.ci/run`` on a clean clone of main (commit cdf8007, six cells) with ``HOME`` empty and ``CI=true``, under ``taskset -c 0,1``.
+Run: ``.ci/run`` on a clean clone of main (commit 01df13d: six cells, Liberty library, driver and link models, timed paths, mapping and ring oscillators) with ``HOME`` empty and ``CI=true``, under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -49,30 +49,30 @@ Run: ``.ci/run`` on a clean clone of main (commit cdf8007, six cells) with ``HOM
      - Time
    * - Delay jobs on the committed grids (``eclink char``, 2 cores)
      - 27 cell-arc-states in 86 jobs, 4518 points
-     - 1163 s
-   * - pytest
-     - 168 tests
-     - 44 s
-   * - Whole ``make test`` (set-up, extraction, characterisation, pytest, signoff)
+     - 1017 s
+   * - pytest, with the link gates (20 link points and the ordering pair), timed paths, mapping and the two rings
+     - 572 tests
+     - 511 s
+   * - Whole ``make test`` (set-up, extraction, characterisation, library products, pytest, signoff with both faults)
      - 
-     - 1227 s
+     - 1563 s
    * - Whole ``.ci/run``
      - 
-     - 1230 s
+     - 1565 s
 
-The limit for CI is 60 minutes on two cores. The earlier three-cell run (commit d22a831) took 609 s for 1216 points in 8 jobs, so the point cost on two cores is about 0.26 s of wall time, or 0.5 s of CPU time.
+The limit for CI is 60 minutes on two cores. The 21 and 41-stage rings took 27 s and 120 s of that pytest time. The earlier run of commit cdf8007 (six cells, before the library, link and ring work) took 1163 s for the same delay jobs and 1230 s in all.
 
 Kit median and arc errors
 -------------------------
 
-Run: ``signoff run signoff/eclink.toml`` in the same six-cell CI run, figure ``kit_median_error_tt_025C_1v80_extracted_pct`` of its ``report.json``, and the 112 delay and slew items of its arcs check. The bound on the kit median is 10% for extracted netlists, with a goal of 5%. The bound on an arc is 5% or 2 ps, whichever is larger, against the slowest side state that signoff simulates.
+Run: ``signoff run signoff/eclink.toml`` in the CI run of commit cdf8007, figure ``kit_median_error_tt_025C_1v80_extracted_pct`` of its ``report.json``, and the 112 delay and slew items of its arcs check. The bound on the kit median is 10% for extracted netlists, with a goal of 5%. The bound on an arc is 5% or 2 ps, whichever is larger, against the slowest side state that signoff simulates.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Kit median, six cells, C-only extraction by Magic
+   * - Kit median, six cells, C-only extraction by Magic (the same in the run of commit 01df13d)
      - 5.21%
    * - Worst arc item against its bound
      - 0.43 of the bound: mux2_4 A0 to X fall slew at 23 ps and 52 fF, table 122.12 ps against 124.79 ps (2.14%)
