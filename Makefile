@@ -7,7 +7,7 @@ CORNER := tt_025C_1v80
 CELLS := clkinv_4 buf_8 nand3_2 a22oi_1 mux2_4 ebufn_2
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup lib extract char libraries refine test pytest scale-test equation-test signoff pending bench bench-liberty clean
+.PHONY: all setup lib extract char libraries refine test pytest scale-test equation-test signoff pending bench bench-liberty kit-liberty clean
 
 all: lib
 
@@ -63,6 +63,10 @@ bench: setup extract
 
 bench-liberty: setup
 	$(BIN)/python scripts/bench_liberty.py
+
+# Read and write back every Liberty file of the installed kits, beside OpenSTA
+kit-liberty: setup
+	$(BIN)/python scripts/kit_liberty.py
 
 clean:
 	rm -rf build

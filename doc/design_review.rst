@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who read only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R9 are from the first review. S1 and S2 are the cases of the second review that held for the plan. C1 to C7 are from the review of the changes made to the plan during the build (characterisation jobs, refinement, three-state definitions, scale decimals, current-source driver, equation (1) class, merged library, pin capacitance), by one reviewer who read only the statement of work, the plan and the list of changes. A finding whose part a later issue builds stays open until that part and its cover exist.
+The plan was reviewed before any design work by reviewers who read only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R9 are from the first review. S1 and S2 are the cases of the second review that held for the plan. C1 to C7 are from the review of the changes made to the plan during the build (characterisation jobs, refinement, three-state definitions, scale decimals, current-source driver, equation (1) class, merged library, pin capacitance), by one reviewer who read only the statement of work, the plan and the list of changes. A finding whose part a later issue builds stays open until that part and its cover exist. F1 to F10 are the survivors of a random draw of 30 single-token faults in the Liberty, link, ring and characterisation code: six that no test caught, and four that were read at review as changing nothing a user can see. Each was applied to a copy of the tree, and each new test was run there with the fault and on the clean tree.
 
 .. list-table::
    :header-rows: 1
@@ -102,4 +102,59 @@ The plan was reviewed before any design work by reviewers who read only the stat
      - low
      - Already handled: ``eclink diff`` compares a value below 1e-6 of the unit as an absolute difference, and lists a scalar table against a two-dimensional one as not compared.
      - ``tests/test_diff.py``.
+   * - F1
+     - The interval index at the last index point is taken two places lower. Every table test used three points an axis, where the slip is harmless; a lookup at the last slew and load of clkinv_4 cell_rise gives 2.054 ns for 1.675 ns.
+     - high
+     - A 5 by 4 table whose corners all differ is looked up on every grid point, between points on both axes, in the last interval of each axis and on the last index values, against values worked by hand. A five-point one-dimensional table is looked up the same way.
+     - ``tests/test_table.py`` (``test_wide_exact_at_grid_points``, ``test_wide_on_the_last_index``, ``test_one_dimensional_five_points``). Each fails with the fault applied to a copy.
+   * - F2
+     - A one-dimensional table is read as row 1, and ``eclink diff`` ends in IndexError on any library with input-pin power tables. No test diffed one.
+     - medium
+     - A diff of two small libraries with one- and two-dimensional power tables, checked point by point.
+     - ``tests/test_diff.py`` (``test_one_dimensional_power_tables``), which fails with the fault applied to a copy.
+   * - F3
+     - The Rdr playback stop time is taken from Rdr / C instead of Rdr C. At 2 kohm into 2 pF the deck then stops after three time constants and does not settle. Every playback ran at a small RC.
+     - medium
+     - One playback of 2 kohm into 0.25 pF Cdr plus 1.75 pF against ln2 Rdr (Cdr + C) = 2.7726 ns, within 0.2% (2.7729 ns was played).
+     - ``tests/test_driver.py`` (``test_playback_at_large_rc``). With the fault applied to a copy it fails: the output ends 0.113 V from the rail.
+   * - F4
+     - The writer drops the whitespace before a comment above ``library``, so a file with two comments before ``library`` is not written back exactly.
+     - low
+     - An exact round trip of ``tests/cases/liberty/two_comments.lib`` through the text and file writers.
+     - ``tests/test_liberty_reader.py`` (``test_two_comments_before_library_round_trip``), which fails with the fault applied to a copy.
+   * - F5
+     - The related pin of a power arc is printed as "-", so the worst power difference is reported at the wrong place. No test read the place of a power difference.
+     - low
+     - A diff of power tables that differ by +4% and -2% at known points, checking the printed places, the worst and mean figures and the summary line.
+     - ``tests/test_diff.py`` (``test_power_difference_place_and_figure``), which fails with the fault applied to a copy.
+   * - F6
+     - The histogram label width is taken from ``min`` instead of ``max``, and the labels lose their alignment. The tests stripped every line.
+     - low
+     - Histogram lines are compared unstripped, character for character, and the count column is checked on every line.
+     - ``tests/test_diff.py`` (``test_histogram_lines_keep_their_columns``), which fails with the fault applied to a copy.
+   * - F7
+     - ``frozen=True`` is dropped from a dataclass of the link, ring or characterisation code (``DriverModel``, ``WindowFit``, ``Thresholds`` and the others; the Liberty code has none).
+     - none
+     - Agreed, no change. No instance is assigned to after it is made, hashed, used as a key or set member, or passed to a cache, so only the guard against assignment and the generated hash go.
+     - Reading of the code, and a copy with every such flag dropped at once, on which the equation, solver, points, thresholds, SPEF, coefficient, ring, link deck, jobs and current-source tests pass (163 tests).
+   * - F8
+     - The first level of the held-output current table is added instead of subtracted when ``CurrentTable.current`` places a voltage.
+     - none
+     - Agreed, no change. ``held_output_run`` spaces its levels from exactly 0 V to Vdd, so both forms give the same bits, and no command reads a current table that eclink did not write.
+     - Reading of the code, and ``tests/test_csm.py``, which passes with the fault applied to a copy.
+   * - F9
+     - ``subset_file`` takes a prefix only when the first ``__`` is past the first character (``cut > 0`` for ``cut >= 0``). For a library whose cells are named ``__inv_1`` and ``__inv_2``, ``eclink subset --cells inv_2`` then fails.
+     - low
+     - Not agreed: the change is visible, though only on a library whose cell names begin with ``__``, which no kit library has. A test subsets ``tests/cases/edit/empty_prefix.lib`` by short and by full name.
+     - ``tests/test_edit.py`` (``test_subset_short_name_after_an_empty_prefix``), which fails with the fault applied to a copy.
+   * - F10
+     - The merge header check compares operating_conditions values with unit parsing (``normal_args`` with ``unit`` True by default), so quoted values such as "1.8V" and "1.80V" become equal.
+     - none
+     - Agreed, no change. Operating conditions hold plain numbers and names, in the kit and in eclink's libraries alike, and the kit header reader takes them with ``float()``, which refuses a unit either way.
+     - Reading of the code, and ``tests/test_edit.py``, which passes with the fault applied to a copy.
+   * - K1
+     - The reader refuses 84 sg13g2 SRAM libraries with ``bad number '1.0.0' in 'revision'``, which OpenSTA reads, because an unquoted word led by a digit had to be a number.
+     - medium
+     - An unquoted word led by a digit that is not a number (``1.0.0``, ``0.12.3``, ``1e``) is kept as text and written back unchanged, as OpenSTA reads it. A value led by a sign or a point, and every number of a table, must still be a number. Two cases of the reader's error test that asserted the old rule (``0.12.3`` and ``1e`` refused) now assert the new one, and the error test takes ``.12.3`` and ``-1e`` instead.
+     - ``tests/test_kit_liberty.py`` reads and writes back the smallest file of every Liberty family under the kit root with OpenSTA's verdict beside eclink's, and ``make kit-liberty`` sweeps every file (see the Liberty guide). ``tests/test_liberty_reader.py`` (``test_digit_led_words_are_kept_as_text``).
 

@@ -1,6 +1,5 @@
 # Timed path against ngspice
 
-import csv
 import math
 import os
 import re
@@ -10,13 +9,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bounds
-from .char.jobs import POWER_NODES, SETTLE_SHARE, format_number, ramp_points
+from . import bounds, result_table
+from .char.jobs import POWER_NODES, SETTLE_SHARE, format_number
 from .errors import EclinkError
 from .link.csm import arc_setup, load_library
-from .link.deck import (DECK_DIR, EDGES, HALF_STEP_LIMIT, MAX_STEP_NS, STEP_NS, check_levels, driver_kohm,
-                        instance_nodes, network_lines, receiver_setup, run_plan)
-from .link.model import DRIVER_NODE, SEGMENTS, link_network
+from .link.deck import (DECK_DIR, EDGES, HALF_STEP_LIMIT, check_levels, deck_values, driver_kohm, receiver_setup,
+                        run_plan)
 from .link.spef import write_spef
 from .spice import fill_template, run_deck
 
@@ -295,47 +293,8 @@ def path_deck(link, cells, kit, load_pf=OUTPUT_LOAD_PF):
     plan = run_plan(ramps, constants)
     edge_start = {"rise": plan.first, "fall": plan.second}
 
-    # Build the wires and the two instances
-    network, receiver_node = link_network(link, 0.0)
-    receiver_nodes = {receiver.pin: receiver_node, cells.output: OUTPUT_PORT}
-    receiver_nodes.update({pin: "vdd" if level else "0" for pin, level in receiver.state.values.items()})
-    instances = {
-        "driver_instance": ("xdrv", driver.port_nodes(DRIVER_NODE), driver.cell),
-        "receiver_instance": ("xrcv", instance_nodes(receiver.cell, receiver.ports, receiver_nodes), receiver.cell),
-    }
-    netlists = list(dict.fromkeys(path.resolve() for path in (driver.netlist, receiver.netlist)))
-
-    values = {
-        "driver": driver.cell,
-        "arc": link.arc,
-        "tx": link.tx.text(),
-        "lump": format_number(link.lump_f),
-        "rx": link.rx.text(),
-        "receiver": receiver.cell,
-        "receiver_pin": receiver.pin,
-        "load": format_number(load_pf * 1e-12),
-        "slew": format_number(link.slew_ns),
-        "segments": SEGMENTS,
-        "receiver_node": receiver_node,
-        "models": kit.models,
-        "process": corner.process,
-        "includes": "\n".join(
-            fill_template(DECK_DIR / "link_include.sp", {"netlist": path}).rstrip("\n") for path in netlists
-        ),
-        "temp": format_number(corner.temp),
-        "vdd": format_number(vdd),
-        "points": ramp_points(vdd, plan.first, ramps[0], plan.second, ramps[1]),
-        "network": "\n".join(network_lines(network)),
-        "step": f"{format_number(STEP_NS)}n",
-        "max_step": f"{format_number(MAX_STEP_NS)}n",
-        "first": format_number(plan.first),
-        "second": format_number(plan.second),
-        "stop": format_number(plan.stop),
-        "settle": format_number(plan.stop - 0.01),
-    }
-    for key, (name, nodes, cell) in instances.items():
-        element = fill_template(DECK_DIR / "link_element.sp", {"name": name, "nodes": nodes, "value": cell})
-        values[key] = element.rstrip("\n")
+    values = deck_values(link, kit, corner, driver, receiver, plan, ramps, {cells.output: OUTPUT_PORT})
+    values["load"] = format_number(load_pf * 1e-12)
     for edge in EDGES:
         output = cells.output_edge(edge)
         low, high = thresholds.levels(vdd, output)
@@ -452,19 +411,11 @@ def table_rows(rows):
 
 
 def write_table(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(TABLE_FIELDS)
-        writer.writerows(table_rows(rows))
-    return path
+    return result_table.write_table(TABLE_FIELDS, table_rows(rows), path)
 
 
 def format_table(rows):
-    lines = [TABLE_FIELDS] + table_rows(rows)
-    widths = [max(len(line[index]) for line in lines) for index in range(len(TABLE_FIELDS))]
-    return "\n".join("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in lines)
+    return result_table.format_table(TABLE_FIELDS, table_rows(rows))
 
 
 # Both tools on every link

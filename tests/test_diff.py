@@ -251,6 +251,67 @@ def test_one_file_only_is_listed(tmp_path):
         f"{CELL} / Y / {ARC} / fall_transition"]
 
 
+def test_one_dimensional_power_tables():
+    print("diff: input-pin power tables of one dimension, point by point")
+    first, second = CASES / "power_first.lib", CASES / "power_second.lib"
+    result = diff_libraries(parse_file(first), parse_file(second))
+    assert result.ordered_types() == ["cell_rise", "fall_power", "rise_power", "capacitance"]
+    fall = {place: error for error, place in result.stats["fall_power"].relative}
+    assert len(fall) == 9 and result.stats["fall_power"].tables == 2
+
+    # Pin A has no related pin; its tables run over slew alone.
+    # At slew 0.5 the first file gives 0.0049 against 0.0050: -2%.
+    arc = ("power_cell", "A", "internal_power -", "fall_power")
+    assert [place for place in fall if place[:4] == arc] == [
+        arc + ("slew 0.1",), arc + ("slew 0.5",), arc + ("slew 1.5",)]
+    assert fall[arc + ("slew 0.5",)] == pytest.approx(-0.02, abs=1e-12)
+    assert fall[arc + ("slew 0.1",)] == 0.0 and fall[arc + ("slew 1.5",)] == 0.0
+    rise = [place for _, place in result.stats["rise_power"].relative
+            if place[1] == "A"]
+    assert [place[-1] for place in rise] == ["slew 0.1", "slew 0.5", "slew 1.5"]
+
+    report = diff_files(first, second)
+    assert section(report, "fall_power")[0] == "9 points in 2 tables"
+
+
+def test_power_difference_place_and_figure():
+    print("diff: printed place and figure of the worst power difference")
+    report = diff_files(CASES / "power_first.lib", CASES / "power_second.lib")
+
+    # Output pin Y at slew 0.5 and load 0.05: (0.013 - 0.0125) / 0.0125 = +4%,
+    # and the eight other rise_power points are equal, so the mean is +4% / 9.
+    place = ("power_cell / Y / internal_power A / rise_power / slew 0.5 / "
+             "load 0.05")
+    assert section(report, "rise_power")[:2] == [
+        "9 points in 2 tables",
+        f"median +0.000%, mean +0.444%, worst +4.000% at {place}"]
+
+    # Input pin A at slew 0.5: (0.0049 - 0.0050) / 0.0050 = -2%
+    assert section(report, "fall_power")[1] == (
+        "median +0.000%, mean -0.222%, worst -2.000% at power_cell / A / "
+        "internal_power - / fall_power / slew 0.5")
+    assert report.splitlines()[-1] == (
+        f"diff: 1 cell, 25 points, worst +4.000% at {place} (rise_power), "
+        "0 near zero, 0 outside, 0 only in one file, 0 not compared")
+
+
+def test_histogram_lines_keep_their_columns():
+    print("diff: rise_power histogram lines compared character for character")
+    report = diff_files(CASES / "power_first.lib", CASES / "power_second.lib")
+    block = next(part for part in report.split("\n\n")
+                 if part.startswith("rise_power\n")).split("\n")
+    lines = block[3:]
+    assert len(lines) == len(BIN_LABELS)
+
+    # Labels are right-aligned to the longest, "-20.0% to -17.5%" (16 characters)
+    assert lines[0] == "        below -20.0% 0"
+    assert lines[1] == "    -20.0% to -17.5% 0"
+    assert lines[9] == "       0.0% to +2.5% 8 " + "#" * 40
+    assert lines[10] == "      +2.5% to +5.0% 1 #####"
+    assert lines[-1] == "        above +20.0% 0"
+    assert all(line[20] == " " and line[21].isdigit() for line in lines)
+
+
 def test_histogram_edges():
     print("diff: histogram bins at and just past each limit")
     assert len(BIN_LABELS) == 18

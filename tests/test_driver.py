@@ -1,6 +1,7 @@
 # Driver resistance fit and its playback
 
 import dataclasses
+import math
 from pathlib import Path
 
 import numpy
@@ -10,8 +11,8 @@ from click.testing import CliRunner
 from eclink.cli import main
 from eclink.kit import Corner, Kit
 from eclink.liberty import LibertyError, parse_file, table_from_group
-from eclink.link.driver import (EDGES, RESIDUAL_LIMIT, DriverError, coefficient, driver_model, fit_loads,
-                                library_thresholds, playback_rdr, window)
+from eclink.link.driver import (EDGES, RESIDUAL_LIMIT, DriverError, DriverModel, coefficient, driver_model,
+                                fit_loads, library_thresholds, playback_rdr, window)
 
 ROOT = Path(__file__).parent.parent
 LIBRARY = ROOT / "lib" / "ecl_tt.lib"
@@ -259,6 +260,18 @@ def test_playback_deck_title(library, tmp_path):
     assert deck.startswith("* eclink Rdr playback")
     assert "targ v(out) val=0.9 fall=1" in deck
     assert f"rdr in out {model.rdr_kohm * 1e3:.9g}" in deck
+
+
+def test_playback_at_large_rc(library, tmp_path):
+    print("driver: playback of 2 kohm into 0.25 pF Cdr plus 1.75 pF against ln2 Rdr (Cdr + C)")
+    model = DriverModel(rdr_kohm=2.0, cdr_pf=0.25, residual=0.0, loads=(), slews=(), edge="fall",
+                        cell="large_rc", arc="A:Y")
+    delay = playback_rdr(model, 1.75, 0.1, library_thresholds(library), Kit(), CORNER, tmp_path)
+
+    # ln2 * 2 kohm * 2 pF = 2.7726 ns; the 0.17 ns ramp adds T^2 / (24 R C), under 0.3 ps
+    expected = math.log(2) * 2.0 * 2.0
+    print(f"driver: played {delay:.5f} ns, hand calculation {expected:.5f} ns")
+    assert delay == pytest.approx(expected, rel=2e-3)
 
 
 # Command line

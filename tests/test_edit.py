@@ -344,6 +344,15 @@ def test_subset_drops_cell_comments(tmp_path):
     assert list(cell_texts_of(text)) == ["demo__inv_1"]
 
 
+def test_subset_short_name_after_an_empty_prefix():
+    print("subset: inv_2 by short name where the cells are named __inv_1 and __inv_2")
+    text, summary = subset_file(CASES / "empty_prefix.lib", ["inv_2"], None)
+    assert summary == "subset: 1 of 2 cells from empty_prefix.lib"
+    assert list(cell_texts_of(text)) == ["__inv_2"]
+    same, _summary = subset_file(CASES / "empty_prefix.lib", ["__inv_2"], None)
+    assert same == text
+
+
 @pytest.mark.parametrize("names, pattern", [
     (["clkinv_4", "nosuch_1"], "cell nosuch_1 is not in the library"),
     (["clkinv"], "cell clkinv is not in the library"),

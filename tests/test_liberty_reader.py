@@ -175,6 +175,23 @@ def test_features_file_round_trip_and_queries():
     assert lib.group("cell", "nope") is None and lib.attr("nope") is None
 
 
+def test_two_comments_before_library_round_trip(tmp_path):
+    print("writer: two comments above the library group, written back exactly")
+    path = CASES / "two_comments.lib"
+    text = read_exact(path)
+    lib = parse_file(path)
+    assert [c.text for c in lib.prologue] == [
+        "/* Test library with two comments above its library group */",
+        "/* second comment */"]
+    assert [c.lead for c in lib.prologue] == ["", "\n\n  "]
+    assert write_text(lib) == text
+
+    # Write the file back through write_file as well
+    out = tmp_path / "two_comments.lib"
+    write_file(lib, out)
+    assert read_exact(out) == text
+
+
 def test_small_inputs_round_trip():
     texts = [
         'library(x){a:1;}',
@@ -245,6 +262,16 @@ def test_garbled_files(name, line, reason):
     assert err.value.filename == str(path) and err.value.line == line
 
 
+@pytest.mark.parametrize("word", ["0.12.3", "1e", "1.0.0"])
+def test_digit_led_words_are_kept_as_text(word):
+    """An unquoted word led by a digit that is not a number is an ordinary token, as OpenSTA reads it."""
+    text = f"library(x) {{\n  a : {word} ;\n}}\n"
+    library = parse_text(text, "t.lib")
+    assert library.attr("a") == word
+    assert write_text(library) == text
+    assert Attribute.simple("a", word).value == word
+
+
 @pytest.mark.parametrize("text,line,reason", [
     ("library(x) {\n : ;\n}\n", 2, "stray token ':'"),
     ("library(x) {\n  a : ;\n}\n", 2, "stray token ';'"),
@@ -253,8 +280,8 @@ def test_garbled_files(name, line, reason):
     ("library(x) {\n  a(1) b(2);\n}\n", 2, "stray token 'b"),
     ("library(x) {\n  a(1,);\n}\n", 2, r"stray token '\)"),
     ("library(x) {\n  a(1 2);\n}\n", 2, "stray token '2"),
-    ("library(x) {\n  a : 0.12.3 ;\n}\n", 2, "bad number '0.12.3' in 'a'"),
-    ("library(x) {\n  a : 1e ;\n}\n", 2, "bad number '1e'"),
+    ("library(x) {\n  a : .12.3 ;\n}\n", 2, "bad number '.12.3' in 'a'"),
+    ("library(x) {\n  a : -1e ;\n}\n", 2, "bad number '-1e'"),
     ("library(x) {\n  a : -;\n}\n", 2, "bad number '-'"),
     ("library(x) {\n  index_1(\"1, two\");\n}\n", 2, "bad number 'two'"),
     ("library(x) {\n  index_2(\"1,, 2\");\n}\n", 2, "bad number ''"),
@@ -433,7 +460,7 @@ def test_builder_rejects_text_that_would_not_reread():
     with pytest.raises(ValueError):
         Attribute.simple("a", "x ; y")
     with pytest.raises(ValueError):
-        Attribute.simple("a", "0.12.3")
+        Attribute.simple("a", "-0.12.3")
     with pytest.raises(ValueError):
         Attribute.simple("bad name", "1")
     with pytest.raises(ValueError):

@@ -84,6 +84,82 @@ def test_midpoints(table):
     assert got == pytest.approx([3.25, 4.75, 5.75, 10.25])
 
 
+# 5x4 table; the corners 1, 7, 17, 40 all differ and no plane or single
+# bilinear surface passes through the grid.  The unequal sizes make a
+# transposed table fail its shape check.
+WIDE_1 = [1.0, 2.0, 4.0, 8.0, 16.0]
+WIDE_2 = [10.0, 20.0, 50.0, 100.0]
+WIDE = [[1.0, 2.0, 4.0, 7.0],
+        [3.0, 5.0, 6.0, 10.0],
+        [5.0, 8.0, 12.0, 15.0],
+        [9.0, 11.0, 20.0, 24.0],
+        [17.0, 19.0, 26.0, 40.0]]
+
+
+@pytest.fixture
+def wide():
+    return Table(WIDE_1, WIDE_2, WIDE)
+
+
+def test_wide_exact_at_grid_points(wide):
+    print("table: lookup at every grid point of a 5 by 4 table")
+    for i, x1 in enumerate(WIDE_1):
+        for j, x2 in enumerate(WIDE_2):
+            assert wide.lookup(x1, x2) == WIDE[i][j], (x1, x2)
+    with pytest.raises(LibertyError):
+        Table(WIDE_2, WIDE_1, WIDE)
+
+
+def test_wide_off_grid_both_axes(wide):
+    print("table: 5 by 4 lookups between grid points on both axes")
+    # centre of the cell 2..4 by 20..50: mean of 5, 6, 8, 12
+    assert wide.lookup(3.0, 35.0) == pytest.approx(7.75)
+    # t = 0.25 on 4..8, u = 1/3 on 20..50:
+    #   row 4.0: 8 + (12 - 8) / 3 = 28/3;  row 8.0: 11 + (20 - 11) / 3 = 14
+    #   0.75 * 28/3 + 0.25 * 14 = 10.5
+    assert wide.lookup(5.0, 30.0) == pytest.approx(10.5)
+    # the transposed table gives the same value with the arguments swapped
+    transposed = Table(WIDE_2, WIDE_1, [list(c) for c in zip(*WIDE)])
+    assert transposed.lookup(30.0, 5.0) == pytest.approx(10.5)
+    with pytest.raises(TableRangeError):
+        wide.lookup(30.0, 5.0)
+
+
+def test_wide_last_interval(wide):
+    print("table: 5 by 4 lookups in the last interval of each axis")
+    # centre of the last cell: mean of 20, 24, 26, 40
+    assert wide.lookup(12.0, 75.0) == pytest.approx(27.5)
+    # t = 0.75 on 8..16, u = 0.8 on 50..100:
+    #   row 8.0: 20 + (24 - 20) * 0.8 = 23.2;  row 16.0: 26 + (40 - 26) * 0.8 = 37.2
+    #   0.25 * 23.2 + 0.75 * 37.2 = 33.7
+    assert wide.lookup(14.0, 90.0) == pytest.approx(33.7)
+    # last index_1 interval, first index_2 interval: mean of 9, 11, 17, 19
+    assert wide.lookup(12.0, 15.0) == pytest.approx(14.0)
+    # first index_1 interval, last index_2 interval: mean of 4, 7, 6, 10
+    assert wide.lookup(1.5, 75.0) == pytest.approx(6.75)
+
+
+def test_wide_on_the_last_index(wide):
+    print("table: 5 by 4 lookups on the last index value of each axis")
+    # on the last row, between loads: 26 + (40 - 26) * 0.5 and (17 + 19) / 2
+    assert wide.lookup(16.0, 75.0) == pytest.approx(33.0)
+    assert wide.lookup(16.0, 15.0) == pytest.approx(18.0)
+    # on the last column, between slews: (24 + 40) / 2 and (7 + 10) / 2
+    assert wide.lookup(12.0, 100.0) == pytest.approx(32.0)
+    assert wide.lookup(1.5, 100.0) == pytest.approx(8.5)
+    assert wide.lookup(16.0, 100.0) == 40.0
+
+
+def test_one_dimensional_five_points():
+    print("table: one-dimensional lookups on five points, last point included")
+    t = Table(WIDE_1, [], [[row[2] for row in WIDE]])
+    for x, value in zip(WIDE_1, [4.0, 6.0, 12.0, 20.0, 26.0]):
+        assert t.lookup(x) == value, x
+    # last interval 8..16 at t = 0.5 and 0.75: 20 + 6 * 0.5, 20 + 6 * 0.75
+    assert t.lookup(12.0) == pytest.approx(23.0)
+    assert t.lookup(14.0) == pytest.approx(24.5)
+
+
 def test_one_dimensional():
     t = Table([0.0, 1.0, 3.0], [], [[2.0, 4.0, 0.0]])
     assert t.dimension == 1

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from ..errors import EclinkError
 from ..liberty import LibertyError, parse_text
+from ..liberty.model import NUMBER_RE
 from .thresholds import NAMES as THRESHOLD_NAMES
 from .thresholds import Thresholds
 
@@ -81,6 +82,12 @@ class ShippedLibrary:
             raise HeaderError(str(error)) from None
         if self.library.kind != "library":
             raise HeaderError(f"{self.path}: the top group is {self.library.kind}, not library")
+
+        # Check the threshold numbers here, where their lines are known
+        for name in THRESHOLD_NAMES:
+            attribute = self.library.attribute(name)
+            if attribute is not None and not NUMBER_RE.fullmatch(attribute.text.strip()):
+                raise HeaderError(f"{attribute.where()}: {name} is not a number ({attribute.text!r})")
 
         values = {name: self.library.attr(name) for name in THRESHOLD_NAMES}
         self.thresholds = Thresholds.from_attributes(values, source=str(self.path))

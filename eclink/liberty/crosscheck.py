@@ -21,7 +21,11 @@ def _own_summary(path):
             for name in CAPACITANCES:
                 text = pin.attr(name)
                 if text is not None:
-                    summary[(cell.name, pin.name, name)] = float(text)
+                    try:
+                        summary[(cell.name, pin.name, name)] = float(text)
+                    except ValueError:
+                        raise LibertyError(f"cell {cell.name} pin {pin.name}: {name} {text!r} is not a number",
+                                           str(path), pin.line) from None
             for number, timing in enumerate(pin.groups("timing")):
                 key = (cell.name, pin.name, number)
                 summary[key + ("arc",)] = (timing.attr("related_pin"), timing.attr("timing_type"))
@@ -58,7 +62,11 @@ def _parser_summary(path):
             summary[(cell_name, pin_name, "pin")] = _text(pin["direction"])
             for name in CAPACITANCES:
                 if pin.get(name) is not None:
-                    summary[(cell_name, pin_name, name)] = float(pin[name])
+                    try:
+                        summary[(cell_name, pin_name, name)] = float(pin[name])
+                    except (TypeError, ValueError):
+                        raise LibertyError(f"liberty-parser: cell {cell_name} pin {pin_name}: {name} "
+                                           f"{pin[name]!r} is not a number", str(path)) from None
             for number, timing in enumerate(pin.get_groups("timing")):
                 key = (cell_name, pin_name, number)
                 summary[key + ("arc",)] = (_text(timing["related_pin"]), _text(timing["timing_type"]))

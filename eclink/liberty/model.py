@@ -33,6 +33,9 @@ VALUE_RE = re.compile(rf"{_VUNIT}(?:[ \t]+{_VUNIT})*")
 _NUM = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
 #: One number.
 NUMBER_RE = re.compile(_NUM)
+#: An unquoted word that starts with a digit and is kept as text when it is
+#: not a number (``revision : 1.0.0 ;``), as OpenSTA reads it.
+DIGIT_WORD_RE = re.compile(r"[0-9][A-Za-z0-9_.\-]*")
 #: A comma separated list of numbers (the inside of a ``values`` string).
 NUMBER_LIST_RE = re.compile(rf"\s*{_NUM}\s*(?:,\s*{_NUM}\s*)*")
 _CONTINUATION_RE = re.compile(r"\\\r?\n")
@@ -130,7 +133,7 @@ def _value_text(value) -> str:
         text = format_number(value)
     if not VALUE_RE.fullmatch(text):
         raise ValueError(f"not a valid Liberty attribute value: {text!r}")
-    if text[0] in NUMBER_START and not NUMBER_RE.fullmatch(text):
+    if text[0] in NUMBER_START and not NUMBER_RE.fullmatch(text) and not DIGIT_WORD_RE.fullmatch(text):
         raise ValueError(f"value {text!r} starts like a number but is not one")
     return text
 

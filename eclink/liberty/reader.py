@@ -6,9 +6,10 @@ import os
 import re
 
 from .errors import LibertyError
-from .model import (BARE_RE, NAME_RE, NUMBER_LIST_RE, NUMBER_RE,
-                    NUMERIC_COMPLEX, NUMBER_START, STRING_RE, VALUE_RE,
-                    Attribute, Comment, Group, _bad_number_offset, unquote)
+from .model import (BARE_RE, DIGIT_WORD_RE, NAME_RE, NUMBER_LIST_RE,
+                    NUMBER_RE, NUMERIC_COMPLEX, NUMBER_START, STRING_RE,
+                    VALUE_RE, Attribute, Comment, Group, _bad_number_offset,
+                    unquote)
 
 __all__ = ["parse_text", "parse_file"]
 
@@ -95,6 +96,7 @@ class _Parser:
         numeric_complex = NUMERIC_COMPLEX
         number_start = NUMBER_START
         number_full = NUMBER_RE.fullmatch
+        digit_word_full = DIGIT_WORD_RE.fullmatch
         numlist_full = NUMBER_LIST_RE.fullmatch
 
         root: Group | None = None
@@ -188,7 +190,10 @@ class _Parser:
                 else:
                     raise self.unexpected(q, f"';' after the value of "
                                           f"'{name}'", start, name)
-                if value[0] in number_start and not number_full(value):
+                # Keep a word such as 1.0.0 as text; a value led by a sign
+                # or a point must still be a number.
+                if (value[0] in number_start and not number_full(value)
+                        and not digit_word_full(value)):
                     raise self.error(vstart, f"bad number {value!r} in "
                                      f"'{name}'")
                 attr = Attribute.__new__(Attribute)

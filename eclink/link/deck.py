@@ -41,8 +41,9 @@ class Receiver:
     netlist: Path
     capacitance_pf: float
 
-    def port_nodes(self, pin_node):
+    def port_nodes(self, pin_node, output_nodes=None):
         nodes = {output: f"rcv_{output.lower()}" for output in self.outputs}
+        nodes.update(output_nodes or {})
         nodes.update({name: "vdd" if level else "0" for name, level in self.state.values.items()})
         nodes[self.pin] = pin_node
         return instance_nodes(self.cell, self.ports, nodes)
@@ -161,40 +162,20 @@ def network_lines(network):
     return lines
 
 
-def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted"):
-    """Deck text, run plan and expected levels of one link."""
-    if isinstance(corner, str):
-        corner = Corner.parse(corner)
-    if not link.slew_ns > 0:
-        raise LinkError(f"input slew {link.slew_ns!r} ns is not positive")
-    library = load_library(library_path)
-    try:
-        driver = arc_setup(library_path, kit, link.driver, link.arc, netlist_dir)
-    except EclinkError as error:
-        raise LinkError(f"driver {link.driver} {link.arc}: {error}") from None
-    if driver.corner.name != corner.name:
-        raise LinkError(f"{library_path} is characterised at {driver.corner.name}, not at {corner.name}")
-    receiver = receiver_setup(library, kit, link.receiver, link.receiver_pin, netlist_dir)
-    thresholds, vdd = driver.thresholds, corner.vdd
+def deck_values(link, kit, corner, driver, receiver, plan, ramps, output_nodes=None):
+    """Template values of the link and path decks but for their edge measures.
 
-    # Order the receiver pin edges by the input rise, then fall, that cause them
-    halves = ["rise", "fall"] if driver.state.positive else ["fall", "rise"]
-    input_edge = {edge: driver.input_edge(edge) for edge in EDGES}
-
-    # Size each half from the driver and the whole link
-    total_pf = link.total_capacitance * 1e12 + receiver.capacitance_pf
-    wire_kohm = link.wire_resistance * 1e-3
-    ramps = [thresholds.ramp_time(link.slew_ns, edge) for edge in EDGES]
-    constants = [(driver_kohm(driver.tables[edge], link.slew_ns) + wire_kohm) * total_pf for edge in halves]
-    plan = run_plan(ramps, constants)
-    edge_start = {halves[0]: plan.first, halves[1]: plan.second}
+    output_nodes maps receiver outputs to deck nodes; any other output gets
+    a node of its own.
+    """
+    vdd = corner.vdd
 
     # Build the wires and the two instances
     network, receiver_node = link_network(link, 0.0)
     netlists = list(dict.fromkeys(path.resolve() for path in (driver.netlist, receiver.netlist)))
     instances = {
         "driver_instance": ("xdrv", driver.port_nodes(DRIVER_NODE), driver.cell),
-        "receiver_instance": ("xrcv", receiver.port_nodes(receiver_node), receiver.cell),
+        "receiver_instance": ("xrcv", receiver.port_nodes(receiver_node, output_nodes), receiver.cell),
     }
 
     values = {
@@ -225,7 +206,40 @@ def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted"):
         "settle": format_number(plan.stop - 0.01),
     }
     for key, (name, nodes, cell) in instances.items():
-        values[key] = fill_template(DECK_DIR / "link_element.sp", {"name": name, "nodes": nodes, "value": cell}).rstrip("\n")
+        element = fill_template(DECK_DIR / "link_element.sp", {"name": name, "nodes": nodes, "value": cell})
+        values[key] = element.rstrip("\n")
+    return values
+
+
+def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted"):
+    """Deck text, run plan and expected levels of one link."""
+    if isinstance(corner, str):
+        corner = Corner.parse(corner)
+    if not link.slew_ns > 0:
+        raise LinkError(f"input slew {link.slew_ns!r} ns is not positive")
+    library = load_library(library_path)
+    try:
+        driver = arc_setup(library_path, kit, link.driver, link.arc, netlist_dir)
+    except EclinkError as error:
+        raise LinkError(f"driver {link.driver} {link.arc}: {error}") from None
+    if driver.corner.name != corner.name:
+        raise LinkError(f"{library_path} is characterised at {driver.corner.name}, not at {corner.name}")
+    receiver = receiver_setup(library, kit, link.receiver, link.receiver_pin, netlist_dir)
+    thresholds, vdd = driver.thresholds, corner.vdd
+
+    # Order the receiver pin edges by the input rise, then fall, that cause them
+    halves = ["rise", "fall"] if driver.state.positive else ["fall", "rise"]
+    input_edge = {edge: driver.input_edge(edge) for edge in EDGES}
+
+    # Size each half from the driver and the whole link
+    total_pf = link.total_capacitance * 1e12 + receiver.capacitance_pf
+    wire_kohm = link.wire_resistance * 1e-3
+    ramps = [thresholds.ramp_time(link.slew_ns, edge) for edge in EDGES]
+    constants = [(driver_kohm(driver.tables[edge], link.slew_ns) + wire_kohm) * total_pf for edge in halves]
+    plan = run_plan(ramps, constants)
+    edge_start = {halves[0]: plan.first, halves[1]: plan.second}
+
+    values = deck_values(link, kit, corner, driver, receiver, plan, ramps)
     for edge in EDGES:
         low, high = thresholds.levels(vdd, edge)
         values.update({

@@ -1,13 +1,12 @@
 # Ring oscillator deck
 
-import csv
 import math
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import bounds
+from .. import bounds, result_table
 from ..char.jobs import format_number
 from ..errors import EclinkError
 from ..link.csm import arc_setup
@@ -197,16 +196,8 @@ def table_rows(rows):
 
 
 def write_table(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(TABLE_FIELDS)
-        writer.writerows(table_rows(rows))
-    return path
+    return result_table.write_table(TABLE_FIELDS, table_rows(rows), path)
 
 
 def format_table(rows):
-    lines = [TABLE_FIELDS] + table_rows(rows)
-    widths = [max(len(line[index]) for line in lines) for index in range(len(TABLE_FIELDS))]
-    return "\n".join("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in lines)
+    return result_table.format_table(TABLE_FIELDS, table_rows(rows))
