@@ -158,3 +158,28 @@ The plan was reviewed before any design work by reviewers who read only the stat
      - An unquoted word led by a digit that is not a number (``1.0.0``, ``0.12.3``, ``1e``) is kept as text and written back unchanged, as OpenSTA reads it. A value led by a sign or a point, and every number of a table, must still be a number. Two cases of the reader's error test that asserted the old rule (``0.12.3`` and ``1e`` refused) now assert the new one, and the error test takes ``.12.3`` and ``-1e`` instead.
      - ``tests/test_kit_liberty.py`` reads and writes back the smallest file of every Liberty family under the kit root with OpenSTA's verdict beside eclink's, and ``make kit-liberty`` sweeps every file (see the Liberty guide). ``tests/test_liberty_reader.py`` (``test_digit_led_words_are_kept_as_text``).
 
+   * - L1
+     - A multi-input driver on a short link into a small inverter input is modelled +7.16% slow on the fall against the 20-segment deck. The receiver was the library pin capacitance, the charge over the whole swing with the output unloaded, while the clkinv_4 input takes 7.98 fF up to its falling 50% crossing against 11.05 fF of pin capacitance.
+     - high
+     - Every input pin of every characterised cell carries a pin-level ``receiver_capacitance`` group (Liberty's CCS receiver model): part 1 from the rail to the input threshold, part 2 from there to the far slew threshold, each against input slew and the pin's own output load. The current-source solver takes part 1 up to the receiver's threshold and part 2 after it, looked up at the slew that the receiver pin sees, repeated until that slew settles. Equation (1) keeps the pin capacitance of the receiver's edge.
+     - ``tests/test_link_gates.py`` on the new unseen rows (short links into clkinv_4 and buf_8 inputs from a22oi_1, nand3_2 and clkinv_4), ``tests/test_receiver.py``, ``tests/test_receiver_measure.py``, and the link guide's table.
+   * - L2
+     - A mux2_4 data input driving a link into a NAND input is modelled +6.60% slow on the fall. The current-source driver took the table, which holds the slowest side state, while the deck tied the first sensitising state of the driver.
+     - high
+     - The judged link delay is that of the slowest sensitising state of the driver arc, as the table holds it. The deck runs every sensitising state and reports the slowest of each edge. The current-source driver takes the state that is slowest into the link's lumped load (one short ngspice run a state), and its held-output run and Cout fit use that state. A receiver's other inputs are tied as for its pin capacitance. The link report prints both states.
+     - ``tests/test_link_gates.py`` on the new unseen rows with mux2_4 (A0, A1, S), a22oi_1 and nand3_2 (B, C) drivers, and ``tests/test_link_states.py`` (slowest state of each edge, unequal delays in both orders).
+   * - L3
+     - ``eclink link`` without ``--rx`` is refused with "Missing option '--rx'", while ``eclink ro --link`` takes rx as optional.
+     - low
+     - ``--rx`` is optional, and a missing receiver-side wire is a wire of zero length on the driver-side layer.
+     - ``tests/test_link_cli.py``.
+   * - S2-4
+     - The plan stated the old scale rule (extra decimals only where K < 1), under which a value and its history do not round-trip, and the receiver tables were not named among the scaled values.
+     - medium
+     - The scale rule is the one built (exact products in full, guard decimals with a recorded history otherwise). ``--cap`` scales receiver capacitance values and the ``total_output_net_capacitance`` index, ``--time`` the ``input_net_transition`` index.
+     - ``tests/test_scale_receiver.py``: 1.05 then 1/1.05 and the reverse, for ``--cap`` and ``--time``, restore the source to the byte, and one factor scales exactly the values and the index of its unit.
+   * - S2-5
+     - signoff does not simulate receiver capacitance, and a doubled part 1 of nand3_2:A or a swapped rise and fall moves the link delay less than the 5% gate.
+     - medium
+     - A second measurement of another kind: the receiver netlist driven by a constant current, I t / dV to the input threshold for part 1 and from there to the far slew threshold for part 2, at the middle slew and load of clkinv_4 A, for both edges.
+     - ``tests/test_receiver_measure.py``: each part within half of that pin's rise-to-fall difference of the same part, and the same comparison with swapped edges or a doubled value fails. Measured in that test: part 1 10.613 fF against 10.668 fF (rise) and 7.912 against 7.920 fF (fall), part 2 10.103 against 10.059 fF (rise) and 10.792 against 10.983 fF (fall).

@@ -16,7 +16,7 @@ Numbers and words
 
 Numbers are parsed where they are used. ``Attribute.numbers()`` and ``table_from_group`` turn the rows of a table into floats, and the header reader and ``eclink scale`` parse the attributes that they need.
 
-An unquoted value that starts with a digit but is not a number, such as ``revision : 1.0.0 ;`` in the sg13g2 SRAM libraries, is an ordinary Liberty word. The reader keeps it as text, as OpenSTA does, and writes it back unchanged. A value that starts with a sign or a point must still be a number, so ``a : - ;`` is refused. ``Attribute.simple`` and the ``value`` setter still refuse a word that starts with a digit, so you can keep such a word from a file but cannot write a new one through the API.
+An unquoted value that starts with a digit but is not a number, such as ``revision : 1.0.0 ;`` in the sg13g2 SRAM libraries, is an ordinary Liberty word. The reader keeps it as text, as OpenSTA does, and writes it back unchanged. A value that starts with a sign or a point must still be a number, so ``a : - ;`` is refused. ``Attribute.simple`` and the ``value`` setter take such a word too.
 
 What is refused
 ---------------

@@ -28,7 +28,7 @@ Gate
 
 The predicted period must be within 10% of the ring deck at 21 and 41 stages for clkinv_4 with ``tx=met3:200u,lump=20f``. ``tests/test_ro_gate.py`` checks this in every CI run on the fresh library, writes ``build/ro/rings.csv`` and fails CI when a ring misses.
 
-The table below is from the test run of ``tests/test_ro.py`` and ``tests/test_ro_gate.py`` on 2026-12-19 on this machine, with 6 cores.
+The table below is from the run of ``tests/test_ro_gate.py`` on the fresh library of the receiver release (2026-12-20, 8 cores, shared with other tests), in which the receiver of every stage takes its two-piece receiver capacitance. With the library pin capacitance (2026-12-19) the prediction was 4.7337 ns and 9.2420 ns (-7.54%).
 
 .. list-table::
    :header-rows: 1
@@ -39,19 +39,17 @@ The table below is from the test run of ``tests/test_ro.py`` and ``tests/test_ro
      - Error
      - Ring run
    * - 21
-     - 4.7337 ns
+     - 4.6353 ns
      - 5.1196 ns
-     - -7.54%
-     - 22.9 s
+     - -9.46%
+     - 45.5 s
    * - 41
-     - 9.2420 ns
+     - 9.0499 ns
      - 9.9954 ns
-     - -7.54%
-     - 81.9 s
+     - -9.46%
+     - 226.1 s
 
-The two rings ran at once, so the pair took 82 s of wall time. The prediction used settled slews of 0.0939 ns (rise) and 0.0911 ns (fall) after 3 iterations, with stage delays of 113.78 ps to a rising input and 111.63 ps to a falling one.
-
-The prediction is fast by the same share at both lengths. In the same session, ``eclink link --driver clkinv_4 --tx met3:200u --lump 20f --rx met3:0u --load clkinv_4:A --deck`` at slews of 0.091 ns and 0.0939 ns gave deck delays of 113.13 ps (rise) and 107.56 ps (fall), so one link driven by a straight ramp takes 220.7 ps for both edges, while a stage of the simulated rings takes 243.8 ps. The current-source delay is within 4% of that deck. The ring differs from the deck in two ways: every input edge is a cell output through the link instead of a straight ramp, and every receiver drives a loaded link instead of an open output. The prediction models neither, and the miss is inside the 10% gate.
+The receiver takes less charge before its threshold than its pin capacitance, so each stage delay fell and the prediction moved further from the ring. The prediction is fast by the same share at both lengths. In the first release's run, ``eclink link --driver clkinv_4 --tx met3:200u --lump 20f --rx met3:0u --load clkinv_4:A --deck`` at slews of 0.091 ns and 0.0939 ns gave deck delays of 113.13 ps (rise) and 107.56 ps (fall), so one link driven by a straight ramp takes 220.7 ps for both edges, while a stage of the simulated rings takes 243.8 ps. The current-source delay is within 4% of that deck. The ring differs from the deck in two ways: every input edge is a cell output through the link instead of a straight ramp, and every receiver drives a loaded link instead of an open output. The prediction of this release loads each receiver with the next stage but still drives each stage with a straight ramp, and the miss is inside the 10% gate.
 
 Measured frequencies
 --------------------

@@ -147,7 +147,7 @@ def driver(library, cell, arc_name, load, slew, csm, kit_name, netlists, run_dir
 @click.option("--arc", "arc_name", default=None, help="driver arc RELATED:PIN (default: the cell's first input to its output)")
 @click.option("--tx", required=True, help="driver-side wire LAYER:LENGTH[:WIDTH], for example met2:400u")
 @click.option("--lump", required=True, help="lumped capacitance, for example 50f")
-@click.option("--rx", required=True, help="receiver-side wire LAYER:LENGTH[:WIDTH]")
+@click.option("--rx", default=None, help="receiver-side wire LAYER:LENGTH[:WIDTH] (default: no wire)")
 @click.option("--load", "load_pin", required=True, help="receiver CELL:PIN, for example nand3_2:A")
 @click.option("--slew", default="0.1", show_default=True, help="input slew: ns, or with a SPICE suffix")
 @click.option("--lib", "library", default="build/lib/ecl_tt.lib", show_default=True)

@@ -9,7 +9,7 @@ from eclink.kit import Kit
 from eclink.liberty import parse_file
 from eclink.link.deck import run_link_deck
 from eclink.link.equation import evaluate
-from eclink.link.evaluate import DriverCache, csm_delay
+from eclink.link.evaluate import DriverCache, csm_link
 from eclink.link.points import evaluate_points, read_points, write_results
 
 
@@ -37,7 +37,7 @@ def main():
         points, arguments.lib, kit, cache, out / "run", jobs=arguments.jobs,
         equation=lambda link, library_path, edge: evaluate(link, library, edge),
         deck=lambda link, kit, library_path, run_dir: deck(link, kit, arguments.lib, run_dir),
-        csm=lambda link, library_path, cache, edge: csm_delay(link, library, cache, edge),
+        csm=lambda link, library_path, cache, edge: csm_link(link, library, cache, edge),
     )
     path = write_results(results, out / f"points_{arguments.chosen}.csv")
     print(path.read_text())

@@ -76,8 +76,11 @@ def test_merge_two_grids(tmp_path):
     assert write_text(parse_file(out)) == text
 
     # Every template of both, then the cells in input order
-    assert template_names(out) == template_names(CLKINV) + template_names(BUF)
-    assert set(template_names(out)) == {"del_1_12_14", "del_1_13_11"}
+    # Both carry the 7 by 7 template of their receiver tables, which is merged once
+    shared = [name for name in template_names(BUF) if name in template_names(CLKINV)]
+    assert shared == ["del_1_7_7"]
+    assert template_names(out) == template_names(CLKINV) + [name for name in template_names(BUF) if name not in shared]
+    assert set(template_names(out)) == {"del_1_7_7", "del_1_12_14", "del_1_13_11"}
     merged = cell_texts(out)
     assert list(merged) == [f"{PREFIX}clkinv_4", f"{PREFIX}buf_8"]
 
@@ -87,10 +90,10 @@ def test_merge_two_grids(tmp_path):
         assert cell == sources[name]
         assert cell in text
 
-    # The header of the first file, then the template of the second
+    # The header of the first file, then the template that only the second has
     header = read_exact(CLKINV).split("\n", 1)[1].split('    cell ("')[0]
     added = read_exact(BUF).split('    cell ("')[0].split(
-        '    lu_table_template ("')[1]
+        '    lu_table_template ("')[2]
     assert text.split("\n", 1)[1].startswith(
         header + '    lu_table_template ("' + added + '    cell ("')
 
@@ -225,10 +228,10 @@ def test_template_size_fails(tmp_path, order):
 def test_template_variables_fail(tmp_path):
     print("merge: template del_1_12_14 with other variables must fail")
     changed = variant(tmp_path, CLKINV, f"{PREFIX}clkinv_4.lib", (
-        'variable_1 : "input_net_transition" ;',
-        'variable_1 : "total_output_net_capacitance" ;'), (
-        'variable_2 : "total_output_net_capacitance" ;',
-        'variable_2 : "input_net_transition" ;'), (
+        'lu_table_template ("del_1_12_14") {\n        variable_1 : "input_net_transition" ;\n'
+        '        variable_2 : "total_output_net_capacitance" ;',
+        'lu_table_template ("del_1_12_14") {\n        variable_1 : "total_output_net_capacitance" ;\n'
+        '        variable_2 : "input_net_transition" ;'), (
         'cell ("sky130_fd_sc_hd__clkinv_4")',
         'cell ("sky130_fd_sc_hd__clkinv_8")'))
     merge_fails([CLKINV, changed], tmp_path / "out.lib", "del_1_12_14")
@@ -243,7 +246,7 @@ def test_template_index_values_may_differ(tmp_path):
         'cell ("sky130_fd_sc_hd__clkinv_8")'))
     out = tmp_path / "out.lib"
     merge_files([CLKINV, changed], out)
-    assert template_names(out) == ["del_1_12_14"]
+    assert template_names(out) == ["del_1_7_7", "del_1_12_14"]
     assert 'index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12")' in read_exact(out)
 
 
@@ -262,7 +265,7 @@ def test_duplicate_cell_fails(tmp_path):
     copy = variant(tmp_path, CLKINV, "copy.lib")
     message = merge_fails([CLKINV, BUF, copy], tmp_path / "out.lib",
                           f"cell {PREFIX}clkinv_4 appears twice")
-    assert f"{CLKINV}:46" in message and f"{copy}:46" in message
+    assert f"{CLKINV}:52" in message and f"{copy}:52" in message
 
     print("merge: the same file twice must fail")
     merge_fails([BUF, BUF], tmp_path / "out.lib", f"{PREFIX}buf_8")

@@ -10,7 +10,7 @@ from eclink.kit import Kit
 from eclink.liberty import parse_file
 from eclink.link.deck import run_link_deck
 from eclink.link.equation import evaluate
-from eclink.link.evaluate import DriverCache, csm_delay
+from eclink.link.evaluate import DriverCache, csm_delay, csm_link
 from eclink.link.model import Link, parse_lump, parse_wire
 from eclink.link.points import (equation_class_misses, evaluate_points, link_gate_misses, read_points, worst,
                                 write_results)
@@ -40,7 +40,7 @@ def results(setting):
         points, str(LIBRARY), kit, cache, OUT / "run", jobs=os.cpu_count() or 1,
         equation=lambda link, path, edge: evaluate(link, library, edge),
         deck=lambda link, kit, path, run_dir: run_link_deck(link, kit, str(LIBRARY), corner, run_dir),
-        csm=lambda link, path, cache, edge: csm_delay(link, library, cache, edge),
+        csm=lambda link, path, cache, edge: csm_link(link, library, cache, edge),
     )
     path = write_results(rows, OUT / "points_all.csv")
     print(path.read_text())

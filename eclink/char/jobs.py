@@ -92,6 +92,17 @@ class DelayJob:
         return " ".join(nodes)
 
 
+def setting_values(corner, models, netlist, vdd):
+    """Template values that place a deck at its corner: models, netlist, temperature and supply."""
+    return {
+        "models": models,
+        "process": corner.process,
+        "netlist": Path(netlist).resolve(),
+        "temp": format_number(corner.temp),
+        "vdd": format_number(vdd),
+    }
+
+
 def ramp_points(vdd, first, rise_time, second, fall_time, unit=1e-9):
     """PWL points of a rising then a falling straight ramp; times given in ns.
 
@@ -184,11 +195,7 @@ def delay_deck(job, thresholds, corner, models, vdd):
         "cell": job.cell,
         "arc": f"{job.related_pin}:{job.pin}",
         "state": job.state.when() or "none",
-        "models": models,
-        "process": corner.process,
-        "netlist": Path(job.netlist).resolve(),
-        "temp": format_number(corner.temp),
-        "vdd": format_number(vdd),
+        **setting_values(corner, models, job.netlist, vdd),
         "copies": "\n".join(copies),
         "rows": "\n".join(blocks),
     })

@@ -4,6 +4,7 @@ import copy
 
 from ..liberty import Attribute, Comment, Group, quote, write_file
 from .grids import TABLES
+from .receiver import KINDS as RECEIVER_KINDS
 
 # Table values and capacitances are written with this many decimals (ns, pF)
 DECIMALS = 6
@@ -53,12 +54,21 @@ def library_group(name, shipped, comment, templates):
     return library
 
 
-def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comment=None):
+def receiver_group(index_1, index_2, values):
+    """Pin-level receiver_capacitance group: two parts an edge against input slew and the pin's own output load."""
+    group = Group.new("receiver_capacitance", [])
+    for kind in RECEIVER_KINDS:
+        group.add(table_group(kind, index_1, index_2, values[kind]))
+    return group
+
+
+def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comment=None, receivers=None):
     """Build one cell group.
 
     pins: ordered {name: {"direction": ..., "function": ..., "three_state": ...}}
     arcs: list of Arc; tables: {arc key: (index_1, index_2, {table: {(slew, load): ns}})}
     capacitances: {pin: (rise pF, fall pF)}
+    receivers: {pin: (index_1, index_2, {receiver table: {(slew, load): pF}})}
     """
     group = Group.new("cell", [cell])
     if comment:
@@ -93,6 +103,8 @@ def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comme
             pin.add(Attribute.simple("rise_capacitance", number(capacitances[name][0])))
         if info.get("three_state"):
             pin.add(Attribute.simple("three_state", quote(info["three_state"])))
+        if receivers and name in receivers:
+            pin.add(receiver_group(*receivers[name]))
 
         for arc in pin_arcs:
             index_1, index_2, values = tables[arc.key]

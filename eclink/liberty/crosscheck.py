@@ -9,6 +9,32 @@ from .reader import parse_file
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ARRAYS = ("index_1", "index_2", "values")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
+RECEIVER_KINDS = (
+    "receiver_capacitance1_rise", "receiver_capacitance1_fall",
+    "receiver_capacitance2_rise", "receiver_capacitance2_fall",
+)
+
+
+def _own_tables(summary, key, group, kinds):
+    for kind in kinds:
+        table = group.group(kind)
+        if table is None:
+            continue
+        for name in ARRAYS:
+            attributes = [item for item in table.attributes(name) if item.is_complex]
+            if attributes:
+                summary[key + (kind, name)] = [row for row in attributes[0].numbers()]
+
+
+def _parser_tables(summary, key, group, kinds):
+    for kind in kinds:
+        tables = group.get_groups(kind)
+        if not tables:
+            continue
+        present = {attribute.name for attribute in tables[0].attributes}
+        for name in ARRAYS:
+            if name in present:
+                summary[key + (kind, name)] = [list(map(float, row)) for row in tables[0].get_array(name)]
 
 
 def _own_summary(path):
@@ -26,17 +52,12 @@ def _own_summary(path):
                     except ValueError:
                         raise LibertyError(f"cell {cell.name} pin {pin.name}: {name} {text!r} is not a number",
                                            str(path), pin.line) from None
+            for receiver in pin.groups("receiver_capacitance"):
+                _own_tables(summary, (cell.name, pin.name, "receiver"), receiver, RECEIVER_KINDS)
             for number, timing in enumerate(pin.groups("timing")):
                 key = (cell.name, pin.name, number)
                 summary[key + ("arc",)] = (timing.attr("related_pin"), timing.attr("timing_type"))
-                for kind in TABLE_KINDS:
-                    table = timing.group(kind)
-                    if table is None:
-                        continue
-                    for name in ARRAYS:
-                        attributes = [item for item in table.attributes(name) if item.is_complex]
-                        if attributes:
-                            summary[key + (kind, name)] = [row for row in attributes[0].numbers()]
+                _own_tables(summary, key, timing, TABLE_KINDS)
     return summary
 
 
@@ -67,18 +88,12 @@ def _parser_summary(path):
                     except (TypeError, ValueError):
                         raise LibertyError(f"liberty-parser: cell {cell_name} pin {pin_name}: {name} "
                                            f"{pin[name]!r} is not a number", str(path)) from None
+            for receiver in pin.get_groups("receiver_capacitance"):
+                _parser_tables(summary, (cell_name, pin_name, "receiver"), receiver, RECEIVER_KINDS)
             for number, timing in enumerate(pin.get_groups("timing")):
                 key = (cell_name, pin_name, number)
                 summary[key + ("arc",)] = (_text(timing["related_pin"]), _text(timing["timing_type"]))
-                for kind in TABLE_KINDS:
-                    tables = timing.get_groups(kind)
-                    if not tables:
-                        continue
-                    present = {attribute.name for attribute in tables[0].attributes}
-                    for name in ARRAYS:
-                        if name in present:
-                            array = tables[0].get_array(name)
-                            summary[key + (kind, name)] = [list(map(float, row)) for row in array]
+                _parser_tables(summary, key, timing, TABLE_KINDS)
     return summary
 
 

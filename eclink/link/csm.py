@@ -1,7 +1,7 @@
 # Current-source driver
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -122,6 +122,7 @@ class ArcSetup:
     thresholds: Thresholds
     corner: Corner
     tables: dict
+    states: list = field(default_factory=list)
 
     @property
     def arc(self):
@@ -130,6 +131,15 @@ class ArcSetup:
     @property
     def vdd(self):
         return self.corner.vdd
+
+    def for_state(self, index):
+        """The same arc with the side inputs at sensitising state index."""
+        if not 0 <= index < len(self.states):
+            raise CsmError(f"{self.cell} {self.arc} has {len(self.states)} sensitising states, not a state {index}")
+        return replace(self, state=self.states[index])
+
+    def state_text(self):
+        return self.state.when() or "none"
 
     def input_edge(self, edge):
         """Input edge that moves the output along edge."""
@@ -151,13 +161,14 @@ class ArcSetup:
         return " ".join(nodes)
 
 
-def arc_setup(library_path, kit, cell_name, arc_name, netlist_dir):
+def arc_setup(library_path, kit, cell_name, arc_name, netlist_dir, state=0):
+    """Driver arc at one of its sensitising side states, by default the first."""
     library = load_library(library_path)
     cell = find_cell(library, cell_name)
     related, pin_name = split_arc(arc_name)
     pin, timing = find_timing(cell, related, pin_name)
 
-    # Take the first side state that sensitises the arc
+    # List the side states that sensitise the arc
     inputs = [group.name for group in cell.groups("pin") if group.attr("direction") == "input"]
     function = pin.attr("function")
     if not function:
@@ -184,11 +195,12 @@ def arc_setup(library_path, kit, cell_name, arc_name, netlist_dir):
     netlist = Path(netlist_dir) / f"{full}.spice"
     if not netlist.is_file():
         raise CsmError(f"cell {full} has no extracted netlist {netlist}; run eclink extract first")
-    return ArcSetup(
+    setup = ArcSetup(
         cell=full, short=kit.short_name(full), related=related, pin=pin_name, state=arcs[0].states[0],
         ports=kit.ports(full), netlist=netlist, thresholds=library_thresholds(library), corner=corner,
-        tables={edge: delay_table(library, cell, timing, edge) for edge in EDGES},
+        tables={edge: delay_table(library, cell, timing, edge) for edge in EDGES}, states=list(arcs[0].states),
     )
+    return setup.for_state(state)
 
 
 # Current table
@@ -645,3 +657,35 @@ def csm_command(library, kit, cell, arc_name, slew=None, netlist_dir="build/extr
     lines.append(f"held-output run: {result.run_dir / 'held_output.sp'}")
     lines += [f"{edge} table: {result.paths[edge]}" for edge in EDGES]
     return "\n".join(lines)
+
+
+# Slowest side state
+
+def state_delays(setup, kit, slew_ns, load_pf, run_dir):
+    """Delays in ns of every sensitising state into a lumped load: [{edge: ns}] in state order."""
+    from ..char.jobs import DelayJob, run_delay_job
+
+    delays = []
+    for index, state in enumerate(setup.states):
+        job = DelayJob(
+            setup.cell, setup.netlist, setup.related, setup.pin, state, [(slew_ns, load_pf)], setup.ports,
+            Path(run_dir) / f"state{index}", name=f"state{index}",
+        )
+        try:
+            values = run_delay_job(job, setup.thresholds, setup.corner, str(kit.models), setup.vdd)[(slew_ns, load_pf)]
+        except EclinkError as error:
+            raise CsmError(f"{setup.cell} {setup.arc} state {state.when() or 'none'}: {error}") from None
+        delays.append({"rise": values["cell_rise"], "fall": values["cell_fall"]})
+    return delays
+
+
+def slowest_states(delays):
+    """Index of the slowest state of each edge; of equal delays, the first."""
+    if not delays:
+        raise CsmError("no state delays to choose the slowest from")
+    for index, values in enumerate(delays):
+        for edge in EDGES:
+            value = values.get(edge)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CsmError(f"state {index}: {edge} delay {value!r} is not a number")
+    return {edge: max(range(len(delays)), key=lambda index: (delays[index][edge], -index)) for edge in EDGES}

@@ -9,6 +9,7 @@ from ..char.jobs import LEAD_NS, POWER_NODES, SETTLE_SHARE, format_number, ramp_
 from ..errors import EclinkError
 from ..kit import Corner
 from ..spice import fill_template, run_deck
+from ..char.receiver import capacitance_state
 from .csm import arc_setup, find_cell, load_library
 from .model import DRIVER_NODE, SEGMENTS, LinkError, link_network
 
@@ -65,7 +66,7 @@ def instance_nodes(cell, ports, nodes):
 
 
 def receiver_setup(library, kit, cell_name, pin_name, netlist_dir):
-    """Receiver cell with its other inputs at the first state that sensitises pin_name."""
+    """Receiver cell with its other inputs at the state of the pin's capacitance measurement."""
     try:
         cell = find_cell(library, cell_name)
         full = kit.full_name(cell.name)
@@ -78,24 +79,23 @@ def receiver_setup(library, kit, cell_name, pin_name, netlist_dir):
     if capacitance is None:
         raise LinkError(f"receiver pin {cell.name} {pin_name} has no capacitance")
 
-    # Find the first arc from the pin to an output
+    # Tie the other inputs as the pin's capacitance was measured
     inputs = [group.name for group in cell.groups("pin") if group.attr("direction") == "input"]
     outputs = [group for group in cell.groups("pin") if group.attr("direction") in ("output", "inout")]
-    state = None
+    arcs = []
     for output in outputs:
         function = output.attr("function")
         if not function:
             continue
         if output.attr("three_state"):
-            arcs = three_state_arcs(function, output.attr("three_state"), output.name, inputs)
+            arcs += three_state_arcs(function, output.attr("three_state"), output.name, inputs)
         else:
-            arcs = combinational_arcs(function, output.name, inputs)
-        states = [arc.states[0] for arc in arcs if arc.related_pin == pin_name and arc.states]
-        if states:
-            state = states[0]
-            break
-    if state is None:
+            arcs += combinational_arcs(function, output.name, inputs)
+    wanted = capacitance_state(arcs, pin_name, inputs)
+    states = [state for arc in arcs if arc.related_pin == pin_name for state in arc.states if state.values == wanted]
+    if not states:
         raise LinkError(f"receiver pin {cell.name} {pin_name} reaches no output")
+    state = states[0]
 
     netlist = Path(netlist_dir) / f"{full}.spice"
     if not netlist.is_file():
@@ -211,15 +211,15 @@ def deck_values(link, kit, corner, driver, receiver, plan, ramps, output_nodes=N
     return values
 
 
-def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted"):
-    """Deck text, run plan and expected levels of one link."""
+def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted", state=0):
+    """Deck text, run plan and expected levels of one link, the driver at one sensitising state."""
     if isinstance(corner, str):
         corner = Corner.parse(corner)
     if not link.slew_ns > 0:
         raise LinkError(f"input slew {link.slew_ns!r} ns is not positive")
     library = load_library(library_path)
     try:
-        driver = arc_setup(library_path, kit, link.driver, link.arc, netlist_dir)
+        driver = arc_setup(library_path, kit, link.driver, link.arc, netlist_dir, state=state)
     except EclinkError as error:
         raise LinkError(f"driver {link.driver} {link.arc}: {error}") from None
     if driver.corner.name != corner.name:
@@ -258,11 +258,16 @@ def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted"):
     return deck, plan, targets
 
 
-def run_link_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/extracted"):
-    """Delays from the driver input to the receiver pin and the pin transitions, in seconds."""
-    if isinstance(corner, str):
-        corner = Corner.parse(corner)
-    deck, plan, targets = link_deck(link, kit, library_path, corner, netlist_dir)
+def driver_state_count(link, kit, library_path, netlist_dir="build/extracted"):
+    try:
+        return len(arc_setup(library_path, kit, link.driver, link.arc, netlist_dir).states)
+    except EclinkError as error:
+        raise LinkError(f"driver {link.driver} {link.arc}: {error}") from None
+
+
+def run_state_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/extracted", state=0):
+    """Delays and pin transitions in seconds of one driver state."""
+    deck, plan, targets = link_deck(link, kit, library_path, corner, netlist_dir, state=state)
     # Say when the run was cut, which is the likely cause of a failure
     try:
         measures = run_deck(deck, run_dir, expected=MEASURES, name="link")
@@ -277,3 +282,40 @@ def run_link_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/e
         "slew_rise": measures["slew_rise"],
         "slew_fall": measures["slew_fall"],
     }
+
+
+def slowest_runs(runs):
+    """Delay and transition of the slowest state of each edge, with that state's name.
+
+    runs: [(state name, measures)] in state order; of equal delays the first is taken.
+    """
+    if not runs:
+        raise LinkError("no state runs to choose the slowest from")
+    for name, measures in runs:
+        for key in EDGES + tuple(f"slew_{edge}" for edge in EDGES):
+            value = measures.get(key)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise LinkError(f"state {name}: {key} {value!r} is not a number")
+    result = {}
+    for edge in EDGES:
+        position = max(range(len(runs)), key=lambda index: (runs[index][1][edge], -index))
+        name, measures = runs[position]
+        result.update({edge: measures[edge], f"slew_{edge}": measures[f"slew_{edge}"], f"state_{edge}": name})
+    return result
+
+
+def run_link_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/extracted"):
+    """Delays from the driver input to the receiver pin and the pin transitions, in seconds.
+
+    Every sensitising state of the driver arc is run, each in its own
+    folder, and each edge takes the slowest, as the library's table does.
+    """
+    if isinstance(corner, str):
+        corner = Corner.parse(corner)
+    count = driver_state_count(link, kit, library_path, netlist_dir)
+    runs = []
+    for state in range(count):
+        folder = Path(run_dir) if count == 1 else Path(run_dir) / f"state{state}"
+        setup = arc_setup(library_path, kit, link.driver, link.arc, netlist_dir, state=state)
+        runs.append((setup.state_text(), run_state_deck(link, kit, library_path, corner, folder, netlist_dir, state)))
+    return slowest_runs(runs)

@@ -1,22 +1,31 @@
 # Current-source delay of a link
 
+import threading
+from dataclasses import dataclass
 from pathlib import Path
 
+from ..char.receiver import KINDS as RECEIVER_KINDS
 from ..errors import EclinkError
-from ..liberty import parse_file
-from .csm import CurrentSourceDriver, arc_setup, fit_cout, nearest_loads, output_share, settled_run
+from ..liberty import parse_file, table_from_group
+from .csm import (CurrentSourceDriver, arc_setup, fit_cout, library_thresholds, nearest_loads, output_share, settled_run,
+                  slowest_states, state_delays)
 from .model import DRIVER_NODE, link_network
-from .solver import solve
+from .solver import simulate
 
 EDGES = ("rise", "fall")
+
+# Receiver slew iteration: count limit and the relative change that ends it
+RECEIVER_ITERATIONS = 6
+RECEIVER_TOLERANCE = 0.01
+
+RECEIVER_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
 
 class EvaluateError(EclinkError):
     pass
 
 
-def receiver_capacitance(library, cell_name, pin_name, edge):
-    """Receiver pin capacitance in F for the pin's own edge, from the library."""
+def input_pin(library, cell_name, pin_name):
     library = library if hasattr(library, "groups") else parse_file(library)
     cells = [cell for cell in library.groups("cell") if cell.name == cell_name or cell.name.endswith(f"__{cell_name}")]
     if len(cells) != 1:
@@ -26,14 +35,75 @@ def receiver_capacitance(library, cell_name, pin_name, edge):
         raise EvaluateError(f"receiver {cell_name} has no pin {pin_name}")
     if pin.attr("direction") != "input":
         raise EvaluateError(f"receiver pin {cell_name}:{pin_name} is not an input")
+    return library, pin
+
+
+def receiver_capacitance(library, cell_name, pin_name, edge):
+    """Receiver pin capacitance in F for the pin's own edge, from the library."""
+    _, pin = input_pin(library, cell_name, pin_name)
     text = pin.attr(f"{edge}_capacitance") or pin.attr("capacitance")
     if text is None:
         raise EvaluateError(f"receiver pin {cell_name}:{pin_name} has no capacitance")
     return float(text) * 1e-12
 
 
+class Receiver:
+    """Two-piece receiver capacitance of an input pin, from its receiver_capacitance group.
+
+    The first part holds from the rail to the pin's input threshold and the
+    second from there to the other rail, each against the pin's input slew
+    and its own output load.
+    """
+
+    def __init__(self, library, cell_name, pin_name):
+        library, pin = input_pin(library, cell_name, pin_name)
+        self.name = f"{cell_name}:{pin_name}"
+        groups = pin.groups("receiver_capacitance")
+        if len(groups) != 1:
+            raise EvaluateError(f"receiver pin {self.name} has {len(groups)} receiver_capacitance groups, not one")
+        self.tables = {}
+        for kind in RECEIVER_KINDS:
+            group = groups[0].group(kind)
+            if group is None:
+                raise EvaluateError(f"receiver pin {self.name} has no {kind} table")
+            template = library.group("lu_table_template", group.name)
+            if template is None:
+                raise EvaluateError(f"receiver pin {self.name} {kind}: the library has no template {group.name}")
+            variables = (template.attr("variable_1"), template.attr("variable_2"))
+            if variables != RECEIVER_VARIABLES:
+                raise EvaluateError(f"receiver pin {self.name} {kind}: template {group.name} is not indexed by input "
+                                    "slew, then output load")
+            try:
+                table = table_from_group(group, library)
+            except EclinkError as error:
+                raise EvaluateError(f"receiver pin {self.name} {kind}: {error}") from None
+            if table.dimension != 2 or min(min(row) for row in table.values) <= 0:
+                raise EvaluateError(f"receiver pin {self.name} {kind}: not a table of positive capacitances")
+            self.tables[kind] = table
+        self.thresholds = library_thresholds(library)
+
+    def open_load(self):
+        """Output load of a receiver that drives nothing: the first index load, the smallest characterised."""
+        return self.tables[RECEIVER_KINDS[0]].index_2[0]
+
+    def part(self, number, edge, slew_ns, load_pf=None):
+        """Part 1 or 2 of the pin's edge in F."""
+        table = self.tables[f"receiver_capacitance{number}_{edge}"]
+        load = self.open_load() if load_pf is None else load_pf
+        try:
+            return table.lookup(slew_ns, load) * 1e-12
+        except EclinkError as error:
+            raise EvaluateError(f"receiver pin {self.name}: {error}") from None
+
+    def swing(self, edge, slew_ns, load_pf=None):
+        """Charge over the whole swing of the edge divided by the swing, in F, the second part taken to the rail."""
+        share = self.thresholds.input_level(1.0, edge)
+        before, after = (share, 1.0 - share) if edge == "rise" else (1.0 - share, share)
+        return before * self.part(1, edge, slew_ns, load_pf) + after * self.part(2, edge, slew_ns, load_pf)
+
+
 class DriverCache:
-    """One held-output run a driver arc and slew, shared by every link that uses it."""
+    """One held-output run a driver arc, state and slew, shared by every link that uses it."""
 
     def __init__(self, library, kit, netlist_dir="build/extracted", run_root="build/run"):
         self.library = library
@@ -41,37 +111,129 @@ class DriverCache:
         self.netlist_dir = netlist_dir
         self.run_root = Path(run_root)
         self.entries = {}
+        self.choices = {}
+        self.locks = {}
+        self.guard = threading.Lock()
 
-    def get(self, cell, arc, slew_ns):
-        key = (cell, arc, round(slew_ns, 9))
-        if key not in self.entries:
-            setup = arc_setup(self.library, self.kit, cell, arc, self.netlist_dir)
-            folder = self.run_root / f"link_csm_{setup.short}_{setup.related}_{setup.pin}_{slew_ns:g}"
-            self.entries[key] = (setup, settled_run(setup, self.kit, slew_ns, folder))
+    def _lock(self, key):
+        with self.guard:
+            return self.locks.setdefault(key, threading.Lock())
+
+    def setup(self, cell, arc):
+        key = ("setup", cell, arc)
+        with self._lock(key):
+            if key not in self.entries:
+                self.entries[key] = arc_setup(self.library, self.kit, cell, arc, self.netlist_dir)
         return self.entries[key]
 
+    def get(self, cell, arc, slew_ns, state=0):
+        key = (cell, arc, round(slew_ns, 9), state)
+        with self._lock(key):
+            if key not in self.entries:
+                setup = self.setup(cell, arc).for_state(state)
+                folder = self.run_root / f"link_csm_{setup.short}_{setup.related}_{setup.pin}_{slew_ns:g}_s{state}"
+                self.entries[key] = (setup, settled_run(setup, self.kit, slew_ns, folder))
+        return self.entries[key]
 
-def csm_delay(link, library, cache, edge):
-    """Input 50% to receiver pin 50% in seconds, for the receiver pin's edge."""
-    setup, tables = cache.get(link.driver, link.arc, link.slew_ns)
-    receiver = receiver_capacitance(library, link.receiver, link.receiver_pin, edge)
+    def fit(self, link, state, edge, table, references, share):
+        """Cout fit of a held-output table, shared by every solve at the same fit loads."""
+        key = ("fit", link.driver, link.arc, round(link.slew_ns, 9), state, edge, tuple(sorted(references)))
+        with self._lock(key):
+            if key not in self.entries:
+                self.entries[key] = fit_cout(table, references, share)
+        return self.entries[key]
 
-    # Fit Cout at the lumped loads around the link's whole load
-    total_pf = (link.total_capacitance + receiver) * 1e12
-    delays = setup.tables[edge]
-    if not delays.index_2[0] <= total_pf <= delays.index_2[-1]:
-        raise EvaluateError(
-            f"{setup.cell} {link.arc}: the link load {total_pf:.4g} pF lies outside the table's loads "
-            f"{delays.index_2[0]:g} to {delays.index_2[-1]:g} pF"
-        )
-    references = {load: delays.lookup(link.slew_ns, load) for load in nearest_loads(delays.index_2, total_pf)}
+    def slowest(self, cell, arc, slew_ns, load_pf):
+        """Slowest sensitising state of each edge into a lumped load, and the delays of every state."""
+        key = (cell, arc, round(slew_ns, 9), round(load_pf, 6))
+        with self._lock(("states",) + key):
+            if key not in self.choices:
+                setup = self.setup(cell, arc)
+                if len(setup.states) == 1:
+                    self.choices[key] = ({edge: 0 for edge in EDGES}, [], setup.states)
+                else:
+                    folder = self.run_root / (
+                        f"link_states_{setup.short}_{setup.related}_{setup.pin}_{slew_ns:g}_{load_pf * 1e3:.4g}f"
+                    )
+                    delays = state_delays(setup, self.kit, slew_ns, load_pf, folder)
+                    self.choices[key] = (slowest_states(delays), delays, setup.states)
+        return self.choices[key]
+
+
+@dataclass(frozen=True)
+class LinkDelay:
+    edge: str
+    delay: float
+    receiver_slew_ns: float
+    state: str
+    first_f: float
+    second_f: float
+    cout: float
+    iterations: int
+
+
+def receiver_slew_ns(solution, thresholds, edge):
+    """Slew at the receiver pin between the slew thresholds, as a table value in ns."""
+    lower, upper = (getattr(thresholds, f"slew_{side}_threshold_pct_{edge}") / 100 for side in ("lower", "upper"))
+    times = dict(solution.crossings)
+    return abs(times[upper] - times[lower]) / thresholds.slew_derate_from_library * 1e9
+
+
+def csm_link(link, library, cache, edge, receiver_load_pf=None, limit=RECEIVER_ITERATIONS,
+             tolerance=RECEIVER_TOLERANCE):
+    """Current-source delay of the link for the receiver pin's edge, at the driver's slowest side state.
+
+    The receiver takes its first capacitance up to its threshold and its
+    second after it. Both are looked up at the slew that the receiver pin
+    sees, which the solver gives, so the lookup and the solve repeat until
+    that slew settles.
+    """
+    receiver = Receiver(library, link.receiver, link.receiver_pin)
+    setup = cache.setup(link.driver, link.arc)
     share = output_share(setup.thresholds, edge)
-    fit = fit_cout(tables[edge], references, share)
+    delays = setup.tables[edge]
 
-    # Solve the link's RC network driven by the table current
-    network, probe = link_network(link, receiver)
-    driver = CurrentSourceDriver({edge: tables[edge]}, {edge: fit.cout})
-    return solve(network, driver, edge, probe, driver_node=DRIVER_NODE, threshold=share)
+    slew = link.slew_ns
+    for count in range(1, limit + 1):
+        first = receiver.part(1, edge, slew, receiver_load_pf)
+        second = receiver.part(2, edge, slew, receiver_load_pf)
+        total_pf = (link.total_capacitance + first) * 1e12
+        if not delays.index_2[0] <= total_pf <= delays.index_2[-1]:
+            raise EvaluateError(
+                f"{setup.cell} {link.arc}: the link load {total_pf:.4g} pF lies outside the table's loads "
+                f"{delays.index_2[0]:g} to {delays.index_2[-1]:g} pF"
+            )
+
+        # Take the held-output run of the slowest state at this load
+        states, _, _ = cache.slowest(link.driver, link.arc, link.slew_ns, total_pf)
+        setup, tables = cache.get(link.driver, link.arc, link.slew_ns, states[edge])
+
+        # Fit Cout at the lumped loads around the link's whole load
+        loads = nearest_loads(delays.index_2, total_pf)
+        fit = cache.fit(link, states[edge], edge, tables[edge], {load: delays.lookup(link.slew_ns, load) for load in loads},
+                        share)
+
+        # Solve the link's RC network driven by the table current
+        network, probe = link_network(link, first)
+        driver = CurrentSourceDriver({edge: tables[edge]}, {edge: fit.cout})
+        levels = tuple(getattr(setup.thresholds, f"slew_{side}_threshold_pct_{edge}") / 100 for side in ("lower", "upper"))
+        solution = simulate(
+            network, driver, edge, probe, driver_node=DRIVER_NODE, threshold=share, shares=levels,
+            switch=(probe, second - first),
+        )
+        following = receiver_slew_ns(solution, setup.thresholds, edge)
+        if abs(following / slew - 1.0) < tolerance:
+            return LinkDelay(edge, solution.delay, following, setup.state_text(), first, second, fit.cout, count)
+        slew = following
+    raise EvaluateError(
+        f"{link.driver} {link.arc} into {link.receiver}:{link.receiver_pin} {edge}: the receiver slew does not settle "
+        f"within {limit} iterations (last {slew:.5g} ns, then {following:.5g} ns, limit {tolerance:.0%})"
+    )
+
+
+def csm_delay(link, library, cache, edge, receiver_load_pf=None):
+    """Input 50% to receiver pin 50% in seconds, for the receiver pin's edge."""
+    return csm_link(link, library, cache, edge, receiver_load_pf).delay
 
 
 def csm_delays(link, library, cache):

@@ -71,6 +71,8 @@ class Result:
     csm: float
     equation: float
     ratio: float
+    deck_state: str = ""
+    csm_state: str = ""
 
     @property
     def csm_error(self):
@@ -122,16 +124,16 @@ def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None
         rows = []
         for edge in ("rise", "fall"):
             result = equation(point.link, library, edge)
+            solved = csm(point.link, library, cache, edge)
+            delay, state = (solved.delay, solved.state) if hasattr(solved, "delay") else (solved, "")
             rows.append(Result(
-                point, edge, decks[edge], csm(point.link, library, cache, edge), result.total,
-                wire_resistance_ratio(point.link, result.rdr_kohm),
+                point, edge, decks[edge], delay, result.total, wire_resistance_ratio(point.link, result.rdr_kohm),
+                decks.get(f"state_{edge}", ""), state,
             ))
         return rows
 
-    # Take the held-output runs first, one a driver and slew, then run the decks, all in parallel
-    drivers = sorted({(point.link.driver, point.link.arc, point.link.slew_ns) for point in points})
+    # Run the points in parallel; the cache runs each driver arc, state and slew once
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        list(pool.map(lambda key: cache.get(*key), drivers))
         results = [row for rows in pool.map(one, points) for row in rows]
     return results
 
@@ -143,12 +145,13 @@ def write_results(results, path):
         writer = csv.writer(handle)
         writer.writerow([
             "set", "name", "edge", "wire_r_over_rdr", "deck_ps", "csm_ps", "csm_error_pct", "equation_ps",
-            "equation_error_pct", "equation_class",
+            "equation_error_pct", "equation_class", "deck_state", "csm_state",
         ])
         for result in results:
             writer.writerow([
                 result.point.set, result.point.name, result.edge, f"{result.ratio:.3f}", f"{result.deck * 1e12:.2f}",
                 f"{result.csm * 1e12:.2f}", f"{100 * result.csm_error:+.2f}", f"{result.equation * 1e12:.2f}",
                 f"{100 * result.equation_error:+.2f}", "inside" if result.in_class else "outside",
+                result.deck_state, result.csm_state,
             ])
     return path

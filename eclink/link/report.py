@@ -8,8 +8,8 @@ from ..kit import Corner
 from ..liberty import parse_file
 from ..units import library_value
 from .equation import evaluate, format_terms, wire_resistance_ratio
-from .evaluate import EDGES, DriverCache, csm_delay, receiver_capacitance
-from .model import Link, parse_lump, parse_wire
+from .evaluate import EDGES, DriverCache, csm_link, receiver_capacitance
+from .model import Link, no_wire, parse_lump, parse_wire
 
 
 def first_arc(library, cell):
@@ -32,9 +32,11 @@ def build_link(kit, library, driver, arc, tx, lump, rx, load, slew):
     slew_ns = library_value(slew, 1e-9)
     if not slew_ns > 0:
         raise EclinkError(f"slew {slew!r} is not positive")
+    tx_wire = parse_wire(tx, kit.tlef)
+    rx_wire = no_wire(kit.tlef, tx_wire.layer) if rx is None else parse_wire(rx, kit.tlef)
     return Link(
-        driver, arc or first_arc(library, driver), parse_wire(tx, kit.tlef), parse_lump(lump),
-        parse_wire(rx, kit.tlef), kit.full_name(receiver), pin, slew_ns,
+        driver, arc or first_arc(library, driver), tx_wire, parse_lump(lump), rx_wire, kit.full_name(receiver), pin,
+        slew_ns,
     )
 
 
@@ -63,9 +65,14 @@ def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=
 
     # Solve the current-source delay, which is the judged one
     cache = DriverCache(library_path, kit, netlist_dir=netlist_dir, run_root=run_root)
-    delays = {edge: csm_delay(link, library, cache, edge) for edge in EDGES}
+    solved = {edge: csm_link(link, library, cache, edge) for edge in EDGES}
+    delays = {edge: solved[edge].delay for edge in EDGES}
     for edge in EDGES:
-        lines.append(f"current-source delay {edge}: {delays[edge] * 1e12:.2f} ps")
+        item = solved[edge]
+        lines.append(
+            f"current-source delay {edge}: {item.delay * 1e12:.2f} ps, driver state {item.state}, receiver "
+            f"{item.first_f * 1e15:.2f} fF then {item.second_f * 1e15:.2f} fF at its slew {item.receiver_slew_ns:.4f} ns"
+        )
 
     if spef:
         from .spef import write_spef
@@ -80,5 +87,8 @@ def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=
         simulated = run_link_deck(link, kit, library_path, corner, Path(deck_dir))
         for edge in EDGES:
             error = (delays[edge] - simulated[edge]) / simulated[edge]
-            lines.append(f"ngspice deck {edge}: {simulated[edge] * 1e12:.2f} ps (current-source delay {100 * error:+.2f}%)")
+            lines.append(
+                f"ngspice deck {edge}: {simulated[edge] * 1e12:.2f} ps at the slowest driver state "
+                f"{simulated[f'state_{edge}']} (current-source delay {100 * error:+.2f}%)"
+            )
     return "\n".join(lines)

@@ -145,19 +145,39 @@ class Solution:
     steps: int
     newton_most: int
     step: float
+    crossings: tuple = ()
+
+
+def _factor(capacitance, conductance, step, driven):
+    left = np.diag(2.0 * capacitance / step) + conductance
+    right = np.diag(2.0 * capacitance / step) - conductance
+    try:
+        inverse = np.linalg.inv(left)
+    except np.linalg.LinAlgError:
+        raise SolverError("the network matrix is singular") from None
+    inject = inverse[:, driven].copy()
+    return inverse @ right, inject, inject[driven]
 
 
 def simulate(network, driver, edge, probe_node, driver_node="out", step=None, threshold=0.5,
-             step_limit=STEP_LIMIT, newton_limit=NEWTON_LIMIT):
+             step_limit=STEP_LIMIT, newton_limit=NEWTON_LIMIT, shares=(), switch=None):
     """Trapezoidal transient of the network from rest until the probe node crosses threshold × vdd.
 
     The driver current enters driver_node together with the driver's own
     capacitance. Only that node is nonlinear, so each step reduces to one
-    scalar Newton solve on its voltage.
+    scalar Newton solve on its voltage. shares are further levels of the
+    probe node, as shares of vdd, whose crossing times are returned in
+    crossings; the run goes on until the last is crossed. switch, a pair
+    of node and farads, adds that capacitance once the probe node has
+    crossed threshold, as a receiver whose charge changes at its own
+    threshold does.
     """
     check_edge(edge)
     if not 0 < threshold < 1:
         raise SolverError(f"threshold {threshold!r} is not a share of the swing")
+    for share in shares:
+        if not 0 < share < 1:
+            raise SolverError(f"level {share!r} is not a share of the swing")
     nodes, capacitance, conductance = network.matrices(driver_node)
     if probe_node not in nodes:
         raise SolverError(f"probe node {probe_node} is not in the network")
@@ -165,32 +185,32 @@ def simulate(network, driver, edge, probe_node, driver_node="out", step=None, th
     capacitance[driven] += driver.capacitance(edge)
     if not capacitance[driven] > 0:
         raise SolverError(f"driver node {driver_node} has no capacitance")
+    if switch is not None:
+        switched, added = switch
+        if switched not in nodes:
+            raise SolverError(f"switched node {switched} is not in the network")
+        if not capacitance[nodes.index(switched)] + added > 0:
+            raise SolverError(f"switching {added!r} F leaves node {switched} with no capacitance")
 
     step = driver.time_step(edge) if step is None else step
     if step is None or not step > 0:
         raise SolverError(f"time step {step!r} s is not positive; a step input needs a given step")
 
     # Factor the fixed-step system once
-    left = np.diag(2.0 * capacitance / step) + conductance
-    right = np.diag(2.0 * capacitance / step) - conductance
-    try:
-        inverse = np.linalg.inv(left)
-    except np.linalg.LinAlgError:
-        raise SolverError("the network matrix is singular") from None
-    advance = inverse @ right
-    inject = inverse[:, driven].copy()
-    gain = inject[driven]
+    advance, inject, gain = _factor(capacitance, conductance, step, driven)
 
     # Start from rest at the start level
     rises = edge == "rise"
-    target = threshold * driver.vdd
+    levels = {share: share * driver.vdd for share in set(shares) | {threshold}}
+    pending = sorted(levels, reverse=not rises)
     volts = np.full(len(nodes), driver.start_level(edge))
     time = driver.start_time(edge)
     amps, _ = driver.current(edge, time, volts[driven])
-    if (volts[probe] >= target) == rises:
+    if (volts[probe] >= levels[pending[0]]) == rises:
         raise SolverError(f"probe node {probe_node} starts past its {edge} threshold")
 
     newton_most = 0
+    found = {}
     for count in range(1, step_limit + 1):
         following = time + step
         guess = advance @ volts + inject * amps
@@ -212,16 +232,25 @@ def simulate(network, driver, edge, probe_node, driver_node="out", step=None, th
         amps, _ = driver.current(edge, following, level)
         updated = guess + inject * amps
 
-        # Interpolate the crossing within the step
+        # Interpolate each crossing within the step
         before, after = volts[probe], updated[probe]
-        if (after >= target) if rises else (after <= target):
-            crossing = float(time + step * (target - before) / (after - before))
-            return Solution(crossing - driver.input_crossing(edge), crossing, count, newton_most, step)
+        while pending and ((after >= levels[pending[0]]) if rises else (after <= levels[pending[0]])):
+            share = pending.pop(0)
+            found[share] = float(time + step * (levels[share] - before) / (after - before))
+            if share == threshold and switch is not None and pending:
+                capacitance[nodes.index(switch[0])] += switch[1]
+                advance, inject, gain = _factor(capacitance, conductance, step, driven)
         volts, time = updated, following
+        if not pending:
+            crossing = found[threshold]
+            return Solution(
+                crossing - driver.input_crossing(edge), crossing, count, newton_most, step,
+                tuple(sorted(found.items())),
+            )
 
     raise SolverError(
-        f"probe node {probe_node} did not cross {target:.4g} V within {step_limit} steps of {step * 1e12:.4g} ps "
-        f"(at {volts[probe]:.4g} V)"
+        f"probe node {probe_node} did not cross {levels[pending[0]]:.4g} V within {step_limit} steps of "
+        f"{step * 1e12:.4g} ps (at {volts[probe]:.4g} V)"
     )
 
 

@@ -8,7 +8,7 @@ from ..char.arcs import Function
 from ..errors import EclinkError
 from ..liberty import parse_file, table_from_group
 from ..link.csm import find_cell, library_thresholds
-from ..link.evaluate import EDGES, DriverCache, csm_delay, receiver_capacitance
+from ..link.evaluate import EDGES, DriverCache, Receiver, csm_delay
 from ..link.model import Link, no_wire, parse_lump, parse_wire
 
 # Slew fixed point: start in ns, iteration count, relative change that ends it
@@ -242,11 +242,9 @@ def predict(library_path, kit, cell, link, netlist_dir="build/extracted", run_ro
     library = parse_file(library_path)
     stage = stage_cell(library, kit, cell)
 
-    # Settle the input slews at the stage's whole load
-    loads = {
-        edge: (link.total_capacitance + receiver_capacitance(library, stage.cell, stage.input, edge)) * 1e12
-        for edge in EDGES
-    }
+    # Settle the input slews at the stage's whole load, with the receiver's charge over the swing
+    receiver = Receiver(library, stage.cell, stage.input)
+    loads = {edge: (link.total_capacitance + receiver.swing(edge, start_ns)) * 1e12 for edge in EDGES}
     slews = settled_slews(stage.tables, loads, start_ns=start_ns)
 
     # Run the two held-output runs at once, one a settled slew
@@ -259,7 +257,8 @@ def predict(library_path, kit, cell, link, netlist_dir="build/extracted", run_ro
         list(pool.map(lambda slew: cache.get(stage.cell, stage.arc, slew), needed))
 
     # Take each edge of the next input from the run at its own driving slew
-    delays = {edge: csm_delay(links[edge], library, cache, edge) for edge in EDGES}
+    # Load each receiver with the next stage, as in the ring
+    delays = {edge: csm_delay(links[edge], library, cache, edge, receiver_load_pf=loads[edge]) for edge in EDGES}
     return Prediction(stage, link, loads, slews, driving, delays, str(library_path))
 
 

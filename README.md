@@ -46,6 +46,7 @@ One ngspice process serves one job: a cell, an arc, a side state and a group of 
 | Delay | input crossing of input_threshold_pct to output crossing of output_threshold_pct |
 | Transition | output 20% to 80% time, divided by the slew derate |
 | Pin capacitance | charge delivered by the input source over the swing, rise and fall, at 0.1 ns with the output unloaded |
+| Receiver capacitance | `receiver_capacitance1_rise` and `_fall`: charge from the rail to the input threshold over that swing; `receiver_capacitance2_rise` and `_fall`: charge from the input threshold to the far slew threshold (80% of a rise, 20% of a fall) over that swing. Each against input slew and the pin's own output load, on the kit's index values of the pin's first arc, with the other inputs as for the pin capacitance |
 | Table value of an arc | the slowest side state at each grid point |
 | three_state_enable | control input threshold to output threshold, the output starting high impedance at the other rail (it floats at the operating point, is pulled there through 5 kohm and is released 0.3 ns before the edge) |
 | three_state_disable | control input threshold to the output moving 10% of the swing away from its driven level, with 10 kohm from the output to the other rail beside the load |
@@ -79,8 +80,9 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
     eclink driver lib/ecl_tt.lib --cell buf_8 --arc A:X
     eclink driver lib/ecl_tt.lib --cell buf_8 --arc A:X --csm --slew 0.1
     eclink link --driver buf_8 --tx met2:400u --lump 50f --rx met2:100u --load nand3_2:A
+    eclink link --driver clkinv_4 --tx met3:200u --lump 20f --load clkinv_4:A
 
-`driver` fits Rdr and Cdr of delay = a Rdr (Cdr + C) locally to an arc's delay table, or with `--csm` builds the current-source driver from one held-output ngspice run. `link` prints equation (1) of the first reference document term by term and marks whether the link lies in its class, then the current-source delay, which is the judged link delay, and with `--spef` and `--deck` writes the SPEF and runs the 20-segment ngspice deck. The driver models guide (`doc/driver.rst`) and the link guide (`doc/link.rst`) give the method, the gates and the measured figures.
+`driver` fits Rdr and Cdr of delay = a Rdr (Cdr + C) locally to an arc's delay table, or with `--csm` builds the current-source driver from one held-output ngspice run. `link` prints equation (1) of the first reference document term by term and marks whether the link lies in its class, then the current-source delay, which is the judged link delay, at the driver's slowest side state and with the receiver's two-piece capacitance, and with `--spef` and `--deck` writes the SPEF and runs the 20-segment ngspice deck. The driver models guide (`doc/driver.rst`) and the link guide (`doc/link.rst`) give the method, the gates and the measured figures.
 
 ## Ring oscillators
 
