@@ -183,3 +183,8 @@ The plan was reviewed before any design work by reviewers who read only the stat
      - medium
      - A second measurement of another kind: the receiver netlist driven by a constant current, I t / dV to the input threshold for part 1 and from there to the far slew threshold for part 2, at the middle slew and load of clkinv_4 A, for both edges.
      - ``tests/test_receiver_measure.py``: each part within half of that pin's rise-to-fall difference of the same part, and the same comparison with swapped edges or a doubled value fails. Measured in that test: part 1 10.613 fF against 10.668 fF (rise) and 7.912 against 7.920 fF (fall), part 2 10.103 against 10.059 fF (rise) and 10.792 against 10.983 fF (fall).
+   * - P1
+     - The ring prediction is fast by 7.54% at 21 and 41 stages (-9.46% once the receiver takes its two-piece capacitance), and a ring tried at review with a longer met2 link and a smaller lump by -9.59%, against the 10% bound. Every stage was driven by a straight ramp at the transition tables' fixed-point slew, while in a ring each input is the previous stage's output through its link.
+     - high
+     - Each stage is driven by the waveform that the model gives at the next input pin: a held-output run driven by that waveform, with the Cout of the first, ramp-driven pass, and the link solved with the receiver at its own output load, repeated until both delays move less than 0.1% (at most 8 passes, else an error naming the run folder). A Cout fitted again with each waveform-driven table would pull the delays back to those of a ramp, and was measured to do so (-9.45%).
+     - ``tests/test_ro_gate.py`` on every case of ``tests/cases/ro/rings.csv`` (worst -1.30% in its run), the mapping of one stage against a link deck driven by the same waveform (-0.13% and -0.09%), ``tests/test_waveform.py`` (an RC exponential against its closed form), ``tests/test_stage.py`` (passes that do not settle, unequal delays in both orders).

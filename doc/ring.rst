@@ -12,44 +12,98 @@ The link is given as ``tx=LAYER:LENGTH[:WIDTH]``, ``lump=C`` and, when the recei
 Prediction
 ----------
 
-The period is T = N (t_rise + t_fall). Each stage delay is the current-source delay of the link from the stage input at 50% to the next stage's input pin at 50%, which is the delay that ``eclink link`` judges. t_rise is taken for a rising edge at the next input and t_fall for a falling one.
+The period is T = N (t_rise + t_fall). Each stage delay runs from the stage input at 50% to the next stage's input pin at 50%, through the current-source link model of the link guide. t_rise is taken for a rising edge at the next input and t_fall for a falling one.
 
-The input slew of a stage follows from the stage cell's own transition tables at the stage's whole load, which is the wire and lump capacitance plus the next input's pin capacitance. A rising input is the output rise that a falling input caused one stage earlier, so the rising slew s_r and the falling slew s_f must satisfy s_r = rise_transition(s_f, C) and s_f = fall_transition(s_r, C). Both start at 0.1 ns (``--slew-start``) and are iterated until neither moves by 0.1% or more in one step. Slews that have not settled after 10 iterations are refused with an error. Each settled slew then drives one held-output run of the stage cell, and the current table of the edge that this slew drives gives that edge's delay. The prediction reads only the library and these two runs.
+In a ring every input edge is the output of the stage before, seen through its link, and not a straight ramp. Such an edge starts slowly and has a long tail, so a stage driven by it is slower than one driven by a ramp of the same 20% to 80% time. On a five-stage clkinv_4 chain with the statement's link, probed at review, a ramp at the transition tables' fixed-point slew gave 221.1 ps a stage pair and a ramp at the slew that the stage really sees 228.0 ps. The link deck of this release driven by the waveform traced at an input of the 21-stage ring deck gives 243.81 ps (125.44 ps to a rising and 118.37 ps to a falling next input), which is the ring's 243.8 ps. The prediction therefore drives each stage with the waveform that the model itself gives at the next input pin, and repeats until that waveform repeats.
+
+Passes
+^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Stage input
+     - Driver
+   * - 1
+     - straight ramps at the slews that settle the transition tables at the stage's whole load (s_r = rise_transition(s_f, C), s_f = fall_transition(s_r, C), from 0.1 ns, at most 10 iterations)
+     - held-output run driven by the ramps, Cout fitted to the library's delay table
+   * - 2 and later
+     - the waveforms that the previous pass gave at the next input pin, one an edge
+     - held-output run driven by those waveforms, with the Cout of pass 1
+
+A pass solves the link for both edges at the next input, with the receiver's two-piece capacitance at its own output load (the link and the next receiver's charge over the swing), and traces the receiver pin to 99.9% of its swing. The passes end when neither delay moves by 0.1% or more from the pass before. Waveforms that have not repeated after 8 passes are refused with an error that names the run folder, and no period is given. The statement's ring and the ring cases below settle in 4 passes.
+
+Mapping of a waveform onto the driver
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The waveform is kept as its times at 47 levels of its swing, closer near both rails (0.5%, 1%, 2%, 3%, 5%, then every 2.5% from 7.5% to 92.5%, then 95% to 99.9%), from the first crossing of each level. The held-output run takes these points as the input of every copy of the stage cell, while each output is held at one of 19 levels, so its current table holds the driver's response to that very edge. The input crossing of the table is the waveform's own crossing of the input threshold.
+
+Cout, the output capacitance that a held output leaves out, is fitted once, in pass 1, where the input is a straight ramp as in the library, and kept. The library's delay tables hold ramp-driven delays, so a Cout fitted again to them with a waveform-driven table pulls every delay back to that of a ramp: done so, the statement's ring came out at 220.75 ps a stage pair (-9.45%).
+
+The mapping is checked on one stage of the statement's ring in ``tests/test_ro_gate.py``: the stage model driven by the settled waveforms, and the link deck driven by the same waveforms as PWL sources, both with the receiver's output open, must agree within 2% on both edges. ``tests/test_waveform.py`` checks the kept levels against an RC exponential (20% to 80% in tau ln 4, 50% in tau ln 2).
 
 Ring deck
 ---------
 
 With ``--simulate`` every ring is also run in ngspice. The deck contains N copies of the extracted stage netlist and N links, each of 20 pi segments as in the link deck. Stage k takes node ``n<k>``. An ``.ic`` sets the inputs to alternate levels, so that ``n0`` and the last input are both high and the ring cannot rest. The run lasts 12 predicted periods, and the period is the mean of the last 4 of the first 8 periods at ``n0``, from its rising 50% crossings. A ring whose crossings are missing does not oscillate, and a ring whose last two periods differ by more than 1% has not settled. Both are errors that name the run folder, and no period is reported for them. A run longer than 100000 steps of 5 ps is refused before it starts.
 
-The rings run in parallel threads, one ngspice thread each, under ``build/ro/ring_<cell>_<N>`` (``-j`` sets the number at once).
+The rings run in parallel threads, one ngspice thread each, under ``build/ro/ring_<cell>_<N>_<link>`` (``-j`` sets the number at once).
 
 Gate
 ----
 
-The predicted period must be within 10% of the ring deck at 21 and 41 stages for clkinv_4 with ``tx=met3:200u,lump=20f``. ``tests/test_ro_gate.py`` checks this in every CI run on the fresh library, writes ``build/ro/rings.csv`` and fails CI when a ring misses.
+``tests/cases/ro/rings.csv`` holds the ring cases: the statement's two rings (clkinv_4, ``tx=met3:200u,lump=20f``, 21 and 41 stages) and four more, written and committed before the prediction ran on them. Every case must be within 10% of its ring deck, and the goal is 3%. ``tests/test_ro_gate.py`` checks this in every CI run on the fresh library, writes ``build/ro/rings.csv`` and fails CI when a ring misses.
 
-The table below is from the run of ``tests/test_ro_gate.py`` on the fresh library of the receiver release (2026-12-20, 8 cores, shared with other tests), in which the receiver of every stage takes its two-piece receiver capacitance. With the library pin capacitance (2026-12-19) the prediction was 4.7337 ns and 9.2420 ns (-7.54%).
+Run: ``tests/test_ro_gate.py`` on the fresh library of the receiver release (2026-12-20, 8 cores shared with a CI run on two of them, so the ring run times are long).
 
 .. list-table::
    :header-rows: 1
 
-   * - Stages
+   * - Case
+     - Link
+     - Stages
      - Predicted
      - Simulated
      - Error
-     - Ring run
-   * - 21
-     - 4.6353 ns
+   * - statement_21
+     - tx=met3:200u, lump=20f
+     - 21
+     - 5.0570 ns
      - 5.1196 ns
-     - -9.46%
-     - 45.5 s
-   * - 41
-     - 9.0499 ns
+     - -1.22%
+   * - statement_41
+     - tx=met3:200u, lump=20f
+     - 41
+     - 9.8731 ns
      - 9.9954 ns
-     - -9.46%
-     - 226.1 s
+     - -1.22%
+   * - met2_long_small_lump
+     - tx=met2:500u, lump=5f
+     - 31
+     - 9.0990 ns
+     - 9.2191 ns
+     - -1.30%
+   * - met3_receiver_wire
+     - tx=met3:300u, lump=30f, rx=met3:200u
+     - 15
+     - 6.0378 ns
+     - 6.0732 ns
+     - -0.58%
+   * - met2_short_large_lump
+     - tx=met2:100u, lump=60f
+     - 25
+     - 9.5644 ns
+     - 9.6504 ns
+     - -0.89%
+   * - met2_both_wires
+     - tx=met2:250u, lump=10f, rx=met2:250u
+     - 19
+     - 5.9930 ns
+     - 6.0654 ns
+     - -1.19%
 
-The receiver takes less charge before its threshold than its pin capacitance, so each stage delay fell and the prediction moved further from the ring. The prediction is fast by the same share at both lengths. In the first release's run, ``eclink link --driver clkinv_4 --tx met3:200u --lump 20f --rx met3:0u --load clkinv_4:A --deck`` at slews of 0.091 ns and 0.0939 ns gave deck delays of 113.13 ps (rise) and 107.56 ps (fall), so one link driven by a straight ramp takes 220.7 ps for both edges, while a stage of the simulated rings takes 243.8 ps. The current-source delay is within 4% of that deck. The ring differs from the deck in two ways: every input edge is a cell output through the link instead of a straight ramp, and every receiver drives a loaded link instead of an open output. The prediction of this release loads each receiver with the next stage but still drives each stage with a straight ramp, and the miss is inside the 10% gate.
+Every case is within the 3% goal. With ramp-driven stages (the release before) the statement's rings were -9.46%. The prediction is still fast by 0.6% to 1.3% on every case. In a probe of this release on the statement's ring, with the stage model and the link deck both driven by the waveform traced in the ring deck, the delays agreed within 0.1% (125.34 ps against 125.44 ps, 118.29 ps against 118.37 ps) while the model's receiver-pin edge was 2% faster between the slew thresholds (104.35 ps against 106.65 ps on the rise, 101.12 ps against 103.12 ps on the fall). The passes carry that faster edge into the next stage, which is the measured cause of the remaining error. On a ramp-driven link with a plain capacitor in place of the receiver netlist, the model's slew is within 1.3% of the deck's, so most of the 2% is the two-piece receiver.
 
 Measured frequencies
 --------------------

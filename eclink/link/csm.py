@@ -404,8 +404,12 @@ def check_settled(times, currents, levels, name):
         )
 
 
-def held_output_run(setup, kit, slew_ns, run_dir, tail_ns=HOLD_TAIL_NS):
-    """Current tables of both output edges from one ngspice deck."""
+def held_output_run(setup, kit, slew_ns, run_dir, tail_ns=HOLD_TAIL_NS, inputs=None):
+    """Current tables of both output edges from one ngspice deck.
+
+    The input is the library's straight ramp of slew_ns, or with inputs,
+    a Waveform for each input edge ({"rise": ..., "fall": ...}).
+    """
     thresholds, vdd = setup.thresholds, setup.vdd
     levels = np.linspace(0.0, vdd, LEVELS)
     run_dir = Path(run_dir)
@@ -422,13 +426,22 @@ def held_output_run(setup, kit, slew_ns, run_dir, tail_ns=HOLD_TAIL_NS):
         copies.append(f"vhold{index} out{index} 0 {format_number(level)}")
     names = [f"i(vhold{index})" for index in range(LEVELS)]
 
-    # Plan one input ramp an output edge
-    plans = {}
+    # Plan one input edge an output edge
+    plans, points = {}, {}
     for edge in EDGES:
         input_edge = setup.input_edge(edge)
-        ramp = thresholds.ramp_time(slew_ns, input_edge)
-        share = thresholds.input_level(1.0, input_edge)
-        crossing = LEAD_NS + ramp * (share if input_edge == "rise" else 1.0 - share)
+        if inputs is None:
+            ramp = thresholds.ramp_time(slew_ns, input_edge)
+            share = thresholds.input_level(1.0, input_edge)
+            crossing = LEAD_NS + ramp * (share if input_edge == "rise" else 1.0 - share)
+            points[edge] = single_ramp_points(vdd, LEAD_NS, ramp, input_edge == "rise")
+        else:
+            waveform = inputs[input_edge]
+            if waveform.edge != input_edge:
+                raise CsmError(f"the {input_edge} input of {setup.cell} {setup.arc} was given a {waveform.edge} waveform")
+            ramp = waveform.duration_ns
+            crossing = LEAD_NS + waveform.crossing_ns(thresholds)
+            points[edge] = waveform.points(vdd, LEAD_NS)
         stop = LEAD_NS + ramp + tail_ns
         plans[edge] = (input_edge, ramp, crossing * 1e-9, stop * 1e-9)
 
@@ -447,8 +460,8 @@ def held_output_run(setup, kit, slew_ns, run_dir, tail_ns=HOLD_TAIL_NS):
         "step": format_number(TABLE_STEP),
         "vectors": " ".join(names),
     }
-    for edge, (input_edge, ramp, _, stop) in plans.items():
-        values[f"{edge}_points"] = single_ramp_points(vdd, LEAD_NS, ramp, input_edge == "rise")
+    for edge, (_, _, _, stop) in plans.items():
+        values[f"{edge}_points"] = points[edge]
         values[f"{edge}_stop"] = format_number(stop)
     deck = fill_template(DECK_DIR / "held_output.sp", values)
     run_deck(deck, run_dir, name="held_output")
@@ -603,12 +616,12 @@ class CsmResult:
     run_dir: Path
 
 
-def settled_run(setup, kit, slew_ns, run_dir, tail_ns=HOLD_TAIL_NS):
+def settled_run(setup, kit, slew_ns, run_dir, tail_ns=HOLD_TAIL_NS, inputs=None):
     """A held-output run, repeated with the longer tails until every level settles."""
     tails = [tail_ns] + [tail for tail in LONGER_TAILS_NS if tail > tail_ns]
     for number, tail in enumerate(tails):
         try:
-            return held_output_run(setup, kit, slew_ns, run_dir, tail_ns=tail)
+            return held_output_run(setup, kit, slew_ns, run_dir, tail_ns=tail, inputs=inputs)
         except CsmError as error:
             if "does not settle" not in str(error) or number == len(tails) - 1:
                 raise

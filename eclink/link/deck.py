@@ -12,6 +12,7 @@ from ..spice import fill_template, run_deck
 from ..char.receiver import capacitance_state
 from .csm import arc_setup, find_cell, load_library
 from .model import DRIVER_NODE, SEGMENTS, LinkError, link_network
+from .waveform import pair_points
 
 DECK_DIR = Path(__file__).parent / "decks"
 
@@ -211,8 +212,12 @@ def deck_values(link, kit, corner, driver, receiver, plan, ramps, output_nodes=N
     return values
 
 
-def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted", state=0):
-    """Deck text, run plan and expected levels of one link, the driver at one sensitising state."""
+def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted", state=0, inputs=None):
+    """Deck text, run plan and expected levels of one link, the driver at one sensitising state.
+
+    The input is the library's straight ramp at the link's slew, or with
+    inputs, a Waveform of each input edge ({"rise": ..., "fall": ...}).
+    """
     if isinstance(corner, str):
         corner = Corner.parse(corner)
     if not link.slew_ns > 0:
@@ -234,12 +239,17 @@ def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted", st
     # Size each half from the driver and the whole link
     total_pf = link.total_capacitance * 1e12 + receiver.capacitance_pf
     wire_kohm = link.wire_resistance * 1e-3
-    ramps = [thresholds.ramp_time(link.slew_ns, edge) for edge in EDGES]
+    if inputs is None:
+        ramps = [thresholds.ramp_time(link.slew_ns, edge) for edge in EDGES]
+    else:
+        ramps = [inputs[edge].duration_ns for edge in EDGES]
     constants = [(driver_kohm(driver.tables[edge], link.slew_ns) + wire_kohm) * total_pf for edge in halves]
     plan = run_plan(ramps, constants)
     edge_start = {halves[0]: plan.first, halves[1]: plan.second}
 
     values = deck_values(link, kit, corner, driver, receiver, plan, ramps)
+    if inputs is not None:
+        values["points"] = pair_points(inputs["rise"], inputs["fall"], vdd, plan.first, plan.second)
     for edge in EDGES:
         low, high = thresholds.levels(vdd, edge)
         values.update({
@@ -265,9 +275,11 @@ def driver_state_count(link, kit, library_path, netlist_dir="build/extracted"):
         raise LinkError(f"driver {link.driver} {link.arc}: {error}") from None
 
 
-def run_state_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/extracted", state=0):
+def run_state_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/extracted", state=0, inputs=None):
     """Delays and pin transitions in seconds of one driver state."""
-    deck, plan, targets = link_deck(link, kit, library_path, corner, netlist_dir, state=state)
+    if isinstance(corner, str):
+        corner = Corner.parse(corner)
+    deck, plan, targets = link_deck(link, kit, library_path, corner, netlist_dir, state=state, inputs=inputs)
     # Say when the run was cut, which is the likely cause of a failure
     try:
         measures = run_deck(deck, run_dir, expected=MEASURES, name="link")

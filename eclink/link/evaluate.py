@@ -11,6 +11,7 @@ from .csm import (CurrentSourceDriver, arc_setup, fit_cout, library_thresholds, 
                   slowest_states, state_delays)
 from .model import DRIVER_NODE, link_network
 from .solver import simulate
+from .waveform import END_PROGRESS
 
 EDGES = ("rise", "fall")
 
@@ -170,6 +171,7 @@ class LinkDelay:
     second_f: float
     cout: float
     iterations: int
+    solution: object = None
 
 
 def receiver_slew_ns(solution, thresholds, edge):
@@ -179,25 +181,13 @@ def receiver_slew_ns(solution, thresholds, edge):
     return abs(times[upper] - times[lower]) / thresholds.slew_derate_from_library * 1e9
 
 
-def csm_link(link, library, cache, edge, receiver_load_pf=None, limit=RECEIVER_ITERATIONS,
-             tolerance=RECEIVER_TOLERANCE):
-    """Current-source delay of the link for the receiver pin's edge, at the driver's slowest side state.
-
-    The receiver takes its first capacitance up to its threshold and its
-    second after it. Both are looked up at the slew that the receiver pin
-    sees, which the solver gives, so the lookup and the solve repeat until
-    that slew settles.
-    """
-    receiver = Receiver(library, link.receiver, link.receiver_pin)
+def library_driver(link, cache, edge):
+    """Driver source of csm_link: the held-output run and Cout fit of the slowest state at a load."""
     setup = cache.setup(link.driver, link.arc)
     share = output_share(setup.thresholds, edge)
     delays = setup.tables[edge]
 
-    slew = link.slew_ns
-    for count in range(1, limit + 1):
-        first = receiver.part(1, edge, slew, receiver_load_pf)
-        second = receiver.part(2, edge, slew, receiver_load_pf)
-        total_pf = (link.total_capacitance + first) * 1e12
+    def driver(total_pf):
         if not delays.index_2[0] <= total_pf <= delays.index_2[-1]:
             raise EvaluateError(
                 f"{setup.cell} {link.arc}: the link load {total_pf:.4g} pF lies outside the table's loads "
@@ -206,24 +196,51 @@ def csm_link(link, library, cache, edge, receiver_load_pf=None, limit=RECEIVER_I
 
         # Take the held-output run of the slowest state at this load
         states, _, _ = cache.slowest(link.driver, link.arc, link.slew_ns, total_pf)
-        setup, tables = cache.get(link.driver, link.arc, link.slew_ns, states[edge])
+        state_setup, tables = cache.get(link.driver, link.arc, link.slew_ns, states[edge])
 
         # Fit Cout at the lumped loads around the link's whole load
         loads = nearest_loads(delays.index_2, total_pf)
-        fit = cache.fit(link, states[edge], edge, tables[edge], {load: delays.lookup(link.slew_ns, load) for load in loads},
-                        share)
+        references = {load: delays.lookup(link.slew_ns, load) for load in loads}
+        fit = cache.fit(link, states[edge], edge, tables[edge], references, share)
+        return state_setup, tables[edge], fit.cout
+
+    return driver
+
+
+def csm_link(link, library, cache, edge, receiver_load_pf=None, limit=RECEIVER_ITERATIONS,
+             tolerance=RECEIVER_TOLERANCE, driver=None, record=False):
+    """Current-source delay of the link for the receiver pin's edge, at the driver's slowest side state.
+
+    The receiver takes its first capacitance up to its threshold and its
+    second after it. Both are looked up at the slew that the receiver pin
+    sees, which the solver gives, so the lookup and the solve repeat until
+    that slew settles. driver(total load in pF) gives the arc setup, the
+    current table and Cout; by default the library's arc through the cache.
+    With record, the solution carries the receiver pin's trace to 99.9% of
+    its swing.
+    """
+    receiver = Receiver(library, link.receiver, link.receiver_pin)
+    driver = driver or library_driver(link, cache, edge)
+
+    slew = link.slew_ns
+    for count in range(1, limit + 1):
+        first = receiver.part(1, edge, slew, receiver_load_pf)
+        second = receiver.part(2, edge, slew, receiver_load_pf)
+        setup, table, cout = driver((link.total_capacitance + first) * 1e12)
 
         # Solve the link's RC network driven by the table current
         network, probe = link_network(link, first)
-        driver = CurrentSourceDriver({edge: tables[edge]}, {edge: fit.cout})
+        source = CurrentSourceDriver({edge: table}, {edge: cout})
         levels = tuple(getattr(setup.thresholds, f"slew_{side}_threshold_pct_{edge}") / 100 for side in ("lower", "upper"))
+        if record:
+            levels += (END_PROGRESS if edge == "rise" else 1.0 - END_PROGRESS,)
         solution = simulate(
-            network, driver, edge, probe, driver_node=DRIVER_NODE, threshold=share, shares=levels,
-            switch=(probe, second - first),
+            network, source, edge, probe, driver_node=DRIVER_NODE,
+            threshold=output_share(setup.thresholds, edge), shares=levels, switch=(probe, second - first), record=record,
         )
         following = receiver_slew_ns(solution, setup.thresholds, edge)
         if abs(following / slew - 1.0) < tolerance:
-            return LinkDelay(edge, solution.delay, following, setup.state_text(), first, second, fit.cout, count)
+            return LinkDelay(edge, solution.delay, following, setup.state_text(), first, second, cout, count, solution)
         slew = following
     raise EvaluateError(
         f"{link.driver} {link.arc} into {link.receiver}:{link.receiver_pin} {edge}: the receiver slew does not settle "

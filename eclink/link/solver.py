@@ -146,6 +146,7 @@ class Solution:
     newton_most: int
     step: float
     crossings: tuple = ()
+    trace: tuple = ()
 
 
 def _factor(capacitance, conductance, step, driven):
@@ -160,7 +161,7 @@ def _factor(capacitance, conductance, step, driven):
 
 
 def simulate(network, driver, edge, probe_node, driver_node="out", step=None, threshold=0.5,
-             step_limit=STEP_LIMIT, newton_limit=NEWTON_LIMIT, shares=(), switch=None):
+             step_limit=STEP_LIMIT, newton_limit=NEWTON_LIMIT, shares=(), switch=None, record=False):
     """Trapezoidal transient of the network from rest until the probe node crosses threshold × vdd.
 
     The driver current enters driver_node together with the driver's own
@@ -170,7 +171,8 @@ def simulate(network, driver, edge, probe_node, driver_node="out", step=None, th
     crossings; the run goes on until the last is crossed. switch, a pair
     of node and farads, adds that capacitance once the probe node has
     crossed threshold, as a receiver whose charge changes at its own
-    threshold does.
+    threshold does. With record, trace holds the time and the probe
+    voltage of every step, from the start to the step past the last level.
     """
     check_edge(edge)
     if not 0 < threshold < 1:
@@ -211,6 +213,7 @@ def simulate(network, driver, edge, probe_node, driver_node="out", step=None, th
 
     newton_most = 0
     found = {}
+    times, probes = ([time], [float(volts[probe])]) if record else (None, None)
     for count in range(1, step_limit + 1):
         following = time + step
         guess = advance @ volts + inject * amps
@@ -241,11 +244,14 @@ def simulate(network, driver, edge, probe_node, driver_node="out", step=None, th
                 capacitance[nodes.index(switch[0])] += switch[1]
                 advance, inject, gain = _factor(capacitance, conductance, step, driven)
         volts, time = updated, following
+        if record:
+            times.append(time)
+            probes.append(float(volts[probe]))
         if not pending:
             crossing = found[threshold]
             return Solution(
                 crossing - driver.input_crossing(edge), crossing, count, newton_most, step,
-                tuple(sorted(found.items())),
+                tuple(sorted(found.items())), (tuple(times), tuple(probes)) if record else (),
             )
 
     raise SolverError(

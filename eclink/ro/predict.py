@@ -1,14 +1,17 @@
 # Ring oscillator prediction
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 from ..char.arcs import Function
 from ..errors import EclinkError
 from ..liberty import parse_file, table_from_group
 from ..link.csm import find_cell, library_thresholds
-from ..link.evaluate import EDGES, DriverCache, Receiver, csm_delay
+from ..link.csm import arc_setup
+from ..link.evaluate import EDGES, Receiver
+from ..link.waveform import Waveform
+from .stage import settle_stage
 from ..link.model import Link, no_wire, parse_lump, parse_wire
 
 # Slew fixed point: start in ns, iteration count, relative change that ends it
@@ -231,6 +234,10 @@ class Prediction:
     run_slews: dict
     delays: dict
     library: str
+    passes: int = 0
+    run_dir: str = ""
+    waveforms: dict = None
+    couts: dict = None
 
     def period(self, stages):
         """Predicted period in seconds."""
@@ -242,24 +249,30 @@ def predict(library_path, kit, cell, link, netlist_dir="build/extracted", run_ro
     library = parse_file(library_path)
     stage = stage_cell(library, kit, cell)
 
-    # Settle the input slews at the stage's whole load, with the receiver's charge over the swing
+    # Settle the ramp slews at the stage's whole load, for the first pass
     receiver = Receiver(library, stage.cell, stage.input)
     loads = {edge: (link.total_capacitance + receiver.swing(edge, start_ns)) * 1e12 for edge in EDGES}
     slews = settled_slews(stage.tables, loads, start_ns=start_ns)
 
-    # Run the two held-output runs at once, one a settled slew
+    # Drive each stage with the waveform that the stage before gives, until it repeats
+    setup = arc_setup(library_path, kit, stage.cell, stage.arc, netlist_dir)
     thresholds = library_thresholds(library)
-    cache = DriverCache(library_path, kit, netlist_dir=netlist_dir, run_root=run_root)
-    driving = {edge: getattr(slews, other_edge(edge)) for edge in EDGES}
-    links = {edge: link.stage_link(stage.cell, stage.arc, stage.input, driving[edge]) for edge in EDGES}
-    needed = list(dict.fromkeys(round(links[edge].slew_ns, 9) for edge in EDGES))
-    with ThreadPoolExecutor(max_workers=len(needed)) as pool:
-        list(pool.map(lambda slew: cache.get(stage.cell, stage.arc, slew), needed))
+    start = {edge: Waveform.ramp(edge, thresholds.ramp_time(getattr(slews, edge), edge)) for edge in EDGES}
+    folder = Path(run_root) / f"stage_{kit.short_name(stage.cell)}_{link_folder(link)}"
+    try:
+        settled = settle_stage(setup, kit, library, link, start, folder)
+    except EclinkError as error:
+        raise RingError(str(error)) from None
+    return Prediction(stage, link, loads, slews, settled.slews, settled.delays, str(library_path), settled.iterations,
+                      str(folder), settled.waveforms, settled.couts)
 
-    # Take each edge of the next input from the run at its own driving slew
-    # Load each receiver with the next stage, as in the ring
-    delays = {edge: csm_delay(links[edge], library, cache, edge, receiver_load_pf=loads[edge]) for edge in EDGES}
-    return Prediction(stage, link, loads, slews, driving, delays, str(library_path))
+
+def link_folder(link):
+    """Folder name of a ring link, such as met3_200u_20f."""
+    parts = [f"{link.tx.layer}_{link.tx.length_um:g}u", f"{link.lump_f * 1e15:g}f"]
+    if link.rx.length_um > 0:
+        parts.append(f"{link.rx.layer}_{link.rx.length_um:g}u")
+    return "_".join(parts).replace(".", "p")
 
 
 def format_prediction(prediction, counts):
@@ -270,13 +283,14 @@ def format_prediction(prediction, counts):
         f"lump {link.lump_f * 1e15:g} fF, rx {rx}",
         f"stage load: {prediction.loads_pf['rise']:.5f} pF (input rising), {prediction.loads_pf['fall']:.5f} pF "
         f"(input falling), of which wire and lump {link.total_capacitance * 1e12:.5f} pF",
-        f"settled input slews: rise {slews.rise:.5f} ns, fall {slews.fall:.5f} ns, after {slews.iterations} "
-        f"iterations from the start",
+        f"first pass: ramps at the settled table slews, rise {slews.rise:.5f} ns, fall {slews.fall:.5f} ns, after "
+        f"{slews.iterations} iterations",
+        f"stage driven by its own waveform: settled after {prediction.passes} passes in {prediction.run_dir}",
     ]
     for edge in EDGES:
         lines.append(
             f"stage delay, next input {edge}: {prediction.delays[edge] * 1e12:.2f} ps "
-            f"(held-output run at the driving input slew, {prediction.run_slews[edge]:.6f} ns)"
+            f"(that input's slew {prediction.run_slews[edge]:.5f} ns)"
         )
     lines.append(f"{'stages':>6} {'period (ns)':>12} {'frequency (MHz)':>16}")
     for count in counts:

@@ -1,5 +1,6 @@
 # Ring oscillator deck
 
+import csv
 import math
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +15,7 @@ from ..link.deck import DECK_DIR as LINK_DECK_DIR
 from ..link.deck import MAX_STEP_NS, STEP_NS, instance_nodes, network_lines
 from ..link.model import DRIVER_NODE, SEGMENTS, link_network
 from ..spice import fill_template, run_deck
-from .predict import RingError, check_stage_count
+from .predict import RingError, check_stage_count, link_folder, parse_ring_link
 
 DECK_DIR = Path(__file__).parent / "decks"
 
@@ -146,7 +147,7 @@ def simulate_rings(prediction, kit, counts, run_root, netlist_dir="build/extract
     run_root = Path(run_root)
 
     def one(count):
-        folder = run_root / f"ring_{setup.short}_{count}"
+        folder = run_root / f"ring_{setup.short}_{count}_{link_folder(prediction.link)}"
         return run_ring(setup, prediction.link, count, prediction.period(count), kit, folder)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs or len(counts))) as pool:
@@ -163,6 +164,8 @@ class RingRow:
     run_seconds: float
     run_dir: str
     bound: bounds.Bound = bounds.RING
+    name: str = ""
+    link: str = ""
 
     @property
     def error(self):
@@ -173,9 +176,11 @@ class RingRow:
         return self.bound.holds(self.predicted_ns, self.simulated_ns)
 
 
-def compare_rings(prediction, runs):
+def compare_rings(prediction, runs, names=None):
+    """Predicted against simulated periods; names gives a case name to each stage count."""
     return [
-        RingRow(run.stages, prediction.period(run.stages) * 1e9, run.period * 1e9, run.seconds, str(run.run_dir))
+        RingRow(run.stages, prediction.period(run.stages) * 1e9, run.period * 1e9, run.seconds, str(run.run_dir),
+                name=(names or {}).get(run.stages, ""), link=prediction.link.text)
         for run in runs
     ]
 
@@ -184,15 +189,64 @@ def ring_misses(rows):
     return [row for row in rows if not row.holds]
 
 
-TABLE_FIELDS = ["stages", "predicted_ns", "simulated_ns", "error_pct", "bound_pct", "ring_run_s", "run"]
+TABLE_FIELDS = ["name", "link", "stages", "predicted_ns", "simulated_ns", "error_pct", "bound_pct", "ring_run_s", "run"]
 
 
 def table_rows(rows):
     return [
-        [str(row.stages), f"{row.predicted_ns:.4f}", f"{row.simulated_ns:.4f}", f"{100 * row.error:+.2f}",
-         f"{row.bound.percent:g}", f"{row.run_seconds:.1f}", row.run_dir]
+        [row.name or "-", row.link or "-", str(row.stages), f"{row.predicted_ns:.4f}", f"{row.simulated_ns:.4f}",
+         f"{100 * row.error:+.2f}", f"{row.bound.percent:g}", f"{row.run_seconds:.1f}", row.run_dir]
         for row in rows
     ]
+
+
+# Ring cases
+
+CASE_FIELDS = ["name", "stage", "stages", "link"]
+
+
+@dataclass(frozen=True)
+class RingCase:
+    name: str
+    stage: str
+    stages: int
+    link: object
+
+    @property
+    def key(self):
+        """Cases with the same stage cell and link share one prediction."""
+        return (self.stage, self.link.text)
+
+
+def read_ring_cases(path, tlef):
+    """Ring cases from a CSV file; lines that begin with # are comments, and a garbled row fails with its line."""
+    path = Path(path)
+    if not path.is_file():
+        raise RingError(f"ring cases {path} do not exist")
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise RingError(f"{path} holds no ring case")
+    rows = list(csv.reader([line for _, line in lines]))
+    if rows[0] != CASE_FIELDS:
+        raise RingError(f"{path}:{lines[0][0]}: the header is {rows[0]}, not {CASE_FIELDS}")
+    cases, first_lines = [], {}
+    for (number, _), row in zip(lines[1:], rows[1:]):
+        if len(row) != len(CASE_FIELDS) or not all(field.strip() for field in row):
+            raise RingError(f"{path}:{number}: the row does not have {len(CASE_FIELDS)} filled fields")
+        name, stage, stages, link = (field.strip() for field in row)
+        if name in first_lines:
+            raise RingError(f"{path}:{number}: name {name} is used twice, first on line {first_lines[name]}")
+        first_lines[name] = number
+        if not stages.isdigit():
+            raise RingError(f"{path}:{number}: stage count {stages!r} is not a whole number")
+        try:
+            cases.append(RingCase(name, stage, check_stage_count(int(stages)), parse_ring_link(link, tlef)))
+        except EclinkError as error:
+            raise RingError(f"{path}:{number}: {error}") from None
+    if not cases:
+        raise RingError(f"{path} holds no ring case")
+    return cases
 
 
 def write_table(rows, path):

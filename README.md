@@ -88,7 +88,7 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
 
     eclink ro --stage clkinv_4 --stages 21,41 --link tx=met3:200u,lump=20f --simulate
 
-`ro` predicts the period of a ring of one inverting cell with one link in each stage as N (t_rise + t_fall), with the stage delays from the current-source link model and the input slews from a fixed point of the transition tables. With `--simulate` it runs the ring in ngspice with the extracted netlists and 20-segment links, and with `--measured FILE.csv` it prints measured frequencies beside both. `tests/test_ro_gate.py` holds the prediction within 10% of the simulated ring at 21 and 41 stages. The guide `doc/ring.rst` gives the method and the results.
+`ro` predicts the period of a ring of one inverting cell with one link in each stage as N (t_rise + t_fall), with the stage delays from the current-source link model, each stage driven by the waveform that the model gives at the input of the stage before, repeated until that waveform repeats. With `--simulate` it runs the ring in ngspice with the extracted netlists and 20-segment links, and with `--measured FILE.csv` it prints measured frequencies beside both. `tests/test_ro_gate.py` holds the prediction within 10% of the simulated ring on every case of `tests/cases/ro/rings.csv`, the statement's 21 and 41-stage rings and four more. The guide `doc/ring.rst` gives the method and the results.
 
 ## Timed paths and mapping
 
