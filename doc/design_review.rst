@@ -188,3 +188,58 @@ The plan was reviewed before any design work by reviewers who read only the stat
      - high
      - Each stage is driven by the waveform that the model gives at the next input pin: a held-output run driven by that waveform, with the Cout of the first, ramp-driven pass, and the link solved with the receiver at its own output load, repeated until both delays move less than 0.1% (at most 8 passes, else an error naming the run folder). A Cout fitted again with each waveform-driven table would pull the delays back to those of a ramp, and was measured to do so (-9.45%).
      - ``tests/test_ro_gate.py`` on every case of ``tests/cases/ro/rings.csv`` (worst -1.30% in its run), the mapping of one stage against a link deck driven by the same waveform (-0.13% and -0.09%), ``tests/test_waveform.py`` (an RC exponential against its closed form), ``tests/test_stage.py`` (passes that do not settle, unequal delays in both orders).
+   * - D1
+     - The ebufn_2 three_state_disable cell_fall reaches -0.768 ns at 1.5 ns slew and changes with load, against about -0.104 ns and flat in load in the kit's table, because the 10 kohm pull of the definition holds the driven level at 1.03 V and the delay ends where the output has moved 10% of the swing.
+     - medium
+     - Not fixed: no definition that ends at the driver's turn-off and does not depend on the pull was found. The candidate measured here ends where the cell's own output current, through a sense source, falls to 10% of its driven value. ``scripts/disable_probe.py`` (TE_B rising, A high, 2026-12-20) gives 0.114 ns at 3.3 fF and 0.053 ns at 128 fF (0.01 ns slew, 10 kohm), and 1.208 ns at 3.3 fF with 100 kohm, because the cell's own output capacitance keeps the sense current up while the output falls. Earlier candidates, a definition on the turn-off current with refinement (more than 16 index values) and a 100 kohm pull (-126 ps), are in ``signoff/pending``.
+     - The row ``brief:check:three_state_disable_definition`` of ``signoff/pending`` and the own check of the disable tables in ``tests/test_products.py``.
+   * - B1
+     - ``eclink link`` after the statement's own ``merge ... -o lib/ecl_tt.lib``, with no build/, ends in ``FileNotFoundError`` (``IsADirectoryError`` for ``--lib DIR``).
+     - medium
+     - ``link`` and ``ro`` read ``build/lib/ecl_tt.lib`` when it exists, else ``lib/ecl_tt.lib``, and print the path read first. A missing file or a folder is one error line naming the paths tried, in ``driver`` too.
+     - ``tests/test_cli_input.py``.
+   * - B2
+     - ``eclink link ... --spef DIR/FILE/x.spef`` ends in a traceback after 49 s of ngspice, and the link report is lost.
+     - medium
+     - The SPEF file, the deck folder and the run folder are checked before any run, and an error after the report has started prints the report first.
+     - ``tests/test_cli_input.py``. An unwritable folder is checked but not tested, because the tests run as root.
+   * - B3
+     - ``eclink char -j -3`` ends in a traceback, and ``-j 0`` starts one ngspice a job at once. Without ``-j``, ``taskset -c 4,5`` still starts 8 ngspice.
+     - medium
+     - Every ``-j`` refuses 0 and negatives with one line, and the default job count is the number of cores that the process may use (``os.sched_getaffinity``), in the commands, the scripts and the gate tests.
+     - ``tests/test_cli_input.py``.
+   * - B4
+     - ``eclink diff`` reports +1873.559% at a three_state_disable value of -0.000385 ns, and prints its sign convention nowhere.
+     - low
+     - A value whose magnitude is below 2 ps (times) or 0.1 fF (capacitances), in the library's unit, is compared by its absolute difference, and the report says once that errors are (first - second) / |second|.
+     - ``tests/test_liberty_input.py``.
+   * - B5
+     - ``merge``, ``scale`` and ``subset`` write a table whose first row holds 10 values of a 13 by 11 table with status 0, while ``diff`` and ``driver`` refuse it.
+     - medium
+     - One shape check, rows against index_1 and values against index_2 with the template's index where the table has none, in every command that reads or writes a table, refusing with the file and line.
+     - ``tests/test_liberty_input.py``.
+   * - B6
+     - ``extract -o FILE`` and ``diff --png FILE/x.png`` or ``--png x.lib`` end in tracebacks, and a failed PNG loses the text report. Netlists are written with mode 0600.
+     - low
+     - Output paths are checked before any run, a PNG must end in .png and is written after the text report, and netlists take the umask's mode as the other outputs do.
+     - ``tests/test_cli_input.py`` and ``tests/test_liberty_input.py``.
+   * - B7
+     - ``--tx met2:100`` and ``--lump 50`` are read as metres and farads, and the error speaks of a load of 7789.05 pF.
+     - medium
+     - A wire length, width or lump without a SPICE suffix or unit is refused with the accepted form, in ``link`` and ``ro --link``. ``driver --load 100`` keeps pF, which its help states.
+     - ``tests/test_cli_input.py``.
+   * - B8
+     - ``char --netlists BAD`` writes its error on standard output after "0 jobs, 0 points", and ``scale --res 2`` on a library without resistances adds a history comment for 0 numbers.
+     - low
+     - Errors go to standard error with a non-zero status before any summary, each netlist is checked before the runs, and a unit that scales nothing adds no history; a scale that scales nothing is refused.
+     - ``tests/test_cli_input.py`` and ``tests/test_liberty_input.py``.
+   * - B9
+     - ``eclink link`` and ``eclink ro`` are silent for 35 to 60 s, and ``make lib`` prints a line every 8 of 80 jobs, the first two about 9 minutes apart.
+     - low
+     - ``link`` and ``ro`` print each step on standard error. ``char`` prints a line at every tenth of its jobs and at least once a minute, with the jobs done and an estimate of the time left from the cost of the jobs done.
+     - ``tests/test_cli_input.py`` (one ``eclink link`` run; the ``ro`` steps with stand-ins for the runs).
+   * - B10
+     - The written libraries have no pin ``max_transition``, so OpenSTA takes ``default_max_transition`` (1.5 ns) inside buf_8's characterised range (5 ns input slew, 6.57 ns output transition).
+     - medium
+     - Each input takes ``max_transition`` from the largest slew index of its arcs, each output from the largest value of its transition tables, beside its ``max_capacitance``, as the kit's library does.
+     - ``tests/test_path_gate.py``: OpenSTA reports no slew or capacitance violation on the four timed paths, none at 0.999 of buf_8 A's written limit and one at 1.02 of it.

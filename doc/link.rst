@@ -23,7 +23,9 @@ For example:
 
     eclink link --driver buf_8 --tx met2:400u --lump 50f --rx met2:100u --load nand3_2:A --spef build/link/example.spef --deck build/link/example
 
-The receiver-side wire is optional: without ``--rx`` the receiver pin sits on the lump's node. A wire is LAYER:LENGTH with an optional width (met2:400u:0.28u). Its resistance and capacitance per length come from the kit's technology LEF: r = RPERSQ / width and c = CPERSQDIST × width + 2 × EDGECAPACITANCE. At minimum width met2 (0.14 um) has 0.893 ohm/um and 0.0779 fF/um, and met3 (0.30 um) 0.157 ohm/um and 0.0857 fF/um. The SPEF (IEEE 1481, ps, fF, ohm) holds the same pi segments with the lump on the junction node and the pins named instance:pin. OpenSTA reads it with the merged library with no warning (``tests/test_spef.py``).
+Without ``--lib`` the command reads ``build/lib/ecl_tt.lib`` when it exists, else the committed ``lib/ecl_tt.lib``, and the first line of the report names the file it read. The SPEF and deck places are checked before the first run. The steps of the run go to standard error and the report to standard output, and an error after the delays are solved still prints the report before the error line.
+
+The receiver-side wire is optional: without ``--rx`` the receiver pin sits on the lump's node. A wire is LAYER:LENGTH with an optional width (met2:400u:0.28u). Lengths and the lump need a SPICE suffix or a unit (met2:400u, met2:400um, 50f): a bare number is refused, because it would be read as metres or farads. Its resistance and capacitance per length come from the kit's technology LEF: r = RPERSQ / width and c = CPERSQDIST × width + 2 × EDGECAPACITANCE. At minimum width met2 (0.14 um) has 0.893 ohm/um and 0.0779 fF/um, and met3 (0.30 um) 0.157 ohm/um and 0.0857 fF/um. The SPEF (IEEE 1481, ps, fF, ohm) holds the same pi segments with the lump on the junction node and the pins named instance:pin. OpenSTA reads it with the merged library with no warning (``tests/test_spef.py``).
 
 Receiver
 --------
@@ -47,7 +49,7 @@ Equation (1) keeps the library pin capacitance of the receiver's edge. Its recei
 Side states
 -----------
 
-A Liberty delay table holds the slowest sensitising side state at each point, so the judged link delay is that of the slowest state too. The deck runs the link once for every sensitising state of the driver arc, each in its own folder, and takes the slowest of each edge. The current-source driver first runs every state into the link's lumped load (wires, lump and receiver part 1) at the link's input slew, one short ngspice run a state, and takes the slowest state of each edge for its held-output run and its Cout fit. A driver with one state skips that run. The other inputs of the receiver are tied as they were for its pin capacitance. The link report and the points table name the state of each edge. On every unseen row the deck and the current-source driver chose the same state.
+A Liberty delay table holds the slowest sensitising side state at each point, so the judged link delay is that of the slowest state too. The deck runs the link once for every sensitising state of the driver arc, each in its own folder, and takes the slowest of each edge. The current-source driver first runs every state into the link's lumped load (wires, lump and the receiver's pin capacitance) at the link's input slew, one short ngspice run a state, once for both edges, and takes the slowest state of each edge for its held-output run and its Cout fit. A driver with one state skips that run. The other inputs of the receiver are tied as they were for its pin capacitance. The link report and the points table name the state of each edge. On every unseen row the deck and the current-source driver chose the same state.
 
 Link points
 -----------

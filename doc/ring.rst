@@ -7,7 +7,7 @@ You predict the period of the test chip's rings with::
 
     eclink ro --stage clkinv_4 --stages 21,41 --link tx=met3:200u,lump=20f
 
-The link is given as ``tx=LAYER:LENGTH[:WIDTH]``, ``lump=C`` and, when the receiver side has a wire, ``rx=LAYER:LENGTH[:WIDTH]``. The library defaults to ``build/lib/ecl_tt.lib``.
+The link is given as ``tx=LAYER:LENGTH[:WIDTH]``, ``lump=C`` and, when the receiver side has a wire, ``rx=LAYER:LENGTH[:WIDTH]``. Without ``--lib`` the command reads ``build/lib/ecl_tt.lib`` when it exists, else the committed ``lib/ecl_tt.lib``, and the first line of the report names the file it read. Lengths and the lump need a SPICE suffix or a unit (``met3:200u``, ``20f``), and a bare number is refused. The steps of the run, each stage pass and each ring deck, are shown on standard error, and the report goes to standard output.
 
 Prediction
 ----------

@@ -1,11 +1,16 @@
 # eclink command line
 
 import sys
+from pathlib import Path
 
 import click
 
+from .cores import check_jobs
 from .errors import EclinkError
 from .kit import Kit
+
+# Merged library of link, ro and driver: the build's, else the committed sample
+LIBRARY_PLACES = ("build/lib/ecl_tt.lib", "lib/ecl_tt.lib")
 
 
 def fail(message):
@@ -14,13 +19,43 @@ def fail(message):
 
 
 class Commands(click.Group):
-    """Turn eclink errors into one message and a non-zero status."""
+    """Turn eclink errors into one message and a non-zero status, after any part of the report made before."""
 
     def invoke(self, context):
         try:
             return super().invoke(context)
         except EclinkError as error:
+            report = getattr(error, "report", None)
+            if report:
+                click.echo(report)
             fail(str(error))
+        except OSError as error:
+            fail(f"{error.filename}: {error.strerror}" if error.filename else str(error))
+
+
+def library_file(given):
+    """The Liberty file to read: the given one, else the first of LIBRARY_PLACES that is a file."""
+    places = [Path(given)] if given is not None else [Path(place) for place in LIBRARY_PLACES]
+    reasons = []
+    for place in places:
+        if place.is_file():
+            return place
+        reasons.append(f"{place} is a folder, not a Liberty file" if place.is_dir() else f"{place} does not exist")
+    if given is not None:
+        raise EclinkError(f"library {reasons[0]}")
+    raise EclinkError(f"no library: {' and '.join(reasons)}; merge the cells into one of them or give --lib")
+
+
+def jobs_option(help_text):
+    """-j of every command, refused below 1 with one error line."""
+    def check(context, parameter, value):
+        return check_jobs(value)
+
+    return click.option("-j", "--jobs", type=int, default=None, callback=check, help=help_text)
+
+
+def progress_line(text):
+    click.echo(text, err=True)
 
 
 @click.group(cls=Commands)
@@ -33,7 +68,7 @@ def main():
 @click.argument("cells", nargs=-1, required=True)
 @click.option("--kit", "kit_name", default="sky130A", show_default=True, help="kit under $PDK_ROOT")
 @click.option("-o", "--out", "out_dir", default="build/extracted", show_default=True)
-@click.option("-j", "--jobs", type=int, default=None, help="parallel Magic runs (default: cores)")
+@jobs_option("parallel Magic runs (default: the cores this process may use)")
 def extract(cells, kit_name, out_dir, jobs):
     """Extract each CELL from the kit layout with Magic."""
     from .extract.runner import extract_cells
@@ -50,7 +85,7 @@ def extract(cells, kit_name, out_dir, jobs):
 @click.option("--kit", "kit_name", default="sky130A", show_default=True)
 @click.option("--netlists", default="build/extracted", show_default=True)
 @click.option("--grids", default="grids", show_default=True, help="committed index grids")
-@click.option("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+@jobs_option("ngspice runs at once (default: the cores this process may use)")
 @click.option("--refine", is_flag=True, help="refine the index grids and write them to --grids")
 @click.option("--run-dir", default="build/run", show_default=True)
 def char(corner, out_dir, cells, kit_name, netlists, grids, jobs, refine, run_dir):
@@ -63,6 +98,8 @@ def char(corner, out_dir, cells, kit_name, netlists, grids, jobs, refine, run_di
         kit, corner, out_dir, cells=names, netlist_dir=netlists, grid_dir=grids,
         jobs=jobs, refine=refine, run_root=run_dir,
     )
+    for line in result.failures():
+        click.echo(f"eclink: char: {line}", err=True)
     click.echo(result.summary())
     if result.failed:
         sys.exit(1)
@@ -123,7 +160,7 @@ def diff(first, second, hist, png):
 @click.argument("library")
 @click.option("--cell", required=True, help="cell, short or full name")
 @click.option("--arc", "arc_name", required=True, help="RELATED:PIN, for example A:X")
-@click.option("--load", default=None, help="load: pF, or with a SPICE suffix (93f)")
+@click.option("--load", default=None, help="load in pF when bare (0.093), or with a SPICE suffix (93f)")
 @click.option("--slew", default=None, help="input slew: ns, or with a SPICE suffix (100p); default 0.1 ns")
 @click.option("--csm", is_flag=True, help="build the current-source driver from a held-output ngspice run")
 @click.option("--kit", "kit_name", default="sky130A", show_default=True)
@@ -131,6 +168,7 @@ def diff(first, second, hist, png):
 @click.option("--run-dir", default="build/run", show_default=True)
 def driver(library, cell, arc_name, load, slew, csm, kit_name, netlists, run_dir):
     """Fit Rdr and Cdr to an arc's delay table, or build its current-source driver."""
+    library = library_file(library)
     kit = Kit(kit_name)
     if csm:
         from .link.csm import csm_command
@@ -145,12 +183,14 @@ def driver(library, cell, arc_name, load, slew, csm, kit_name, netlists, run_dir
 @main.command()
 @click.option("--driver", "driver_cell", required=True, help="driver cell, for example buf_8")
 @click.option("--arc", "arc_name", default=None, help="driver arc RELATED:PIN (default: the cell's first input to its output)")
-@click.option("--tx", required=True, help="driver-side wire LAYER:LENGTH[:WIDTH], for example met2:400u")
-@click.option("--lump", required=True, help="lumped capacitance, for example 50f")
+@click.option("--tx", required=True,
+              help="driver-side wire LAYER:LENGTH[:WIDTH], lengths with a SPICE suffix, for example met2:400u")
+@click.option("--lump", required=True, help="lumped capacitance with a SPICE suffix, for example 50f")
 @click.option("--rx", default=None, help="receiver-side wire LAYER:LENGTH[:WIDTH] (default: no wire)")
 @click.option("--load", "load_pin", required=True, help="receiver CELL:PIN, for example nand3_2:A")
 @click.option("--slew", default="0.1", show_default=True, help="input slew: ns, or with a SPICE suffix")
-@click.option("--lib", "library", default="build/lib/ecl_tt.lib", show_default=True)
+@click.option("--lib", "library", default=None, help=f"Liberty file (default: {LIBRARY_PLACES[0]} when it exists, "
+              f"else {LIBRARY_PLACES[1]})")
 @click.option("--spef", default=None, help="write the link as SPEF to this file")
 @click.option("--deck", "deck_dir", default=None, help="also run the 20-segment ngspice deck in this folder")
 @click.option("--kit", "kit_name", default="sky130A", show_default=True)
@@ -159,18 +199,21 @@ def link(driver_cell, arc_name, tx, lump, rx, load_pin, slew, library, spef, dec
     """Delay of a driver, wire, lump, wire and receiver link."""
     from .link.report import link_command
 
+    library = library_file(library)
     kit = Kit(kit_name)
     click.echo(link_command(
         kit, library, driver_cell, arc_name, tx, lump, rx, load_pin, slew,
-        spef=spef, deck_dir=deck_dir, netlist_dir=netlists,
+        spef=spef, deck_dir=deck_dir, netlist_dir=netlists, progress=progress_line,
     ))
 
 
 @main.command()
 @click.option("--stage", "stage_cell", required=True, help="inverting stage cell, for example clkinv_4")
 @click.option("--stages", required=True, help="odd stage counts, comma-separated, for example 21,41")
-@click.option("--link", "link_text", required=True, help="link of every stage: tx=LAYER:LEN,lump=C[,rx=LAYER:LEN]")
-@click.option("--lib", "library", default="build/lib/ecl_tt.lib", show_default=True)
+@click.option("--link", "link_text", required=True,
+              help="link of every stage: tx=LAYER:LEN,lump=C[,rx=LAYER:LEN], with SPICE suffixes (tx=met3:200u,lump=20f)")
+@click.option("--lib", "library", default=None, help=f"Liberty file (default: {LIBRARY_PLACES[0]} when it exists, "
+              f"else {LIBRARY_PLACES[1]})")
 @click.option("--simulate", is_flag=True, help="also run each ring deck in ngspice and compare the periods")
 @click.option("--measured", default=None, help="CSV of measured frequencies: stages,link,frequency_hz")
 @click.option("--slew-start", default="0.1", show_default=True,
@@ -178,15 +221,16 @@ def link(driver_cell, arc_name, tx, lump, rx, load_pin, slew, library, spef, dec
 @click.option("--kit", "kit_name", default="sky130A", show_default=True)
 @click.option("--netlists", default="build/extracted", show_default=True)
 @click.option("--run-dir", default="build/ro", show_default=True)
-@click.option("-j", "--jobs", type=int, default=None, help="ring decks at once (default: one a stage count)")
+@jobs_option("ring decks at once (default: one a stage count, up to the cores this process may use)")
 def ro(stage_cell, stages, link_text, library, simulate, measured, slew_start, kit_name, netlists, run_dir, jobs):
     """Ring oscillator period with one link in each stage."""
     from .ro import ro_command
 
+    library = library_file(library)
     kit = Kit(kit_name)
     click.echo(ro_command(
         kit, library, stage_cell, stages, link_text, simulate=simulate, measured=measured, slew_start=slew_start,
-        netlist_dir=netlists, run_root=run_dir, jobs=jobs,
+        netlist_dir=netlists, run_root=run_dir, jobs=jobs, progress=progress_line,
     ))
 
 

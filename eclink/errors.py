@@ -11,3 +11,11 @@ class KitError(EclinkError):
 
 class SpiceError(EclinkError):
     pass
+
+
+class ReportError(EclinkError):
+    """An error after part of a report was made: the command prints that part first, then the error."""
+
+    def __init__(self, report, error):
+        super().__init__(str(error))
+        self.report = report

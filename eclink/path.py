@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import bounds, result_table
 from .char.jobs import POWER_NODES, SETTLE_SHARE, format_number
+from .cores import job_count
 from .errors import EclinkError
 from .link.csm import arc_setup, load_library
 from .link.deck import (DECK_DIR, EDGES, HALF_STEP_LIMIT, check_levels, deck_values, driver_kohm, receiver_setup,
@@ -20,6 +21,7 @@ from .spice import fill_template, run_deck
 
 READ_SCRIPT = Path(__file__).resolve().parents[1] / "sta" / "read.tcl"
 SCRIPT = Path(__file__).resolve().parents[1] / "sta" / "path.tcl"
+LIMITS_SCRIPT = Path(__file__).resolve().parents[1] / "sta" / "limits.tcl"
 
 MODULE = "link_path"
 NET = "link"
@@ -176,6 +178,20 @@ def run_sta(library_path, verilog, spef, slew_ns, load_pf=OUTPUT_LOAD_PF, script
     if result.returncode != 0:
         raise PathError(f"sta exited with status {result.returncode} on {verilog}: {result.stdout.strip()[-300:]}")
     return result.stdout
+
+
+def limit_violations(text):
+    """Violator lines between the markers of the limits script; a missing marker is an error."""
+    lines = text.splitlines()
+    if "eclink limits begin" not in lines or "eclink limits end" not in lines:
+        raise PathError("the OpenSTA limits report has no begin or end marker")
+    inside = lines[lines.index("eclink limits begin") + 1:lines.index("eclink limits end")]
+    return [line.strip() for line in inside if "VIOLATED" in line]
+
+
+def pin_limit_violations(library_path, verilog, spef, slew_ns, load_pf=OUTPUT_LOAD_PF):
+    """OpenSTA's max_slew and max_capacitance violators of a path, as report lines."""
+    return limit_violations(run_sta(library_path, verilog, spef, slew_ns, load_pf, script=LIMITS_SCRIPT))
 
 
 def read_with_sta(library_path, script=READ_SCRIPT):
@@ -435,7 +451,7 @@ def evaluate_paths(links, library_path, kit, run_root, netlist_dir="build/extrac
     names = list(links)
     if not names:
         raise PathError("no link to time")
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=job_count(jobs)) as pool:
         results = dict(zip(names, pool.map(one, names)))
     return compare_paths(
         {name: result[0] for name, result in results.items()},

@@ -25,6 +25,22 @@ def spice_number(text, unit=""):
     return float(value) * (SUFFIXES[suffix.lower()] if suffix else 1.0)
 
 
+def bare(text):
+    """True for a number without a SPICE suffix or a unit, such as 100 or 1e-4."""
+    match = NUMBER.match(str(text).strip())
+    return bool(match) and not (match.group(2) or match.group(3))
+
+
+def spice_quantity(text, unit, example):
+    """A SPICE number that must carry a suffix or its unit, because a bare number has no agreed unit here.
+
+    example shows the accepted form in the error, such as met2:100u or 50f.
+    """
+    if bare(text):
+        raise EclinkError(f"{str(text).strip()!r} has no SPICE suffix or unit; write it as {example}")
+    return spice_number(text, unit)
+
+
 def library_value(text, scale, unit=""):
     """A value in library units: a plain number is taken as it is, a suffixed one is converted.
 

@@ -2,13 +2,13 @@
 # Characterisation benchmark
 
 import argparse
-import os
 import re
 import shutil
 import time
 from pathlib import Path
 
 from eclink.char.flow import characterise
+from eclink.cores import available_cores, jobs_argument
 from eclink.kit import Kit
 from eclink.spice import run_deck
 
@@ -30,7 +30,7 @@ def main():
     parser = argparse.ArgumentParser(description="time eclink char on the committed grids")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--cells", required=True)
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("-j", "--jobs", type=jobs_argument, default=available_cores())
     parser.add_argument("--out", default="build/bench")
     arguments = parser.parse_args()
 
@@ -46,7 +46,7 @@ def main():
         kit, arguments.corner, out / "cells", cells=cells, jobs=arguments.jobs, run_root=out / "run"
     )
     if result.failed:
-        raise SystemExit(f"bench: characterisation failed\n{result.summary()}")
+        raise SystemExit("bench: characterisation failed\n" + "\n".join([result.summary(), *result.failures()]))
 
     # Sum the bare transient time of every job
     logs = list((out / "run").rglob("*.log"))

@@ -2,7 +2,6 @@
 # Kit Liberty sweep
 
 import argparse
-import os
 import sys
 import time
 from collections import defaultdict
@@ -10,6 +9,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from datetime import datetime
 from pathlib import Path
 
+from eclink.cores import available_cores, jobs_argument
 from eclink.kit import pdk_root
 from eclink.liberty.sweep import (TIMEOUT_SECONDS, Verdict, agree, family_of, find_liberty_files,
                                   read_back, read_with_opensta)
@@ -43,7 +43,7 @@ def main():
                                      "installed kits with eclink, beside OpenSTA's read_liberty.")
     parser.add_argument("--root", type=Path, default=pdk_root(),
                         help="kit root (default: $PDK_ROOT, else /opt/pdk)")
-    parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
+    parser.add_argument("-j", "--jobs", type=jobs_argument, default=available_cores(),
                         help="files judged at once (default: the CPUs this process may use)")
     parser.add_argument("--timeout", type=float, default=TIMEOUT_SECONDS,
                         help="seconds each reader may take on one file (default: %(default)s)")

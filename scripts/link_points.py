@@ -2,9 +2,9 @@
 # Link points: deck, current-source delay and equation (1)
 
 import argparse
-import os
 from pathlib import Path
 
+from eclink.cores import available_cores, jobs_argument
 from eclink.kit import Kit
 from eclink.liberty import parse_file
 from eclink.link.deck import run_link_deck
@@ -19,7 +19,7 @@ def main():
     parser.add_argument("--set", dest="chosen", choices=("fit", "unseen", "all"), default="all")
     parser.add_argument("--lib", default="build/lib/ecl_tt.lib")
     parser.add_argument("--out", default="build/link")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("-j", "--jobs", type=jobs_argument, default=available_cores())
     arguments = parser.parse_args()
 
     kit = Kit()

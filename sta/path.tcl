@@ -1,13 +1,6 @@
 # OpenSTA path
 
-read_liberty $::env(ECLINK_LIBERTY)
-read_verilog $::env(ECLINK_VERILOG)
-link_design $::env(ECLINK_DESIGN)
-read_spef $::env(ECLINK_SPEF)
-
-# Drive a with the library ramp and load y
-set_input_transition $::env(ECLINK_SLEW_NS) [get_ports a]
-set_load $::env(ECLINK_LOAD_PF) [get_ports y]
+source [file join [file dirname [info script]] path_setup.tcl]
 
 # Report a to y for each input edge
 foreach edge {rise fall} {

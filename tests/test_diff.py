@@ -186,12 +186,12 @@ def test_unequal_dimensions_are_listed(tmp_path):
 
 
 def test_near_zero_is_absolute(tmp_path):
-    print("diff: second values at and just below 1e-6")
+    print("diff: second values at and just below the 2 ps floor")
     first, second = parse_file(CLKINV), parse_file(CLKINV)
-    set_value(first, "cell_rise", 0, 0, 2e-6)
-    set_value(second, "cell_rise", 0, 0, 1e-6)
-    set_value(first, "cell_rise", 0, 1, 2e-6)
-    set_value(second, "cell_rise", 0, 1, 0.99e-6)
+    set_value(first, "cell_rise", 0, 0, 0.004)
+    set_value(second, "cell_rise", 0, 0, 0.002)
+    set_value(first, "cell_rise", 0, 1, 0.004)
+    set_value(second, "cell_rise", 0, 1, 0.00199)
     set_value(first, "cell_fall", 0, 0, -0.55)
     set_value(second, "cell_fall", 0, 0, -0.5)
     write_file(first, tmp_path / "first.lib")
@@ -203,14 +203,15 @@ def test_near_zero_is_absolute(tmp_path):
     assert len(rise.relative) == 167
     assert max(error for error, _ in rise.relative) == pytest.approx(1.0)
     [(difference, place)] = rise.absolute
-    assert difference == pytest.approx(1.01e-6)
+    assert difference == pytest.approx(0.00201)
     assert place[-1] == "load 0.00170379"
     assert min(error for error, _ in result.stats["cell_fall"].relative) == \
         pytest.approx(-0.1)
 
     report = diff_files(tmp_path / "first.lib", tmp_path / "second.lib")
     assert section(report, "cell_rise")[2].startswith(
-        "1 near zero (second below 1e-06), worst absolute difference +1.01e-06 at ")
+        "1 near zero (|second| below 0.002 = 2 ps), worst absolute difference "
+        "+0.00201 at ")
     assert ", 1 near zero," in report.splitlines()[-1]
 
 

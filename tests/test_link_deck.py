@@ -90,7 +90,8 @@ def test_lumped_link_matches_library(kit, library, tmp_path):
 
 
 def test_endless_measure_fails(kit, tmp_path):
-    link = make_link(kit, "met2:400u", "1", "met2:100u")
+    # Write 1 F with a suffix, because a bare lump is refused and a bare F would read as femto
+    link = make_link(kit, "met2:400u", "1e15f", "met2:100u")
     print("link deck: a 1 F lump, whose measures cannot end")
     with pytest.raises(SpiceError, match=str(tmp_path)):
         run(link, kit, tmp_path)

@@ -1,11 +1,11 @@
 # Link gates on the fresh library
 
-import os
 from pathlib import Path
 
 import pytest
 
 from eclink import bounds
+from eclink.cores import available_cores
 from eclink.kit import Kit
 from eclink.liberty import parse_file
 from eclink.link.deck import run_link_deck
@@ -37,7 +37,7 @@ def results(setting):
     points = read_points(ROOT / "tests" / "cases" / "link_points.csv", kit)
     print(f"link gates: {len(points)} points, deck, current-source delay and equation (1)")
     rows = evaluate_points(
-        points, str(LIBRARY), kit, cache, OUT / "run", jobs=os.cpu_count() or 1,
+        points, str(LIBRARY), kit, cache, OUT / "run", jobs=available_cores(),
         equation=lambda link, path, edge: evaluate(link, library, edge),
         deck=lambda link, kit, path, run_dir: run_link_deck(link, kit, str(LIBRARY), corner, run_dir),
         csm=lambda link, path, cache, edge: csm_link(link, library, cache, edge),

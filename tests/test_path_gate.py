@@ -1,16 +1,17 @@
 # Timed path gate on the fresh library
 
-import os
 from pathlib import Path
 
 import pytest
 
 from eclink import bounds
+from eclink.cores import available_cores
 from eclink.kit import Kit
+from eclink.liberty import parse_file
 from eclink.link.model import Link, parse_lump, parse_wire
 from eclink.link.points import read_points
-from eclink.path import (EDGES, PathError, compare_paths, evaluate_paths, format_table, path_cells, path_misses,
-                         run_path_deck, sta_delays, worst_row, write_table)
+from eclink.path import (EDGES, PathError, compare_paths, evaluate_paths, format_table, limit_violations, path_cells,
+                         path_misses, pin_limit_violations, run_path_deck, sta_delays, worst_row, write_table)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "lib" / "ecl_tt.lib"
@@ -37,7 +38,7 @@ def setting():
 def rows(setting):
     kit, links = setting
     print(f"path gate: {len(links)} paths, OpenSTA with the link SPEF and ngspice, one deck a thread")
-    rows = evaluate_paths(links, LIBRARY, kit, OUT, netlist_dir=NETLISTS, jobs=os.cpu_count() or 1)
+    rows = evaluate_paths(links, LIBRARY, kit, OUT, netlist_dir=NETLISTS, jobs=available_cores())
     path = write_table(rows, OUT / "paths.csv")
     print(f"path gate: {path}")
     print(format_table(rows))
@@ -89,3 +90,34 @@ def test_settle_check_catches_a_heavy_load(setting, tmp_path):
     cells = path_cells(link, kit, LIBRARY, NETLISTS)
     with pytest.raises(PathError, match="not within"):
         run_path_deck(link, cells, kit, tmp_path, load_pf=0.2)
+
+
+def test_no_pin_limit_is_violated_on_the_paths(setting, rows):
+    _, links = setting
+    for name, link in links.items():
+        folder = OUT / name
+        violations = pin_limit_violations(LIBRARY, folder / "path.v", folder / "link.spef", link.slew_ns)
+        print(f"path gate: {name}: {len(violations)} slew or capacitance violations")
+        assert violations == []
+
+
+def test_slew_past_the_written_limit_is_reported(setting, rows):
+    _, links = setting
+    link = links["statement_example"]
+    library = parse_file(LIBRARY)
+    cell = next(group for group in library.groups("cell") if group.name == link.driver)
+    limit = float(cell.group("pin", link.arc.split(":")[0]).attr("max_transition"))
+    folder = OUT / "statement_example"
+    for slew, expected in ((0.999 * limit, 0), (1.02 * limit, 1)):
+        violations = pin_limit_violations(LIBRARY, folder / "path.v", folder / "link.spef", slew)
+        print(f"path gate: input slew {slew:g} ns against the written {limit:g} ns: {violations}")
+        assert len(violations) == expected
+        assert all("udrv/A" in line for line in violations)
+
+
+def test_limits_report_without_markers_fails():
+    with pytest.raises(PathError, match="marker"):
+        limit_violations("max slew\nudrv/A 5.0 6.0 -1.0 (VIOLATED)\n")
+    assert limit_violations("eclink limits begin\nudrv/A 5.0 6.0 -1.0 (VIOLATED)\neclink limits end\n") == [
+        "udrv/A 5.0 6.0 -1.0 (VIOLATED)"
+    ]

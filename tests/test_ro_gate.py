@@ -1,7 +1,6 @@
 # Ring period gate on the fresh build
 
 import csv
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from click.testing import CliRunner
 
 from eclink import bounds
 from eclink.cli import main
+from eclink.cores import available_cores
 from eclink.kit import Kit
 from eclink.liberty import parse_file
 from eclink.link.csm import arc_setup
@@ -56,7 +56,7 @@ def predictions(setting):
     def one(key):
         return predict(LIBRARY, kit, key[0], links[key], netlist_dir=NETLISTS, run_root=OUT / "run")
 
-    with ThreadPoolExecutor(max_workers=min(len(keys), os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(keys), available_cores())) as pool:
         return dict(zip(keys, pool.map(one, keys)))
 
 
@@ -73,7 +73,7 @@ def rows(setting, predictions):
         run = run_ring(setup, case.link, case.stages, prediction.period(case.stages), kit, folder)
         return compare_rings(prediction, [run], {case.stages: case.name})[0]
 
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=available_cores()) as pool:
         rows = list(pool.map(one, cases))
     path = write_table(rows, OUT / "rings.csv")
     print(f"ring gate: {path}")

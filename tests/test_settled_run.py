@@ -8,7 +8,7 @@ from eclink.link import csm
 def fake_runs(monkeypatch, settles_at):
     tails = []
 
-    def run(setup, kit, slew_ns, run_dir, tail_ns):
+    def run(setup, kit, slew_ns, run_dir, tail_ns, inputs=None):
         tails.append(tail_ns)
         if settles_at is None or tail_ns < settles_at:
             raise csm.CsmError(f"held-output run x: the current at 1.8 V does not settle (tail {tail_ns})")
@@ -35,7 +35,7 @@ def test_every_tail_failing_fails(monkeypatch):
 def test_other_errors_are_not_retried(monkeypatch):
     calls = []
 
-    def run(setup, kit, slew_ns, run_dir, tail_ns):
+    def run(setup, kit, slew_ns, run_dir, tail_ns, inputs=None):
         calls.append(tail_ns)
         raise csm.CsmError("ngspice run failed")
 

@@ -4,6 +4,7 @@ import itertools
 import math
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -12,8 +13,11 @@ from pathlib import Path
 from tqdm import tqdm
 
 from .. import bounds
+from ..cores import job_count
 from ..errors import EclinkError
+from ..extract.runner import subckt_header
 from ..kit import Corner
+from ..outputs import check_folder
 from . import grids as grid_rules
 from .arcs import Function, combinational_arcs, three_state_arcs
 from .grids import point_key
@@ -28,6 +32,9 @@ MODES = {"combinational": "combinational", "three_state_enable": "enable", "thre
 # Fewest and most rows (slew values) a delay job
 MIN_ROWS = 4
 MAX_ROWS = 8
+
+# Longest quiet spell of the progress lines, in seconds
+PROGRESS_SECONDS = 60
 
 # Accuracy bound that the tables must hold between grid points
 BOUND = bounds.TABLE
@@ -56,21 +63,45 @@ class CharResult:
     cores: int = 1
 
     def summary(self):
-        text = (
+        return (
             f"char: {len(self.written)} cells written, {len(self.failed)} failed, "
             f"{self.jobs} jobs, {self.points} points, {self.wall_seconds:.0f} s on {self.cores} cores"
         )
-        for cell, reason in sorted(self.failed.items()):
-            text += f"\n  {cell}: {reason}"
-        return text
+
+    def failures(self):
+        """One line a failed cell, CELL: reason."""
+        return [f"{cell}: {reason}" for cell, reason in sorted(self.failed.items())]
+
+
+def check_netlist(netlist, cell, ports):
+    """Refuse a netlist that is not one .subckt of the cell with the kit's ports in the kit's order.
+
+    The decks connect the cell by position, so a netlist that fails here would only fail later inside every
+    ngspice run.
+    """
+    if not netlist.is_file():
+        raise EclinkError(f"cell {cell} has no extracted netlist {netlist}; run eclink extract first")
+    try:
+        lines = netlist.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise EclinkError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
+    try:
+        _, _, words = subckt_header(lines, cell)
+    except EclinkError as error:
+        raise EclinkError(f"{netlist}: {error}") from None
+    found = [word for word in words if "=" not in word]
+    if found != list(ports):
+        raise EclinkError(
+            f"{netlist}: the ports of {cell} are {' '.join(found) or 'none'}, not the kit's {' '.join(ports)}; "
+            "run eclink extract again"
+        )
 
 
 def plan_cell(kit, shipped, cell, netlist_dir, grid_dir, corner):
     netlist = Path(netlist_dir) / f"{cell}.spice"
-    if not netlist.exists():
-        raise EclinkError(f"cell {cell} has no extracted netlist {netlist}; run eclink extract first")
     group = shipped.cell(cell)
     ports = kit.ports(cell)
+    check_netlist(netlist, cell, ports)
 
     # Read pin directions and functions from the kit
     pins = {}
@@ -111,22 +142,55 @@ def plan_cell(kit, shipped, cell, netlist_dir, grid_dir, corner):
 
 
 class Progress:
-    """A tqdm bar on a terminal, and a line at every tenth of the jobs elsewhere."""
+    """A tqdm bar on a terminal; elsewhere a line at every tenth of the jobs and at least once a minute.
 
-    def __init__(self, total, label):
+    The estimate of the time left scales the time so far by the cost of the
+    jobs still to finish against the cost of those done, so it needs one
+    finished job.
+    """
+
+    def __init__(self, total, label, costs=None, interval=PROGRESS_SECONDS):
         self.total = total
         self.label = label
         self.done = 0
+        self.costs = list(costs) if costs else [1.0] * total
+        self.cost_done = 0.0
+        self.started = time.time()
+        self.lock = threading.Lock()
         self.bar = tqdm(total=total, desc=label, unit="job") if sys.stderr.isatty() else None
+        self.stopped = threading.Event()
+        self.ticker = None
+        if not self.bar and total:
+            self.ticker = threading.Thread(target=self._tick, args=(interval,), daemon=True)
+            self.ticker.start()
 
-    def update(self, count):
-        self.done += count
-        if self.bar:
-            self.bar.update(count)
-        elif self.total and (self.done * 10 // self.total) != ((self.done - count) * 10 // self.total):
-            print(f"{self.label}: {self.done} of {self.total} jobs done", flush=True)
+    def line(self):
+        elapsed = time.time() - self.started
+        text = f"{self.label}: {self.done} of {self.total} jobs done after {elapsed / 60:.1f} min"
+        total_cost = sum(self.costs)
+        if 0 < self.cost_done < total_cost:
+            left = elapsed * (total_cost - self.cost_done) / self.cost_done
+            text += f", about {left / 60:.1f} min left"
+        elif not self.cost_done:
+            text += ", time left known after the first job"
+        return text
+
+    def _tick(self, interval):
+        while not self.stopped.wait(interval):
+            with self.lock:
+                print(self.line(), file=sys.stderr, flush=True)
+
+    def update(self, count, cost=None):
+        with self.lock:
+            self.done += count
+            self.cost_done += cost if cost is not None else count
+            if self.bar:
+                self.bar.update(count)
+            elif self.total and (self.done * 10 // self.total) != ((self.done - count) * 10 // self.total):
+                print(self.line(), file=sys.stderr, flush=True)
 
     def close(self):
+        self.stopped.set()
         if self.bar:
             self.bar.close()
 
@@ -139,7 +203,7 @@ class Runner:
         self.corner = corner
         self.models = models
         self.vdd = vdd
-        self.workers = jobs or os.cpu_count() or 1
+        self.workers = job_count(jobs)
         self.run_root = Path(run_root)
         self.cache = {}
         self.result = None
@@ -183,10 +247,10 @@ class Runner:
                 pool.submit(run_delay_job, job, self.shipped.thresholds, self.corner, self.models, self.vdd): (plan, arc, number, job)
                 for plan, arc, number, job in jobs
             }
-            progress = Progress(len(futures), f"char {label}")
+            progress = Progress(len(futures), f"char {label}", [job.cost for *_, job in jobs])
             for future in as_completed(futures):
                 plan, arc, number, job = futures[future]
-                progress.update(1)
+                progress.update(1, job.cost)
                 try:
                     results = future.result()
                 except EclinkError as error:
@@ -353,10 +417,10 @@ def receiver_results(runner, plans, failed):
             pool.submit(run_receiver_job, job, runner.shipped.thresholds, runner.corner, runner.models, runner.vdd): job
             for job in jobs
         }
-        progress = Progress(len(futures), "char receiver")
+        progress = Progress(len(futures), "char receiver", [job.cost for job in jobs])
         for future in as_completed(futures):
             job = futures[future]
-            progress.update(1)
+            progress.update(1, job.cost)
             try:
                 future.result()
             except EclinkError as error:
@@ -397,6 +461,15 @@ def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extra
     started = time.time()
     cpu_start = os.times()
     corner = Corner.parse(corner_name)
+    job_count(jobs)
+
+    # Check the places to read and write before any run
+    if Path(netlist_dir).exists() and not Path(netlist_dir).is_dir():
+        raise EclinkError(f"netlist folder {netlist_dir} is not a folder")
+    check_folder(out_dir, "output folder")
+    check_folder(run_root, "run folder")
+    if refine:
+        check_folder(grid_dir, "grid folder")
 
     # Resolve the cells
     if cells:

@@ -97,6 +97,19 @@ def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comme
         if pin_arcs:
             largest = max(tables[arc.key][1][-1] for arc in pin_arcs)
             pin.add(Attribute.simple("max_capacitance", f"{largest:.10g}"))
+
+        # Limit each pin to the range that was characterised, as the kit does
+        if pin_arcs:
+            transitions = [
+                value for arc in pin_arcs for kind in ("rise_transition", "fall_transition")
+                for value in tables[arc.key][2].get(kind, {}).values()
+            ]
+            if transitions:
+                pin.add(Attribute.simple("max_transition", number(max(transitions))))
+        driven_arcs = [arc for arc in arcs if arc.related_pin == name]
+        if info["direction"] == "input" and driven_arcs:
+            slowest = max(tables[arc.key][0][-1] for arc in driven_arcs)
+            pin.add(Attribute.simple("max_transition", f"{slowest:.10g}"))
         pin.add(Attribute.simple("related_ground_pin", quote(info.get("ground", "VGND"))))
         pin.add(Attribute.simple("related_power_pin", quote(info.get("power", "VPWR"))))
         if name in capacitances:

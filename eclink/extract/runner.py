@@ -1,9 +1,9 @@
 # Cell extraction with Magic
 
 import os
+import secrets
 import shutil
 import subprocess
-import tempfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from importlib import resources
 from pathlib import Path
@@ -11,7 +11,9 @@ from string import Template
 
 from tqdm import tqdm
 
+from ..cores import job_count
 from ..errors import EclinkError
+from ..outputs import check_folder
 
 HEADER = "* Extracted by eclink extract from the kit layout with Magic, C only"
 LOG_TAIL = 15
@@ -82,10 +84,21 @@ def check_ports(text, name, ports):
 
 
 def write_atomic(path, text):
+    """Write through a temporary file beside the path, so that a reader never sees half a netlist.
+
+    The temporary file is opened with mode 0666 less the umask, as open() would make the file itself, because
+    tempfile makes it 0600 and os.replace keeps that mode.
+    """
     path.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", delete=False) as handle:
-        handle.write(text)
-    os.replace(handle.name, path)
+    temporary = path.parent / f".{path.name}.{secrets.token_hex(8)}"
+    descriptor = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
+    try:
+        with os.fdopen(descriptor, "w") as handle:
+            handle.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
 
 
 def run_magic(kit, name, run_dir):
@@ -137,11 +150,11 @@ def extract_cell(kit, name, out_dir, run_root):
 
 def extract_cells(kit, cells, out_dir="build/extracted", jobs=None, run_root="build/run/extract"):
     """Extract cells from the kit layout and return the written netlist paths."""
+    jobs = job_count(jobs)
+    check_folder(out_dir, "output folder")
+    check_folder(run_root, "run folder")
     if shutil.which("magic") is None:
         raise ExtractError("magic is not on PATH, so no cell can be extracted")
-    jobs = jobs or os.cpu_count() or 1
-    if jobs < 1:
-        raise ExtractError(f"jobs must be at least 1, not {jobs}")
 
     # Resolve names before any run
     names = []

@@ -3,8 +3,12 @@
 from __future__ import annotations
 
 import math
+import os
+import re
 import statistics
+import tempfile
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
 from eclink.errors import EclinkError
@@ -12,16 +16,28 @@ from eclink.errors import EclinkError
 from .errors import LibertyError, TableRangeError
 from .model import Group
 from .reader import parse_file
-from .table import Table, _find_template, table_from_group
+from .scale import TABLE_KINDS
+from .table import Table, _find_template, check_shapes, table_from_group
 
 __all__ = ["diff_files", "diff_libraries", "histogram", "BIN_LABELS"]
 
 TIMING_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
-# A second value below this (in the file's own unit) is compared as an
-# absolute difference, because a relative error near zero means nothing.
+# A second value whose magnitude is below the floor of its kind is judged
+# by the difference alone, because a relative error near zero means nothing
+# (0.007 ns against -0.000385 ns would read +1918 %). Times and capacitances
+# have floors in physical units; other values keep one in the file's unit.
+TIME_FLOOR_PS = Fraction(2)
+CAP_FLOOR_FF = Fraction(1, 10)
 NEAR_ZERO = 1e-6
+
+# A library without a unit is read in the Liberty defaults, 1 ns and 1 pF
+DEFAULT_TIME_PS = Fraction(1000)
+DEFAULT_CAP_FF = Fraction(1000)
+PREFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0}
+TIME_UNIT_RE = re.compile(r"\s*([0-9]*\.?[0-9]+)\s*([fpnum]?)s\s*")
+CAP_UNIT_RE = re.compile(r"\s*([fpnum]?)f\s*")
 
 # Histogram bins of 2.5 % from -20 % to +20 %, plus one overflow bin each side
 BIN_STEP = 0.025
@@ -83,7 +99,14 @@ def histogram(errors) -> list[int]:
 
 
 @dataclass
+class Floor:
+    value: float
+    text: str
+
+
+@dataclass
 class TypeStats:
+    floor: Floor = field(default_factory=lambda: Floor(NEAR_ZERO, f"{NEAR_ZERO:g}"))
     relative: list = field(default_factory=list)
     absolute: list = field(default_factory=list)
     outside: int = 0
@@ -91,7 +114,7 @@ class TypeStats:
     interpolated: int = 0
 
     def add(self, first: float, second: float, place: tuple) -> None:
-        if abs(second) < NEAR_ZERO:
+        if abs(second) < self.floor.value:
             self.absolute.append((first - second, place))
         else:
             self.relative.append(((first - second) / abs(second), place))
@@ -107,9 +130,13 @@ class Differences:
     only_second: dict = field(default_factory=dict)
     not_compared: list = field(default_factory=list)
     outside_tables: list = field(default_factory=list)
+    floors: dict = field(default_factory=dict)
 
     def stats_for(self, kind: str) -> TypeStats:
-        return self.stats.setdefault(kind, TypeStats())
+        if kind not in self.stats:
+            floor = self.floors.get(value_class(kind))
+            self.stats[kind] = TypeStats(floor) if floor else TypeStats()
+        return self.stats[kind]
 
     def only(self, which: int, level: str, place: tuple) -> None:
         side = self.only_first if which == 0 else self.only_second
@@ -136,6 +163,13 @@ def place_text(place: tuple) -> str:
     return " / ".join(place)
 
 
+def value_class(kind: str) -> str:
+    if kind in CAPACITANCES:
+        return "cap"
+    unit = TABLE_KINDS.get(kind, (None, None))[0]
+    return unit if unit in ("time", "cap") else "other"
+
+
 # Loading
 
 def _load(path) -> Group:
@@ -149,6 +183,7 @@ def _load(path) -> Group:
     if root.kind != "library":
         raise LibertyError(f"top group is '{root.kind}', not 'library'",
                            str(path), root.line)
+    check_shapes(root)
     return root
 
 
@@ -167,6 +202,54 @@ def _units(library: Group) -> dict:
             raise LibertyError(f"capacitive_load_unit {args!r} is not a number "
                                "and a unit", library.filename) from None
     return units
+
+
+def _time_unit_ps(library: Group) -> Fraction | None:
+    attribute = library.attribute("time_unit")
+    if attribute is None:
+        return None
+    match = TIME_UNIT_RE.fullmatch(attribute.text.lower())
+    if match is None:
+        raise LibertyError(f"time_unit '{attribute.text}' is not a time",
+                           attribute.filename, attribute.line)
+    return Fraction(match[1]) * Fraction(10) ** (PREFIXES[match[2]] + 12)
+
+
+def _cap_unit_ff(library: Group) -> Fraction | None:
+    attributes = [a for a in library.attributes("capacitive_load_unit")
+                  if a.is_complex]
+    if not attributes:
+        return None
+    attribute = attributes[0]
+    args = attribute.unquoted_args
+    match = CAP_UNIT_RE.fullmatch(args[1].lower()) if len(args) == 2 else None
+    try:
+        number = Fraction(args[0].strip())
+    except (ValueError, ZeroDivisionError):
+        match = None
+    if match is None:
+        raise LibertyError(f"capacitive_load_unit ({', '.join(args)}) is not "
+                           "a number and a capacitance unit",
+                           attribute.filename, attribute.line)
+    return number * Fraction(10) ** (PREFIXES[match[1]] + 15)
+
+
+def floors(first: Group, second: Group) -> dict:
+    """Floor of each class of value in the unit of the libraries, that of
+    the second file first."""
+    times = [_time_unit_ps(library) for library in (second, first)]
+    caps = [_cap_unit_ff(library) for library in (second, first)]
+    time_ps = next((unit for unit in times if unit is not None), DEFAULT_TIME_PS)
+    cap_ff = next((unit for unit in caps if unit is not None), DEFAULT_CAP_FF)
+    return {
+        "time": Floor(float(TIME_FLOOR_PS / time_ps),
+                      f"{float(TIME_FLOOR_PS / time_ps):g} = "
+                      f"{float(TIME_FLOOR_PS):g} ps"),
+        "cap": Floor(float(CAP_FLOOR_FF / cap_ff),
+                     f"{float(CAP_FLOOR_FF / cap_ff):g} = "
+                     f"{float(CAP_FLOOR_FF):g} fF"),
+        "other": Floor(NEAR_ZERO, f"{NEAR_ZERO:g}"),
+    }
 
 
 def _check_units(first: Group, second: Group) -> None:
@@ -354,8 +437,10 @@ def _match(result: Differences, level: str, place: tuple,
 
 
 def diff_libraries(first: Group, second: Group) -> Differences:
+    bounds = floors(first, second)
     _check_units(first, second)
-    result = Differences(first.filename or "<first>", second.filename or "<second>")
+    result = Differences(first.filename or "<first>", second.filename or "<second>",
+                         floors=bounds)
     libraries = (first, second)
     cells = [_by_name(library.groups("cell"), "cell") for library in libraries]
 
@@ -413,8 +498,8 @@ def _summary_of_type(kind: str, stats: TypeStats) -> list[str]:
                      f"{_worst_text(error, place)}")
     if stats.absolute:
         difference, place = worst(stats.absolute)
-        lines.append(f"  {len(stats.absolute)} near zero (second below "
-                     f"{NEAR_ZERO:g}), worst absolute difference "
+        lines.append(f"  {len(stats.absolute)} near zero (|second| below "
+                     f"{stats.floor.text}), worst absolute difference "
                      f"{difference:+.3g} at {place_text(place)}")
     if stats.relative:
         counts = histogram(entry[0] for entry in stats.relative)
@@ -429,6 +514,15 @@ def _summary_of_type(kind: str, stats: TypeStats) -> list[str]:
 
 def report(result: Differences, png: str | None = None) -> str:
     lines = [f"first:  {result.first}", f"second: {result.second}"]
+
+    # Sign convention and floors
+    if result.floors:
+        bounds = ", ".join(f"{result.floors[name].text} for {label}"
+                           for name, label in (("time", "times"),
+                                               ("cap", "capacitances"),
+                                               ("other", "other values")))
+        lines.append("error:  (first - second) / |second|, or first - second "
+                     f"where |second| is below {bounds}")
 
     # Items in one file only
     for which, side in ((result.first, result.only_first),
@@ -504,12 +598,50 @@ def write_histograms(result: Differences, path: Path) -> None:
     figure.suptitle(f"{Path(result.first).name} against "
                     f"{Path(result.second).name}, relative error", fontsize=10)
 
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
+    # Write through a temporary file so that a failure keeps an older PNG
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.",
+                                             suffix=".tmp", dir=path.parent)
+    except OSError as error:
+        raise EclinkError(f"cannot write {path}: {error.strerror}") from None
+    try:
+        with os.fdopen(handle, "wb") as stream:
+            figure.savefig(stream, format="png", dpi=100)
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(temporary, 0o666 & ~umask)
+        os.replace(temporary, path)
+    except OSError as error:
+        raise EclinkError(f"cannot write {path}: {error.strerror}") from None
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+
+
+def check_png_path(path: Path, option: str) -> None:
+    """Refuse a PNG path that cannot be right before any work is done."""
+    if path.suffix.lower() != ".png":
+        raise EclinkError(f"{option} {path}: the name does not end in .png")
+    if os.path.isdir(path):
+        raise EclinkError(f"{option} {path}: is a folder")
+    for folder in path.parents:
+        if os.path.lexists(folder):
+            if not os.path.isdir(folder):
+                raise EclinkError(f"{option} {path}: {folder} is a file, "
+                                  "not a folder")
+            break
 
 
 def diff_files(first, second, hist: bool = False, png=None) -> str:
-    libraries = [_load(path) for path in (first, second)]
+    # Check the PNG path when one will be written, even without the flag
+    path = None
+    if hist or png:
+        path = Path(png) if png else (
+            Path("build") / "diff" / f"{Path(first).stem}_vs_{Path(second).stem}.png")
+        check_png_path(path, "--png" if png else "--hist")
+
+    libraries = [_load(name) for name in (first, second)]
     result = diff_libraries(*libraries)
 
     # Refuse a comparison that compared nothing
@@ -517,10 +649,12 @@ def diff_files(first, second, hist: bool = False, png=None) -> str:
         raise LibertyError(f"no table point in common between {first} and "
                            f"{second} ({result.cells} cells in common)")
 
-    # Write the PNG when a path is given, even without the flag
-    path = None
-    if hist or png:
-        path = Path(png) if png else (
-            Path("build") / "diff" / f"{Path(first).stem}_vs_{Path(second).stem}.png")
-        write_histograms(result, path)
+    # Print the report before a PNG failure, because the command line
+    # prints only the error line and the comparison would be lost.
+    if path is not None:
+        try:
+            write_histograms(result, path)
+        except EclinkError:
+            print(report(result), flush=True)
+            raise
     return report(result, None if path is None else str(path))

@@ -9,6 +9,7 @@ from .errors import LibertyError
 from .model import (NUMBER_LIST_RE, NUMBER_RE, Attribute, Comment, Group,
                     unquote)
 from .reader import parse_file
+from .table import check_shapes
 from .writer import write_file, write_text
 
 __all__ = ["merge_files", "subset_file"]
@@ -287,8 +288,10 @@ def merge_files(paths, out_path, name=None) -> str:
     if not paths:
         raise LibertyError("merge needs at least one Liberty file")
 
-    # Read every input before writing anything
+    # Read and check every input before writing anything
     roots = [read_library(path) for path in paths]
+    for root in roots:
+        check_shapes(root)
     first = roots[0]
 
     # Compare headers with the first file
@@ -381,6 +384,7 @@ def subset_file(path, cells, out_path=None) -> tuple[str, str]:
     for start, end, cell in reversed(blocks):
         if cell.name not in wanted:
             del root.items[start:end]
+    check_shapes(root)
 
     source = os.path.basename(os.fspath(path))
     generator_comment(root, f"Subset by eclink subset of {source}: "

@@ -10,6 +10,7 @@ from fractions import Fraction
 from .errors import LibertyError
 from .model import NUMBER_LIST_RE, NUMBER_RE, Attribute, Comment, Group, unquote
 from .reader import parse_file
+from .table import check_shapes
 from .writer import write_file
 
 __all__ = ["scale_file", "scale_library", "parse_factor", "round_trip_restores"]
@@ -31,6 +32,7 @@ __all__ = ["scale_file", "scale_library", "parse_factor", "round_trip_restores"]
 # exponents, by text.
 
 UNITS = ("cap", "time", "res")
+UNIT_NAMES = {"cap": "capacitance", "time": "time", "res": "resistance"}
 
 GUARD_DECIMALS = 2
 
@@ -381,7 +383,9 @@ def collect(library: Group) -> tuple[dict, dict]:
 def scale_library(library: Group, factors: dict) -> dict:
     """Scale ``library`` in place by ``factors`` (unit to Fraction) and
     return, for each unit, the count of numbers and whether the history of
-    that unit was cancelled."""
+    that unit was cancelled. A unit that scales no number gets no history
+    comment."""
+    check_shapes(library)
     history = read_history(library)
     places, inherited = collect(library)
     results = {}
@@ -390,7 +394,7 @@ def scale_library(library: Group, factors: dict) -> dict:
             continue
         steps = [step for step in history if step.unit == unit]
         plan = plan_step(unit, factors[unit], steps)
-        if plan is None:
+        if plan is None or not (places[unit] or inherited[unit]):
             results[unit] = (0, False)
             continue
         if inherited[unit]:
@@ -435,18 +439,33 @@ def scale_file(path, out_path, cap=None, time=None, res=None) -> str:
 
     library = read_library(path)
     results = scale_library(library, factors)
+
+    # Say what each unit did
+    parts = []
+    idle = []
+    for unit, (count, restored) in results.items():
+        factor = factors[unit]
+        part = f"{unit} x {factor.numerator}/{factor.denominator}"
+        if factor == 1:
+            part += " leaves every value as it is"
+            idle.append(f"--{unit} is 1")
+        elif count == 0:
+            part += (f" on no numbers (no {UNIT_NAMES[unit]} values, so no "
+                     "history comment)")
+            idle.append(f"no {UNIT_NAMES[unit]} values")
+        else:
+            part += f" on {count} numbers"
+        if restored:
+            part += " (history cancelled, source decimals restored)"
+        parts.append(part)
+    if len(idle) == len(results):
+        raise LibertyError(f"nothing to scale ({', '.join(idle)}); nothing "
+                           "written", os.fspath(path))
+
     try:
         write_file(library, out_path)
     except OSError as error:
         raise LibertyError(f"cannot write {out_path}: {error.strerror}") from None
-
-    parts = []
-    for unit, (count, restored) in results.items():
-        factor = factors[unit]
-        part = f"{unit} x {factor.numerator}/{factor.denominator} on {count} numbers"
-        if restored:
-            part += " (history cancelled, source decimals restored)"
-        parts.append(part)
     return f"{os.fspath(path)} -> {os.fspath(out_path)}: {', '.join(parts)}"
 
 

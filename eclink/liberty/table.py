@@ -9,7 +9,7 @@ from typing import Sequence
 from .errors import LibertyError, TableRangeError
 from .model import Attribute, Group
 
-__all__ = ["Table", "table_from_group"]
+__all__ = ["Table", "table_from_group", "check_shape", "check_shapes"]
 
 
 def _floats(seq, what: str) -> list[float]:
@@ -240,3 +240,126 @@ def table_from_group(group: Group, library: Group | None = None) -> Table:
     rows = values_attrs[0].numbers()
     return Table(idx1 or (), idx2 or (), rows, filename=group.filename,
                  line=group.line, kind=group.kind)
+
+
+# Shape check
+
+def _argument_lines(attribute: Attribute) -> list[int | None]:
+    """Source line of each argument of a parsed complex attribute."""
+    args = attribute.args
+    fmt = attribute._fmt
+    if (attribute.line is None or fmt is None or fmt[1] is None
+            or len(fmt[1]) != len(args) + 1):
+        return [attribute.line] * len(args)
+    s0, separators = fmt[0], fmt[1]
+    line = attribute.line + s0.count("\n")
+    lines = []
+    for separator, arg in zip(separators, args):
+        line += separator.count("\n")
+        lines.append(line)
+        line += arg.count("\n")
+    return lines
+
+
+def _label(group: Group) -> str:
+    return f"{group.kind} ({group.name})" if group.name else group.kind
+
+
+def _index_sizes(group: Group, library: Group) -> tuple[list, str]:
+    """Size of each index of a table and where it comes from, the group's
+    own index first and that of its template otherwise, and a note when
+    the template is missing."""
+    label = _label(group)
+    own = {}
+    for attribute in group.attributes():
+        if (attribute.is_complex and attribute.name.startswith("index_")
+                and attribute.name[6:].isdigit()):
+            own[int(attribute.name[6:])] = len(_single_index(group, attribute.name))
+
+    # Read the template, which a table with its own indices may lack
+    template = None
+    if group.name not in (None, "scalar"):
+        template = _find_template(library, group.name, group.kind)
+        if template is None and not own:
+            raise LibertyError(f"{label} names template '{group.name}', "
+                               "which the library does not have",
+                               group.filename, group.line)
+    template_sizes = {}
+    variables = 0
+    if template is not None:
+        for attribute in template.attributes():
+            number = attribute.name.partition("_")[2]
+            if not number.isdigit():
+                continue
+            if attribute.name.startswith("variable_") and not attribute.is_complex:
+                variables = max(variables, int(number))
+            elif attribute.name.startswith("index_") and attribute.is_complex:
+                template_sizes[int(number)] = len(
+                    _single_index(template, attribute.name))
+    dimension = variables or max([*own, *template_sizes, 0])
+
+    # Take each index from the group or its template
+    sizes = []
+    for number in range(1, dimension + 1):
+        if number in own:
+            sizes.append((own[number], f"index_{number}"))
+        elif number in template_sizes:
+            sizes.append((template_sizes[number],
+                          f"index_{number} of template {group.name}"))
+        else:
+            raise LibertyError(f"{label} has no index_{number}, nor has "
+                               "its template", group.filename, group.line)
+    extra = [number for number in own if number > dimension]
+    if extra:
+        raise LibertyError(f"{label} has index_{max(extra)}, but template "
+                           f"{group.name} has {dimension} variables",
+                           group.filename, group.line)
+    missing = group.name not in (None, "scalar") and template is None
+    return sizes, (f" (template {group.name} is not in the library)"
+                   if missing else "")
+
+
+def check_shape(group: Group, library: Group) -> None:
+    """Refuse a table whose values do not fit its indices: as many rows
+    as index_1 has values and in each row as many values as index_2 has
+    (one row for a table of one index, one value for a scalar table)."""
+    label = _label(group)
+    values = [a for a in group.attributes("values") if a.is_complex]
+    if len(values) != 1:
+        raise LibertyError(f"{label} needs one values attribute, has "
+                           f"{len(values)}", group.filename, group.line)
+    attribute = values[0]
+    rows = attribute.numbers()
+    sizes, note = _index_sizes(group, library)
+
+    # Expected rows and values a row
+    if not sizes:
+        rows_wanted, rows_source = 1, "a scalar table has"
+        width, width_source = 1, "a scalar table has"
+    elif len(sizes) == 1:
+        rows_wanted, rows_source = 1, "a table of one index has"
+        width, width_source = sizes[0][0], f"{sizes[0][1]} has"
+    else:
+        rows_wanted = math.prod(size for size, _ in sizes[:-1])
+        rows_source = " by ".join(source for _, source in sizes[:-1])
+        rows_source += " has" if len(sizes) == 2 else " give"
+        width, width_source = sizes[-1][0], f"{sizes[-1][1]} has"
+
+    # Compare
+    if len(rows) != rows_wanted:
+        raise LibertyError(f"{label}: values has {len(rows)} rows, "
+                           f"{rows_source} {rows_wanted}{note}",
+                           attribute.filename, attribute.line)
+    for number, (row, line) in enumerate(zip(rows, _argument_lines(attribute)), 1):
+        if len(row) != width:
+            raise LibertyError(f"{label}: values row {number} has {len(row)} "
+                               f"values, {width_source} {width}{note}",
+                               attribute.filename, line)
+
+
+def check_shapes(library: Group) -> None:
+    """Check the shape of every table of ``library``."""
+    for node in library.walk():
+        if (type(node) is Group and not node.kind.endswith("_template")
+                and any(a.is_complex for a in node.attributes("values"))):
+            check_shape(node, library)

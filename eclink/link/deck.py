@@ -8,6 +8,7 @@ from ..char.arcs import combinational_arcs, three_state_arcs
 from ..char.jobs import LEAD_NS, POWER_NODES, SETTLE_SHARE, format_number, ramp_points
 from ..errors import EclinkError
 from ..kit import Corner
+from ..outputs import quiet
 from ..spice import fill_template, run_deck
 from ..char.receiver import capacitance_state
 from .csm import arc_setup, find_cell, load_library
@@ -316,7 +317,7 @@ def slowest_runs(runs):
     return result
 
 
-def run_link_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/extracted"):
+def run_link_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/extracted", progress=quiet):
     """Delays from the driver input to the receiver pin and the pin transitions, in seconds.
 
     Every sensitising state of the driver arc is run, each in its own
@@ -329,5 +330,6 @@ def run_link_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/e
     for state in range(count):
         folder = Path(run_dir) if count == 1 else Path(run_dir) / f"state{state}"
         setup = arc_setup(library_path, kit, link.driver, link.arc, netlist_dir, state=state)
+        progress(f"link: deck run, driver state {state + 1} of {count}, in {folder}")
         runs.append((setup.state_text(), run_state_deck(link, kit, library_path, corner, folder, netlist_dir, state)))
     return slowest_runs(runs)

@@ -7,6 +7,7 @@ from pathlib import Path
 from ..char.receiver import KINDS as RECEIVER_KINDS
 from ..errors import EclinkError
 from ..liberty import parse_file, table_from_group
+from ..outputs import quiet
 from .csm import (CurrentSourceDriver, arc_setup, fit_cout, library_thresholds, nearest_loads, output_share, settled_run,
                   slowest_states, state_delays)
 from .model import DRIVER_NODE, link_network
@@ -106,8 +107,9 @@ class Receiver:
 class DriverCache:
     """One held-output run a driver arc, state and slew, shared by every link that uses it."""
 
-    def __init__(self, library, kit, netlist_dir="build/extracted", run_root="build/run"):
+    def __init__(self, library, kit, netlist_dir="build/extracted", run_root="build/run", progress=quiet):
         self.library = library
+        self.progress = progress
         self.kit = kit
         self.netlist_dir = netlist_dir
         self.run_root = Path(run_root)
@@ -133,6 +135,8 @@ class DriverCache:
             if key not in self.entries:
                 setup = self.setup(cell, arc).for_state(state)
                 folder = self.run_root / f"link_csm_{setup.short}_{setup.related}_{setup.pin}_{slew_ns:g}_s{state}"
+                shown = f", driver state {setup.state_text()}" if len(setup.states) > 1 else ""
+                self.progress(f"link: held-output run of {setup.short} {arc} at {slew_ns:g} ns{shown}")
                 self.entries[key] = (setup, settled_run(setup, self.kit, slew_ns, folder))
         return self.entries[key]
 
@@ -156,6 +160,8 @@ class DriverCache:
                     folder = self.run_root / (
                         f"link_states_{setup.short}_{setup.related}_{setup.pin}_{slew_ns:g}_{load_pf * 1e3:.4g}f"
                     )
+                    self.progress(f"link: {len(setup.states)} driver state runs of {setup.short} {arc} at "
+                                  f"{slew_ns:g} ns into {load_pf:.4g} pF")
                     delays = state_delays(setup, self.kit, slew_ns, load_pf, folder)
                     self.choices[key] = (slowest_states(delays), delays, setup.states)
         return self.choices[key]
@@ -181,8 +187,12 @@ def receiver_slew_ns(solution, thresholds, edge):
     return abs(times[upper] - times[lower]) / thresholds.slew_derate_from_library * 1e9
 
 
-def library_driver(link, cache, edge):
-    """Driver source of csm_link: the held-output run and Cout fit of the slowest state at a load."""
+def library_driver(link, cache, edge, probe_pf):
+    """Driver source of csm_link: the held-output run and Cout fit of the slowest state.
+
+    The slowest state is found once, into the lumped load probe_pf, so that
+    both edges and every pass of the receiver slew share one probe run.
+    """
     setup = cache.setup(link.driver, link.arc)
     share = output_share(setup.thresholds, edge)
     delays = setup.tables[edge]
@@ -194,8 +204,8 @@ def library_driver(link, cache, edge):
                 f"{delays.index_2[0]:g} to {delays.index_2[-1]:g} pF"
             )
 
-        # Take the held-output run of the slowest state at this load
-        states, _, _ = cache.slowest(link.driver, link.arc, link.slew_ns, total_pf)
+        # Take the held-output run of the slowest state
+        states, _, _ = cache.slowest(link.driver, link.arc, link.slew_ns, probe_pf)
         state_setup, tables = cache.get(link.driver, link.arc, link.slew_ns, states[edge])
 
         # Fit Cout at the lumped loads around the link's whole load
@@ -220,7 +230,9 @@ def csm_link(link, library, cache, edge, receiver_load_pf=None, limit=RECEIVER_I
     its swing.
     """
     receiver = Receiver(library, link.receiver, link.receiver_pin)
-    driver = driver or library_driver(link, cache, edge)
+    if driver is None:
+        pin_pf = sum(receiver_capacitance(library, link.receiver, link.receiver_pin, side) for side in EDGES) / 2
+        driver = library_driver(link, cache, edge, (link.total_capacitance + pin_pf) * 1e12)
 
     slew = link.slew_ns
     for count in range(1, limit + 1):

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from ..errors import EclinkError
-from ..units import spice_number
+from ..units import bare, spice_quantity
 from .solver import RCNetwork
 from .tech import layer
 
@@ -62,14 +62,18 @@ class Link:
 
 
 def parse_wire(text, tlef):
-    """LAYER:LENGTH[:WIDTH], lengths in metres with SPICE suffixes (met2:400u, met2:400u:0.28u)."""
+    """LAYER:LENGTH[:WIDTH], lengths in metres with SPICE suffixes (met2:400u, met2:400u:0.28u).
+
+    A bare number is refused, because it would be read as metres.
+    """
     parts = str(text).strip().split(":")
     if len(parts) not in (2, 3) or not parts[0]:
         raise LinkError(f"wire {text!r} is not LAYER:LENGTH or LAYER:LENGTH:WIDTH")
     routing = layer(tlef, parts[0])
+    example = ":".join([parts[0]] + [part.strip() + ("u" if bare(part) else "") for part in parts[1:]])
     try:
-        length_um = spice_number(parts[1], "m") * 1e6
-        width_um = spice_number(parts[2], "m") * 1e6 if len(parts) == 3 else routing.width_um
+        length_um = spice_quantity(parts[1], "m", example) * 1e6
+        width_um = spice_quantity(parts[2], "m", example) * 1e6 if len(parts) == 3 else routing.width_um
     except EclinkError as error:
         raise LinkError(f"wire {text!r}: {error}") from None
     if length_um < 0:
@@ -84,7 +88,11 @@ def no_wire(tlef, name="met2"):
 
 
 def parse_lump(text):
-    value = spice_number(text, "F")
+    """Lumped capacitance in F from a SPICE number with its suffix (50f); a bare number is refused."""
+    try:
+        value = spice_quantity(text, "F", f"{str(text).strip()}f")
+    except EclinkError as error:
+        raise LinkError(f"lump {error}") from None
     if value < 0:
         raise LinkError(f"lump {text!r} is negative")
     return value

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import bounds
+from ..cores import job_count
 from ..errors import EclinkError
 from .equation import wire_resistance_ratio
 from .model import Link, parse_lump, parse_wire
@@ -133,7 +134,7 @@ def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None
         return rows
 
     # Run the points in parallel; the cache runs each driver arc, state and slew once
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=job_count(jobs)) as pool:
         results = [row for rows in pool.map(one, points) for row in rows]
     return results
 

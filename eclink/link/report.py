@@ -3,9 +3,10 @@
 from pathlib import Path
 
 from .. import bounds
-from ..errors import EclinkError
+from ..errors import EclinkError, ReportError
 from ..kit import Corner
 from ..liberty import parse_file
+from ..outputs import check_file, check_folder, quiet
 from ..units import library_value
 from .equation import evaluate, format_terms, wire_resistance_ratio
 from .evaluate import EDGES, DriverCache, csm_link, receiver_capacitance
@@ -41,17 +42,39 @@ def build_link(kit, library, driver, arc, tx, lump, rx, load, slew):
 
 
 def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=None, deck_dir=None,
-                 netlist_dir="build/extracted", run_root="build/run"):
+                 netlist_dir="build/extracted", run_root="build/run", progress=quiet):
+    """The link report; an error after its first lines carries them, so that the command prints them first."""
     library = parse_file(library_path)
     link = build_link(kit, library, driver, arc, tx, lump, rx, load, slew)
+
+    # Check every output place before the first run
+    if spef:
+        check_file(spef, "SPEF file")
+    if deck_dir:
+        check_folder(deck_dir, "deck folder")
+    check_folder(run_root, "run folder")
+
     lines = [
+        f"library: {library_path}",
         f"link: {link.driver} {link.arc}, tx {link.tx.text()}, lump {link.lump_f * 1e15:g} fF, "
         f"rx {link.rx.text()}, receiver {link.receiver}:{link.receiver_pin}, slew {link.slew_ns:g} ns",
         f"wire: tx {link.tx.resistance:.1f} ohm {link.tx.capacitance * 1e15:.2f} fF, "
         f"rx {link.rx.resistance:.1f} ohm {link.rx.capacitance * 1e15:.2f} fF",
     ]
+    try:
+        report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlist_dir, run_root, progress)
+    except EclinkError as error:
+        raise ReportError("\n".join(lines), error) from None
+    except OSError as error:
+        raise ReportError("\n".join(lines), f"{error.filename or 'link'}: {error.strerror}") from None
+    return "\n".join(lines)
+
+
+def report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlist_dir, run_root, progress):
+    """Append the delays, the SPEF and the deck run to lines, one step at a time."""
 
     # Evaluate equation (1) and mark its class
+    progress("link: equation (1)")
     for edge in EDGES:
         result = evaluate(link, library, edge)
         ratio = wire_resistance_ratio(link, result.rdr_kohm)
@@ -64,8 +87,11 @@ def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=
         lines.append(format_terms(result))
 
     # Solve the current-source delay, which is the judged one
-    cache = DriverCache(library_path, kit, netlist_dir=netlist_dir, run_root=run_root)
-    solved = {edge: csm_link(link, library, cache, edge) for edge in EDGES}
+    cache = DriverCache(library_path, kit, netlist_dir=netlist_dir, run_root=run_root, progress=progress)
+    solved = {}
+    for edge in EDGES:
+        progress(f"link: solving the current-source delay, receiver pin {edge}")
+        solved[edge] = csm_link(link, library, cache, edge)
     delays = {edge: solved[edge].delay for edge in EDGES}
     for edge in EDGES:
         item = solved[edge]
@@ -77,6 +103,7 @@ def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=
     if spef:
         from .spef import write_spef
 
+        progress(f"link: writing SPEF {spef}")
         crx = receiver_capacitance(library, link.receiver, link.receiver_pin, "rise")
         pin = link.arc.split(":", 1)[1]
         lines.append(f"SPEF: {write_spef(link, crx, spef, driver_pin=pin)}")
@@ -84,11 +111,11 @@ def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=
         from .deck import run_link_deck
 
         corner = Corner.parse(library.attr("default_operating_conditions"))
-        simulated = run_link_deck(link, kit, library_path, corner, Path(deck_dir))
+        simulated = run_link_deck(link, kit, library_path, corner, Path(deck_dir), netlist_dir=netlist_dir,
+                                  progress=progress)
         for edge in EDGES:
             error = (delays[edge] - simulated[edge]) / simulated[edge]
             lines.append(
                 f"ngspice deck {edge}: {simulated[edge] * 1e12:.2f} ps at the slowest driver state "
                 f"{simulated[f'state_{edge}']} (current-source delay {100 * error:+.2f}%)"
             )
-    return "\n".join(lines)

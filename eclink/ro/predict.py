@@ -11,6 +11,7 @@ from ..link.csm import find_cell, library_thresholds
 from ..link.csm import arc_setup
 from ..link.evaluate import EDGES, Receiver
 from ..link.waveform import Waveform
+from ..outputs import quiet
 from .stage import settle_stage
 from ..link.model import Link, no_wire, parse_lump, parse_wire
 
@@ -245,11 +246,12 @@ class Prediction:
 
 
 def predict(library_path, kit, cell, link, netlist_dir="build/extracted", run_root="build/ro/run",
-            start_ns=START_SLEW_NS):
+            start_ns=START_SLEW_NS, progress=quiet):
     library = parse_file(library_path)
     stage = stage_cell(library, kit, cell)
 
     # Settle the ramp slews at the stage's whole load, for the first pass
+    progress(f"ro: table slews of {kit.short_name(stage.cell)} {stage.arc}")
     receiver = Receiver(library, stage.cell, stage.input)
     loads = {edge: (link.total_capacitance + receiver.swing(edge, start_ns)) * 1e12 for edge in EDGES}
     slews = settled_slews(stage.tables, loads, start_ns=start_ns)
@@ -260,7 +262,7 @@ def predict(library_path, kit, cell, link, netlist_dir="build/extracted", run_ro
     start = {edge: Waveform.ramp(edge, thresholds.ramp_time(getattr(slews, edge), edge)) for edge in EDGES}
     folder = Path(run_root) / f"stage_{kit.short_name(stage.cell)}_{link_folder(link)}"
     try:
-        settled = settle_stage(setup, kit, library, link, start, folder)
+        settled = settle_stage(setup, kit, library, link, start, folder, progress=progress)
     except EclinkError as error:
         raise RingError(str(error)) from None
     return Prediction(stage, link, loads, slews, settled.slews, settled.delays, str(library_path), settled.iterations,

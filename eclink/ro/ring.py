@@ -9,11 +9,13 @@ from pathlib import Path
 
 from .. import bounds, result_table
 from ..char.jobs import format_number
+from ..cores import job_count
 from ..errors import EclinkError
 from ..link.csm import arc_setup
 from ..link.deck import DECK_DIR as LINK_DECK_DIR
 from ..link.deck import MAX_STEP_NS, STEP_NS, instance_nodes, network_lines
 from ..link.model import DRIVER_NODE, SEGMENTS, link_network
+from ..outputs import quiet
 from ..spice import fill_template, run_deck
 from .predict import RingError, check_stage_count, link_folder, parse_ring_link
 
@@ -140,17 +142,22 @@ def run_ring(setup, link, stages, period_s, kit, run_dir):
     return RingRun(stages, period, periods, seconds, run_dir)
 
 
-def simulate_rings(prediction, kit, counts, run_root, netlist_dir="build/extracted", jobs=None):
-    """One ring run a stage count, one ngspice thread each, in parallel threads."""
+def simulate_rings(prediction, kit, counts, run_root, netlist_dir="build/extracted", jobs=None, progress=quiet):
+    """One ring run a stage count, one ngspice thread each, in parallel threads.
+
+    By default as many rings run at once as there are stage counts, but no more than the cores this process may use.
+    """
+    workers = job_count(jobs, most=len(counts))
     stage = prediction.stage
     setup = arc_setup(prediction.library, kit, stage.cell, stage.arc, netlist_dir)
     run_root = Path(run_root)
 
     def one(count):
         folder = run_root / f"ring_{setup.short}_{count}_{link_folder(prediction.link)}"
+        progress(f"ro: ring deck of {count} stages in {folder}")
         return run_ring(setup, prediction.link, count, prediction.period(count), kit, folder)
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs or len(counts))) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, counts))
 
 

@@ -7,6 +7,7 @@ from ..errors import EclinkError
 from ..link.csm import fit_cout, library_thresholds, nearest_loads, output_share, settled_run
 from ..link.evaluate import EDGES, Receiver, csm_link
 from ..link.waveform import Waveform
+from ..outputs import quiet
 
 # Stage iteration: count limit and the relative change of both delays that ends it
 STAGE_ITERATIONS = 8
@@ -75,7 +76,7 @@ def stage_pass(setup, kit, library, link, inputs, loads_pf, run_dir, receiver_lo
 
 
 def settle_stage(setup, kit, library, link, start, run_dir, receiver_load=True, limit=STAGE_ITERATIONS,
-                 tolerance=STAGE_TOLERANCE):
+                 tolerance=STAGE_TOLERANCE, progress=quiet):
     """Stage delays of a ring, each stage driven by the waveform that the one before gives.
 
     start holds a straight ramp of each input edge. The first pass fits
@@ -101,6 +102,7 @@ def settle_stage(setup, kit, library, link, start, run_dir, receiver_load=True, 
         }
         load = (loads["rise"] + loads["fall"]) / 2 if receiver_load else None
         folder = run_dir / f"pass{count}"
+        progress(f"ro: stage pass {count}, held-output run in {folder}")
         try:
             delays, waveforms, couts = stage_pass(setup, kit, library, link, inputs, loads, folder, load, couts)
         except EclinkError as error:

@@ -14,6 +14,23 @@ The second builds the same products afresh, runs the tests on them and signs the
 
 `make test` extracts the cells, characterises them, runs pytest on the fresh libraries, then runs `signoff run signoff/eclink.toml` and prints `signoff/pending`. CI runs `.ci/run`, which installs the Debian and Python packages first and then calls `make test`.
 
+`make lib` installs the `eclink` command in `.venv/bin`, so you either call `.venv/bin/eclink` or activate the venv first (`. .venv/bin/activate`). On two cores (`taskset -c 0,1`, in a CI run of commit c3e7623 on 2026-12-20) `make lib` took 63 minutes, with another build on five of the machine's other cores for half of that time; on five cores of the same machine it took 29 minutes. Progress lines name the jobs done and an estimate of the time left.
+
+Each command writes to these places unless you give its option:
+
+| Command | Writes by default |
+|---|---|
+| `extract` | `build/extracted/CELL.spice`, runs under `build/run/extract/` |
+| `char` | the Liberty files in `-o` (required; `make lib` uses `build/cells/`), runs under `build/run/char/CORNER/` |
+| `merge`, `scale` | the file given with `-o` (required) |
+| `subset` | standard output, or the file given with `-o` |
+| `diff` | standard output; with `--hist` also `build/diff/FIRST_vs_SECOND.png` |
+| `driver --csm` | current tables in `build/csm/`, runs under `build/run/` |
+| `link` | standard output; runs under `build/run/`; a SPEF and a deck only where `--spef` and `--deck` name them |
+| `ro` | standard output; runs under `build/ro/` |
+
+`link` and `ro` read `build/lib/ecl_tt.lib` when it exists, else `lib/ecl_tt.lib` (where the statement's own `merge` writes it), and name the file that they read on the first line of their report.
+
 ## Tools
 
 | Tool | Use |
@@ -38,7 +55,7 @@ Both commands accept short cell names (`clkinv_4`). A failed run, an unknown cel
 
 ## Characterisation
 
-One ngspice process serves one job: a cell, an arc, a side state and a group of slew values. The job holds one copy of the cell for each load and steps the slew with `alter`, one transient a slew value, both edges in each transient. `-j N` runs N jobs at once, the longest first.
+One ngspice process serves one job: a cell, an arc, a side state and a group of slew values. The job holds one copy of the cell for each load and steps the slew with `alter`, one transient a slew value, both edges in each transient. `-j N` runs N jobs at once, the longest first; without it, one job runs on each core that the process may use, so `taskset` also limits the jobs.
 
 | Quantity | Definition |
 |---|---|
@@ -52,6 +69,7 @@ One ngspice process serves one job: a cell, an arc, a side state and a group of 
 | three_state_disable | control input threshold to the output moving 10% of the swing away from its driven level, with 10 kohm from the output to the other rail beside the load |
 | three_state_disable transition | the output between the slew thresholds of its way from the driven level to the other rail, under the same pull |
 | Three-state output capacitance | charge over swing at the output with the driver off |
+| Pin limits | an input's `max_transition` is the largest slew index of its arcs, an output's `max_transition` the largest value of its transition tables and its `max_capacitance` the largest load index, as the kit's library writes them |
 
 Arcs come from the function strings of the kit Liberty. For each input, every side-input vector that makes the output sensitive is simulated, so a22oi_1 has three side states an input and the select of mux2_4 has two (non_unate). The definitions of the three-state measurements are also written into the comment of the cell. signoff does not simulate three_state_disable entries, so the project checks those tables itself (`eclink.char.check`), on and between grid points, against 5% or 2 ps, and `signoff/pending` keeps the item open with a row whose reason starts with 'tool:'.
 
@@ -68,10 +86,10 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
 
 | Command | What it does |
 |---|---|
-| `merge` | Joins libraries whose timing header is equal (units, thresholds, slew derate, nominal conditions, operating conditions, voltage maps). Templates are compared by name, variables and size. A header attribute that differs, a template of the same name and another shape, or a cell that appears twice ends the command with an error that names it. |
+| `merge` | Checks the shape of every table (rows against index_1, values against index_2), as `subset`, `scale` and `diff` do, and joins libraries whose timing header is equal (units, thresholds, slew derate, nominal conditions, operating conditions, voltage maps). Templates are compared by name, variables and size. A header attribute that differs, a template of the same name and another shape, or a cell that appears twice ends the command with an error that names it. |
 | `subset` | Keeps the header and the named cells. Short names take the library prefix. |
-| `scale` | Multiplies every value and index of a unit by an exact factor (see Scaling). |
-| `diff` | Matches cells, pins, arcs and tables by name, interpolates where the grids differ, and prints for each table type the median, mean and worst relative error with a text histogram. `--hist` also writes the histograms as a PNG under `build/diff/`. A cell, pin, arc or table in one file only is listed. |
+| `scale` | Multiplies every value and index of a unit by an exact factor (see Scaling). A unit with no values adds no history, and a scale that changes nothing is refused. |
+| `diff` | Matches cells, pins, arcs and tables by name, interpolates where the grids differ, and prints for each table type the median, mean and worst relative error, (first - second) / |second|, with a text histogram. A value below 2 ps (times) or 0.1 fF (capacitances) in magnitude is compared by its absolute difference. `--hist` also writes the histograms as a PNG under `build/diff/`. A cell, pin, arc or table in one file only is listed. |
 
 `make lib` merges the characterised cells into `build/lib/ecl_tt.lib`, which signoff judges, and writes a subset and a scaled copy beside it. The tests read every one of these files and the per-cell files a second time with liberty-parser from PyPI and compare cells, pins, arcs, capacitances and every table number with eclink's own reading. `lib/ecl_tt.lib` is committed as the sample of the merged library.
 
