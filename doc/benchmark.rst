@@ -62,6 +62,8 @@ Run: ``.ci/run`` on a clean clone of main (commit 01df13d: six cells, Liberty li
 
 The limit for CI is 60 minutes on two cores. The 21 and 41-stage rings took 27 s and 120 s of that pytest time. The earlier run of commit cdf8007 (six cells, before the library, link and ring work) took 1163 s for the same delay jobs and 1230 s in all.
 
+The flow of this table met that limit. With the receiver tables, the side states, 17 more link points and four more rings, it no longer does on this machine: in a ``.ci/run`` of commit c3e7623 under ``taskset -c 0,1`` (2026-12-20), ``make lib`` alone took 63 minutes, with another build on five other cores for half of that time, and the run was stopped there. The item stands in ``signoff/pending``. On all eight cores, ``.ci/run`` of commit 1ec74eb on a clean clone took 37 minutes: ``eclink char`` 1188 s (100 jobs, 5204 points, 14 of them receiver jobs), pytest 991 s (881 tests), and ``make test`` 2237 s in all.
+
 Kit median and arc errors
 -------------------------
 

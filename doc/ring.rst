@@ -37,7 +37,7 @@ A pass solves the link for both edges at the next input, with the receiver's two
 Mapping of a waveform onto the driver
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The waveform is kept as its times at 47 levels of its swing, closer near both rails (0.5%, 1%, 2%, 3%, 5%, then every 2.5% from 7.5% to 92.5%, then 95% to 99.9%), from the first crossing of each level. The held-output run takes these points as the input of every copy of the stage cell, while each output is held at one of 19 levels, so its current table holds the driver's response to that very edge. The input crossing of the table is the waveform's own crossing of the input threshold.
+The waveform is kept as its times at 46 levels of its swing and at both rails, with the levels closer near the rails (0.5%, 1%, 2%, 3%, 5%, then every 2.5% from 7.5% to 92.5%, then 95% to 99.9%), each at its first crossing. The held-output run takes these points as the input of every copy of the stage cell, while each output is held at one of 19 levels, so its current table holds the driver's response to that very edge. The input crossing of the table is the waveform's own crossing of the input threshold.
 
 Cout, the output capacitance that a held output leaves out, is fitted once, in pass 1, where the input is a straight ramp as in the library, and kept. The library's delay tables hold ramp-driven delays, so a Cout fitted again to them with a waveform-driven table pulls every delay back to that of a ramp: done so, the statement's ring came out at 220.75 ps a stage pair (-9.45%).
 
