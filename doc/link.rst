@@ -54,7 +54,7 @@ A Liberty delay table holds the slowest sensitising side state at each point, so
 Link points
 -----------
 
-``tests/cases/link_points.csv`` lists the link points, each in the set ``fit`` or ``unseen``. The unseen rows were written and committed before any model ran on them, in two groups: the first twelve with the first release, and seventeen with the receiver model and the side states (short links into clkinv_4 and buf_8 inputs, mux2_4, a22oi_1 and nand3_2 drivers on several arcs, and a link into every input pin of the six cells). The output capacitance of the current-source driver is fitted at lumped loads of the library table, and the class of equation (1) was chosen on the fit rows only.
+``tests/cases/link_points.csv`` lists the link points, each in the set ``fit`` or ``unseen``. The unseen rows were written and committed before any model ran on them, in two groups: the first thirteen with the first release, and seventeen with the receiver model and the side states (short links into clkinv_4 and buf_8 inputs, mux2_4, a22oi_1 and nand3_2 drivers on several arcs, and a link into every input pin of the six cells). The output capacitance of the current-source driver is fitted at lumped loads of the library table, and the class of equation (1) was chosen on the fit rows only.
 
 .. list-table:: Gates
    :header-rows: 1
@@ -81,7 +81,7 @@ On the unseen rows the class does not hold its bound. The worst unseen error ins
 Results
 ^^^^^^^
 
-Run: ``tests/test_link_gates.py`` on the fresh library of the receiver release (``make lib``, then pytest, 2026-12-20, 8 cores, 12 minutes), which writes ``build/link/points_all.csv``. The fit rows, the first twelve unseen rows and the equation (1) class are those of the first release, whose run of ``scripts/link_points.py`` took ``--set fit`` first and ``--set unseen`` after the class was committed. ``scripts/link_table.py build/link/points_all.csv`` writes the table below. The links themselves are the rows of ``tests/cases/link_points.csv``.
+Run: ``tests/test_link_gates.py`` on the fresh library of the receiver release (``make lib``, then pytest, 2026-12-20, 8 cores, 12 minutes), which writes ``build/link/points_all.csv``. The fit rows, the first thirteen unseen rows and the equation (1) class are those of the first release, whose run of ``scripts/link_points.py`` took ``--set fit`` first and ``--set unseen`` after the class was committed. ``scripts/link_table.py build/link/points_all.csv`` writes the table below. The links themselves are the rows of ``tests/cases/link_points.csv``.
 
 .. list-table::
    :header-rows: 1
