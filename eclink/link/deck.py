@@ -269,13 +269,6 @@ def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted", st
     return deck, plan, targets
 
 
-def driver_state_count(link, kit, library_path, netlist_dir="build/extracted"):
-    try:
-        return len(arc_setup(library_path, kit, link.driver, link.arc, netlist_dir).states)
-    except EclinkError as error:
-        raise LinkError(f"driver {link.driver} {link.arc}: {error}") from None
-
-
 def run_state_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/extracted", state=0, inputs=None):
     """Delays and pin transitions in seconds of one driver state."""
     if isinstance(corner, str):
@@ -325,11 +318,15 @@ def run_link_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/e
     """
     if isinstance(corner, str):
         corner = Corner.parse(corner)
-    count = driver_state_count(link, kit, library_path, netlist_dir)
+    try:
+        setup = arc_setup(library_path, kit, link.driver, link.arc, netlist_dir)
+    except EclinkError as error:
+        raise LinkError(f"driver {link.driver} {link.arc}: {error}") from None
+    count = len(setup.states)
     runs = []
     for state in range(count):
         folder = Path(run_dir) if count == 1 else Path(run_dir) / f"state{state}"
-        setup = arc_setup(library_path, kit, link.driver, link.arc, netlist_dir, state=state)
         progress(f"link: deck run, driver state {state + 1} of {count}, in {folder}")
-        runs.append((setup.state_text(), run_state_deck(link, kit, library_path, corner, folder, netlist_dir, state)))
+        measures = run_state_deck(link, kit, library_path, corner, folder, netlist_dir, state)
+        runs.append((setup.for_state(state).state_text(), measures))
     return slowest_runs(runs)

@@ -29,9 +29,6 @@ class RingError(EclinkError):
     pass
 
 
-def other_edge(edge):
-    return "fall" if edge == "rise" else "rise"
-
 
 # Link of every stage
 

@@ -18,9 +18,6 @@ class StageError(EclinkError):
     pass
 
 
-def other_edge(edge):
-    return "fall" if edge == "rise" else "rise"
-
 
 @dataclass
 class StageResult:
