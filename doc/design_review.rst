@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who read only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R9 are from the first review. S1 and S2 are the cases of the second review that held for the plan. C1 to C7 are from the review of the changes made to the plan during the build (characterisation jobs, refinement, three-state definitions, scale decimals, current-source driver, equation (1) class, merged library, pin capacitance), by one reviewer who read only the statement of work, the plan and the list of changes. A finding whose part a later issue builds stays open until that part and its cover exist. F1 to F10 are the survivors of a random draw of 30 single-token faults in the Liberty, link, ring and characterisation code: six that no test caught, and four that were read at review as changing nothing a user can see. Each was applied to a copy of the tree, and each new test was run there with the fault and on the clean tree.
+The design review of the architecture (its first section) gives findings R1 to R9, and its review of the second release plan gives S2-1 to S2-5; both are the work of reviewers who read only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. S1 and S2 are the cases of an earlier second review that held for the plan. C1 to C7 are from the review of the changes made to the plan during the build (characterisation jobs, refinement, three-state definitions, scale decimals, current-source driver, equation (1) class, merged library, pin capacitance), by one reviewer who read only the statement of work, the plan and the list of changes. A finding whose part a later issue builds stays open until that part and its cover exist. F1 to F10 are the survivors of a random draw of 30 single-token faults in the Liberty, link, ring and characterisation code: six that no test caught, and four that were read at review as changing nothing a user can see. Each was applied to a copy of the tree, and each new test was run there with the fault and on the clean tree. K1, L1 to L3, P1, B1 to B10 and D1 are the cases that the issues of this release brought from trying the product: the kit's Liberty files, links, rings and bad input.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +243,18 @@ The plan was reviewed before any design work by reviewers who read only the stat
      - medium
      - Each input takes ``max_transition`` from the largest slew index of its arcs, each output from the largest value of its transition tables, beside its ``max_capacitance``, as the kit's library does.
      - ``tests/test_path_gate.py``: OpenSTA reports no slew or capacitance violation on the four timed paths, none at 0.999 of buf_8 A's written limit and one at 1.02 of it.
+   * - S2-1
+     - buf_8 into met2 3000 um, 20 fF and no receiver-side wire: the reduced model (table delay at a single-ramp Ceff plus a second-moment wire delay) measured -11.0% there and -11.0% to +7.4% over five links, so a 5% point gate would fail on a required class of unseen rows.
+     - high
+     - Open: the reduced model is not built yet. The plan gives it a class chosen on seen rows by a measured predictor, with one figure of at most twice the link bound, judged on fresh ``unseen2`` rows.
+     - Not covered yet: the rows ``brief:next:second_moment`` and ``brief:next:pi_model`` of ``signoff/pending``.
+   * - S2-2
+     - About 27 cell-arc-states of sg13g2 at about 220 points each bring CI with both kits to 53 to 75 minutes on two cores.
+     - high
+     - Open: sg13g2 is not built yet. The sky130 flow of this release is already over 60 minutes on two cores (63 minutes for ``make lib`` alone, see the benchmark guide), so CI needs the fixed sample of cells that the plan gives for sg13g2 on sky130 too.
+     - Not covered yet: the rows ``brief:next:sg13g2_stdcell`` and ``brief:ci:two_core_time`` of ``signoff/pending``.
+   * - S2-3
+     - buf_8 with met2:0u, 50 fF, met2:0u gives y2 = y3 = 0, so the pi model and D2M are 0/0.
+     - medium
+     - Open: no reduction is built yet. The plan takes Ceff as the total capacitance and the wire delay as zero when no resistance lies between driver and receiver.
+     - Not covered yet: the rows ``brief:next:second_moment`` and ``brief:next:pi_model`` of ``signoff/pending``.
