@@ -7,7 +7,7 @@ CORNER := tt_025C_1v80
 CELLS := clkinv_4 buf_8 nand3_2 a22oi_1 mux2_4 ebufn_2
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup lib extract char libraries refine test pytest scale-test equation-test signoff pending bench bench-liberty kit-liberty clean
+.PHONY: all setup lib extract char libraries refine test pytest scale-test equation-test signoff pending bench bench-liberty kit-liberty peer peer-setup clean
 
 all: lib
 
@@ -67,6 +67,34 @@ bench-liberty: setup
 # Read and write back every Liberty file of the installed kits, beside OpenSTA
 kit-liberty: setup
 	$(BIN)/python scripts/kit_liberty.py
+
+# CharLib as the peer, in a venv of its own on Debian's shared ngspice
+PEER_VENV := .peer-venv
+PEER_NGSPICE := /usr/lib/x86_64-linux-gnu/libngspice.so.0
+PEER_SAMPLE ?= alternate
+PEER_CELLS := $(shell echo $(CELLS) | tr ' ' ',')
+KIT_LIBERTY = $${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
+
+peer-setup: $(PEER_VENV)/.installed
+
+$(PEER_VENV)/.installed: peer/requirements.txt
+	test -e $(PEER_NGSPICE) || (apt-get update -qq && apt-get install -y -qq libngspice0)
+	$(PYTHON) -m venv $(PEER_VENV)
+	$(PEER_VENV)/bin/pip install --quiet -r peer/requirements.txt
+	touch $@
+
+peer: setup extract peer-setup
+	$(BIN)/python scripts/peer_config.py --corner $(CORNER) --cells $(PEER_CELLS) --sample $(PEER_SAMPLE)
+	NGSPICE_LIBRARY_PATH=$(PEER_NGSPICE) $(BIN)/python scripts/peer_bench.py --peer-python $(PEER_VENV)/bin/python \
+		--corner $(CORNER) --cells $(PEER_CELLS) -j $(JOBS)
+	$(BIN)/python scripts/peer_map.py --corner $(CORNER) build/peer/charlib/*/charlib_*.lib -o build/peer/charlib_tt.lib
+	$(BIN)/python scripts/peer_map.py --cut lib/ecl_tt.lib build/peer/charlib_tt.lib -o build/peer/eclink_cut.lib
+	$(BIN)/eclink subset $(KIT_LIBERTY) --cells $(PEER_CELLS) -o build/peer/kit_tt.lib
+	$(BIN)/python scripts/peer_map.py --cut build/peer/kit_tt.lib build/peer/charlib_tt.lib -o build/peer/kit_cut.lib
+	$(BIN)/eclink diff build/peer/charlib_tt.lib build/peer/eclink_cut.lib --hist --png build/peer/charlib_vs_eclink.png \
+		| tee build/peer/charlib_vs_eclink.txt
+	$(BIN)/eclink diff build/peer/charlib_tt.lib build/peer/kit_cut.lib --hist --png build/peer/charlib_vs_kit.png \
+		| tee build/peer/charlib_vs_kit.txt
 
 clean:
 	rm -rf build

@@ -39,10 +39,11 @@ Each command writes to these places unless you give its option:
 | ngspice 45 | every simulation, one thread a run |
 | `signoff` | sign-off of the written Liberty (logic, liberty, arcs, reference, rebuilt) |
 | OpenSTA, Yosys | read by `signoff` |
+| CharLib 1.0.0, PySpice 1.5, Debian's libngspice0 (ngspice 44.2) | the peer run only (`make peer`), in `.peer-venv` |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`.
 
-The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Python dependencies (click, matplotlib, numpy, tqdm, pytest, liberty-parser) come from PyPI through `pyproject.toml`. Every package named in the statement of work that this release uses is served, so no stand-in is used.
+The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Python dependencies (click, matplotlib, numpy, tqdm, pytest, liberty-parser) come from PyPI through `pyproject.toml`. eclink imports neither CharLib nor PySpice. The peer run installs them in a venv of its own (see CharLib peer), with one stand-in: PyPI does not serve the PySpice fork that CharLib 1.0.0 expects, so a measure reader in `peer/measures.py` gives PySpice 1.5 the measure results from ngspice's printed output.
 
 ## Commands
 
@@ -116,6 +117,21 @@ OpenSTA times a path from an input port through the link's driver, the link SPEF
 
 `signoff/eclink.toml` includes the locked `signoff/eclink.limits.toml` and adds the fresh merged library `build/lib/ecl_tt.lib`, the cells, the extracted netlists, `[[rebuilt]]` entries that hold the committed `lib/cells/*.lib` and `lib/ecl_tt.lib` to the fresh build, and a `[[fault]]` for each planted bug of the statement of work: `tests/faults/halve_scale_factor.patch` must make `make scale-test` fail and `tests/faults/swap_link_wires.patch` must make `make equation-test` fail. `signoff/pending` lists every part of the statement of work that is not built yet, one row each with its reason. A test fails when a row names an accuracy check, because an accuracy miss must fail CI instead.
 
+## CharLib peer
+
+CharLib 1.0.0 characterises the same six cells as a peer, so that you can see where the two tools differ. It is not part of CI, and nothing in the written libraries comes from it.
+
+    make peer
+
+`make peer` installs Debian's `libngspice0` (ngspice 44.2) and a venv `.peer-venv` with CharLib 1.0.0 and PySpice 1.5 from PyPI, and names that library in `NGSPICE_LIBRARY_PATH` for the peer run only. eclink itself runs ngspice 45 as a program. CharLib reads its measures through the reader in `peer/measures.py`, which stands in for the PySpice fork that CharLib was written against. The run then
+
+1. writes CharLib's configuration of each cell from eclink's inputs (`scripts/peer_config.py`): the extracted netlist in a wrapper that ties the body pins, the kit's models and thresholds, and the kit's index values as full-ramp slews (the 20% to 80% value divided by 0.6) in pF and ns,
+2. runs CharLib and eclink on the same cells and grid points on the same cores and writes the times (`scripts/peer_bench.py`),
+3. maps CharLib's library back to the kit's cell names and slews (`scripts/peer_map.py`), and
+4. prints `eclink diff` of CharLib's library against eclink's tables at the same points and against the kit's, with histograms in `build/peer/`.
+
+The peer guide (`doc/peer.rst`) gives the histograms, the medians, the throughput of both tools and every cell or arc that CharLib could not describe. CI runs the reader's own tests and reads the committed peer library `lib/peer/charlib_tt.lib` with liberty-parser and OpenSTA.
+
 ## Layout
 
 | Folder | Contents |
@@ -123,11 +139,12 @@ OpenSTA times a path from an input port through the link's driver, the link SPEF
 | `eclink/` | the package: `kit.py`, `spice.py`, `extract/`, `char/` (deck templates in `char/decks/`), `liberty/` |
 | `grids/` | committed index grids |
 | `sta/`, `synth/` | Tcl for OpenSTA and Yosys scripts |
-| `lib/` | committed Liberty samples: `ecl_tt.lib` (merged) and `cells/`, one a cell |
+| `lib/` | committed Liberty samples: `ecl_tt.lib` (merged) and `cells/`, one a cell, and `peer/charlib_tt.lib` from the CharLib peer run |
+| `peer/` | the CharLib peer's measure reader and launcher, run in `.peer-venv` |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
-| `doc/` | design review table, benchmark and kit median, driver models, link model, timed paths and mapping, ring oscillators |
-| `scripts/` | `bench.py` (`make bench`), `bench_liberty.py` (`make bench-liberty`) and `link_points.py` |
+| `doc/` | design review table, benchmark and kit median, driver models, link model, timed paths and mapping, ring oscillators, CharLib peer |
+| `scripts/` | `bench.py` (`make bench`), `bench_liberty.py` (`make bench-liberty`), `link_points.py`, and `peer_config.py`, `peer_bench.py` and `peer_map.py` (`make peer`) |
 
 ## Scaling
 
