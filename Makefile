@@ -6,8 +6,16 @@ BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
 CELLS := clkinv_4 buf_8 nand3_2 a22oi_1 mux2_4 ebufn_2
 JOBS ?= $(shell nproc)
+KIT ?= sky130A
 
-.PHONY: all setup lib extract char libraries refine test pytest scale-test equation-test signoff pending bench bench-liberty kit-liberty peer peer-setup clean
+# sg13g2_stdcell at its typical corner; CI rebuilds the sample and judges the committed rest
+SG_KIT := ihp-sg13g2
+SG_CORNER := typ_1p20V_25C
+SG_CELLS := inv_4 buf_8 nand3_1 a22oi_1 mux2_2 ebufn_2
+SG_SAMPLE := inv_4 nand3_1 mux2_2
+SG_OUT := build/sg13g2
+
+.PHONY: all setup lib lib-sky130 lib-sg13g2 sg13g2-extract sample-sg13g2 refine-sg13g2 extract char libraries refine test pytest scale-test equation-test signoff pending bench bench-liberty kit-liberty peer peer-setup clean
 
 all: lib
 
@@ -20,8 +28,14 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-# Extract and characterise the sample cells at tt, then write the library products
-lib: setup extract char libraries
+# Extract and characterise the sample cells of the kit (KIT=sky130A or KIT=ihp-sg13g2), then write the library products
+ifeq ($(KIT),$(SG_KIT))
+lib: lib-sg13g2
+else
+lib: lib-sky130
+endif
+
+lib-sky130: setup extract char libraries
 
 extract: setup
 	$(BIN)/eclink extract $(CELLS)
@@ -39,8 +53,26 @@ libraries: setup
 refine: setup extract
 	$(BIN)/eclink char --corner $(CORNER) -o build/cells -j $(JOBS) --refine
 
+# sg13g2: all six cells, the sample that CI rebuilds, and the refinement of their grids
+sg13g2-extract: setup
+	$(BIN)/eclink extract --kit $(SG_KIT) $(SG_CELLS) -o $(SG_OUT)/extracted
+
+lib-sg13g2: sg13g2-extract
+	$(BIN)/eclink char --kit $(SG_KIT) --corner $(SG_CORNER) --netlists $(SG_OUT)/extracted \
+		--run-dir $(SG_OUT)/run -o $(SG_OUT)/cells -j $(JOBS)
+	$(BIN)/eclink merge $(SG_OUT)/cells/*.lib -o $(SG_OUT)/lib/ecl_sg13g2_typ.lib
+
+sample-sg13g2: sg13g2-extract
+	$(BIN)/eclink char --kit $(SG_KIT) --corner $(SG_CORNER) --netlists $(SG_OUT)/extracted \
+		--cells $(shell echo $(SG_SAMPLE) | tr ' ' ',') --run-dir $(SG_OUT)/run -o $(SG_OUT)/sample -j $(JOBS)
+	$(BIN)/eclink merge $(SG_OUT)/sample/*.lib -o $(SG_OUT)/lib/ecl_sg13g2_sample.lib
+
+refine-sg13g2: sg13g2-extract
+	$(BIN)/eclink char --kit $(SG_KIT) --corner $(SG_CORNER) --netlists $(SG_OUT)/extracted \
+		--run-dir $(SG_OUT)/run -o $(SG_OUT)/cells -j $(JOBS) --refine
+
 # Build afresh, then judge what was built
-test: lib pytest signoff pending
+test: lib-sky130 sample-sg13g2 pytest signoff pending
 
 pytest: setup
 	$(BIN)/python -m pytest -q -rA tests
@@ -53,6 +85,8 @@ equation-test: setup
 
 signoff:
 	signoff run signoff/eclink.toml
+	signoff run signoff/eclink_sg13g2.toml
+	signoff run signoff/eclink_sg13g2_committed.toml
 
 pending:
 	@echo "signoff/pending (open items):"

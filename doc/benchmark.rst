@@ -109,6 +109,47 @@ The goal of 5% for the kit median is missed by 0.21 points. The three-cell run o
 
 The rising output of buf_8 is the largest contributor. Resistance extraction is the later option for closing the goal, and it is chosen only by a measured median.
 
+sg13g2 at typ_1p20V_25C
+-----------------------
+
+Run: ``signoff run signoff/eclink_sg13g2_committed.toml`` on 2026-12-20 with the committed ``lib/ecl_sg13g2_typ.lib`` (inv_4, buf_8, nand3_1, a22oi_1 and mux2_2, extracted by Magic from the kit's GDS, C only), and ``signoff run signoff/eclink_sg13g2.toml`` on the fresh CI sample of the same day. The bounds are those of sky130: 10% on the kit median for extracted netlists, and 5% or 2 ps on each arc item.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Kit median, five committed cells
+     - 4.08%
+   * - Kit median, the CI sample (inv_4, nand3_1, mux2_2)
+     - 4.76%
+   * - Worst arc item against its bound
+     - 0.59 of the bound: inv_4 A to Y rise delay between grid points at 563 ps and 6.79 fF, table 85.02 ps against 87.59 ps (-2.93%)
+   * - Arc items
+     - 108 of 108 passed (committed library), 63 of 63 (sample)
+
+ebufn_2 is not in the library (see ``signoff/pending``), so its tables are in neither figure.
+
+Run: ``make sample-sg13g2 JOBS=2`` under ``taskset -c 0,1`` on 2026-12-20, alone on those cores, on the committed grids.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Count
+     - Time
+   * - sg13g2 CI sample (inv_4, nand3_1, mux2_2), delay, receiver and pin capacitance jobs
+     - 36 jobs, 1957 points (1614 of them grid and centre points of the delay tables)
+     - 868 s on 2 cores
+   * - Time a grid or centre point, two cores, the other jobs included
+     - 
+     - 0.54 s
+   * - sky130 ``make lib`` (run of commit c3e7623, see above)
+     - 100 jobs
+     - 63 minutes on 2 cores
+
+The two figures were measured in separate runs, and no whole ``.ci/run`` on two cores was made with both kits. Their sum is over the 60 minutes of CI on two cores before pytest and signoff begin, so that item stands in ``signoff/pending``. By eclink's own point count, sg13g2 costs about twice as much wall time a point as sky130 on two cores (1957 points in 868 s, 0.44 s, against 4518 points in 1017 s, 0.23 s, in the sky130 run of commit 01df13d above), although its models load in about 0.2 s against about 6 s for sky130.
+
 Liberty reader
 --------------
 

@@ -251,8 +251,8 @@ The design review of the architecture (its first section) gives findings R1 to R
    * - S2-2
      - About 27 cell-arc-states of sg13g2 at about 220 points each bring CI with both kits to 53 to 75 minutes on two cores.
      - high
-     - Open: sg13g2 is not built yet. The sky130 flow of this release is already over 60 minutes on two cores (63 minutes for ``make lib`` alone, see the benchmark guide), so CI needs the fixed sample of cells that the plan gives for sg13g2 on sky130 too.
-     - Not covered yet: the rows ``brief:next:sg13g2_stdcell`` and ``brief:ci:two_core_time`` of ``signoff/pending``.
+     - Measured first: the sg13g2 sample of three cells alone took 868 s on two cores, and the sky130 build alone 63 minutes, so all twelve cells do not fit. CI rebuilds the fixed sample inv_4, nand3_1 and mux2_2 on the committed grids, signoff judges that fresh sample with ``[[rebuilt]]`` against the committed cells and, in a second configuration, the whole committed sg13g2 library. ebufn_2 is left out of the library (its enable arc misses the bound between grid points) in place of the three-state cell of the plan's sample. The sky130 flow still needs its own fixed sample.
+     - Partly covered: both sg13g2 sign-offs in CI (``signoff/eclink_sg13g2.toml``, ``signoff/eclink_sg13g2_committed.toml``), the budget table of the benchmark guide, and the rows ``brief:ci:sg13g2_buf_8``, ``brief:ci:sg13g2_a22oi_1``, ``brief:cell:sg13g2_ebufn_2`` and ``brief:ci:two_core_time`` of ``signoff/pending``.
    * - S2-3
      - buf_8 with met2:0u, 50 fF, met2:0u gives y2 = y3 = 0, so the pi model and D2M are 0/0.
      - medium

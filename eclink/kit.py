@@ -8,17 +8,51 @@ from pathlib import Path
 
 from .errors import KitError
 
-# Kits that eclink knows how to read, by their folder under $PDK_ROOT
+# Kits that eclink knows how to read, by their folder under $PDK_ROOT. Paths
+# are relative to the kit's root; {library} and {corner} are filled in.
 KITS = {
     "sky130A": {
         "library": "sky130_fd_sc_hd",
+        "prefix": "sky130_fd_sc_hd__",
         "models": "libs.tech/combined/sky130.lib.spice",
+        "section": "{process}",
+        "osdi": [],
         "magicrc": "libs.tech/magic/sky130A.magicrc",
-        "tlef": "sky130_fd_sc_hd__nom.tlef",
+        "layout": "libs.ref/{library}/mag",
+        "spice": "libs.ref/{library}/spice/{library}.spice",
+        "lef": "libs.ref/{library}/lef/{library}.lef",
+        "tlef": "libs.ref/{library}/techlef/sky130_fd_sc_hd__nom.tlef",
+        "liberty": "libs.ref/{library}/lib/{library}__{corner}.lib",
+        "supplies": {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"},
+        "power": "VPWR",
+        "ground": "VGND",
+        "corners": "sky130",
+    },
+    "ihp-sg13g2": {
+        "library": "sg13g2_stdcell",
+        "prefix": "sg13g2_",
+        "models": "libs.tech/ngspice/models/cornerMOSlv.lib",
+        "section": "mos_{process}",
+        "osdi": ["libs.tech/ngspice/osdi/psp103.osdi"],
+        "magicrc": "libs.tech/magic/ihp-sg13g2.magicrc",
+        "layout": "libs.ref/{library}/gds/{library}.gds",
+        "spice": "libs.ref/{library}/spice/{library}.spice",
+        "lef": "libs.ref/{library}/lef/{library}.lef",
+        "tlef": "libs.ref/{library}/lef/sg13g2_tech.lef",
+        "liberty": "libs.ref/{library}/lib/{library}_{corner}.lib",
+        "supplies": {"VDD": "vdd", "VSS": "0"},
+        "power": "VDD",
+        "ground": "VSS",
+        "corners": "ihp",
     },
 }
 
-CORNER_PATTERN = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)$")
+# Corner names of each kit family: process, temperature and supply
+CORNER_PATTERNS = {
+    "sky130": re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)$"),
+    "ihp": re.compile(r"^(typ|slow|fast)_(\d+)p(\d+)V_(m?)(\d+)C$"),
+}
+IHP_PROCESS = {"typ": "tt", "slow": "ss", "fast": "ff"}
 
 
 @dataclass(frozen=True)
@@ -30,13 +64,45 @@ class Corner:
 
     @classmethod
     def parse(cls, name):
-        match = CORNER_PATTERN.match(name)
-        if not match:
-            raise KitError(f"corner {name!r} is not of the form tt_025C_1v80")
-        process, negative, temp, volts, hundredths = match.groups()
-        temp = -float(temp) if negative else float(temp)
-        vdd = float(f"{volts}.{hundredths}")
-        return cls(name, process, temp, vdd)
+        match = CORNER_PATTERNS["sky130"].match(name)
+        if match:
+            process, negative, temp, volts, hundredths = match.groups()
+            temp = -float(temp) if negative else float(temp)
+            return cls(name, process, temp, float(f"{volts}.{hundredths}"))
+        match = CORNER_PATTERNS["ihp"].match(name)
+        if match:
+            process, volts, hundredths, negative, temp = match.groups()
+            temp = -float(temp) if negative else float(temp)
+            return cls(name, IHP_PROCESS[process], temp, float(f"{volts}.{hundredths}"))
+        raise KitError(f"corner {name!r} is not of the form tt_025C_1v80 or typ_1p20V_25C")
+
+
+@dataclass(frozen=True)
+class Models:
+    """The device models of a kit: library file, section of a process, and compiled Verilog-A."""
+    path: Path
+    section_pattern: str
+    osdi: tuple = ()
+
+    def __str__(self):
+        return str(self.path)
+
+    def __fspath__(self):
+        return str(self.path)
+
+    def section(self, process):
+        return self.section_pattern.format(process=process)
+
+    def control_lines(self):
+        """Lines for the top of a deck's control block, which load each OSDI file before the netlist."""
+        return "\n".join(f"pre_osdi {path}" for path in self.osdi)
+
+
+def model_values(corner, models):
+    """Template values of a deck's models: file, section and OSDI lines; a bare path is a kit without OSDI."""
+    if isinstance(models, Models):
+        return {"models": str(models.path), "process": models.section(corner.process), "osdi": models.control_lines()}
+    return {"models": str(models), "process": corner.process, "osdi": ""}
 
 
 def pdk_root():
@@ -52,22 +118,41 @@ class Kit:
         if not self.root.is_dir():
             raise KitError(f"kit {name} is not installed: {self.root} does not exist")
         settings = KITS[name]
+        self.settings = settings
         self.library = settings["library"]
-        self.prefix = self.library + "__"
-        self.models = self.root / settings["models"]
-        self.magicrc = self.root / settings["magicrc"]
-        reference = self.root / "libs.ref" / self.library
-        self.mag_dir = reference / "mag"
-        self.spice = reference / "spice" / f"{self.library}.spice"
-        self.lef = reference / "lef" / f"{self.library}.lef"
-        self.tlef = reference / "techlef" / settings["tlef"]
-        self.lib_dir = reference / "lib"
-        for path in (self.models, self.magicrc, self.spice, self.lef):
+        self.prefix = settings["prefix"]
+        self.models = self.path("models")
+        self.osdi = tuple(self.root / item for item in settings["osdi"])
+        self.magicrc = self.path("magicrc")
+        self.layout_path = self.path("layout")
+        self.mag_dir = self.layout_path if self.layout_path.suffix != ".gds" else None
+        self.gds = self.layout_path if self.layout_path.suffix == ".gds" else None
+        self.spice = self.path("spice")
+        self.lef = self.path("lef")
+        self.tlef = self.path("tlef")
+        self.supplies = dict(settings["supplies"])
+        self.power = settings["power"]
+        self.ground = settings["ground"]
+        for path in (self.models, self.magicrc, self.spice, self.lef, self.layout_path, *self.osdi):
             if not path.exists():
                 raise KitError(f"kit {name} is incomplete: {path} is missing")
 
+    def path(self, key, corner=None):
+        return self.root / self.settings[key].format(library=self.library, corner=corner)
+
+    @property
+    def spice_models(self):
+        return Models(self.models, self.settings["section"], self.osdi)
+
+    def corner(self, name):
+        """A corner of this kit's own naming."""
+        corner = Corner.parse(name)
+        if not CORNER_PATTERNS[self.settings["corners"]].match(name):
+            raise KitError(f"corner {name} is not named as the corners of kit {self.name}")
+        return corner
+
     def liberty(self, corner):
-        path = self.lib_dir / f"{self.library}__{corner}.lib"
+        path = self.path("liberty", corner=corner)
         if not path.exists():
             raise KitError(f"kit {self.name} ships no Liberty for corner {corner} ({path})")
         return path
@@ -101,10 +186,21 @@ class Kit:
         return list(self.subcircuits[self.full_name(cell)])
 
     def layout(self, cell):
-        path = self.mag_dir / f"{self.full_name(cell)}.mag"
+        """The cell's Magic layout, or the kit's GDS that holds it."""
+        name = self.full_name(cell)
+        if self.gds is not None:
+            if name not in self.gds_cells:
+                raise KitError(f"cell {cell} has no layout in kit {self.name} ({self.gds})")
+            return self.gds
+        path = self.mag_dir / f"{name}.mag"
         if not path.exists():
             raise KitError(f"cell {cell} has no layout in kit {self.name} ({path})")
         return path
+
+    # Read the structure names of the GDS once
+    @cached_property
+    def gds_cells(self):
+        return set(gds_structures(self.gds))
 
     # Read macro sizes from the cell LEF
     @cached_property
@@ -126,3 +222,21 @@ class Kit:
             raise KitError(f"cell {cell} has no SIZE in {self.lef}")
         width, height = self.macro_sizes[name]
         return width * height
+
+
+def gds_structures(path):
+    """Names of the structures of a GDS file, from its BGNSTR and STRNAME records."""
+    names = []
+    data = Path(path).read_bytes()
+    position = 0
+    while position + 4 <= len(data):
+        length = int.from_bytes(data[position:position + 2], "big")
+        record = data[position + 2]
+        if length < 4:
+            raise KitError(f"{path}: GDS record of length {length} at byte {position}")
+        if record == 0x06:
+            names.append(data[position + 4:position + length].rstrip(b"\0").decode("ascii", "replace"))
+        if record == 0x04:
+            break
+        position += length
+    return names

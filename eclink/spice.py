@@ -8,6 +8,7 @@ from pathlib import Path
 from string import Template
 
 from .errors import SpiceError
+from .units import spice_number
 
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
@@ -51,9 +52,44 @@ def fill_template(template_path, values):
         raise SpiceError(f"{template_path}: no value for placeholder {missing}") from None
 
 
-def failure_lines(text):
+# A transient that ngspice stops at its own end time
+STOPPED_AT = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
+TRAN_LINE = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+END_LINES = 4
+
+# A transient with its largest time step, and the share of it that a second run takes
+TRAN_STEPS = re.compile(r"^(\s*)(tran)\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+RETRY_STEP_SHARE = 0.8
+
+
+def end_times(deck_text):
+    """The end time of every transient of a deck, in seconds."""
+    return [spice_number(match.group(1), "s") for match in TRAN_LINE.finditer(deck_text)]
+
+
+def failure_lines(text, ends=()):
+    """Lines that void a run.
+
+    With the PSP models of sg13g2, ngspice 45 (and 44.2) can report a time step too
+    small at the very end time of a transient, after it has stored the point at
+    that time, and then ends that transient. Such a stop loses no point, so it is
+    let pass when its time is one of the deck's end times; a stop at any other time
+    fails the run.
+    """
     found = []
-    for line in text.splitlines():
+    excused = -1
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        stopped = STOPPED_AT.search(line)
+        if stopped:
+            time = float(stopped.group(1))
+            if any(abs(time - end) <= 1e-9 * end for end in ends):
+                excused = number
+                continue
+        if ABORTED.search(line) and 0 <= excused and number - excused <= END_LINES:
+            excused = -1
+            continue
         if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
             found.append(line.strip())
     return found
@@ -68,11 +104,16 @@ def parse_measures(text):
     return measures
 
 
-def run_deck(deck_text, run_dir, expected=(), name="deck"):
-    """Run one deck in its own folder with one thread and return its measures.
+def smaller_steps(deck_text, share=RETRY_STEP_SHARE):
+    """The deck with the largest time step of every transient cut to a share of itself."""
+    def cut(match):
+        step = spice_number(match.group(5), "s") * share
+        return f"{match.group(1)}{match.group(2)} {match.group(3)} {match.group(4)} 0 {step:.6g}"
+    return TRAN_STEPS.sub(cut, deck_text)
 
-    Every name in expected must be measured, and any error line fails the run.
-    """
+
+def run_once(deck_text, run_dir, expected, name):
+    """One ngspice run in its folder: its measures and the problems that void it."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / f"{name}.sp"
@@ -91,7 +132,7 @@ def run_deck(deck_text, run_dir, expected=(), name="deck"):
     )
     log.write_text(result.stdout)
 
-    problems = failure_lines(result.stdout)
+    problems = failure_lines(result.stdout, end_times(deck_text))
     if result.returncode != 0:
         problems.insert(0, f"ngspice exited with status {result.returncode}")
     measures = parse_measures(result.stdout)
@@ -99,6 +140,26 @@ def run_deck(deck_text, run_dir, expected=(), name="deck"):
     if missing:
         shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
         problems.append(f"{len(missing)} measures missing: {shown}")
+    return measures, problems
+
+
+def run_deck(deck_text, run_dir, expected=(), name="deck"):
+    """Run one deck in its own folder with one thread and return its measures.
+
+    Every name in expected must be measured, and any error line fails the run.
+    A run that ngspice stops with a time step too small inside a transient runs
+    once more in the folder retry/ with a smaller largest step, because with the
+    PSP models of sg13g2 such a stop comes at a breakpoint that the steps of a long
+    flat stretch miss by a rounding error, and another step length lands on it.
+    """
+    measures, problems = run_once(deck_text, run_dir, expected, name)
+    if problems and any(STOPPED_AT.search(problem) for problem in problems):
+        retry = smaller_steps(deck_text)
+        if retry != deck_text:
+            measures, again = run_once(retry, Path(run_dir) / "retry", expected, name)
+            if not again:
+                return measures
+            problems = [f"first run: {problems[0]}", f"retry with a smaller step: {'; '.join(again[:3])}"]
     if problems:
         raise SpiceError(f"ngspice run {run_dir} failed: " + "; ".join(problems[:4]))
     return measures

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import EclinkError
+from ..kit import model_values
 from ..liberty import parse_file, table_from_group
 from ..spice import DECK_DIR, fill_template, run_deck
 from .arcs import three_state_arcs
@@ -89,8 +90,7 @@ def simulate_disable(kit, corner, thresholds, vdd, netlist, cell, ports, pin, re
         "output_edge": output_edge,
         "slew": format_number(slew),
         "load": format_number(load),
-        "models": kit.models,
-        "process": corner.process,
+        **model_values(corner, kit.spice_models),
         "netlist": Path(netlist).resolve(),
         "temp": format_number(corner.temp),
         "vdd": format_number(vdd),

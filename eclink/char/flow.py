@@ -16,7 +16,6 @@ from .. import bounds
 from ..cores import job_count
 from ..errors import EclinkError
 from ..extract.runner import subckt_header
-from ..kit import Corner
 from ..outputs import check_folder
 from . import grids as grid_rules
 from .arcs import Function, combinational_arcs, three_state_arcs
@@ -110,8 +109,8 @@ def plan_cell(kit, shipped, cell, netlist_dir, grid_dir, corner):
             "direction": pin.attr("direction"),
             "function": pin.attr("function"),
             "three_state": pin.attr("three_state"),
-            "power": pin.attr("related_power_pin") or "VPWR",
-            "ground": pin.attr("related_ground_pin") or "VGND",
+            "power": pin.attr("related_power_pin") or kit.power,
+            "ground": pin.attr("related_ground_pin") or kit.ground,
         }
     inputs = [name for name, info in pins.items() if info["direction"] == "input"]
     arcs = []
@@ -331,17 +330,19 @@ def refine_grids(runner, plans, grid_dir, corner_name):
                 ratios, misses = arc_misses(runner, plan, arc, grid_rules.REFINE_SHARE, with_axes=True)
                 if not misses:
                     continue
-                if number > grid_rules.MAX_PASSES:
-                    failed[plan.name] = "refinement did not converge: " + describe_misses(arc, misses)
-                    break
                 index_1, index_2 = plan.grids[arc.key]
                 new_1, new_2 = grid_rules.split(
                     [point_key(value) for value in index_1], [point_key(value) for value in index_2], misses, ratios
                 )
-                if len(new_1) > grid_rules.MAX_VALUES or len(new_2) > grid_rules.MAX_VALUES:
-                    failed[plan.name] = (
-                        f"refinement needs more than {grid_rules.MAX_VALUES} index values: " + describe_misses(arc, misses)
-                    )
+                last = number > grid_rules.MAX_PASSES
+                if last or len(new_1) > grid_rules.MAX_VALUES or len(new_2) > grid_rules.MAX_VALUES:
+                    # Keep the grid when every midpoint meets the whole bound, else fail the cell
+                    _, over = arc_misses(runner, plan, arc, 1.0, with_axes=True)
+                    if not over:
+                        continue
+                    reason = ("refinement did not converge: " if last
+                              else f"refinement needs more than {grid_rules.MAX_VALUES} index values: ")
+                    failed[plan.name] = reason + describe_misses(arc, over)
                     break
                 plan.grids[arc.key] = (new_1, new_2)
                 changed = True
@@ -460,7 +461,7 @@ def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extra
                  jobs=None, refine=False, run_root="build/run"):
     started = time.time()
     cpu_start = os.times()
-    corner = Corner.parse(corner_name)
+    corner = kit.corner(corner_name)
     job_count(jobs)
 
     # Check the places to read and write before any run
@@ -484,7 +485,7 @@ def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extra
         raise EclinkError(f"{shipped.path}: operating conditions do not match corner {corner_name}")
 
     plans = [plan_cell(kit, shipped, name, netlist_dir, grid_dir, corner_name) for name in names]
-    runner = Runner(shipped, corner, str(kit.models), shipped.vdd, jobs, Path(run_root) / "char" / corner_name)
+    runner = Runner(shipped, corner, kit.spice_models, shipped.vdd, jobs, Path(run_root) / "char" / corner_name)
     result = CharResult(cores=runner.workers)
     runner.result = result
 

@@ -4,9 +4,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import EclinkError
+from ..kit import KITS, model_values
 from ..spice import DECK_DIR, fill_template, run_deck
 
-POWER_NODES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+# Supply and body ports of every known kit, by the node that each is tied to
+POWER_NODES = {port: node for settings in KITS.values() for port, node in settings["supplies"].items()}
 
 # Time before the first edge, for the operating point to hold
 LEAD_NS = 0.1
@@ -26,6 +28,9 @@ PULL_OHMS = 10000.0
 # and must be within this share of the swing of that rail when the edge begins
 # (the floating output drifts about 6 mV in the 0.3 ns between release and edge)
 HOLD_OHMS = 5000.0
+
+# Time constants of the pull and the load that a disabled output gets to settle
+PULL_SETTLE = 6.0
 HOLD_SHARE = 0.01
 DISABLE_SHARE = 0.1
 
@@ -95,8 +100,7 @@ class DelayJob:
 def setting_values(corner, models, netlist, vdd):
     """Template values that place a deck at its corner: models, netlist, temperature and supply."""
     return {
-        "models": models,
-        "process": corner.process,
+        **model_values(corner, models),
         "netlist": Path(netlist).resolve(),
         "temp": format_number(corner.temp),
         "vdd": format_number(vdd),
@@ -306,6 +310,9 @@ def edge_deck(job, thresholds, corner, models, vdd):
             hold_points, released = hold_plan(max(loads))
             first, stop = released, stop - first + released
             hold_alter = f"alter @vhold[pwl] = [ {hold_points} ]"
+        else:
+            # Let the pull bring the largest load to the other rail
+            stop = max(stop, first + ramp + PULL_SETTLE * PULL_OHMS * max(loads) * 1e-3)
         padded = loads + [loads[-1]] * (copies_needed - len(loads))
         blocks.append(fill_template(DECK_DIR / "edge_row.sp", {
             "points": single_ramp_points(vdd, first, ramp, control_rises),
@@ -350,11 +357,7 @@ def edge_deck(job, thresholds, corner, models, vdd):
         "pull_ohms": format_number(PULL_OHMS),
         "hold_ohms": format_number(HOLD_OHMS),
         "hold_source": "vhold hold 0 pwl(0 0 1 0)" if job.mode == "enable" else "",
-        "models": models,
-        "process": corner.process,
-        "netlist": Path(job.netlist).resolve(),
-        "temp": format_number(corner.temp),
-        "vdd": format_number(vdd),
+        **setting_values(corner, models, job.netlist, vdd),
         "copies": "\n".join(copies),
         "rows": "\n".join(blocks),
     })
@@ -452,11 +455,7 @@ def pincap_deck(job, thresholds, corner, models, vdd):
         expected += [f"qr_{index}", f"qf_{index}"]
     deck = fill_template(DECK_DIR / "pincap.sp", {
         "cell": job.cell,
-        "models": models,
-        "process": corner.process,
-        "netlist": Path(job.netlist).resolve(),
-        "temp": format_number(corner.temp),
-        "vdd": format_number(vdd),
+        **setting_values(corner, models, job.netlist, vdd),
         "copies": "\n".join(blocks),
         "stop": format_number(stop),
         "measures": "\n".join(measures),

@@ -110,8 +110,10 @@ def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comme
         if info["direction"] == "input" and driven_arcs:
             slowest = max(tables[arc.key][0][-1] for arc in driven_arcs)
             pin.add(Attribute.simple("max_transition", f"{slowest:.10g}"))
-        pin.add(Attribute.simple("related_ground_pin", quote(info.get("ground", "VGND"))))
-        pin.add(Attribute.simple("related_power_pin", quote(info.get("power", "VPWR"))))
+        # Name the supplies only where the kit's cell has pg_pin groups to name
+        if shipped_cell.groups("pg_pin"):
+            pin.add(Attribute.simple("related_ground_pin", quote(info.get("ground", "VGND"))))
+            pin.add(Attribute.simple("related_power_pin", quote(info.get("power", "VPWR"))))
         if name in capacitances:
             pin.add(Attribute.simple("rise_capacitance", number(capacitances[name][0])))
         if info.get("three_state"):

@@ -9,16 +9,27 @@ if {[tech name] != "$tech"} {
 }
 
 # Stop when the layout is missing
-if {![file exists "$layout_dir/$cell.mag"]} {
-    puts stderr "eclink: $layout_dir/$cell.mag does not exist"
+if {![file exists "$layout"]} {
+    puts stderr "eclink: $layout does not exist"
     exit 2
 }
 
-# Load the cell from the kit folder
-# Load by full path, because the magicrc also puts every kit library on the
-# search path and a copy there would otherwise win.
-addpath "$layout_dir"
-load "$layout_dir/$cell" -silent
+# Load the cell from the kit
+# A Magic layout is loaded by full path, because the magicrc also puts every
+# kit library on the search path and a copy there would otherwise win. A GDS
+# is read whole and the cell taken from it.
+if {"$layout_kind" == "gds"} {
+    gds readonly true
+    gds read "$layout"
+    if {[lsearch [cellname list allcells] $cell] < 0} {
+        puts stderr "eclink: $layout holds no cell $cell"
+        exit 2
+    }
+    load $cell -silent
+} else {
+    addpath [file dirname "$layout"]
+    load [file rootname "$layout"] -silent
+}
 select top cell
 
 # Extract into the run folder

@@ -108,9 +108,14 @@ def run_magic(kit, name, run_dir):
     log = run_dir / "magic.log"
 
     # Fill the script template
+    if kit.gds is not None:
+        layout, kind = kit.gds.resolve(), "gds"
+    else:
+        layout, kind = (kit.mag_dir / f"{name}.mag").resolve(), "mag"
     script = script_template().substitute(
         tech=kit.name,
-        layout_dir=kit.mag_dir.resolve(),
+        layout=layout,
+        layout_kind=kind,
         cell=name,
         run_dir=run_dir,
         out=netlist,

@@ -10,6 +10,7 @@ vsupply vdd 0 $vdd
 vin in 0 pwl(0 0 1 0)
 $copies
 .control
+$osdi
 set num_threads=1
 $rows
 rusage trantime

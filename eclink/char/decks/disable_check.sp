@@ -10,6 +10,7 @@ x1 $ports $cell
 cload out 0 ${load}p
 rpull out $pull_node $pull_ohms
 .control
+$osdi
 set num_threads=1
 tran 1p ${stop}n 0 1p
 meas tran before find v(out) at=${edge}n

@@ -13,6 +13,7 @@ vin in 0 pwl(0 0 1 0)
 $hold_source
 $copies
 .control
+$osdi
 set num_threads=1
 $rows
 rusage trantime

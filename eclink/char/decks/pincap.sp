@@ -9,6 +9,7 @@
 vsupply vdd 0 $vdd
 $copies
 .control
+$osdi
 set num_threads=1
 tran 10p ${stop}n 0 5p
 $measures

@@ -19,6 +19,7 @@ xf $ports_fall $cell
 cloadr outr 0 $load
 cloadf outf 0 $load
 .control
+$osdi
 set num_threads=1
 tran 1p ${stop}n 0 2p
 meas tran start_rise find v(pinr) at=${released}n

@@ -1,6 +1,6 @@
 # eclink
 
-eclink characterises sky130 standard cells into Liberty and models the delay of long loaded links between them. Every number that it writes comes from its own ngspice runs on netlists that it extracts from the kit's layouts with Magic. The first corner is tt_025C_1v80 of sky130A with sky130_fd_sc_hd, on six cells: clkinv_4, buf_8, nand3_2, a22oi_1, mux2_4 and ebufn_2.
+eclink characterises standard cells into Liberty and models the delay of long loaded links between them. Every number that it writes comes from its own ngspice runs on netlists that it extracts from the kit's layouts with Magic. The first corner is tt_025C_1v80 of sky130A with sky130_fd_sc_hd, on six cells: clkinv_4, buf_8, nand3_2, a22oi_1, mux2_4 and ebufn_2. The second kit is IHP's sg13g2 with sg13g2_stdcell at typ_1p20V_25C, on the nearest six cells: inv_4, buf_8, nand3_1, a22oi_1, mux2_2 and ebufn_2 (see sg13g2).
 
 ## Quick start
 
@@ -12,7 +12,7 @@ The second builds the same products afresh, runs the tests on them and signs the
 
     make test
 
-`make test` extracts the cells, characterises them, runs pytest on the fresh libraries, then runs `signoff run signoff/eclink.toml` and prints `signoff/pending`. CI runs `.ci/run`, which installs the Debian and Python packages first and then calls `make test`.
+`make test` extracts the sky130 cells and characterises them, extracts the six sg13g2 cells and characterises the sample of three that CI rebuilds, runs pytest on the fresh libraries, then runs `signoff run` on `signoff/eclink.toml`, `signoff/eclink_sg13g2.toml` and `signoff/eclink_sg13g2_committed.toml` and prints `signoff/pending`. It fails when any of the three sign-offs fails. CI runs `.ci/run`, which installs the Debian and Python packages first and then calls `make test`.
 
 `make lib` installs the `eclink` command in `.venv/bin`, so you either call `.venv/bin/eclink` or activate the venv first (`. .venv/bin/activate`). On two cores (`taskset -c 0,1`, in a CI run of commit c3e7623 on 2026-12-20) `make lib` took 63 minutes, with another build on five of the machine's other cores for half of that time; on five cores of the same machine it took 29 minutes. Progress lines name the jobs done and an estimate of the time left.
 
@@ -76,6 +76,34 @@ Arcs come from the function strings of the kit Liberty. For each input, every si
 
 The index grids are committed in `grids/tt_025C_1v80/CELL.json`. An ordinary run simulates that grid and the centre of every grid rectangle, and a centre whose interpolated value misses 5% or 2 ps fails the cell. `eclink char --refine` starts from the kit's index values, simulates every midpoint along both axes and at the centres, and splits each interval whose midpoint misses half that bound, for at most three passes and 16 values an index. You commit the grids that it writes.
 
+## sg13g2
+
+The same commands take `--kit ihp-sg13g2` and the kit's corner names:
+
+    eclink extract --kit ihp-sg13g2 inv_4 buf_8 nand3_1 a22oi_1 mux2_2 ebufn_2 -o build/sg13g2/extracted
+    eclink char --kit ihp-sg13g2 --corner typ_1p20V_25C --netlists build/sg13g2/extracted -o build/sg13g2/cells
+
+`make lib KIT=ihp-sg13g2` runs both for the six cells and merges them into `build/sg13g2/lib/ecl_sg13g2_typ.lib`. Each kit is described once in `eclink/kit.py`:
+
+| Item | sky130A | ihp-sg13g2 |
+|---|---|---|
+| Cell library and name prefix | sky130_fd_sc_hd, `sky130_fd_sc_hd__` | sg13g2_stdcell, `sg13g2_` |
+| Layout that Magic extracts | one `.mag` a cell | the library's GDS, read whole |
+| Magic rc file | `libs.tech/magic/sky130A.magicrc` | `libs.tech/magic/ihp-sg13g2.magicrc` |
+| Device models and section | `libs.tech/combined/sky130.lib.spice`, `tt` | `libs.tech/ngspice/models/cornerMOSlv.lib`, `mos_tt` |
+| Compiled Verilog-A | none | `libs.tech/ngspice/osdi/psp103.osdi`, loaded with `pre_osdi` at the top of each deck's control block |
+| Supplies and body ties | VPWR, VPB to the supply, VGND, VNB to ground | VDD to the supply, VSS to ground (the cells have no body ports) |
+| Port order | the kit's SPICE library | the kit's SPICE library (outputs first) |
+| Liberty of a corner | `sky130_fd_sc_hd__CORNER.lib` | `sg13g2_stdcell_CORNER.lib` |
+| Corner names | `tt_025C_1v80` | `typ_1p20V_25C` (process typ, slow or fast) |
+| Technology LEF | `sky130_fd_sc_hd__nom.tlef` | `sg13g2_tech.lef` |
+
+The header, thresholds, derate, units and operating conditions come from the kit's own Liberty of the corner, as for sky130. The kit's sg13g2 library has no `pg_pin` groups and no voltage map, so eclink writes none either. The refined grids are committed in `grids/typ_1p20V_25C/`, the cells in `lib/sg13g2/cells/` and the merged library in `lib/ecl_sg13g2_typ.lib`. A refinement that still misses half the bound after its last pass, or that would need more than 16 values, keeps its grid when every midpoint meets the whole bound.
+
+With the PSP models, ngspice 45 (and 44.2) sometimes stops a transient with a time step too small at a breakpoint that follows a long flat stretch, among them the end time of the transient. A stop at the very end time comes after the last point is stored, so the run is kept. A stop at any other time is run once more with 0.8 of the largest time step, and a second stop fails the run.
+
+CI rebuilds a fixed sample of three sg13g2 cells (inv_4, nand3_1 and mux2_2: an inverter, a three-input cell and a cell with side states) on the committed grids, and signoff judges that sample (`signoff/eclink_sg13g2.toml`, with `[[rebuilt]]` against the committed cells) and the whole committed library (`signoff/eclink_sg13g2_committed.toml`). buf_8 and a22oi_1 stand in `signoff/pending` with the time that keeps them out of CI. ebufn_2, the three-state cell, is left out of the written library, because the refinement of its enable arc does not meet the bound within 16 index values, and stands in `signoff/pending` with its measured error.
+
 ## Liberty library
 
 eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`), which keeps every group, attribute and comment in order and every number as its source text, so a file that is read and written again is unchanged to the last byte. A file that does not parse ends the command with an error that names the file and line.
@@ -137,9 +165,9 @@ The peer guide (`doc/peer.rst`) gives the histograms, the medians, the throughpu
 | Folder | Contents |
 |---|---|
 | `eclink/` | the package: `kit.py`, `spice.py`, `extract/`, `char/` (deck templates in `char/decks/`), `liberty/` |
-| `grids/` | committed index grids |
+| `grids/` | committed index grids, one folder a corner |
 | `sta/`, `synth/` | Tcl for OpenSTA and Yosys scripts |
-| `lib/` | committed Liberty samples: `ecl_tt.lib` (merged) and `cells/`, one a cell, and `peer/charlib_tt.lib` from the CharLib peer run |
+| `lib/` | committed Liberty samples: `ecl_tt.lib` (merged) and `cells/`, one a cell, `ecl_sg13g2_typ.lib` and `sg13g2/cells/`, and `peer/charlib_tt.lib` from the CharLib peer run |
 | `peer/` | the CharLib peer's measure reader and launcher, run in `.peer-venv` |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
