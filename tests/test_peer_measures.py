@@ -1,5 +1,6 @@
 # Peer measure reader
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT / "peer"))
 
 from measures import MeasureError, read_measures  # noqa: E402
 
-# Printed by ngspice 44.2 through PySpice 1.5 for a 1 kohm, 1 pF step with two cards
+# Printed by ngspice 44.2 through PySpice 1.5 for a 1 kohm, 1 pF RC driven by a 1 ns ramp, with two cards
 TWO_MEASURES = """\
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 Using SPARSE 1.3 as Direct Linear Solver
@@ -45,12 +46,30 @@ def test_two_measures_are_read():
     assert results == {"prop_in_out": 7.344776e-10, "trans_out": 1.444012e-09}
 
 
-def test_step_delay_against_hand_calculation():
-    print("peer: the RC step's delay against R C ln 2 plus half the ramp")
+def ramp_response(time, tau=1.0, ramp=1.0, swing=1.8):
+    """Output of an RC driven by a rail-to-rail ramp that starts at time 0, in ns."""
+    if time <= ramp:
+        return swing / ramp * (time - tau * (1 - math.exp(-time / tau)))
+    return swing - swing / ramp * tau * (math.exp(ramp / tau) - 1) * math.exp(-time / tau)
+
+
+def crossing(level):
+    low, high = 0.0, 20.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if ramp_response(middle) < level else (low, middle)
+    return low
+
+
+def test_ramp_delay_against_hand_calculation():
+    print("peer: the RC ramp's delay and transition against the closed form of its response")
     results = read_measures(TWO_MEASURES, [], WANTED)
-    # Ramp of 1 ns, 50% of the input at its middle; the output of an RC driven by a ramp lags by about RC ln 2
-    assert results["prop_in_out"] == pytest.approx(1e3 * 1e-12 * 0.6931, rel=0.1)
-    assert results["trans_out"] == pytest.approx(1e3 * 1e-12 * 1.3863, rel=0.1)
+    # The ramp runs from 1 ns to 2 ns, so its 50% crossing is 0.5 ns into it
+    delay = (crossing(0.9) - 0.5) * 1e-9
+    transition = (crossing(1.44) - crossing(0.36)) * 1e-9
+    print(f"peer:   delay {delay:.6e} s, transition {transition:.6e} s by hand")
+    assert results["prop_in_out"] == pytest.approx(delay, rel=1e-3)
+    assert results["trans_out"] == pytest.approx(transition, rel=1e-3)
 
 
 def test_failed_measure_fails():
