@@ -5,7 +5,7 @@ CharLib 1.0.0 is an open-source characteriser that drives ngspice through PySpic
 
     make peer
 
-The run takes about 25 minutes on six cores and writes everything under ``build/peer/``.
+The run of the guide took 20 minutes on six cores (1125 s for CharLib, 80 s for eclink) and writes everything under ``build/peer/``.
 
 How the peer is run
 -------------------
@@ -38,7 +38,7 @@ How the peer is run
      - three_state_enable and three_state_disable of TE_B
      - none: the enable is held at its enabling level and only A to Z is run
 
-PyPI serves PySpice 1.5, and CharLib 1.0.0 was written against its author's fork of PySpice, which returns the results of ``.meas`` cards as numbers. ngspice keeps those results only as printed text, so PySpice 1.5 returns none. The reader in ``peer/measures.py`` stands in for the fork: it takes the ``Measurements for`` block that ngspice prints after each run, gives each result to PySpice's analysis by name, and fails on a card that ngspice reports as failed, on a line in the block that does not parse and on a card that was not printed. ``peer/charlib_run.py`` installs the reader and then starts CharLib's own ``run`` command. A shared ngspice 45 session slows with each deck that it loads (6.7 s, 21 s, 41 s and 68 s for the first four), and Debian's 44.2 library does not, so the peer runs 44.2.
+PyPI serves PySpice 1.5, and CharLib 1.0.0 was written against its author's fork of PySpice, which returns the results of ``.meas`` cards as numbers. ngspice keeps those results only as printed text, so PySpice 1.5 returns none. The reader in ``peer/measures.py`` stands in for the fork: it takes the ``Measurements for`` block that ngspice prints after each run, gives each result to PySpice's analysis by name, and fails on a card that ngspice reports as failed, on a line in the block that does not parse and on a card that was not printed. ``peer/charlib_run.py`` installs the reader and then starts CharLib's own ``run`` command. The peer runs Debian's 44.2 library, because in the measurements of the plan's Peer section a shared ngspice 45 session slowed with each deck that it loaded (6.7 s, 21 s, 41 s and 68 s for the first four), and 44.2 took 5.1 s, 8.2 s, 9.1 s and 9.8 s.
 
 ``scripts/peer_map.py`` maps CharLib's library back before it is compared. It turns the upper-case cell names into the kit's, multiplies each slew index by 0.6, gives each cell its own template, writes the timing sense of each arc from the kit's function (CharLib writes none), and leaves out the zero ``rise_capacitance``, ``fall_capacitance`` and output ``capacitance`` that CharLib writes where it measures nothing. eclink's library is cut to CharLib's grid points by the same script, without interpolation, because eclink's refined grids hold every index value of the kit.
 
