@@ -62,7 +62,7 @@ Run: ``.ci/run`` on a clean clone of main (commit 01df13d: six cells, Liberty li
 
 The limit for CI is 60 minutes on two cores. The 21 and 41-stage rings took 27 s and 120 s of that pytest time. The earlier run of commit cdf8007 (six cells, before the library, link and ring work) took 1163 s for the same delay jobs and 1230 s in all.
 
-The flow of this table met that limit. With the receiver tables, the side states, 17 more link points and four more rings, it no longer does on this machine: in a ``.ci/run`` of commit c3e7623 under ``taskset -c 0,1`` (2026-12-20), ``make lib`` alone took 63 minutes, with another build on five other cores for half of that time, and the run was stopped there. The item stands in ``signoff/pending``. On all eight cores, ``.ci/run`` of commit 1ec74eb on a clean clone took 37 minutes: ``eclink char`` 1188 s (100 jobs, 5204 points, 14 of them receiver jobs), pytest 991 s (881 tests), and ``make test`` 2237 s in all.
+The flow of this table met that limit. With the receiver tables, the side states, 17 more link points and four more rings, it no longer does on this machine: in a ``.ci/run`` of commit c3e7623 under ``taskset -c 0,1`` (2026-12-20), ``make lib`` alone took 63 minutes, with another build on five other cores for half of that time, and the run was stopped there. The item stands in ``signoff/pending``. On all eight cores, ``.ci/run`` of commit 1ec74eb on a clean clone took 37 minutes: ``eclink char`` 1188 s (100 jobs, 5204 points, 14 of them receiver jobs), pytest 991 s (881 tests), and ``make test`` 2237 s in all. With both kits, ``.ci/run`` of commit e4dbad6 on a clean clone took about 28 minutes on all eight cores with nothing else running: ``eclink char`` 528 s for sky130 (100 jobs, 5204 points) and 270 s for the sg13g2 sample (46 jobs, 1957 points), pytest 693 s (945 tests), the three sign-offs, and ``make test`` 1554 s in all.
 
 Kit median and arc errors
 -------------------------
