@@ -16,7 +16,7 @@ from eclink.link.points import evaluate_points, read_points, write_results
 def main():
     parser = argparse.ArgumentParser(description="run the link points of one set or both")
     parser.add_argument("--points", default="tests/cases/link_points.csv")
-    parser.add_argument("--set", dest="chosen", choices=("fit", "unseen", "all"), default="all")
+    parser.add_argument("--set", dest="chosen", choices=("fit", "unseen", "unseen2", "all"), default="all")
     parser.add_argument("--lib", default="build/lib/ecl_tt.lib")
     parser.add_argument("--out", default="build/link")
     parser.add_argument("-j", "--jobs", type=jobs_argument, default=available_cores())

@@ -16,13 +16,18 @@ def test_committed_points_read():
     points = read_points(CASES / "link_points.csv", Kit())
     sets = {point.set for point in points}
     print(f"points: {len(points)} link points")
-    assert sets == {"fit", "unseen"}
+    assert sets == {"fit", "unseen", "unseen2"}
     assert any(point.name == "statement_example" and point.set == "unseen" for point in points)
+
+    # The unseen2 rows hold links with no wire resistance at all and one with a zero-length driver-side wire only
+    second = [point.link for point in points if point.set == "unseen2"]
+    assert any(link.wire_resistance == 0 for link in second)
+    assert any(link.tx.length_um == 0 and link.rx.length_um > 0 for link in second)
 
 
 @pytest.mark.parametrize("name, message", [
     ("garbled.csv", "met9"),
-    ("bad_set.csv", "neither fit nor unseen"),
+    ("bad_set.csv", "is not one of fit, unseen, unseen2"),
     ("short_row.csv", "filled fields"),
 ])
 def test_garbled_points_fail(name, message):

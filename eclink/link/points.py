@@ -12,7 +12,7 @@ from .equation import wire_resistance_ratio
 from .model import Link, parse_lump, parse_wire
 
 FIELDS = ["set", "name", "driver", "arc", "tx", "lump", "rx", "load", "slew_ns"]
-SETS = ("fit", "unseen")
+SETS = ("fit", "unseen", "unseen2")
 
 
 class PointsError(EclinkError):
@@ -40,7 +40,7 @@ def read_points(path, kit):
             if None in row or any(value is None or not value.strip() for value in row.values()):
                 raise PointsError(f"{path}:{number}: the row does not have {len(FIELDS)} filled fields")
             if row["set"] not in SETS:
-                raise PointsError(f"{path}:{number}: set {row['set']!r} is neither fit nor unseen")
+                raise PointsError(f"{path}:{number}: set {row['set']!r} is not one of {', '.join(SETS)}")
             if ":" not in row["load"]:
                 raise PointsError(f"{path}:{number}: load {row['load']!r} is not CELL:PIN")
             receiver, receiver_pin = row["load"].split(":", 1)
