@@ -22,12 +22,20 @@ TABLE = Bound(percent=5.0, picoseconds=2.0)
 # Current-source link delay against the 20-segment deck, at every unseen link point
 LINK = Bound(percent=5.0, picoseconds=2.0)
 
-# Equation (1) inside its class: links whose wire resistance is at most this many times Rdr.
-# Chosen on the fit rows of the link points only: every fit row at or below 1.0 Rdr was within
-# 3.9% of the deck (the largest ratio there was 0.66), and the smallest ratio with an error
-# above 10% was 1.34 (+12.8%), so the boundary lies between them.
-EQUATION_CLASS_RATIO = 1.0
+# Class of the reduced link and of equation (1): links whose effective capacitance of the delay
+# is at least this share of the total (the shielding ratio of the reduced model, rise and fall apart).
+# Chosen on every row seen before the unseen2 rows (the 7 fit and 30 unseen rows, rise and fall),
+# from scripts/link_points.py on lib/ecl_tt.lib (2026-12-20), before any model ran on the unseen2 rows:
+# - reduced model: every seen row at or above 0.713 is within -6.99% of the deck (mixed_met2_met3 rise,
+#   at 0.755); the largest ratio with an error past 10% is 0.676 (clkinv_long rise, -10.42%);
+# - equation (1): every seen row at or above 0.713 is within +7.11%, but for a22oi_short_to_clkinv fall
+#   (+10.94% at 0.991), where the error is the receiver's pin capacitance and no shielding ratio
+#   separates it; the largest ratio with an error past 10% below that is 0.666 (clkinv_long fall, +11.66%).
+# So the boundary lies between 0.676 and 0.713. The reduced model misses 5% on the seen rows
+# (-19.49%, wire_dominated_lump rise), so it has a class, not a point gate.
+SHIELD_CLASS = 0.70
 EQUATION_CLASS = Bound(percent=10.0, picoseconds=4.0)
+REDUCED_CLASS = Bound(percent=10.0, picoseconds=4.0)
 
 # OpenSTA with the link SPEF against ngspice, over a whole timed path from input port to output port.
 # There is no picosecond floor, because every timed path is longer than 0.2 ns and 10% of it is already 20 ps.

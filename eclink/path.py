@@ -160,7 +160,7 @@ def write_sta_inputs(link, cells, folder):
 
 # OpenSTA run and report
 
-def run_sta(library_path, verilog, spef, slew_ns, load_pf=OUTPUT_LOAD_PF, script=SCRIPT):
+def run_sta(library_path, verilog, spef, slew_ns, load_pf=OUTPUT_LOAD_PF, script=SCRIPT, extra=None):
     """Output of the path script; a non-zero exit or a line that warns or fails is an error."""
     sta = shutil.which("sta")
     if not sta:
@@ -170,6 +170,7 @@ def run_sta(library_path, verilog, spef, slew_ns, load_pf=OUTPUT_LOAD_PF, script
     environment = dict(
         os.environ, ECLINK_LIBERTY=str(library_path), ECLINK_VERILOG=str(verilog), ECLINK_SPEF=str(spef),
         ECLINK_DESIGN=MODULE, ECLINK_SLEW_NS=format_number(slew_ns), ECLINK_LOAD_PF=format_number(load_pf),
+        **(extra or {}),
     )
     result = subprocess.run(
         [sta, "-no_init", "-no_splash", "-exit", str(script)], env=environment, stdin=subprocess.DEVNULL,
@@ -215,13 +216,8 @@ def read_with_sta(library_path, script=READ_SCRIPT):
     return int(counts[0])
 
 
-def parse_report(text, outputs=None):
-    """Arrival at y in ns for each input edge at a, from the two path reports.
-
-    outputs maps each input edge to the edge expected at y. Any line that
-    warns or fails, any line of no known form, and a missing or repeated
-    report are errors.
-    """
+def report_sections(text):
+    """Lines of each edge's report between the script's markers; a warning, a stray or missing report fails."""
     problems = [line.strip() for line in text.splitlines() if "Warning" in line or "Error" in line]
     if problems:
         raise PathError(f"OpenSTA reports: {'; '.join(problems[:3])}")
@@ -243,10 +239,22 @@ def parse_report(text, outputs=None):
     missing = [edge for edge in EDGES if edge not in sections]
     if missing:
         raise PathError(f"no path report for a {' or '.join(missing)} input")
+    return sections
+
+
+def parse_report(text, outputs=None):
+    """Arrival at y in ns for each input edge at a, from the two path reports.
+
+    outputs maps each input edge to the edge expected at y. Any line that
+    warns or fails, any line of no known form, and a missing or repeated
+    report are errors.
+    """
+    sections = report_sections(text)
     return {edge: section_arrival(edge, sections[edge], outputs) for edge in EDGES}
 
 
-def section_arrival(edge, lines, outputs):
+def section_rows(edge, lines):
+    """Rows of one path report, each description with its edge and time in ns, and its arrival times."""
     rows, arrivals = {}, []
     for number, line in lines:
         words = " ".join(line.split())
@@ -262,7 +270,11 @@ def section_arrival(edge, lines, outputs):
             rows[row.group(3)] = (EDGE_MARKS[row.group(2)], float(row.group(1).split()[-1]))
         else:
             raise PathError(f"line {number}: unparsed line {line.strip()!r} in the {edge} report")
+    return rows, arrivals
 
+
+def section_arrival(edge, lines, outputs):
+    rows, arrivals = section_rows(edge, lines)
     start = rows.get(f"{INPUT_PORT} (in)")
     end = rows.get(f"{OUTPUT_PORT} (out)")
     if start is None or end is None or len(arrivals) != 1:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Link points: deck, current-source delay and equation (1)
+# Link points: deck, current-source delay, equation (1), reduced delay and OpenSTA
 
 import argparse
 from pathlib import Path
@@ -9,8 +9,10 @@ from eclink.kit import Kit
 from eclink.liberty import parse_file
 from eclink.link.deck import run_link_deck
 from eclink.link.equation import evaluate
+from eclink.link.anchor import sta_link_delays
 from eclink.link.evaluate import DriverCache, csm_link
 from eclink.link.points import evaluate_points, read_points, write_results
+from eclink.link.reduce import reduced_delay
 
 
 def main():
@@ -38,6 +40,8 @@ def main():
         equation=lambda link, library_path, edge: evaluate(link, library, edge),
         deck=lambda link, kit, library_path, run_dir: deck(link, kit, arguments.lib, run_dir),
         csm=lambda link, library_path, cache, edge: csm_link(link, library, cache, edge),
+        reduced=lambda link, library_path, edge: reduced_delay(link, library, edge),
+        anchor=lambda link, run_dir: sta_link_delays(link, kit, arguments.lib, run_dir),
     )
     path = write_results(results, out / f"points_{arguments.chosen}.csv")
     print(path.read_text())

@@ -8,10 +8,12 @@ from eclink import bounds
 from eclink.cores import available_cores
 from eclink.kit import Kit
 from eclink.liberty import parse_file
+from eclink.link.anchor import sta_link_delays
 from eclink.link.deck import run_link_deck
 from eclink.link.equation import evaluate
 from eclink.link.evaluate import DriverCache, csm_delay, csm_link
 from eclink.link.model import Link, parse_lump, parse_wire
+from eclink.link.reduce import reduced_delay
 from eclink.link.points import (equation_class_misses, evaluate_points, link_gate_misses, read_points, worst,
                                 write_results)
 from eclink.pending import read_rows
@@ -41,6 +43,8 @@ def results(setting):
         equation=lambda link, path, edge: evaluate(link, library, edge),
         deck=lambda link, kit, path, run_dir: run_link_deck(link, kit, str(LIBRARY), corner, run_dir),
         csm=lambda link, path, cache, edge: csm_link(link, library, cache, edge),
+        reduced=lambda link, path, edge: reduced_delay(link, library, edge),
+        anchor=lambda link, run_dir: sta_link_delays(link, kit, str(LIBRARY), run_dir),
     )
     path = write_results(rows, OUT / "points_all.csv")
     print(path.read_text())

@@ -7,7 +7,7 @@ import pytest
 from eclink import bounds
 from eclink.kit import Kit
 from eclink.link.points import (Point, PointsError, Result, equation_class_misses, link_gate_misses, read_points,
-                                worst)
+                                reduced_class_misses, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -40,10 +40,13 @@ def test_missing_points_fail(tmp_path):
         read_points(tmp_path / "none.csv", Kit())
 
 
-def result(deck_ps, csm_ps, equation_ps=None, ratio=0.5, chosen="unseen", name="x", edge="rise"):
+def result(deck_ps, csm_ps, equation_ps=None, ratio=0.5, chosen="unseen", name="x", edge="rise", reduced_ps=None,
+           shield=None):
     point = Point(chosen, name, None)
     equation_ps = csm_ps if equation_ps is None else equation_ps
-    return Result(point, edge, deck_ps * 1e-12, csm_ps * 1e-12, equation_ps * 1e-12, ratio)
+    reduced = None if reduced_ps is None else reduced_ps * 1e-12
+    return Result(point, edge, deck_ps * 1e-12, csm_ps * 1e-12, equation_ps * 1e-12, ratio, reduced=reduced,
+                  shield=shield)
 
 
 def test_link_bound_just_past_percentage():
@@ -61,12 +64,37 @@ def test_fit_rows_are_not_gated():
     assert not link_gate_misses([result(200.0, 260.0, chosen="fit")])
 
 
+def test_unseen2_rows_are_gated_for_the_current_source():
+    assert link_gate_misses([result(200.0, 210.1, chosen="unseen2")])
+
+
 def test_equation_class_bound_inside_only():
-    inside = result(200.0, 200.0, 220.1, ratio=bounds.EQUATION_CLASS_RATIO)
-    outside = result(200.0, 200.0, 260.0, ratio=bounds.EQUATION_CLASS_RATIO * 1.001)
+    print("points: the class holds shielding ratios at or above", bounds.SHIELD_CLASS)
+    inside = result(200.0, 200.0, 220.1, chosen="unseen2", shield=bounds.SHIELD_CLASS)
+    outside = result(200.0, 200.0, 260.0, chosen="unseen2", shield=bounds.SHIELD_CLASS * 0.999)
     assert equation_class_misses([inside]) == [inside]
     assert equation_class_misses([outside]) == []
-    assert not equation_class_misses([result(200.0, 200.0, 219.9, ratio=0.5)])
+    assert not equation_class_misses([result(200.0, 200.0, 219.9, chosen="unseen2", shield=0.9)])
+
+
+def test_reduced_class_bound_just_past_each_limit():
+    inside = result(200.0, 200.0, reduced_ps=179.9, chosen="unseen2", shield=bounds.SHIELD_CLASS)
+    assert reduced_class_misses([inside]) == [inside]
+    assert not reduced_class_misses([result(200.0, 200.0, reduced_ps=180.1, chosen="unseen2", shield=0.8)])
+    print("points: below 40 ps the class floor of 4 ps holds")
+    assert not reduced_class_misses([result(30.0, 30.0, reduced_ps=33.9, chosen="unseen2", shield=0.8)])
+    assert reduced_class_misses([result(30.0, 30.0, reduced_ps=34.1, chosen="unseen2", shield=0.8)])
+
+
+def test_classes_are_judged_on_unseen2_only():
+    for chosen in ("fit", "unseen"):
+        row = result(200.0, 200.0, 260.0, chosen=chosen, reduced_ps=140.0, shield=0.9)
+        assert not equation_class_misses([row]) and not reduced_class_misses([row])
+
+
+def test_class_without_shielding_ratio_fails():
+    with pytest.raises(PointsError, match="no shielding ratio"):
+        equation_class_misses([result(200.0, 200.0, 260.0, chosen="unseen2")])
 
 
 @pytest.mark.parametrize("order", [0, 1])

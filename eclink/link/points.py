@@ -14,6 +14,10 @@ from .model import Link, parse_lump, parse_wire
 FIELDS = ["set", "name", "driver", "arc", "tx", "lump", "rx", "load", "slew_ns"]
 SETS = ("fit", "unseen", "unseen2")
 
+# Rows of the current-source gate, and the set that judges the classes
+UNSEEN = ("unseen", "unseen2")
+CLASS_SET = "unseen2"
+
 
 class PointsError(EclinkError):
     pass
@@ -74,6 +78,10 @@ class Result:
     ratio: float
     deck_state: str = ""
     csm_state: str = ""
+    reduced: float | None = None
+    shield: float | None = None
+    sta: float | None = None
+    sta_two_pole: float | None = None
 
     @property
     def csm_error(self):
@@ -84,8 +92,15 @@ class Result:
         return (self.equation - self.deck) / self.deck
 
     @property
+    def reduced_error(self):
+        return (self.reduced - self.deck) / self.deck
+
+    @property
     def in_class(self):
-        return self.ratio <= bounds.EQUATION_CLASS_RATIO
+        """Whether the link lies in the class of the reduced model and of equation (1), by its shielding ratio."""
+        if self.shield is None:
+            raise PointsError(f"{self.point.name} {self.edge}: no shielding ratio, so no class")
+        return self.shield >= bounds.SHIELD_CLASS
 
     def csm_ratio(self, bound=bounds.LINK):
         """Error over its allowed error; above 1 misses the bound."""
@@ -93,6 +108,9 @@ class Result:
 
     def equation_ratio(self, bound=bounds.EQUATION_CLASS):
         return abs(self.equation - self.deck) * 1e9 / bound.allowed(self.deck * 1e9)
+
+    def reduced_ratio(self, bound=bounds.REDUCED_CLASS):
+        return abs(self.reduced - self.deck) * 1e9 / bound.allowed(self.deck * 1e9)
 
 
 def worst(results, measure):
@@ -103,33 +121,48 @@ def worst(results, measure):
 
 
 def link_gate_misses(results, bound=bounds.LINK):
-    return [result for result in results if result.point.set == "unseen" and result.csm_ratio(bound) > 1.0]
+    """Current-source misses on every unseen row, of both unseen sets."""
+    return [result for result in results if result.point.set in UNSEEN and result.csm_ratio(bound) > 1.0]
+
+
+def judged(results):
+    """The rows that judge the classes: unseen2, written after the classes' first sets."""
+    return [result for result in results if result.point.set == CLASS_SET]
 
 
 def equation_class_misses(results, bound=bounds.EQUATION_CLASS):
-    return [
-        result for result in results
-        if result.point.set == "unseen" and result.in_class and result.equation_ratio(bound) > 1.0
-    ]
+    return [result for result in judged(results) if result.in_class and result.equation_ratio(bound) > 1.0]
 
 
-def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None, deck=None, csm=None):
-    """Deck, current-source and equation (1) delays of every point, rise and fall.
+def reduced_class_misses(results, bound=bounds.REDUCED_CLASS):
+    return [result for result in judged(results) if result.in_class and result.reduced_ratio(bound) > 1.0]
 
-    The three evaluators are passed in so that a test can stand in for one.
+
+def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None, deck=None, csm=None, reduced=None,
+                    anchor=None):
+    """Deck, current-source, equation (1), reduced and OpenSTA delays of every point, rise and fall.
+
+    The evaluators are passed in so that a test can stand in for one.
+    reduced(link, library, edge) gives the reduced delay with its shielding
+    ratio, and anchor(link, run_dir) OpenSTA's delays by calculator.
     """
     run_root = Path(run_root)
 
     def one(point):
         decks = deck(point.link, kit, library, run_root / point.name)
+        stas = anchor(point.link, run_root / point.name / "sta") if anchor else {}
         rows = []
         for edge in ("rise", "fall"):
             result = equation(point.link, library, edge)
             solved = csm(point.link, library, cache, edge)
             delay, state = (solved.delay, solved.state) if hasattr(solved, "delay") else (solved, "")
+            short = reduced(point.link, library, edge) if reduced else None
+            two_pole = stas.get("dmp_ceff_two_pole")
             rows.append(Result(
                 point, edge, decks[edge], delay, result.total, wire_resistance_ratio(point.link, result.rdr_kohm),
                 decks.get(f"state_{edge}", ""), state,
+                short.delay if short else None, short.shielding if short else None,
+                stas["default"][edge] if stas else None, two_pole[edge] if two_pole else None,
             ))
         return rows
 
@@ -139,20 +172,29 @@ def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None
     return results
 
 
+def optional(value, scale=1e12, form=".2f"):
+    return "" if value is None else format(value * scale, form)
+
+
 def write_results(results, path):
+    """CSV of every row; a model that was not run, or OpenSTA that found no path, leaves its field empty."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow([
             "set", "name", "edge", "wire_r_over_rdr", "deck_ps", "csm_ps", "csm_error_pct", "equation_ps",
-            "equation_error_pct", "equation_class", "deck_state", "csm_state",
+            "equation_error_pct", "class", "deck_state", "csm_state", "shield", "reduced_ps", "reduced_error_pct",
+            "sta_ps", "sta_two_pole_ps",
         ])
         for result in results:
             writer.writerow([
                 result.point.set, result.point.name, result.edge, f"{result.ratio:.3f}", f"{result.deck * 1e12:.2f}",
                 f"{result.csm * 1e12:.2f}", f"{100 * result.csm_error:+.2f}", f"{result.equation * 1e12:.2f}",
-                f"{100 * result.equation_error:+.2f}", "inside" if result.in_class else "outside",
-                result.deck_state, result.csm_state,
+                f"{100 * result.equation_error:+.2f}",
+                "" if result.shield is None else ("inside" if result.in_class else "outside"),
+                result.deck_state, result.csm_state, optional(result.shield, 1.0, ".3f"), optional(result.reduced),
+                "" if result.reduced is None else f"{100 * result.reduced_error:+.2f}",
+                optional(result.sta), optional(result.sta_two_pole),
             ])
     return path

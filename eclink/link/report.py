@@ -10,7 +10,9 @@ from ..outputs import check_file, check_folder, quiet
 from ..units import library_value
 from .equation import evaluate, format_terms, wire_resistance_ratio
 from .evaluate import EDGES, DriverCache, csm_link, receiver_capacitance
+from .anchor import sta_link_delays
 from .model import Link, no_wire, parse_lump, parse_wire
+from .reduce import format_reduced, reduced_delay
 
 
 def first_arc(library, cell):
@@ -73,17 +75,32 @@ def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=
 def report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlist_dir, run_root, progress):
     """Append the delays, the SPEF and the deck run to lines, one step at a time."""
 
+    # Reduce the link: moments, pi model, effective capacitance and D2M
+    progress("link: moments, pi model and effective capacitance")
+    reduced = {edge: reduced_delay(link, library, edge) for edge in EDGES}
+
+    def class_text(edge):
+        shield = reduced[edge].shielding
+        if shield >= bounds.SHIELD_CLASS:
+            return f"shielding {shield:.3f}, inside its class"
+        return f"shielding {shield:.3f}, OUTSIDE its class (below {bounds.SHIELD_CLASS:g}), not for sign-off"
+
+    for edge in EDGES:
+        item = reduced[edge]
+        lines.append(
+            f"reduced delay {edge}: {item.delay * 1e12:.2f} ps (table delay at the effective capacitance plus D2M), "
+            + class_text(edge)
+        )
+        lines.append(format_reduced(item))
+
     # Evaluate equation (1) and mark its class
     progress("link: equation (1)")
+    equations = {}
     for edge in EDGES:
-        result = evaluate(link, library, edge)
+        result = equations[edge] = evaluate(link, library, edge)
         ratio = wire_resistance_ratio(link, result.rdr_kohm)
-        inside = ratio <= bounds.EQUATION_CLASS_RATIO
-        lines.append(
-            f"equation (1) {edge}: {result.total * 1e12:.2f} ps, wire resistance {ratio:.2f} Rdr, "
-            + ("inside its class" if inside else
-               f"OUTSIDE its class (wire resistance above {bounds.EQUATION_CLASS_RATIO:g} Rdr), not for sign-off")
-        )
+        lines.append(f"equation (1) {edge}: {result.total * 1e12:.2f} ps, wire resistance {ratio:.2f} Rdr, "
+                     + class_text(edge))
         lines.append(format_terms(result))
 
     # Solve the current-source delay, which is the judged one
@@ -100,6 +117,14 @@ def report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlis
             f"{item.first_f * 1e15:.2f} fF then {item.second_f * 1e15:.2f} fF at its slew {item.receiver_slew_ns:.4f} ns"
         )
 
+    # Anchor on OpenSTA's own delay calculation of the link SPEF
+    progress("link: OpenSTA on the link SPEF")
+    anchored = sta_link_delays(link, kit, library_path, Path(run_root) / "link_sta", netlist_dir=netlist_dir)
+    for edge in EDGES:
+        shown = [f"{name} {values[edge] * 1e12:.2f} ps" if values else f"{name} finds no path"
+                 for name, values in anchored.items()]
+        lines.append(f"OpenSTA {edge}: {', '.join(shown)}")
+
     if spef:
         from .spef import write_spef
 
@@ -114,8 +139,12 @@ def report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlis
         simulated = run_link_deck(link, kit, library_path, corner, Path(deck_dir), netlist_dir=netlist_dir,
                                   progress=progress)
         for edge in EDGES:
-            error = (delays[edge] - simulated[edge]) / simulated[edge]
+            reference = simulated[edge]
+            models = [("current-source delay", delays[edge]), ("reduced", reduced[edge].delay),
+                      ("equation (1)", equations[edge].total)]
+            models += [(f"OpenSTA {name}", values[edge]) for name, values in anchored.items() if values]
+            errors = ", ".join(f"{name} {100 * (value - reference) / reference:+.2f}%" for name, value in models)
             lines.append(
-                f"ngspice deck {edge}: {simulated[edge] * 1e12:.2f} ps at the slowest driver state "
-                f"{simulated[f'state_{edge}']} (current-source delay {100 * error:+.2f}%)"
+                f"ngspice deck {edge}: {reference * 1e12:.2f} ps at the slowest driver state "
+                f"{simulated[f'state_{edge}']} ({errors})"
             )
