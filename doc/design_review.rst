@@ -25,8 +25,8 @@ The design review of the architecture (its first section) gives findings R1 to R
    * - R3
      - Equation (1) with a linear driver overestimates long resistive links by 10% to 14% (buf_8 into met2 1000 um, 100 fF, 1000 um).
      - high
-     - The judged link delay is the current-source driver (held-output current table and fitted Cout) in the link's RC network. Equation (1) is printed with its terms and a class chosen on the fit rows.
-     - Fixed for the judged delay: ``tests/test_link_gates.py`` holds every unseen link point within 5% or 2 ps of the 20-segment deck (worst +3.84%). Equation (1) still misses its class bound on the unseen rows (+11.66% at 0.72 Rdr) and stands in ``signoff/pending``.
+     - The judged link delay is the current-source driver (held-output current table and fitted Cout) in the link's RC network. Equation (1) is printed with its terms and a class. Its first class (wire resistance at most 1.0 Rdr, chosen on the fit rows) missed on the unseen rows (+11.66% at 0.72 Rdr); the reduction issue chose it again by shielding ratio on the fit and unseen rows and judged it on the ``unseen2`` rows.
+     - Fixed for the judged delay: ``tests/test_link_gates.py`` holds every unseen and ``unseen2`` link point within 5% or 2 ps of the 20-segment deck (worst -1.61%). Equation (1)'s class figure on ``unseen2`` is +7.44%, inside its 10%; outside its class it reaches +16.73% and stands in ``signoff/pending``.
    * - R4
      - Full re-simulation after refinement put CI at about 84 minutes on two cores.
      - high
@@ -246,8 +246,8 @@ The design review of the architecture (its first section) gives findings R1 to R
    * - S2-1
      - buf_8 into met2 3000 um, 20 fF and no receiver-side wire: the reduced model (table delay at a single-ramp Ceff plus a second-moment wire delay) measured -11.0% there and -11.0% to +7.4% over five links, so a 5% point gate would fail on a required class of unseen rows.
      - high
-     - Open: the reduced model is not built yet. The plan gives it a class chosen on seen rows by a measured predictor, with one figure of at most twice the link bound, judged on fresh ``unseen2`` rows.
-     - Not covered yet: the rows ``brief:next:second_moment`` and ``brief:next:pi_model`` of ``signoff/pending``.
+     - The reduced model is built (moments, pi model, effective capacitance by iteration on the driver's transition table, D2M) and gets a class, not a point gate: on the seen rows it reached -19.49% (wire_dominated_lump, rise; -15.58% on long_no_rx, the rise of this case). Its class, a shielding ratio of at least 0.70, was chosen on the fit and unseen rows and committed before any model ran on the thirteen ``unseen2`` rows, which were committed before the model was written. Equation (1)'s class was chosen again the same way.
+     - ``tests/test_link_gates.py`` in every CI run: the reduced delay inside its class within 10% or 4 ps on every ``unseen2`` row (-8.45%, buf_met3_very_long rise, in the run of the link guide), and equation (1)'s class figure (+7.44%, inside its 10%).
    * - S2-2
      - About 27 cell-arc-states of sg13g2 at about 220 points each bring CI with both kits to 53 to 75 minutes on two cores.
      - high
@@ -256,5 +256,5 @@ The design review of the architecture (its first section) gives findings R1 to R
    * - S2-3
      - buf_8 with met2:0u, 50 fF, met2:0u gives y2 = y3 = 0, so the pi model and D2M are 0/0.
      - medium
-     - Open: no reduction is built yet. The plan takes Ceff as the total capacitance and the wire delay as zero when no resistance lies between driver and receiver.
-     - Not covered yet: the rows ``brief:next:second_moment`` and ``brief:next:pi_model`` of ``signoff/pending``.
+     - Fixed: a link with no resistance between driver and receiver is not reduced; the effective capacitance is the total and the wire delay zero. A zero-length driver-side wire with a receiver-side wire is reduced as any other.
+     - ``tests/test_reduce.py`` (the zero-resistance link and the zero-length driver-side wire), and the ``unseen2`` rows buf_zero_wires (this case), clkinv_zero_wires_to_mux_s and clkinv_zero_tx_long_rx in ``tests/test_link_gates.py``: -0.60% and -0.07% for this case, rise and fall, in the run of the link guide.

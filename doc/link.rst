@@ -1,7 +1,7 @@
 Link model
 ==========
 
-A link is a driver cell, a wire on the driver side, a lumped capacitance, a wire on the receiver side and a receiver pin. ``eclink link`` evaluates it three ways:
+A link is a driver cell, a wire on the driver side, a lumped capacitance, a wire on the receiver side and a receiver pin. ``eclink link`` evaluates it four ways and prints OpenSTA's own figure beside them:
 
 .. list-table::
    :header-rows: 1
@@ -11,21 +11,52 @@ A link is a driver cell, a wire on the driver side, a lumped capacitance, a wire
      - Use
    * - Current-source delay
      - the driver's held-output current table (see the driver models guide) and its fitted Cout driving the link's RC network, 20 pi segments a wire, with the receiver's two-piece capacitance from the library, in eclink's implicit solver, at the driver's slowest side state
-     - the link delay that eclink judges
+     - the link delay that eclink judges, a point gate on every unseen row
+   * - Reduced delay
+     - the moments of the same network, its pi model (C1, R, C2), the driver's table delay at the effective capacitance of that pi model, and the wire delay by D2M
+     - printed with its class; its class figure is judged on the ``unseen2`` rows
    * - Equation (1)
      - equation (1) of the first reference document (section II) with the derived coefficients, the local Rdr and Cdr at the link's total load, and the added receiver term a (rtx Ltx + rrx Lrx) Crx, printed term by term
-     - printed with its class, never judged
+     - printed with its class; its class figure is judged on the ``unseen2`` rows
    * - 20-segment deck
      - ngspice with the extracted driver and receiver netlists, the same pi segments, the receiver's other inputs tied as for its pin capacitance and the library's input ramp, once for every sensitising state of the driver arc
-     - the reference of both
+     - the reference of all of them
+   * - OpenSTA
+     - OpenSTA's own delay calculation on the link SPEF with the library, from the driver input to the receiver pin, with its default calculator (``dmp_ceff_elmore`` in OpenSTA 3.1.0) and with ``dmp_ceff_two_pole``
+     - the anchor: what a timing engineer's STA makes of the same link
 
 For example:
 
     eclink link --driver buf_8 --tx met2:400u --lump 50f --rx met2:100u --load nand3_2:A --spef build/link/example.spef --deck build/link/example
 
+The report gives the reduced delay of each edge with its moments, pi model, effective capacitances, table delay, D2M wire delay and receiver slew; equation (1) with its terms; the current-source delay; OpenSTA's two figures; and, with ``--deck``, the deck with the error of every model against it. Both classes are marked on every edge, and a link outside a class is printed as ``OUTSIDE its class ... not for sign-off``.
+
 Without ``--lib`` the command reads ``build/lib/ecl_tt.lib`` when it exists, else the committed ``lib/ecl_tt.lib``, and the first line of the report names the file it read. The SPEF and deck places are checked before the first run. The steps of the run go to standard error and the report to standard output, and an error after the delays are solved still prints the report before the error line.
 
 The receiver-side wire is optional: without ``--rx`` the receiver pin sits on the lump's node. A wire is LAYER:LENGTH with an optional width (met2:400u:0.28u). Lengths and the lump need a SPICE suffix or a unit (met2:400u, met2:400um, 50f): a bare number is refused, because it would be read as metres or farads. Its resistance and capacitance per length come from the kit's technology LEF: r = RPERSQ / width and c = CPERSQDIST × width + 2 × EDGECAPACITANCE. At minimum width met2 (0.14 um) has 0.893 ohm/um and 0.0779 fF/um, and met3 (0.30 um) 0.157 ohm/um and 0.0857 fF/um. The SPEF (IEEE 1481, ps, fF, ohm) holds the same pi segments with the lump on the junction node and the pins named instance:pin. OpenSTA reads it with the merged library with no warning (``tests/test_spef.py``).
+
+Reduction
+---------
+
+``eclink.link.reduce`` reduces the link's 20-segment network, with the receiver on its node, in four steps:
+
+1. Moments. A walk of the RC tree from the driver node gives the node voltage moments and, from them, the driving-point admittance Y(s) = y1 s + y2 s^2 + y3 s^3 and the transfer moments m1 and m2 from the driver node to the receiver pin (H(s) = 1 + m1 s + m2 s^2). y1 is the total capacitance and -m1 the Elmore delay.
+2. Pi model. C2 = y2^2 / y3, C1 = y1 - C2 and R = -y3^2 / y2^3. For an open uniform line this gives C/6, 12R/25 and 5C/6.
+3. Effective capacitance. The driver's output is taken as a ramp whose 20% to 80% time is the driver's table transition at the link's input slew. The delay capacitance takes the pi model's charge from the start of the ramp to the delay threshold (50%), the slew capacitance its charge between the two slew thresholds, each equal to that of one capacitor. The ramp is looked up at the slew capacitance, so lookup and charge repeat until both capacitances move by less than 0.01% (at most 30 passes, else an error that names the link and the last values).
+4. Wire. The wire delay is D2M = ln2 m1^2 / sqrt(m2). The wire's own slew is that of a lognormal impulse response with mean -m1 and second moment 2 m2, and the receiver slew is the driver's table transition at the slew capacitance and the wire's slew in quadrature.
+
+The reduced delay is the driver's table delay at the delay capacitance plus D2M. The receiver is the first part of its receiver capacitance (the charge up to its threshold), looked up at the receiver slew that the model gives, so the reduction repeats until that slew moves by less than 1% (at most 6 passes). The shielding ratio, the delay capacitance over the total, is 1 for a load that the driver sees whole and falls as the wire's resistance hides the far capacitance from it.
+
+A link with no resistance between driver and receiver (zero-length wires) is not reduced, because y2 and y3 are then zero and the pi model and D2M are 0/0: the effective capacitance is the total and the wire delay zero, the limit of both as the resistance goes to zero. A link with a zero-length driver-side wire and a receiver-side wire is reduced as any other.
+
+``tests/test_reduce.py`` holds the moments of one RC segment and of one pi segment of a link to a hand calculation, the moments and pi model of a uniform line to their closed forms (within 0.2% on 20 segments, 0.001% on 400), D2M of a single pole to its exact delay ln2 RC, one pass of the effective capacitance to a hand calculation, the count limit one pass short, a transition table that sends the iteration between two values, the zero-resistance link, and the reduced receiver slew against the current-source solver's (within 25%, and the two edges differ by more than that). The lognormal slew of a single pole is 0.77 of its exact 20% to 80% time (ln4 RC); it is printed, and not judged.
+
+OpenSTA anchor
+--------------
+
+``eclink.link.anchor`` writes the timed path's netlist of the driver and the receiver with the link SPEF, and runs ``sta/link.tcl`` once with OpenSTA's default calculator and once with ``set_delay_calculator dmp_ceff_two_pole``. The delay is the arrival at the receiver pin on ``report_checks -rise_through`` and ``-fall_through`` that pin, from the driver input at time zero with the library's input slew. Every report line must parse, and a warning fails. In OpenSTA 3.1.0 the default gives the same figures as ``dmp_ceff_elmore``.
+
+OpenSTA's two-pole calculator finds no path through a link with no wire resistance: the SPEF joins the two pins with a zero-ohm resistor (without it OpenSTA leaves the receiver pin out of the load), and that calculator reports ``No paths found.`` The anchor then prints ``finds no path`` for it, the row ``brief:anchor:two_pole_zero_resistance`` of ``signoff/pending`` lists it, and any other missing path fails. ``tests/test_anchor.py`` holds the default calculator on a zero-resistance link within 0.1 ps of the table delay at the lump and the pin capacitance, and fails a garbled, warned or incomplete report.
 
 Receiver
 --------
@@ -44,7 +75,7 @@ A receiver pin does not take the same charge on both sides of its threshold. Up 
 
 The current-source solver places part 1 of the receiver's edge on the receiver node until that node crosses its threshold, and part 2 after it. Both are looked up at the slew that the receiver pin sees, which the solver itself gives, so lookup and solve repeat until that slew moves by less than 1% (at most 6 passes, else an error). A receiver in a link drives nothing, so its output load is the first index value of its table (0.5 fF for the sky130 cells). The link report prints both parts and the slew.
 
-Equation (1) keeps the library pin capacitance of the receiver's edge. Its receiver load is a pin capacitance in the first reference document, and its class was chosen with that value.
+Equation (1) keeps the library pin capacitance of the receiver's edge, as its receiver load is a pin capacitance in the first reference document. The reduced delay takes the first part, as the current-source solver does up to the receiver's threshold.
 
 Side states
 -----------
@@ -54,7 +85,12 @@ A Liberty delay table holds the slowest sensitising side state at each point, so
 Link points
 -----------
 
-``tests/cases/link_points.csv`` lists the link points, each in the set ``fit`` or ``unseen``. The unseen rows were written and committed before any model ran on them, in two groups: the first thirteen with the first release, and seventeen with the receiver model and the side states (short links into clkinv_4 and buf_8 inputs, mux2_4, a22oi_1 and nand3_2 drivers on several arcs, and a link into every input pin of the six cells). The output capacitance of the current-source driver is fitted at lumped loads of the library table, and the class of equation (1) was chosen on the fit rows only.
+``tests/cases/link_points.csv`` lists the link points, each in the set ``fit``, ``unseen`` or ``unseen2``. Each set of unseen rows was written and committed before any model that it judges ran on it:
+
+- the first thirteen ``unseen`` rows with the first release, and seventeen more with the receiver model and the side states (short links into clkinv_4 and buf_8 inputs, mux2_4, a22oi_1 and nand3_2 drivers on several arcs, and a link into every input pin of the six cells);
+- the thirteen ``unseen2`` rows with the reduction, in a commit of their own before the reduced model was written: long and very long links on met2 and met3 from buf_8, clkinv_4, nand3_2, mux2_4 and a22oi_1, a slow input, two links with no wire resistance (buf_8 into 50 fF, the case of review finding S2-3, and clkinv_4 into mux2_4 S) and one with a zero-length driver-side wire only.
+
+The output capacitance of the current-source driver is fitted at lumped loads of the library table. The classes of the reduced model and of equation (1) were chosen on the fit and unseen rows and committed before any model ran on the ``unseen2`` rows.
 
 .. list-table:: Gates
    :header-rows: 1
@@ -62,858 +98,148 @@ Link points
    * - Gate
      - Bound
      - Where it is run
-   * - Current-source delay of every unseen point against the deck, rise and fall
+   * - Current-source delay of every ``unseen`` and ``unseen2`` point against the deck, rise and fall
      - 5% or 2 ps, whichever is larger
      - ``tests/test_link_gates.py`` in every CI run, on the fresh library
-   * - Equation (1) inside its class, worst unseen point
+   * - Reduced delay inside its class, every ``unseen2`` point
+     - 10% or 4 ps (twice the link bound)
+     - the same test; a miss fails CI
+   * - Equation (1) inside its class, worst ``unseen2`` point
      - 10% or 4 ps (twice the link bound)
      - the same test; a miss must stand in ``signoff/pending`` by name with its figure
 
-The bounds live in ``eclink/bounds.py``.
+The bounds and the class boundary live in ``eclink/bounds.py``. The same test checks that every row has the reduced delay and both OpenSTA figures, and that only a link with no wire resistance lacks the two-pole one.
 
-Equation (1) class
-^^^^^^^^^^^^^^^^^^
+Classes
+^^^^^^^
 
-The class is the links whose wire resistance (rtx Ltx + rrx Lrx) is at most 1.0 times Rdr of the edge. It was chosen on the fit rows: every fit row at or below 1.0 Rdr was within 3.9% of the deck (the largest ratio there was 0.66), and the smallest ratio with an error above 10% was 1.34 (+12.8%).
+The reduced model is not held to 5% a point: on the seen rows it reaches -19.49% (wire_dominated_lump, rise), because a single ramp at the effective capacitance and a step-response wire delay both run fast on a resistive link. It and equation (1) each get a class, chosen by the same measured predictor, the shielding ratio of the reduced model, on every row seen before ``unseen2`` (the 7 fit and 30 unseen rows, rise and fall, from ``scripts/link_points.py`` on ``lib/ecl_tt.lib``, 2026-12-20):
 
-On the unseen rows the class does not hold its bound. The worst unseen error inside the class is +11.66% (clkinv_long, fall, at 0.72 Rdr), over the 10% of twice the link bound, so equation (1) stands in ``signoff/pending`` with that figure. The second worst is +10.94% (a22oi_short_to_clkinv, fall, at 0.014 Rdr), where the pin capacitance of the clkinv_4 receiver is 40% above the charge that it takes before its falling threshold. The measured reason of the first is its form: step-response coefficients and a linear driver against a ramp-driven transistor driver, which overestimates a resistive link whenever the driver's own resistance is low against the wire's. Outside its class equation (1) reaches +17.33% (wire_dominated_lump, rise). The current-source delay, which is judged, stays within 1.61% of the deck at every unseen point.
+- reduced delay: every seen row at a shielding ratio of 0.713 or more was within -6.99% (mixed_met2_met3, rise, at 0.755); the largest ratio with an error past 10% was 0.676 (clkinv_long, rise, -10.42%);
+- equation (1): every seen row at 0.713 or more was within +7.11%, but for a22oi_short_to_clkinv fall (+10.94% at 0.991), whose error is the receiver's pin capacitance, 40% above the charge that the clkinv_4 input takes before its falling threshold, and which no shielding ratio separates; below that, the largest ratio with an error past 10% was 0.666 (clkinv_long, fall, +11.66%).
+
+The class of both is a shielding ratio of at least 0.70, between those ratios. The class of the first release, a wire resistance of at most 1.0 Rdr, chosen on the fit rows, held clkinv_long fall (+11.66% at 0.72 Rdr), and is replaced.
+
+On the ``unseen2`` rows (run below), 14 of the 26 rows lie inside the class:
+
+- the reduced delay's class figure is -8.45% (buf_met3_very_long, rise, at 0.769), inside its 10%; outside the class it reaches -16.04% (buf_long_to_nand_b, rise);
+- equation (1)'s class figure is +7.44% (buf_met3_very_long, rise), inside its 10%, so equation (1) no longer stands in ``signoff/pending`` for its class. Outside it reaches +16.73% (clkinv_very_long_no_rx, fall), and that row stays in ``signoff/pending``;
+- the current-source delay stays within 0.90% of the deck on every ``unseen2`` row (mux_a1_long_to_nand_a, fall), and within 1.61% on every row of all three sets (slow_input, fall).
+
+The long clkinv_4 links of the ring stage (clkinv_long_ring_stage and clkinv_very_long_no_rx, 1800 and 2000 um of met2) lie outside both classes, at shielding ratios of 0.57 to 0.58, where the reduced delay errs by -12% to -14% and equation (1) by up to +16.7%. The ring model uses the current-source delay.
+
+OpenSTA's default calculator is within 0.78% of the deck at the median of all 100 rows and within 4.89% on every ``unseen2`` row; its worst row is a22oi_short_to_clkinv fall (+10.74%), the same pin-capacitance case as equation (1)'s. Its two-pole calculator reaches -15.04% (wire_dominated_lump, rise). The reduced delay is fast on every row but one (a22oi_a1_to_nand_c rise, +0.02%; median -1.94%); OpenSTA's own effective capacitance, with a driver resistance behind its ramp, is the closer one on wire-dominated links.
 
 Results
 ^^^^^^^
 
-Run: ``tests/test_link_gates.py`` on the fresh library of the receiver release (``make lib``, then pytest, 2026-12-20, 8 cores, 12 minutes), which writes ``build/link/points_all.csv``. The fit rows, the first thirteen unseen rows and the equation (1) class are those of the first release, whose run of ``scripts/link_points.py`` took ``--set fit`` first and ``--set unseen`` after the class was committed. ``scripts/link_table.py build/link/points_all.csv`` writes the table below. The links themselves are the rows of ``tests/cases/link_points.csv``.
+Run: ``scripts/link_points.py --set all --lib lib/ecl_tt.lib -j 7`` on 2026-12-20, after the class choice was committed, which writes ``build/link/points_all.csv`` (here ``--out build/link_all``). ``tests/test_link_gates.py`` runs the same rows on the fresh library in every CI run. ``scripts/link_table.py`` writes the table below from that CSV; the links themselves are the rows of ``tests/cases/link_points.csv``. An error is the model's delay against the deck, and ``no path`` marks OpenSTA's two-pole calculator on a link with no wire resistance.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "Set", "Point", "Edge", "Driver state", "R wire / Rdr", "Shielding", "ngspice (ps)", "Current source (ps)", "Error", "Reduced (ps)", "Error", "Equation (1) (ps)", "Error", "OpenSTA default (ps)", "Error", "OpenSTA two-pole (ps)", "Error", "Class"
 
-   * - Set
-     - Point
-     - Edge
-     - Driver state
-     - R wire / Rdr
-     - ngspice (ps)
-     - Current source (ps)
-     - Error
-     - Equation (1) (ps)
-     - Error
-     - Class
-   * - fit
-     - long even
-     - rise
-     - none
-     - 1.340
-     - 444.79
-     - 442.80
-     - -0.45%
-     - 501.91
-     - +12.84%
-     - outside
-   * - fit
-     - long even
-     - fall
-     - none
-     - 3.034
-     - 370.87
-     - 369.51
-     - -0.37%
-     - 420.23
-     - +13.31%
-     - outside
-   * - fit
-     - long tx
-     - rise
-     - none
-     - 1.474
-     - 440.02
-     - 438.10
-     - -0.44%
-     - 495.51
-     - +12.61%
-     - outside
-   * - fit
-     - long tx
-     - fall
-     - none
-     - 3.337
-     - 385.56
-     - 384.65
-     - -0.24%
-     - 431.58
-     - +11.94%
-     - outside
-   * - fit
-     - long no rx
-     - rise
-     - none
-     - 2.010
-     - 543.63
-     - 541.57
-     - -0.38%
-     - 614.29
-     - +13.00%
-     - outside
-   * - fit
-     - long no rx
-     - fall
-     - none
-     - 4.550
-     - 477.78
-     - 477.09
-     - -0.15%
-     - 533.71
-     - +11.70%
-     - outside
-   * - fit
-     - short even
-     - rise
-     - none
-     - 0.264
-     - 148.94
-     - 147.67
-     - -0.85%
-     - 151.04
-     - +1.41%
-     - inside
-   * - fit
-     - short even
-     - fall
-     - none
-     - 0.514
-     - 169.01
-     - 168.12
-     - -0.53%
-     - 171.02
-     - +1.19%
-     - inside
-   * - fit
-     - met3 even
-     - rise
-     - none
-     - 0.117
-     - 227.78
-     - 226.73
-     - -0.46%
-     - 230.45
-     - +1.17%
-     - inside
-   * - fit
-     - met3 even
-     - fall
-     - none
-     - 0.247
-     - 207.30
-     - 206.72
-     - -0.28%
-     - 210.17
-     - +1.38%
-     - inside
-   * - fit
-     - ring stage
-     - rise
-     - none
-     - 0.017
-     - 117.28
-     - 117.16
-     - -0.10%
-     - 118.15
-     - +0.74%
-     - inside
-   * - fit
-     - ring stage
-     - fall
-     - none
-     - 0.017
-     - 109.83
-     - 109.75
-     - -0.08%
-     - 114.00
-     - +3.80%
-     - inside
-   * - fit
-     - mid no lump
-     - rise
-     - none
-     - 0.662
-     - 189.07
-     - 187.55
-     - -0.80%
-     - 196.47
-     - +3.92%
-     - inside
-   * - fit
-     - mid no lump
-     - fall
-     - none
-     - 1.364
-     - 196.40
-     - 195.17
-     - -0.63%
-     - 203.72
-     - +3.73%
-     - outside
-   * - unseen
-     - statement example
-     - rise
-     - none
-     - 0.332
-     - 190.49
-     - 189.06
-     - -0.75%
-     - 199.06
-     - +4.50%
-     - inside
-   * - unseen
-     - statement example
-     - fall
-     - none
-     - 0.704
-     - 192.93
-     - 191.52
-     - -0.73%
-     - 201.76
-     - +4.58%
-     - inside
-   * - unseen
-     - wire dominated lump
-     - rise
-     - none
-     - 1.477
-     - 698.46
-     - 696.55
-     - -0.27%
-     - 819.53
-     - +17.33%
-     - outside
-   * - unseen
-     - wire dominated lump
-     - fall
-     - none
-     - 3.372
-     - 592.16
-     - 591.75
-     - -0.07%
-     - 678.37
-     - +14.56%
-     - outside
-   * - unseen
-     - wire dominated no lump
-     - rise
-     - none
-     - 2.684
-     - 719.61
-     - 716.49
-     - -0.43%
-     - 804.88
-     - +11.85%
-     - outside
-   * - unseen
-     - wire dominated no lump
-     - fall
-     - none
-     - 6.112
-     - 633.23
-     - 632.47
-     - -0.12%
-     - 694.54
-     - +9.68%
-     - outside
-   * - unseen
-     - mixed met3 met2
-     - rise
-     - none
-     - 0.453
-     - 325.56
-     - 324.10
-     - -0.45%
-     - 333.27
-     - +2.37%
-     - inside
-   * - unseen
-     - mixed met3 met2
-     - fall
-     - none
-     - 1.025
-     - 258.55
-     - 257.23
-     - -0.51%
-     - 267.64
-     - +3.52%
-     - outside
-   * - unseen
-     - mixed met2 met3
-     - rise
-     - none
-     - 0.376
-     - 286.98
-     - 285.61
-     - -0.48%
-     - 307.38
-     - +7.11%
-     - inside
-   * - unseen
-     - mixed met2 met3
-     - fall
-     - none
-     - 0.825
-     - 243.16
-     - 241.40
-     - -0.72%
-     - 265.37
-     - +9.13%
-     - inside
-   * - unseen
-     - no lump
-     - rise
-     - none
-     - 1.063
-     - 262.31
-     - 260.63
-     - -0.64%
-     - 281.28
-     - +7.23%
-     - outside
-   * - unseen
-     - no lump
-     - fall
-     - none
-     - 2.252
-     - 246.98
-     - 245.89
-     - -0.44%
-     - 266.44
-     - +7.88%
-     - outside
-   * - unseen
-     - zero tx
-     - rise
-     - none
-     - 0.399
-     - 226.78
-     - 225.69
-     - -0.48%
-     - 225.25
-     - -0.68%
-     - inside
-   * - unseen
-     - zero tx
-     - fall
-     - none
-     - 0.845
-     - 210.45
-     - 210.08
-     - -0.17%
-     - 209.37
-     - -0.51%
-     - inside
-   * - unseen
-     - zero rx
-     - rise
-     - none
-     - 0.082
-     - 193.31
-     - 192.23
-     - -0.56%
-     - 195.00
-     - +0.88%
-     - inside
-   * - unseen
-     - zero rx
-     - fall
-     - none
-     - 0.173
-     - 190.60
-     - 189.84
-     - -0.40%
-     - 192.24
-     - +0.86%
-     - inside
-   * - unseen
-     - clkinv ring stage
-     - rise
-     - none
-     - 0.018
-     - 112.66
-     - 112.51
-     - -0.13%
-     - 113.61
-     - +0.84%
-     - inside
-   * - unseen
-     - clkinv ring stage
-     - fall
-     - none
-     - 0.017
-     - 106.11
-     - 106.03
-     - -0.08%
-     - 110.47
-     - +4.10%
-     - inside
-   * - unseen
-     - clkinv long
-     - rise
-     - none
-     - 0.754
-     - 265.37
-     - 264.98
-     - -0.14%
-     - 287.82
-     - +8.46%
-     - inside
-   * - unseen
-     - clkinv long
-     - fall
-     - none
-     - 0.720
-     - 258.73
-     - 258.45
-     - -0.11%
-     - 288.91
-     - +11.66%
-     - inside
-   * - unseen
-     - nand3 driver
-     - rise
-     - B&C
-     - 0.101
-     - 331.48
-     - 330.39
-     - -0.33%
-     - 334.66
-     - +0.96%
-     - inside
-   * - unseen
-     - nand3 driver
-     - fall
-     - B&C
-     - 0.098
-     - 310.08
-     - 309.56
-     - -0.17%
-     - 328.29
-     - +5.87%
-     - inside
-   * - unseen
-     - mux2 driver
-     - rise
-     - !A1&!S
-     - 0.070
-     - 472.44
-     - 471.98
-     - -0.10%
-     - 476.74
-     - +0.91%
-     - inside
-   * - unseen
-     - mux2 driver
-     - fall
-     - A1&!S
-     - 0.148
-     - 495.93
-     - 493.36
-     - -0.52%
-     - 490.94
-     - -1.01%
-     - inside
-   * - unseen
-     - slow input
-     - rise
-     - none
-     - 0.598
-     - 256.49
-     - 253.18
-     - -1.29%
-     - 266.74
-     - +4.00%
-     - inside
-   * - unseen
-     - slow input
-     - fall
-     - none
-     - 1.251
-     - 297.85
-     - 293.05
-     - -1.61%
-     - 307.20
-     - +3.14%
-     - outside
-   * - unseen
-     - a22oi short to clkinv
-     - rise
-     - A1&!A2&B2
-     - 0.005
-     - 443.44
-     - 441.09
-     - -0.53%
-     - 434.64
-     - -1.98%
-     - inside
-   * - unseen
-     - a22oi short to clkinv
-     - fall
-     - A1&!A2&B2
-     - 0.014
-     - 154.60
-     - 154.32
-     - -0.18%
-     - 171.52
-     - +10.94%
-     - inside
-   * - unseen
-     - nand3 b to buf
-     - rise
-     - A&C
-     - 0.004
-     - 171.32
-     - 170.97
-     - -0.20%
-     - 173.86
-     - +1.48%
-     - inside
-   * - unseen
-     - nand3 b to buf
-     - fall
-     - A&C
-     - 0.004
-     - 154.57
-     - 154.38
-     - -0.12%
-     - 160.68
-     - +3.95%
-     - inside
-   * - unseen
-     - nand3 c to clkinv
-     - rise
-     - A&B
-     - 0.050
-     - 258.43
-     - 257.75
-     - -0.26%
-     - 259.03
-     - +0.23%
-     - inside
-   * - unseen
-     - nand3 c to clkinv
-     - fall
-     - A&B
-     - 0.049
-     - 225.63
-     - 225.31
-     - -0.14%
-     - 239.73
-     - +6.25%
-     - inside
-   * - unseen
-     - mux a0 to nand b
-     - rise
-     - !A1&!S
-     - 0.162
-     - 297.76
-     - 296.66
-     - -0.37%
-     - 300.24
-     - +0.83%
-     - inside
-   * - unseen
-     - mux a0 to nand b
-     - fall
-     - A1&!S
-     - 0.270
-     - 401.27
-     - 397.26
-     - -1.00%
-     - 395.93
-     - -1.33%
-     - inside
-   * - unseen
-     - mux a1 to a22oi a2
-     - rise
-     - !A0&S
-     - 0.053
-     - 378.89
-     - 378.59
-     - -0.08%
-     - 380.54
-     - +0.44%
-     - inside
-   * - unseen
-     - mux a1 to a22oi a2
-     - fall
-     - A0&S
-     - 0.111
-     - 448.93
-     - 447.51
-     - -0.32%
-     - 444.05
-     - -1.09%
-     - inside
-   * - unseen
-     - mux s to mux s
-     - rise
-     - A0&!A1
-     - 0.163
-     - 342.29
-     - 341.52
-     - -0.23%
-     - 344.87
-     - +0.75%
-     - inside
-   * - unseen
-     - mux s to mux s
-     - fall
-     - A0&!A1
-     - 0.270
-     - 422.39
-     - 417.93
-     - -1.06%
-     - 416.38
-     - -1.42%
-     - inside
-   * - unseen
-     - mux a0 lumped
-     - rise
-     - !A1&!S
-     - 0.000
-     - 254.26
-     - 253.81
-     - -0.18%
-     - 252.41
-     - -0.73%
-     - inside
-   * - unseen
-     - mux a0 lumped
-     - fall
-     - A1&!S
-     - 0.000
-     - 369.45
-     - 367.76
-     - -0.46%
-     - 362.69
-     - -1.83%
-     - inside
-   * - unseen
-     - a22oi a1 to nand c
-     - rise
-     - A2&B1&!B2
-     - 0.010
-     - 589.56
-     - 590.51
-     - +0.16%
-     - 592.39
-     - +0.48%
-     - inside
-   * - unseen
-     - a22oi a1 to nand c
-     - fall
-     - A2&!B1&!B2
-     - 0.029
-     - 231.60
-     - 231.34
-     - -0.11%
-     - 237.04
-     - +2.35%
-     - inside
-   * - unseen
-     - a22oi b2 to a22oi b1
-     - rise
-     - A1&!A2&B1
-     - 0.002
-     - 721.95
-     - 721.58
-     - -0.05%
-     - 722.64
-     - +0.09%
-     - inside
-   * - unseen
-     - a22oi b2 to a22oi b1
-     - fall
-     - A1&!A2&B1
-     - 0.006
-     - 264.00
-     - 263.93
-     - -0.03%
-     - 266.91
-     - +1.10%
-     - inside
-   * - unseen
-     - a22oi a2 slow to clkinv
-     - rise
-     - A1&B1&!B2
-     - 0.008
-     - 737.09
-     - 734.49
-     - -0.35%
-     - 724.69
-     - -1.68%
-     - inside
-   * - unseen
-     - a22oi a2 slow to clkinv
-     - fall
-     - A1&!B1&!B2
-     - 0.023
-     - 293.13
-     - 292.66
-     - -0.16%
-     - 309.18
-     - +5.47%
-     - inside
-   * - unseen
-     - buf to mux a0
-     - rise
-     - none
-     - 0.530
-     - 186.67
-     - 185.26
-     - -0.75%
-     - 193.92
-     - +3.89%
-     - inside
-   * - unseen
-     - buf to mux a0
-     - fall
-     - none
-     - 1.091
-     - 193.36
-     - 192.14
-     - -0.63%
-     - 200.14
-     - +3.51%
-     - outside
-   * - unseen
-     - clkinv short to mux a1
-     - rise
-     - none
-     - 0.021
-     - 61.34
-     - 61.07
-     - -0.45%
-     - 60.90
-     - -0.72%
-     - inside
-   * - unseen
-     - clkinv short to mux a1
-     - fall
-     - none
-     - 0.019
-     - 52.04
-     - 51.76
-     - -0.55%
-     - 52.25
-     - +0.39%
-     - inside
-   * - unseen
-     - buf to ebufn a
-     - rise
-     - none
-     - 0.117
-     - 216.36
-     - 215.37
-     - -0.46%
-     - 219.15
-     - +1.29%
-     - inside
-   * - unseen
-     - buf to ebufn a
-     - fall
-     - none
-     - 0.247
-     - 202.44
-     - 201.93
-     - -0.25%
-     - 205.12
-     - +1.32%
-     - inside
-   * - unseen
-     - clkinv to ebufn te b
-     - rise
-     - none
-     - 0.200
-     - 125.19
-     - 125.10
-     - -0.07%
-     - 127.77
-     - +2.06%
-     - inside
-   * - unseen
-     - clkinv to ebufn te b
-     - fall
-     - none
-     - 0.189
-     - 119.05
-     - 118.97
-     - -0.07%
-     - 123.71
-     - +3.92%
-     - inside
-   * - unseen
-     - buf short to buf
-     - rise
-     - none
-     - 0.094
-     - 108.92
-     - 107.80
-     - -1.03%
-     - 109.00
-     - +0.07%
-     - inside
-   * - unseen
-     - buf short to buf
-     - fall
-     - none
-     - 0.144
-     - 142.45
-     - 142.53
-     - +0.05%
-     - 143.20
-     - +0.53%
-     - inside
-   * - unseen
-     - nand3 short to buf
-     - rise
-     - B&C
-     - 0.008
-     - 151.48
-     - 151.04
-     - -0.30%
-     - 151.47
-     - -0.01%
-     - inside
-   * - unseen
-     - nand3 short to buf
-     - fall
-     - B&C
-     - 0.007
-     - 119.54
-     - 119.35
-     - -0.16%
-     - 123.16
-     - +3.02%
-     - inside
-   * - unseen
-     - a22oi b1 to a22oi b2
-     - rise
-     - A1&!A2&B2
-     - 0.007
-     - 450.18
-     - 450.45
-     - +0.06%
-     - 450.90
-     - +0.16%
-     - inside
-   * - unseen
-     - a22oi b1 to a22oi b2
-     - fall
-     - A1&!A2&B2
-     - 0.021
-     - 174.56
-     - 174.49
-     - -0.04%
-     - 177.34
-     - +1.59%
-     - inside
+   "fit", "long even", "rise", "none", "1.340", "0.424", "444.79", "442.80", "-0.45%", "371.61", "-16.45%", "501.91", "+12.84%", "422.50", "-5.01%", "412.30", "-7.30%", "outside"
+   "fit", "long even", "fall", "none", "3.034", "0.198", "370.87", "369.51", "-0.37%", "338.13", "-8.83%", "420.23", "+13.31%", "371.10", "+0.06%", "346.70", "-6.52%", "outside"
+   "fit", "long tx", "rise", "none", "1.474", "0.380", "440.02", "438.10", "-0.44%", "370.03", "-15.91%", "495.51", "+12.61%", "420.90", "-4.35%", "401.90", "-8.66%", "outside"
+   "fit", "long tx", "fall", "none", "3.337", "0.237", "385.56", "384.65", "-0.24%", "360.38", "-6.53%", "431.58", "+11.94%", "386.60", "+0.27%", "365.60", "-5.18%", "outside"
+   "fit", "long no rx", "rise", "none", "2.010", "0.336", "543.63", "541.57", "-0.38%", "458.95", "-15.58%", "614.29", "+13.00%", "518.80", "-4.57%", "485.30", "-10.73%", "outside"
+   "fit", "long no rx", "fall", "none", "4.550", "0.228", "477.78", "477.09", "-0.15%", "450.65", "-5.68%", "533.71", "+11.70%", "473.20", "-0.96%", "455.50", "-4.66%", "outside"
+   "fit", "short even", "rise", "none", "0.264", "0.889", "148.94", "147.67", "-0.85%", "145.23", "-2.49%", "151.04", "+1.41%", "148.90", "-0.03%", "149.10", "+0.11%", "inside"
+   "fit", "short even", "fall", "none", "0.514", "0.800", "169.01", "168.12", "-0.53%", "165.66", "-1.99%", "171.02", "+1.19%", "169.70", "+0.41%", "170.10", "+0.64%", "inside"
+   "fit", "met3 even", "rise", "none", "0.117", "0.948", "227.78", "226.73", "-0.46%", "223.98", "-1.67%", "230.45", "+1.17%", "227.60", "-0.08%", "227.70", "-0.04%", "inside"
+   "fit", "met3 even", "fall", "none", "0.247", "0.886", "207.30", "206.72", "-0.28%", "204.07", "-1.56%", "210.17", "+1.38%", "207.80", "+0.24%", "208.00", "+0.34%", "inside"
+   "fit", "ring stage", "rise", "none", "0.017", "0.987", "117.28", "117.16", "-0.10%", "116.80", "-0.41%", "118.15", "+0.74%", "118.00", "+0.61%", "118.00", "+0.61%", "inside"
+   "fit", "ring stage", "fall", "none", "0.017", "0.987", "109.83", "109.75", "-0.08%", "109.45", "-0.35%", "114.00", "+3.80%", "114.00", "+3.80%", "114.00", "+3.80%", "inside"
+   "fit", "mid no lump", "rise", "none", "0.662", "0.740", "189.07", "187.55", "-0.80%", "177.40", "-6.17%", "196.47", "+3.92%", "186.00", "-1.62%", "188.50", "-0.30%", "inside"
+   "fit", "mid no lump", "fall", "none", "1.364", "0.548", "196.40", "195.17", "-0.63%", "187.14", "-4.71%", "203.72", "+3.73%", "195.80", "-0.31%", "197.70", "+0.66%", "outside"
+   "unseen", "statement example", "rise", "none", "0.332", "0.788", "190.49", "189.06", "-0.75%", "180.58", "-5.21%", "199.06", "+4.50%", "189.20", "-0.68%", "190.30", "-0.10%", "inside"
+   "unseen", "statement example", "fall", "none", "0.704", "0.589", "192.93", "191.52", "-0.73%", "183.90", "-4.68%", "201.76", "+4.58%", "192.30", "-0.33%", "193.60", "+0.35%", "outside"
+   "unseen", "wire dominated lump", "rise", "none", "1.477", "0.242", "698.46", "696.55", "-0.27%", "562.36", "-19.49%", "819.53", "+17.33%", "674.70", "-3.40%", "593.40", "-15.04%", "outside"
+   "unseen", "wire dominated lump", "fall", "none", "3.372", "0.156", "592.16", "591.75", "-0.07%", "550.39", "-7.05%", "678.37", "+14.56%", "601.70", "+1.61%", "554.00", "-6.44%", "outside"
+   "unseen", "wire dominated no lump", "rise", "none", "2.684", "0.286", "719.61", "716.49", "-0.43%", "610.97", "-15.10%", "804.88", "+11.85%", "686.00", "-4.67%", "629.70", "-12.49%", "outside"
+   "unseen", "wire dominated no lump", "fall", "none", "6.112", "0.210", "633.23", "632.47", "-0.12%", "602.20", "-4.90%", "694.54", "+9.68%", "623.00", "-1.62%", "606.30", "-4.25%", "outside"
+   "unseen", "mixed met3 met2", "rise", "none", "0.453", "0.902", "325.56", "324.10", "-0.45%", "314.97", "-3.25%", "333.27", "+2.37%", "324.60", "-0.29%", "325.40", "-0.05%", "inside"
+   "unseen", "mixed met3 met2", "fall", "none", "1.025", "0.767", "258.55", "257.23", "-0.51%", "248.34", "-3.95%", "267.64", "+3.52%", "256.50", "-0.79%", "258.80", "+0.10%", "inside"
+   "unseen", "mixed met2 met3", "rise", "none", "0.376", "0.755", "286.98", "285.61", "-0.48%", "266.91", "-6.99%", "307.38", "+7.11%", "281.70", "-1.84%", "284.90", "-0.72%", "inside"
+   "unseen", "mixed met2 met3", "fall", "none", "0.825", "0.474", "243.16", "241.40", "-0.72%", "224.91", "-7.51%", "265.37", "+9.13%", "241.30", "-0.76%", "241.50", "-0.68%", "outside"
+   "unseen", "no lump", "rise", "none", "1.063", "0.589", "262.31", "260.63", "-0.64%", "234.68", "-10.54%", "281.28", "+7.23%", "253.20", "-3.47%", "256.40", "-2.25%", "outside"
+   "unseen", "no lump", "fall", "none", "2.252", "0.369", "246.98", "245.89", "-0.44%", "231.40", "-6.31%", "266.44", "+7.88%", "246.40", "-0.23%", "241.70", "-2.14%", "outside"
+   "unseen", "zero tx", "rise", "none", "0.399", "0.975", "226.78", "225.69", "-0.48%", "222.00", "-2.11%", "225.25", "-0.68%", "226.30", "-0.21%", "226.40", "-0.17%", "inside"
+   "unseen", "zero tx", "fall", "none", "0.845", "0.946", "210.45", "210.08", "-0.17%", "206.59", "-1.83%", "209.37", "-0.51%", "210.90", "+0.21%", "211.30", "+0.40%", "inside"
+   "unseen", "zero rx", "rise", "none", "0.082", "0.951", "193.31", "192.23", "-0.56%", "190.21", "-1.60%", "195.00", "+0.88%", "193.10", "-0.11%", "193.20", "-0.06%", "inside"
+   "unseen", "zero rx", "fall", "none", "0.173", "0.896", "190.60", "189.84", "-0.40%", "188.15", "-1.28%", "192.24", "+0.86%", "191.20", "+0.31%", "191.30", "+0.37%", "inside"
+   "unseen", "clkinv ring stage", "rise", "none", "0.018", "0.987", "112.66", "112.51", "-0.13%", "112.14", "-0.46%", "113.61", "+0.84%", "113.40", "+0.66%", "113.40", "+0.66%", "inside"
+   "unseen", "clkinv ring stage", "fall", "none", "0.017", "0.987", "106.11", "106.03", "-0.08%", "105.71", "-0.38%", "110.47", "+4.10%", "110.30", "+3.95%", "110.30", "+3.95%", "inside"
+   "unseen", "clkinv long", "rise", "none", "0.754", "0.676", "265.37", "264.98", "-0.14%", "237.73", "-10.41%", "287.82", "+8.46%", "257.00", "-3.15%", "261.60", "-1.42%", "outside"
+   "unseen", "clkinv long", "fall", "none", "0.720", "0.666", "258.73", "258.45", "-0.11%", "233.51", "-9.75%", "288.91", "+11.66%", "254.70", "-1.56%", "257.60", "-0.44%", "outside"
+   "unseen", "nand3 driver", "rise", "B&C", "0.101", "0.953", "331.48", "330.39", "-0.33%", "324.84", "-2.00%", "334.66", "+0.96%", "330.10", "-0.42%", "330.20", "-0.39%", "inside"
+   "unseen", "nand3 driver", "fall", "B&C", "0.098", "0.954", "310.08", "309.56", "-0.17%", "305.38", "-1.52%", "328.29", "+5.87%", "322.90", "+4.13%", "323.00", "+4.17%", "inside"
+   "unseen", "mux2 driver", "rise", "!A1&!S", "0.070", "0.965", "472.44", "471.98", "-0.10%", "467.50", "-1.04%", "476.74", "+0.91%", "473.00", "+0.12%", "473.10", "+0.14%", "inside"
+   "unseen", "mux2 driver", "fall", "A1&!S", "0.148", "0.934", "495.93", "493.36", "-0.52%", "489.68", "-1.26%", "490.94", "-1.01%", "495.70", "-0.05%", "495.90", "-0.01%", "inside"
+   "unseen", "slow input", "rise", "none", "0.598", "0.713", "256.49", "253.18", "-1.29%", "239.69", "-6.55%", "266.74", "+4.00%", "251.00", "-2.14%", "253.90", "-1.01%", "inside"
+   "unseen", "slow input", "fall", "none", "1.251", "0.498", "297.85", "293.05", "-1.61%", "283.67", "-4.76%", "307.20", "+3.14%", "294.60", "-1.09%", "296.40", "-0.49%", "outside"
+   "unseen", "a22oi short to clkinv", "rise", "A1&!A2&B2", "0.005", "0.997", "443.44", "441.09", "-0.53%", "440.09", "-0.75%", "434.64", "-1.98%", "434.50", "-2.02%", "434.50", "-2.02%", "inside"
+   "unseen", "a22oi short to clkinv", "fall", "A1&!A2&B2", "0.014", "0.992", "154.60", "154.32", "-0.18%", "153.97", "-0.40%", "171.52", "+10.94%", "171.20", "+10.74%", "171.20", "+10.74%", "inside"
+   "unseen", "nand3 b to buf", "rise", "A&C", "0.004", "0.998", "171.32", "170.97", "-0.20%", "170.94", "-0.22%", "173.86", "+1.48%", "174.00", "+1.56%", "174.00", "+1.56%", "inside"
+   "unseen", "nand3 b to buf", "fall", "A&C", "0.004", "0.997", "154.57", "154.38", "-0.12%", "154.37", "-0.13%", "160.68", "+3.95%", "160.80", "+4.03%", "160.80", "+4.03%", "inside"
+   "unseen", "nand3 c to clkinv", "rise", "A&B", "0.050", "0.974", "258.43", "257.75", "-0.26%", "255.43", "-1.16%", "259.03", "+0.23%", "257.70", "-0.28%", "257.80", "-0.24%", "inside"
+   "unseen", "nand3 c to clkinv", "fall", "A&B", "0.049", "0.973", "225.63", "225.31", "-0.14%", "223.68", "-0.86%", "239.73", "+6.25%", "237.80", "+5.39%", "237.80", "+5.39%", "inside"
+   "unseen", "mux a0 to nand b", "rise", "!A1&!S", "0.162", "0.923", "297.76", "296.66", "-0.37%", "293.15", "-1.55%", "300.24", "+0.83%", "298.90", "+0.38%", "299.10", "+0.45%", "inside"
+   "unseen", "mux a0 to nand b", "fall", "A1&!S", "0.270", "0.893", "401.27", "397.26", "-1.00%", "396.63", "-1.16%", "395.93", "-1.33%", "403.10", "+0.46%", "403.30", "+0.51%", "inside"
+   "unseen", "mux a1 to a22oi a2", "rise", "!A0&S", "0.053", "0.975", "378.89", "378.59", "-0.08%", "375.96", "-0.77%", "380.54", "+0.44%", "378.90", "+0.00%", "378.90", "+0.00%", "inside"
+   "unseen", "mux a1 to a22oi a2", "fall", "A0&S", "0.111", "0.957", "448.93", "447.51", "-0.32%", "442.15", "-1.51%", "444.05", "-1.09%", "445.40", "-0.79%", "445.40", "-0.79%", "inside"
+   "unseen", "mux s to mux s", "rise", "A0&!A1", "0.163", "0.923", "342.29", "341.52", "-0.23%", "338.18", "-1.20%", "344.87", "+0.75%", "344.30", "+0.59%", "344.50", "+0.65%", "inside"
+   "unseen", "mux s to mux s", "fall", "A0&!A1", "0.270", "0.890", "422.39", "417.93", "-1.06%", "415.63", "-1.60%", "416.38", "-1.42%", "423.20", "+0.19%", "423.40", "+0.24%", "inside"
+   "unseen", "mux a0 lumped", "rise", "!A1&!S", "0.000", "1.000", "254.26", "253.81", "-0.18%", "253.46", "-0.31%", "252.41", "-0.73%", "254.30", "+0.02%", "no path", "no path", "inside"
+   "unseen", "mux a0 lumped", "fall", "A1&!S", "0.000", "1.000", "369.45", "367.76", "-0.46%", "367.51", "-0.52%", "362.69", "-1.83%", "369.10", "-0.09%", "no path", "no path", "inside"
+   "unseen", "a22oi a1 to nand c", "rise", "A2&B1&!B2", "0.010", "0.995", "589.56", "590.51", "+0.16%", "589.68", "+0.02%", "592.39", "+0.48%", "591.70", "+0.36%", "591.70", "+0.36%", "inside"
+   "unseen", "a22oi a1 to nand c", "fall", "A2&!B1&!B2", "0.029", "0.987", "231.60", "231.34", "-0.11%", "230.66", "-0.41%", "237.04", "+2.35%", "236.40", "+2.07%", "236.40", "+2.07%", "inside"
+   "unseen", "a22oi b2 to a22oi b1", "rise", "A1&!A2&B1", "0.002", "0.999", "721.95", "721.58", "-0.05%", "721.29", "-0.09%", "722.64", "+0.09%", "722.70", "+0.10%", "722.70", "+0.10%", "inside"
+   "unseen", "a22oi b2 to a22oi b1", "fall", "A1&!A2&B1", "0.006", "0.997", "264.00", "263.93", "-0.03%", "263.67", "-0.12%", "266.91", "+1.10%", "266.80", "+1.06%", "266.80", "+1.06%", "inside"
+   "unseen", "a22oi a2 slow to clkinv", "rise", "A1&B1&!B2", "0.008", "0.995", "737.09", "734.49", "-0.35%", "733.18", "-0.53%", "724.69", "-1.68%", "724.20", "-1.75%", "724.20", "-1.75%", "inside"
+   "unseen", "a22oi a2 slow to clkinv", "fall", "A1&!B1&!B2", "0.023", "0.989", "293.13", "292.66", "-0.16%", "291.38", "-0.60%", "309.18", "+5.47%", "309.30", "+5.52%", "309.30", "+5.52%", "inside"
+   "unseen", "buf to mux a0", "rise", "none", "0.530", "0.765", "186.67", "185.26", "-0.75%", "176.36", "-5.52%", "193.92", "+3.89%", "184.60", "-1.11%", "186.30", "-0.20%", "inside"
+   "unseen", "buf to mux a0", "fall", "none", "1.091", "0.569", "193.36", "192.14", "-0.63%", "184.59", "-4.53%", "200.14", "+3.51%", "192.40", "-0.50%", "194.10", "+0.38%", "outside"
+   "unseen", "clkinv short to mux a1", "rise", "none", "0.021", "0.994", "61.34", "61.07", "-0.45%", "60.75", "-0.96%", "60.90", "-0.72%", "61.40", "+0.10%", "61.40", "+0.10%", "inside"
+   "unseen", "clkinv short to mux a1", "fall", "none", "0.019", "0.994", "52.04", "51.76", "-0.55%", "51.49", "-1.07%", "52.25", "+0.39%", "52.70", "+1.27%", "52.70", "+1.27%", "inside"
+   "unseen", "buf to ebufn a", "rise", "none", "0.117", "0.940", "216.36", "215.37", "-0.46%", "212.25", "-1.90%", "219.15", "+1.29%", "216.10", "-0.12%", "216.20", "-0.07%", "inside"
+   "unseen", "buf to ebufn a", "fall", "none", "0.247", "0.869", "202.44", "201.93", "-0.25%", "198.85", "-1.77%", "205.12", "+1.32%", "202.60", "+0.08%", "202.90", "+0.23%", "inside"
+   "unseen", "clkinv to ebufn te b", "rise", "none", "0.200", "0.898", "125.19", "125.10", "-0.07%", "122.13", "-2.44%", "127.77", "+2.06%", "125.30", "+0.09%", "125.40", "+0.17%", "inside"
+   "unseen", "clkinv to ebufn te b", "fall", "none", "0.189", "0.897", "119.05", "118.97", "-0.07%", "116.31", "-2.30%", "123.71", "+3.92%", "120.80", "+1.47%", "121.00", "+1.64%", "inside"
+   "unseen", "buf short to buf", "rise", "none", "0.094", "0.963", "108.92", "107.80", "-1.03%", "107.23", "-1.56%", "109.00", "+0.07%", "109.00", "+0.07%", "109.00", "+0.07%", "inside"
+   "unseen", "buf short to buf", "fall", "none", "0.144", "0.952", "142.45", "142.53", "+0.05%", "141.40", "-0.74%", "143.20", "+0.53%", "143.30", "+0.60%", "143.30", "+0.60%", "inside"
+   "unseen", "nand3 short to buf", "rise", "B&C", "0.008", "0.996", "151.48", "151.04", "-0.30%", "150.68", "-0.53%", "151.47", "-0.01%", "154.90", "+2.26%", "154.90", "+2.26%", "inside"
+   "unseen", "nand3 short to buf", "fall", "B&C", "0.007", "0.997", "119.54", "119.35", "-0.16%", "118.90", "-0.54%", "123.16", "+3.02%", "127.40", "+6.58%", "127.40", "+6.58%", "inside"
+   "unseen", "a22oi b1 to a22oi b2", "rise", "A1&!A2&B2", "0.007", "0.997", "450.18", "450.45", "+0.06%", "449.83", "-0.08%", "450.90", "+0.16%", "450.90", "+0.16%", "450.90", "+0.16%", "inside"
+   "unseen", "a22oi b1 to a22oi b2", "fall", "A1&!A2&B2", "0.021", "0.990", "174.56", "174.49", "-0.04%", "174.03", "-0.30%", "177.34", "+1.59%", "177.00", "+1.40%", "177.00", "+1.40%", "inside"
+   "unseen2", "buf long to nand b", "rise", "none", "2.010", "0.324", "557.00", "554.56", "-0.44%", "467.64", "-16.04%", "627.51", "+12.66%", "532.20", "-4.45%", "494.20", "-11.27%", "outside"
+   "unseen2", "buf long to nand b", "fall", "none", "4.550", "0.219", "487.19", "486.47", "-0.15%", "459.07", "-5.77%", "541.60", "+11.17%", "484.20", "-0.61%", "463.60", "-4.84%", "outside"
+   "unseen2", "buf long no rx to clkinv", "rise", "none", "0.997", "0.593", "260.26", "258.11", "-0.83%", "232.45", "-10.68%", "280.22", "+7.67%", "250.50", "-3.75%", "253.70", "-2.52%", "outside"
+   "unseen2", "buf long no rx to clkinv", "fall", "none", "2.111", "0.379", "242.57", "241.21", "-0.56%", "227.11", "-6.37%", "266.09", "+9.70%", "244.10", "+0.63%", "239.70", "-1.18%", "outside"
+   "unseen2", "clkinv long ring stage", "rise", "none", "0.906", "0.580", "347.22", "345.83", "-0.40%", "298.84", "-13.93%", "383.18", "+10.36%", "330.60", "-4.79%", "333.50", "-3.95%", "outside"
+   "unseen2", "clkinv long ring stage", "fall", "none", "0.866", "0.573", "332.17", "331.40", "-0.23%", "290.56", "-12.53%", "386.53", "+16.37%", "328.90", "-0.98%", "327.40", "-1.44%", "outside"
+   "unseen2", "clkinv very long no rx", "rise", "none", "1.006", "0.583", "346.01", "344.43", "-0.46%", "298.60", "-13.70%", "382.69", "+10.60%", "329.10", "-4.89%", "332.60", "-3.88%", "outside"
+   "unseen2", "clkinv very long no rx", "fall", "none", "0.960", "0.577", "330.56", "329.65", "-0.27%", "289.98", "-12.27%", "385.85", "+16.73%", "328.00", "-0.77%", "327.80", "-0.83%", "outside"
+   "unseen2", "nand3 long to buf", "rise", "B&C", "0.252", "0.895", "569.54", "568.53", "-0.18%", "544.85", "-4.34%", "591.48", "+3.85%", "568.90", "-0.11%", "570.80", "+0.22%", "inside"
+   "unseen2", "nand3 long to buf", "fall", "B&C", "0.245", "0.894", "556.85", "556.42", "-0.08%", "536.99", "-3.57%", "591.04", "+6.14%", "565.10", "+1.48%", "567.10", "+1.84%", "inside"
+   "unseen2", "mux a1 long to nand a", "rise", "!A0&S", "0.535", "0.733", "547.74", "546.42", "-0.24%", "504.61", "-7.88%", "584.64", "+6.74%", "535.30", "-2.27%", "543.00", "-0.87%", "inside"
+   "unseen2", "mux a1 long to nand a", "fall", "A0&S", "1.121", "0.539", "559.80", "554.77", "-0.90%", "523.89", "-6.42%", "590.37", "+5.46%", "554.90", "-0.88%", "561.50", "+0.30%", "outside"
+   "unseen2", "mux s met3 to a22oi a2", "rise", "A0&!A1", "0.117", "0.949", "610.29", "609.92", "-0.06%", "601.74", "-1.40%", "618.21", "+1.30%", "610.90", "+0.10%", "611.20", "+0.15%", "inside"
+   "unseen2", "mux s met3 to a22oi a2", "fall", "A0&!A1", "0.246", "0.892", "569.85", "565.44", "-0.77%", "559.74", "-1.77%", "566.41", "-0.60%", "569.20", "-0.11%", "569.90", "+0.01%", "inside"
+   "unseen2", "buf met3 very long", "rise", "none", "0.472", "0.769", "573.57", "572.42", "-0.20%", "525.12", "-8.45%", "616.22", "+7.44%", "559.50", "-2.45%", "567.80", "-1.01%", "inside"
+   "unseen2", "buf met3 very long", "fall", "none", "1.079", "0.483", "390.48", "389.08", "-0.36%", "350.02", "-10.36%", "439.45", "+12.54%", "384.90", "-1.43%", "379.80", "-2.74%", "outside"
+   "unseen2", "a22oi long to clkinv", "rise", "A2&B1&!B2", "0.024", "0.988", "1053.58", "1047.84", "-0.54%", "1043.23", "-0.98%", "1036.30", "-1.64%", "1032.10", "-2.04%", "1032.20", "-2.03%", "inside"
+   "unseen2", "a22oi long to clkinv", "fall", "A2&!B1&!B2", "0.069", "0.968", "380.00", "379.54", "-0.12%", "375.48", "-1.19%", "401.36", "+5.62%", "397.10", "+4.50%", "397.20", "+4.53%", "inside"
+   "unseen2", "buf slow long", "rise", "none", "1.201", "0.467", "427.42", "424.36", "-0.72%", "375.02", "-12.26%", "466.86", "+9.23%", "412.10", "-3.58%", "408.90", "-4.33%", "outside"
+   "unseen2", "buf slow long", "fall", "none", "2.557", "0.279", "475.73", "472.13", "-0.76%", "450.91", "-5.22%", "512.51", "+7.73%", "475.70", "-0.01%", "461.40", "-3.01%", "outside"
+   "unseen2", "buf zero wires", "rise", "none", "0.000", "1.000", "142.78", "141.92", "-0.60%", "141.93", "-0.60%", "142.28", "-0.35%", "142.40", "-0.27%", "no path", "no path", "inside"
+   "unseen2", "buf zero wires", "fall", "none", "0.000", "1.000", "163.21", "163.04", "-0.10%", "163.09", "-0.07%", "162.79", "-0.26%", "163.60", "+0.24%", "no path", "no path", "inside"
+   "unseen2", "clkinv zero wires to mux s", "rise", "none", "0.000", "1.000", "82.17", "81.89", "-0.34%", "81.75", "-0.52%", "82.26", "+0.11%", "83.00", "+1.01%", "no path", "no path", "inside"
+   "unseen2", "clkinv zero wires to mux s", "fall", "none", "0.000", "1.000", "75.00", "74.74", "-0.35%", "74.57", "-0.57%", "75.73", "+0.97%", "76.60", "+2.13%", "no path", "no path", "inside"
+   "unseen2", "clkinv zero tx long rx", "rise", "none", "0.402", "0.921", "193.90", "193.65", "-0.13%", "187.09", "-3.51%", "196.87", "+1.54%", "194.10", "+0.10%", "194.70", "+0.41%", "inside"
+   "unseen2", "clkinv zero tx long rx", "fall", "none", "0.383", "0.919", "190.94", "190.68", "-0.14%", "184.48", "-3.38%", "195.89", "+2.60%", "192.10", "+0.61%", "192.80", "+0.97%", "inside"
 
-
-The worst unseen current-source error is -1.61% (slow_input, fall), against +3.84% before the receiver model and the side states. The two classes that missed at review are inside the bound: the multi-input drivers into clkinv_4 (a22oi_short_to_clkinv -0.18%, nand3_c_to_clkinv -0.14%, fall) and the mux2_4 data inputs into NAND inputs (mux_a0_to_nand_b -1.00%, fall). The current-source delay now errs slightly fast on most rows (-0.1% to -1.6%). The largest errors are on the slowest input (0.3 ns); their cause was not isolated.
+The worst current-source error is -1.61% (slow_input, fall), against +3.84% before the receiver model and the side states. The two classes that missed at review of the receiver model are inside the bound: the multi-input drivers into clkinv_4 (a22oi_short_to_clkinv -0.18%, nand3_c_to_clkinv -0.14%, fall) and the mux2_4 data inputs into NAND inputs (mux_a0_to_nand_b -1.00%, fall). The current-source delay errs slightly fast on most rows (-0.1% to -1.6%). The largest errors are on the slowest input (0.3 ns); their cause was not isolated.
 
 Equation (1) playback
 ^^^^^^^^^^^^^^^^^^^^^
@@ -980,4 +306,4 @@ The closed form stays below its own network by 2% to 9%, because its coefficient
 Ordering
 ^^^^^^^^
 
-The first reference document found that moving the lumped load toward the driver shortens the delay. ``tests/test_link_gates.py`` moves a 200 fF lump from the receiver end (met2 1800u then 200u) to the driver end (200u then 1800u) of the same 2000 um wire and checks that the delay falls in the deck, in the current-source delay and in equation (1), rise and fall. Its numbers are not compared with the document's.
+The first reference document found that moving the lumped load toward the driver shortens the delay. ``tests/test_link_gates.py`` moves a 200 fF lump from the receiver end (met2 1800u then 200u) to the driver end (200u then 1800u) of the same 2000 um wire and checks that the delay falls in the deck, in the current-source delay, in equation (1) and in the reduced delay, rise and fall. Its numbers are not compared with the document's.

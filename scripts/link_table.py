@@ -1,17 +1,37 @@
 #!/usr/bin/env python3
-# Link points as a reStructuredText table
+# Link points as a reStructuredText CSV table
 
 import argparse
 import csv
 import sys
 from pathlib import Path
 
+def error(key):
+    """Error of a model's delay against the deck, in percent; an empty delay is OpenSTA's missing path."""
+    def value(row):
+        if not row[key]:
+            return "no path"
+        return f"{100 * (float(row[key]) - float(row['deck_ps'])) / float(row['deck_ps']):+.2f}%"
+    return value
+
+
+def field(key, suffix=""):
+    return lambda row: f"{row[key]}{suffix}"
+
+
 COLUMNS = (
-    ("Set", "set"), ("Point", "name"), ("Edge", "edge"), ("Driver state", "csm_state"),
-    ("R wire / Rdr", "wire_r_over_rdr"), ("ngspice (ps)", "deck_ps"), ("Current source (ps)", "csm_ps"),
-    ("Error", "csm_error_pct"), ("Equation (1) (ps)", "equation_ps"), ("Error", "equation_error_pct"),
-    ("Class", "equation_class"),
+    ("Set", field("set")), ("Point", lambda row: row["name"].replace("_", " ")), ("Edge", field("edge")),
+    ("Driver state", field("csm_state")), ("R wire / Rdr", field("wire_r_over_rdr")),
+    ("Shielding", field("shield")), ("ngspice (ps)", field("deck_ps")),
+    ("Current source (ps)", field("csm_ps")), ("Error", field("csm_error_pct", "%")),
+    ("Reduced (ps)", field("reduced_ps")), ("Error", field("reduced_error_pct", "%")),
+    ("Equation (1) (ps)", field("equation_ps")), ("Error", field("equation_error_pct", "%")),
+    ("OpenSTA default (ps)", field("sta_ps")), ("Error", error("sta_ps")),
+    ("OpenSTA two-pole (ps)", lambda row: row["sta_two_pole_ps"] or "no path"), ("Error", error("sta_two_pole_ps")),
+    ("Class", field("class")),
 )
+KEYS = ("set", "name", "edge", "csm_state", "wire_r_over_rdr", "shield", "deck_ps", "csm_ps", "csm_error_pct",
+        "reduced_ps", "reduced_error_pct", "equation_ps", "equation_error_pct", "sta_ps", "sta_two_pole_ps", "class")
 
 
 def main():
@@ -24,22 +44,15 @@ def main():
         sys.exit(f"link table: {path} does not exist")
     with path.open(newline="") as handle:
         rows = list(csv.DictReader(handle))
-    missing = [key for _, key in COLUMNS if rows and key not in rows[0]]
+    missing = [key for key in KEYS if rows and key not in rows[0]]
     if not rows or missing:
         sys.exit(f"link table: {path} has no rows or lacks {', '.join(missing)}")
 
-    # Print the list-table, one row a point and edge
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for number, (title, _) in enumerate(COLUMNS):
-        lines.append(f"   {'*' if number == 0 else ' '} - {title}")
+    # Print the csv-table, one line a point and edge
+    lines = [".. csv-table::", "   :header: " + ", ".join(f'"{title}"' for title, _ in COLUMNS), ""]
     for row in rows:
-        for number, (_, key) in enumerate(COLUMNS):
-            value = row[key]
-            if key.endswith("_pct"):
-                value = f"{value}%"
-            lines.append(f"   {'*' if number == 0 else ' '} - {value.replace('_', ' ') if key == 'name' else value}")
+        lines.append("   " + ", ".join(f'"{value(row)}"' for _, value in COLUMNS))
     print("\n".join(lines))
-
 
 if __name__ == "__main__":
     main()

@@ -124,21 +124,26 @@ def test_link_spef_that_is_a_folder(folder):
 
 
 def test_link_prints_the_report_before_a_late_error(folder, monkeypatch):
-    print("cli: the solve is replaced by fixed delays and the SPEF write fails as on a full disk")
+    print("cli: the solve and OpenSTA are replaced by fixed delays and the SPEF write fails as on a full disk")
 
     def solved(link, library, cache, edge):
         return LinkDelay(edge, 200e-12, 0.05, "none", 2e-15, 2.5e-15, 1e-15, 1)
+
+    def anchored(link, kit, library_path, folder, netlist_dir):
+        return {"default": {"rise": 201e-12, "fall": 202e-12}, "dmp_ceff_two_pole": None}
 
     def full_disk(link, crx, path, driver_pin):
         raise OSError(errno.ENOSPC, "No space left on device", str(path))
 
     monkeypatch.setattr("eclink.link.report.csm_link", solved)
+    monkeypatch.setattr("eclink.link.report.sta_link_delays", anchored)
     monkeypatch.setattr("eclink.link.spef.write_spef", full_disk)
     result = run(["link", *LINK, "--lib", LIBRARY, "--spef", "x.spef"])
     lines = result.stdout.splitlines()
     assert result.exit_code == 1
     assert lines[0] == f"library: {LIBRARY}"
-    assert lines[-1].startswith("current-source delay fall: 200.00 ps")
+    assert lines[-3].startswith("current-source delay fall: 200.00 ps")
+    assert lines[-1] == "OpenSTA fall: default 202.00 ps, dmp_ceff_two_pole finds no path"
     assert result.stderr.splitlines()[-1] == "eclink: x.spef: No space left on device"
 
 
@@ -312,9 +317,12 @@ def test_link_progress_on_standard_error():
     assert result.exit_code == 0, result.output
     assert report[0] == f"library: {LIBRARY}"
     assert report[1].startswith("link: sky130_fd_sc_hd__buf_8 A:X, tx met2:400u:0.14u, lump 50 fF")
-    assert [line.split(":")[0] for line in report[-2:]] == ["current-source delay rise", "current-source delay fall"]
+    assert [line.split(":")[0] for line in report[-4:]] == [
+        "current-source delay rise", "current-source delay fall", "OpenSTA rise", "OpenSTA fall"]
     assert not any(line in report for line in steps)
+    assert "link: moments, pi model and effective capacitance" in steps
     assert "link: equation (1)" in steps
+    assert "link: OpenSTA on the link SPEF" in steps
     assert "link: held-output run of buf_8 A:X at 0.1 ns" in steps
     assert "link: solving the current-source delay, receiver pin rise" in steps
     assert not any(line.startswith("eclink:") for line in steps)

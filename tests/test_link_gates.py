@@ -14,8 +14,8 @@ from eclink.link.equation import evaluate
 from eclink.link.evaluate import DriverCache, csm_delay, csm_link
 from eclink.link.model import Link, parse_lump, parse_wire
 from eclink.link.reduce import reduced_delay
-from eclink.link.points import (equation_class_misses, evaluate_points, link_gate_misses, read_points, worst,
-                                write_results)
+from eclink.link.points import (CLASS_SET, UNSEEN, equation_class_misses, evaluate_points, link_gate_misses,
+                                read_points, reduced_class_misses, worst, write_results)
 from eclink.pending import read_rows
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,7 +37,7 @@ def setting():
 def results(setting):
     kit, library, corner, cache = setting
     points = read_points(ROOT / "tests" / "cases" / "link_points.csv", kit)
-    print(f"link gates: {len(points)} points, deck, current-source delay and equation (1)")
+    print(f"link gates: {len(points)} points, deck, current-source delay, equation (1), reduced delay and OpenSTA")
     rows = evaluate_points(
         points, str(LIBRARY), kit, cache, OUT / "run", jobs=available_cores(),
         equation=lambda link, path, edge: evaluate(link, library, edge),
@@ -56,7 +56,7 @@ def pending_rows():
 
 
 def test_every_unseen_current_source_delay_within_bound(results):
-    unseen = [row for row in results if row.point.set == "unseen"]
+    unseen = [row for row in results if row.point.set in UNSEEN]
     assert len(unseen) >= 20
     top = worst(unseen, lambda row: row.csm_ratio())
     print(f"link gates: worst unseen {top.point.name} {top.edge} {100 * top.csm_error:+.2f}%")
@@ -64,9 +64,35 @@ def test_every_unseen_current_source_delay_within_bound(results):
     assert not misses, [(row.point.name, row.edge, f"{100 * row.csm_error:+.2f}%") for row in misses]
 
 
+def test_every_row_has_the_reduced_delay_and_openSTA(results):
+    """The four models and OpenSTA on every row; only a link with no wire resistance lacks the two-pole figure."""
+    for row in results:
+        assert row.reduced is not None and row.shield is not None and row.sta is not None, row.point.name
+        if row.sta_two_pole is None:
+            assert row.point.link.wire_resistance == 0, f"{row.point.name}: OpenSTA's two-pole calculator found no path"
+
+
+def test_reduced_class_figure_on_unseen2(results):
+    """The reduced model inside its class, on the rows written after the class was chosen, within 10% or 4 ps."""
+    inside = [row for row in results if row.point.set == CLASS_SET and row.in_class]
+    assert inside, "no unseen2 row lies inside the class"
+    top = worst(inside, lambda row: row.reduced_ratio())
+    print(f"link gates: reduced class figure {100 * top.reduced_error:+.2f}% at {top.point.name} {top.edge}, "
+          f"{len(inside)} of {len([row for row in results if row.point.set == CLASS_SET])} unseen2 rows inside")
+    misses = reduced_class_misses(results)
+    assert not misses, [(row.point.name, row.edge, f"{100 * row.reduced_error:+.2f}%") for row in misses]
+
+
+def test_zero_resistance_rows_are_not_reduced(results):
+    rows = [row for row in results if row.point.set == CLASS_SET and row.point.link.wire_resistance == 0]
+    assert len(rows) >= 4
+    for row in rows:
+        assert row.shield == 1.0, row.point.name
+
+
 def test_equation_class_figure_or_its_listed_miss(results):
-    inside = [row for row in results if row.point.set == "unseen" and row.in_class]
-    assert inside, "no unseen row lies inside the class of equation (1)"
+    inside = [row for row in results if row.point.set == CLASS_SET and row.in_class]
+    assert inside, "no unseen2 row lies inside the class of equation (1)"
     top = worst(inside, lambda row: row.equation_ratio())
     print(f"link gates: equation (1) class figure {100 * top.equation_error:+.2f}% at {top.point.name} {top.edge}")
     rows = pending_rows()
@@ -79,7 +105,7 @@ def test_equation_class_figure_or_its_listed_miss(results):
 
 
 def test_equation_outside_class_is_listed(results):
-    outside = [row for row in results if row.point.set == "unseen" and not row.in_class]
+    outside = [row for row in results if row.point.set == CLASS_SET and not row.in_class]
     top = worst(outside, lambda row: abs(row.equation_error))
     print(f"link gates: equation (1) outside its class, worst {100 * top.equation_error:+.2f}% at {top.point.name}")
     reason = pending_rows().get("brief:model:equation_1_outside", "")
@@ -102,6 +128,7 @@ def test_lump_near_driver_is_faster(setting, tmp_path):
             ("ngspice", lambda place: decks[place][edge]),
             ("current source", lambda place: csm_delay(links[place], library, cache, edge)),
             ("equation (1)", lambda place: evaluate(links[place], library, edge).total),
+            ("reduced", lambda place: reduced_delay(links[place], library, edge).delay),
         ):
             near, far = delay("near_driver"), delay("near_receiver")
             print(f"ordering: {name} {edge}: lump near the driver {near * 1e12:.1f} ps, near the receiver {far * 1e12:.1f} ps")

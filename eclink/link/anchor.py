@@ -58,7 +58,7 @@ def sta_link_delays(link, kit, library_path, folder, netlist_dir="build/extracte
     try:
         cells = path_cells(link, kit, library_path, netlist_dir)
         verilog, spef = write_sta_inputs(link, cells, folder)
-    except PathError as error:
+    except EclinkError as error:
         raise AnchorError(f"OpenSTA link inputs: {error}") from None
     pin = f"{RECEIVER_INSTANCE}/{link.receiver_pin}"
     delays = {}

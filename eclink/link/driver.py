@@ -125,7 +125,11 @@ def find_timing(cell, arc_name):
 def delay_table(library, cell, timing, arc_name, edge):
     if edge not in EDGES:
         raise DriverError(f"edge {edge!r} is neither rise nor fall")
-    kind = f"cell_{edge}"
+    return arc_table(library, cell, timing, arc_name, f"cell_{edge}")
+
+
+def arc_table(library, cell, timing, arc_name, kind):
+    """The two-dimensional table of one kind (cell_rise, fall_transition) of an arc's timing group."""
     group = timing.group(kind)
     if group is None:
         raise DriverError(f"{cell.name} arc {arc_name} has no {kind} table")

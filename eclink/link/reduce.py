@@ -5,7 +5,7 @@ from statistics import NormalDist
 from dataclasses import dataclass
 
 from ..errors import EclinkError
-from .driver import EDGES, delay_table, find_cell, find_timing, library_thresholds, load_library
+from .driver import EDGES, arc_table, delay_table, find_cell, find_timing, library_thresholds, load_library
 from .evaluate import RECEIVER_ITERATIONS, RECEIVER_TOLERANCE, Receiver
 from .model import DRIVER_NODE, link_network
 
@@ -202,19 +202,6 @@ class ReducedDelay:
         return self.ceff_delay / self.moments.y1
 
 
-def transition_table(library, cell, timing, arc_name, edge):
-    kind = f"{edge}_transition"
-    group = timing.group(kind)
-    if group is None:
-        raise ReduceError(f"{cell.name} arc {arc_name} has no {kind} table")
-    from ..liberty import table_from_group
-
-    table = table_from_group(group, library)
-    if table.dimension != 2:
-        raise ReduceError(f"{cell.name} arc {arc_name} {kind} is not a table of slew and load")
-    return table
-
-
 def effective_capacitance(pi, slew_at, thresholds, edge, limit=CEFF_ITERATIONS, tolerance=CEFF_TOLERANCE,
                           name="link"):
     """Effective capacitances of the delay and of the slew, by iteration on the driver's transition table.
@@ -266,7 +253,7 @@ def reduced_delay(link, library, edge, limit=CEFF_ITERATIONS, tolerance=CEFF_TOL
     cell = find_cell(library, link.driver)
     timing = find_timing(cell, link.arc)
     delays = delay_table(library, cell, timing, link.arc, edge)
-    slews = transition_table(library, cell, timing, link.arc, edge)
+    slews = arc_table(library, cell, timing, link.arc, f"{edge}_transition")
     thresholds = library_thresholds(library)
     receiver = Receiver(library, link.receiver, link.receiver_pin)
     name = f"{link.driver} {link.arc} into {link.receiver}:{link.receiver_pin}"

@@ -129,7 +129,7 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
     eclink link --driver buf_8 --tx met2:400u --lump 50f --rx met2:100u --load nand3_2:A
     eclink link --driver clkinv_4 --tx met3:200u --lump 20f --load clkinv_4:A
 
-`driver` fits Rdr and Cdr of delay = a Rdr (Cdr + C) locally to an arc's delay table, or with `--csm` builds the current-source driver from one held-output ngspice run. `link` prints equation (1) of the first reference document term by term and marks whether the link lies in its class, then the current-source delay, which is the judged link delay, at the driver's slowest side state and with the receiver's two-piece capacitance, and with `--spef` and `--deck` writes the SPEF and runs the 20-segment ngspice deck. The driver models guide (`doc/driver.rst`) and the link guide (`doc/link.rst`) give the method, the gates and the measured figures.
+`driver` fits Rdr and Cdr of delay = a Rdr (Cdr + C) locally to an arc's delay table, or with `--csm` builds the current-source driver from one held-output ngspice run. `link` prints the reduced delay (the link's moments, its pi model, the driver's table delay at the effective capacitance and the D2M wire delay) and equation (1) of the first reference document term by term, each marked inside or outside its class, then the current-source delay, which is the judged link delay, at the driver's slowest side state and with the receiver's two-piece capacitance, then OpenSTA's delay of the same link SPEF with its default and its two-pole calculator. With `--spef` and `--deck` it writes the SPEF and runs the 20-segment ngspice deck, and prints every model's error against it. The driver models guide (`doc/driver.rst`) and the link guide (`doc/link.rst`) give the method, the gates and the measured figures.
 
 ## Ring oscillators
 
