@@ -22,7 +22,7 @@ A link is a driver cell, a wire on the driver side, a lumped capacitance, a wire
      - ngspice with the extracted driver and receiver netlists, the same pi segments, the receiver's other inputs tied as for its pin capacitance and the library's input ramp, once for every sensitising state of the driver arc
      - the reference of all of them
    * - OpenSTA
-     - OpenSTA's own delay calculation on the link SPEF with the library, from the driver input to the receiver pin, with its default calculator (``dmp_ceff_elmore`` in OpenSTA 3.1.0) and with ``dmp_ceff_two_pole``
+     - OpenSTA's own delay calculation on the link SPEF with the library, from the driver input to the receiver pin, with its default calculator and with ``dmp_ceff_two_pole``
      - the anchor: what a timing engineer's STA makes of the same link
 
 For example:
@@ -54,7 +54,7 @@ A link with no resistance between driver and receiver (zero-length wires) is not
 OpenSTA anchor
 --------------
 
-``eclink.link.anchor`` writes the timed path's netlist of the driver and the receiver with the link SPEF, and runs ``sta/link.tcl`` once with OpenSTA's default calculator and once with ``set_delay_calculator dmp_ceff_two_pole``. The delay is the arrival at the receiver pin on ``report_checks -rise_through`` and ``-fall_through`` that pin, from the driver input at time zero with the library's input slew. Every report line must parse, and a warning fails. In OpenSTA 3.1.0 the default gives the same figures as ``dmp_ceff_elmore``.
+``eclink.link.anchor`` writes the timed path's netlist of the driver and the receiver with the link SPEF, and runs ``sta/link.tcl`` once with OpenSTA's default calculator and once with ``set_delay_calculator dmp_ceff_two_pole``. The delay is the arrival at the receiver pin on ``report_checks -rise_through`` and ``-fall_through`` that pin, from the driver input at time zero with the library's input slew. Every report line must parse, and a warning fails. In OpenSTA 3.1.0 the default gave the same figures as ``dmp_ceff_elmore`` on the long_even link, the one link where both were run (422.5 ps and 371.1 ps, rise and fall).
 
 OpenSTA's two-pole calculator finds no path through a link with no wire resistance: the SPEF joins the two pins with a zero-ohm resistor (without it OpenSTA leaves the receiver pin out of the load), and that calculator reports ``No paths found.`` The anchor then prints ``finds no path`` for it, the row ``brief:anchor:two_pole_zero_resistance`` of ``signoff/pending`` lists it, and any other missing path fails. ``tests/test_anchor.py`` holds the default calculator on a zero-resistance link within 0.1 ps of the table delay at the lump and the pin capacitance, and fails a garbled, warned or incomplete report.
 
