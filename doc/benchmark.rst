@@ -150,6 +150,110 @@ Run: ``make sample-sg13g2 JOBS=2`` under ``taskset -c 0,1`` on 2026-12-20, alone
 
 The two figures were measured in separate runs, and no whole ``.ci/run`` on two cores was made with both kits. Their sum is over the 60 minutes of CI on two cores before pytest and signoff begin, so that item stands in ``signoff/pending``. By eclink's own point count, sg13g2 costs about twice as much wall time a point as sky130 on two cores (1957 points in 868 s, 0.44 s, against 4518 points in 1017 s, 0.23 s, in the sky130 run of commit 01df13d above), although its models load in about 0.2 s against about 6 s for sky130.
 
+Leakage against the kits
+------------------------
+
+Run: the committed libraries ``lib/ecl_tt.lib`` (``make lib JOBS=4``, 2026-12-20) and ``lib/ecl_sg13g2_typ.lib`` (``eclink char --kit ihp-sg13g2 --corner typ_1p20V_25C`` on the committed grids of the five cells, ``-j 4``, 2026-12-20, then ``eclink merge``), each set against the kit's library of the same corner by ``scripts/leakage_table.py LIBRARY KIT_LIBRARY``, which writes the tables below. A ratio is eclink's state over the kit's same state, matched by its ``when``.
+
+Each state is one DC operating point of the extracted netlist (C only) with the inputs at the rails and the outputs open, and its leakage is the supply current times the supply voltage, at gmin 1e-18 S. The kits' values come from their own characterisation, whose netlists and settings are not known here.
+
+- sky130 (values in nW): 40 states in 6 cells, values in 1nW; median ratio 0.704, worst 0.054 (sky130_fd_sc_hd__a22oi_1 A1&A2&!B1&!B2), 7 within a factor of 1.35
+- sg13g2 (values in pW): 36 states in 5 cells, values in 1pW; median ratio 0.751, worst 0.213 (sg13g2_a22oi_1 A1&A2&B1&B2&!Y), 19 within a factor of 1.35
+
+eclink's states lie below the kit's in 26 of the 40 sky130 states and in all 36 sg13g2 states. The sky130 extremes are two states of a22oi_1: A1&A2&!B1&!B2, 0.00025 nW against the kit's 0.0046 nW (signoff's own run of the same netlist gave 0.2512 pW, as written), and A1&A2&B1&B2, 0.0054 nW against 0.0005 nW. Their cause was not traced.
+
+``signoff run`` compares three leakage states a cell with its own ngspice runs within a factor of 1.35. In a probe run of its arcs check (2026-12-20) on the committed sky130 library with the same groups added by eclink's leakage jobs, every state that it took agreed within 2% at the configured gmin of 1e-18 S (the largest difference: the all-low state of nand3_2, 0.01956 pW against 0.01919 pW written, because signoff counts the current of every source, the inputs too); at 1e-15 S, the gmin that signoff also prints, the all-low state of nand3_2 reads 0.0265 pW against 0.0192 pW written, because the shunts of that gmin carry their own current. ``signoff run signoff/eclink_sg13g2_committed.toml`` passed on the committed sg13g2 library the same day.
+
+``tests/test_leakage_second.py`` compares one state with a second simulation of eclink's own: clkinv_4 with its input low, as written in the fresh library, against a 200 ns transient that holds the input low and takes the mean supply power over its last 50 ns. The bound is 1%; the run of 2026-12-20 gave 0.21856 pW against 0.21796 pW (+0.27%). The other state of the cell, 16.24 pW, is far outside that bound, so a swapped state fails.
+
+sky130, tt_025C_1v80:
+
+.. csv-table::
+   :header: "Cell", "State", "eclink", "Kit", "Ratio"
+
+   "sky130_fd_sc_hd__a22oi_1", "!A1&!A2&!B1&B2", "0.000222472", "0.000304", "0.732"
+   "sky130_fd_sc_hd__a22oi_1", "!A1&!A2&!B1&!B2", "3.50719e-05", "5.88994e-05", "0.595"
+   "sky130_fd_sc_hd__a22oi_1", "!A1&!A2&B1&B2", "0.00541546", "0.0079443", "0.682"
+   "sky130_fd_sc_hd__a22oi_1", "!A1&!A2&B1&!B2", "0.00017456", "0.0002457", "0.710"
+   "sky130_fd_sc_hd__a22oi_1", "!A1&A2&!B1&B2", "0.000409872", "0.0005546", "0.739"
+   "sky130_fd_sc_hd__a22oi_1", "!A1&A2&!B1&!B2", "0.000222522", "0.0003095", "0.719"
+   "sky130_fd_sc_hd__a22oi_1", "!A1&A2&B1&B2", "0.00541551", "0.0079442", "0.682"
+   "sky130_fd_sc_hd__a22oi_1", "!A1&A2&B1&!B2", "0.00036201", "0.0004963", "0.729"
+   "sky130_fd_sc_hd__a22oi_1", "A1&!A2&!B1&B2", "0.00036191", "0.0005183", "0.698"
+   "sky130_fd_sc_hd__a22oi_1", "A1&!A2&!B1&!B2", "0.00017451", "0.0002731", "0.639"
+   "sky130_fd_sc_hd__a22oi_1", "A1&!A2&B1&B2", "0.00541551", "0.0079443", "0.682"
+   "sky130_fd_sc_hd__a22oi_1", "A1&!A2&B1&!B2", "0.000313999", "0.0004599", "0.683"
+   "sky130_fd_sc_hd__a22oi_1", "A1&A2&!B1&B2", "0.00299394", "0.0045073", "0.664"
+   "sky130_fd_sc_hd__a22oi_1", "A1&A2&!B1&!B2", "0.000251112", "0.0046373", "0.054"
+   "sky130_fd_sc_hd__a22oi_1", "A1&A2&B1&B2", "0.00540143", "0.0005067", "10.660"
+   "sky130_fd_sc_hd__a22oi_1", "A1&A2&B1&!B2", "0.00299419", "0.0045073", "0.664"
+   "sky130_fd_sc_hd__buf_8", "A", "0.00975405", "0.0076474", "1.275"
+   "sky130_fd_sc_hd__buf_8", "!A", "0.0222679", "0.007193", "3.096"
+   "sky130_fd_sc_hd__clkinv_4", "A", "0.0162406", "0.0063418", "2.561"
+   "sky130_fd_sc_hd__clkinv_4", "!A", "0.000218558", "0.0018948", "0.115"
+   "sky130_fd_sc_hd__ebufn_2", "!A&TE_B", "0.00272631", "0.0023765", "1.147"
+   "sky130_fd_sc_hd__ebufn_2", "!A&!TE_B", "0.00552434", "0.0040487", "1.364"
+   "sky130_fd_sc_hd__ebufn_2", "A&TE_B", "0.00519158", "0.0039655", "1.309"
+   "sky130_fd_sc_hd__ebufn_2", "A&!TE_B", "0.00304565", "0.0030441", "1.001"
+   "sky130_fd_sc_hd__mux2_4", "!A0&!A1&S", "0.0137571", "0.0094639", "1.454"
+   "sky130_fd_sc_hd__mux2_4", "!A0&!A1&!S", "0.011254", "0.0061145", "1.841"
+   "sky130_fd_sc_hd__mux2_4", "!A0&A1&S", "0.00635664", "0.0103948", "0.612"
+   "sky130_fd_sc_hd__mux2_4", "!A0&A1&!S", "0.0113938", "0.0065188", "1.748"
+   "sky130_fd_sc_hd__mux2_4", "A0&!A1&S", "0.0138969", "0.009817", "1.416"
+   "sky130_fd_sc_hd__mux2_4", "A0&!A1&!S", "0.00385354", "0.0081835", "0.471"
+   "sky130_fd_sc_hd__mux2_4", "A0&A1&S", "0.00893168", "0.0089766", "0.995"
+   "sky130_fd_sc_hd__mux2_4", "A0&A1&!S", "0.00642851", "0.0062184", "1.034"
+   "sky130_fd_sc_hd__nand3_2", "!A&!B&C", "3.45864e-05", "7.37492e-05", "0.469"
+   "sky130_fd_sc_hd__nand3_2", "!A&!B&!C", "1.91909e-05", "4.05892e-05", "0.473"
+   "sky130_fd_sc_hd__nand3_2", "!A&B&C", "0.000408022", "0.0007599", "0.537"
+   "sky130_fd_sc_hd__nand3_2", "!A&B&!C", "3.5659e-05", "6.32654e-05", "0.564"
+   "sky130_fd_sc_hd__nand3_2", "A&!B&C", "0.000313782", "0.0005963", "0.526"
+   "sky130_fd_sc_hd__nand3_2", "A&!B&!C", "3.53701e-05", "7.34656e-05", "0.481"
+   "sky130_fd_sc_hd__nand3_2", "A&B&C", "0.0162406", "0.0143381", "1.133"
+   "sky130_fd_sc_hd__nand3_2", "A&B&!C", "0.000304469", "0.0004622", "0.659"
+
+sg13g2, typ_1p20V_25C:
+
+.. csv-table::
+   :header: "Cell", "State", "eclink", "Kit", "Ratio"
+
+   "sg13g2_a22oi_1", "!A1&!A2&!B1&!B2&Y", "94.3614", "98.1921", "0.961"
+   "sg13g2_a22oi_1", "!A1&!A2&!B1&B2&Y", "85.4891", "92.4795", "0.924"
+   "sg13g2_a22oi_1", "!A1&!A2&B1&!B2&Y", "87.8394", "116.92", "0.751"
+   "sg13g2_a22oi_1", "!A1&!A2&B1&B2&!Y", "150.556", "207.202", "0.727"
+   "sg13g2_a22oi_1", "!A1&A2&!B1&!B2&Y", "87.8394", "116.992", "0.751"
+   "sg13g2_a22oi_1", "!A1&A2&!B1&B2&Y", "78.9673", "111.279", "0.710"
+   "sg13g2_a22oi_1", "!A1&A2&B1&!B2&Y", "81.3174", "135.719", "0.599"
+   "sg13g2_a22oi_1", "!A1&A2&B1&B2&!Y", "129.372", "210.367", "0.615"
+   "sg13g2_a22oi_1", "A1&!A2&!B1&!B2&Y", "85.4893", "92.4612", "0.925"
+   "sg13g2_a22oi_1", "A1&!A2&!B1&B2&Y", "76.6172", "86.7485", "0.883"
+   "sg13g2_a22oi_1", "A1&!A2&B1&!B2&Y", "78.9673", "111.189", "0.710"
+   "sg13g2_a22oi_1", "A1&!A2&B1&B2&!Y", "129.372", "210.277", "0.615"
+   "sg13g2_a22oi_1", "A1&A2&!B1&!B2&!Y", "90.5148", "150.691", "0.601"
+   "sg13g2_a22oi_1", "A1&A2&!B1&B2&!Y", "88.9448", "175.105", "0.508"
+   "sg13g2_a22oi_1", "A1&A2&B1&!B2&!Y", "88.9448", "175.104", "0.508"
+   "sg13g2_a22oi_1", "A1&A2&B1&B2&!Y", "28.0039", "131.43", "0.213"
+   "sg13g2_buf_8", "A&X", "487.554", "595.512", "0.819"
+   "sg13g2_buf_8", "!A&!X", "758.206", "789.869", "0.960"
+   "sg13g2_inv_4", "A&!Y", "216.379", "329.63", "0.656"
+   "sg13g2_inv_4", "!A&Y", "162.635", "174.15", "0.934"
+   "sg13g2_mux2_2", "!A0&!A1&!S", "292.45", "305.868", "0.956"
+   "sg13g2_mux2_2", "A0&!A1&!S", "244.526", "286.286", "0.854"
+   "sg13g2_mux2_2", "!A0&A1&!S", "286.055", "302.631", "0.945"
+   "sg13g2_mux2_2", "A0&A1&!S", "215.304", "279.333", "0.771"
+   "sg13g2_mux2_2", "!A0&!A1&S", "282.479", "337.393", "0.837"
+   "sg13g2_mux2_2", "A0&!A1&S", "276.084", "334.121", "0.826"
+   "sg13g2_mux2_2", "!A0&A1&S", "233.846", "317.846", "0.736"
+   "sg13g2_mux2_2", "A0&A1&S", "205.312", "310.857", "0.660"
+   "sg13g2_nand3_1", "!A&!B&!C", "66.6708", "68.4871", "0.973"
+   "sg13g2_nand3_1", "!A&!B&C", "47.1808", "73.3218", "0.643"
+   "sg13g2_nand3_1", "!A&B&!C", "43.3525", "52.5", "0.826"
+   "sg13g2_nand3_1", "!A&B&C", "40.6587", "92.0235", "0.442"
+   "sg13g2_nand3_1", "A&!B&!C", "46.7452", "51.0803", "0.915"
+   "sg13g2_nand3_1", "A&!B&C", "38.3086", "67.6128", "0.567"
+   "sg13g2_nand3_1", "A&B&!C", "37.9419", "45.2796", "0.838"
+   "sg13g2_nand3_1", "A&B&C", "162.284", "247.173", "0.657"
+
 Liberty reader
 --------------
 

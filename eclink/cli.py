@@ -136,12 +136,13 @@ def subset(library, cells, out_path):
 @click.option("--cap", default=None, help="capacitance factor, a decimal or a ratio such as 1/1.05")
 @click.option("--time", "time_factor", default=None, help="time factor")
 @click.option("--res", default=None, help="resistance factor")
+@click.option("--leakage", default=None, help="leakage power factor (every leakage_power value and cell_leakage_power)")
 @click.option("-o", "--out", "out_path", required=True)
-def scale(library, cap, time_factor, res, out_path):
+def scale(library, cap, time_factor, res, leakage, out_path):
     """Scale every value and index of a unit by an exact factor."""
     from .liberty.scale import scale_file
 
-    click.echo(scale_file(library, out_path, cap=cap, time=time_factor, res=res))
+    click.echo(scale_file(library, out_path, cap=cap, time=time_factor, res=res, leakage=leakage))
 
 
 @main.command()

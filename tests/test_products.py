@@ -219,3 +219,25 @@ def test_opensta_read_of_a_garbled_file_fails():
 
     with pytest.raises(PathError):
         read_with_sta(ROOT / "tests" / "cases" / "header" / "truncated.lib")
+
+
+def check_leakage_groups(cell, group, shipped_cell):
+    """Every input state once, in the kit's order, and cell_leakage_power their mean within its written digits."""
+    from eclink.char.leakage import mean_leakage
+
+    states = group.groups("leakage_power")
+    whens = [state.attr("when") for state in states]
+    kit_whens = [state.attr("when") for state in shipped_cell.groups("leakage_power")]
+    inputs = [pin.name for pin in group.groups("pin") if pin.attr("direction") == "input"]
+    assert len(states) == 2 ** len(inputs), f"{cell}: {len(states)} leakage states"
+    assert whens == kit_whens, f"{cell}: states not in the kit's order"
+    values = [float(state.attr("value")) for state in states]
+    assert float(group.attr("cell_leakage_power")) == pytest.approx(mean_leakage(values), rel=2e-5), cell
+    assert all(state.attr("related_pg_pin") is None for state in states)
+
+
+def test_leakage_groups_in_the_kit_order(libraries):
+    shipped = ShippedLibrary(Kit().liberty(CORNER), signed_cells())
+    for cell, library in libraries.items():
+        print(f"products: {cell} leakage states {len(library.group('cell', cell).groups('leakage_power'))}")
+        check_leakage_groups(cell, library.group("cell", cell), shipped.cell(cell))

@@ -48,7 +48,7 @@ def pin_text(library, pin, name):
 
 
 @pytest.mark.parametrize("order", ["forward", "inverse first"])
-@pytest.mark.parametrize("unit", ["cap", "time"])
+@pytest.mark.parametrize("unit", ["cap", "time", "leakage"])
 @pytest.mark.parametrize("factor", list(INVERSES))
 @pytest.mark.parametrize("name", LIBRARIES)
 def test_round_trip(tmp_path, name, factor, unit, order):

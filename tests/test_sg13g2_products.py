@@ -57,3 +57,19 @@ def test_liberty_parser_and_opensta_read(path):
           f"OpenSTA {verdict.state} with {verdict.warnings} warnings")
     assert counts["tables"] > 0 and differences == [], differences[:5]
     assert verdict.state == "read" and verdict.warnings == 0, verdict.message
+
+
+def test_leakage_groups_in_the_kit_order():
+    from test_products import check_leakage_groups
+
+    kit = Kit("ihp-sg13g2")
+    cells = configured_cells("eclink_sg13g2_committed.toml")
+    shipped = ShippedLibrary(kit.liberty(CORNER), cells)
+    merged = parse_file(MERGED)
+    print("sg13g2: leakage groups of the committed cells and of the fresh sample")
+    for cell in cells:
+        check_leakage_groups(cell, merged.group("cell", cell), shipped.cell(cell))
+    for path in sample_files():
+        library = parse_file(path)
+        cell = library.groups("cell")[0]
+        check_leakage_groups(cell.name, cell, shipped.cell(cell.name))

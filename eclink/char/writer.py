@@ -4,6 +4,7 @@ import copy
 
 from ..liberty import Attribute, Comment, Group, quote, write_file
 from .grids import TABLES
+from .leakage import leakage_number, mean_leakage
 from .receiver import KINDS as RECEIVER_KINDS
 
 # Table values and capacitances are written with this many decimals (ns, pF)
@@ -62,13 +63,27 @@ def receiver_group(index_1, index_2, values):
     return group
 
 
-def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comment=None, receivers=None):
+def leakage_groups(unit, states):
+    """cell_leakage_power, the mean of the states, and one leakage_power group a state, in the library's unit."""
+    values = [(when, watts / unit) for when, watts in states]
+    items = [Attribute.simple("cell_leakage_power", leakage_number(mean_leakage(value for _, value in values)))]
+    for when, value in values:
+        items.append(Group.new("leakage_power", [], [
+            Attribute.simple("value", leakage_number(value)),
+            Attribute.simple("when", quote(when)),
+        ]))
+    return items
+
+
+def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comment=None, receivers=None,
+               leakage=None):
     """Build one cell group.
 
     pins: ordered {name: {"direction": ..., "function": ..., "three_state": ...}}
     arcs: list of Arc; tables: {arc key: (index_1, index_2, {table: {(slew, load): ns}})}
     capacitances: {pin: (rise pF, fall pF)}
     receivers: {pin: (index_1, index_2, {receiver table: {(slew, load): pF}})}
+    leakage: (watts of the library's leakage_power_unit, [(when, watts)] in the kit's order)
     """
     group = Group.new("cell", [cell])
     if comment:
@@ -77,6 +92,9 @@ def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comme
     footprint = shipped_cell.attr("cell_footprint")
     if footprint:
         group.add(Attribute.simple("cell_footprint", quote(footprint)))
+    if leakage:
+        for item in leakage_groups(*leakage):
+            group.add(item)
     for pg_pin in shipped_cell.groups("pg_pin"):
         group.add(Group.new("pg_pin", [pg_pin.name], [
             Attribute.simple(item.name, item.value) for item in pg_pin.attributes() if not item.is_complex

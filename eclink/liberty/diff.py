@@ -189,7 +189,7 @@ def _load(path) -> Group:
 
 def _units(library: Group) -> dict:
     units = {}
-    for name in ("time_unit", "voltage_unit"):
+    for name in ("time_unit", "voltage_unit", "leakage_power_unit"):
         text = library.attr(name)
         if text is not None:
             units[name] = text.strip().lower()
@@ -279,6 +279,39 @@ def _pins(cell: Group) -> dict:
             raise LibertyError(f"cell '{cell.name}': {kind} pins are not "
                                "supported by diff", found.filename, found.line)
     return _by_name(cell.groups("pin"), f"cell '{cell.name}': pin")
+
+
+def _number(group: Group, name: str) -> float | None:
+    text = group.attr(name)
+    if text is None:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        attribute = group.attribute(name)
+        raise LibertyError(f"{name} '{text}' is not a number",
+                           attribute.filename, attribute.line) from None
+
+
+def _leakage(cell: Group) -> dict:
+    """Leakage of each state by its when, the terms in sorted order so that
+    "B&!A" and "!A&B" match, and the cell's mean under its own name."""
+    states = {}
+    for group in cell.groups("leakage_power"):
+        when = (group.attr("when") or "").strip().strip('"')
+        key = "&".join(sorted(term.strip() for term in when.split("&"))) if when else "no when"
+        if key in states:
+            raise LibertyError(f"cell '{cell.name}': leakage state '{when}' "
+                               "appears twice", group.filename, group.line)
+        value = _number(group, "value")
+        if value is None:
+            raise LibertyError(f"cell '{cell.name}': leakage state '{when}' "
+                               "has no value", group.filename, group.line)
+        states[f"leakage_power when {key}"] = value
+    mean = _number(cell, "cell_leakage_power")
+    if mean is not None:
+        states["cell_leakage_power"] = mean
+    return states
 
 
 def _arc_key(group: Group) -> tuple:
@@ -448,6 +481,14 @@ def diff_libraries(first: Group, second: Group) -> Differences:
         result.cells += 1
         cell_place = (cell_name,)
         pins = [_pins(cells[k][cell_name]) for k in range(2)]
+
+        # Leakage of each state, side by side by its when
+        leakages = [_leakage(cells[k][cell_name]) for k in range(2)]
+        for key in _match(result, "tables", cell_place, *leakages):
+            kind = "cell_leakage_power" if key == "cell_leakage_power" else "leakage_power"
+            stats = result.stats_for(kind)
+            stats.tables += 1
+            stats.add(leakages[0][key], leakages[1][key], cell_place + (key,))
 
         for pin_name in _match(result, "pins", cell_place, *pins):
             pin_place = cell_place + (pin_name,)

@@ -31,8 +31,8 @@ __all__ = ["scale_file", "scale_library", "parse_factor", "round_trip_restores"]
 # source again, by value and, when the source writes its numbers without
 # exponents, by text.
 
-UNITS = ("cap", "time", "res")
-UNIT_NAMES = {"cap": "capacitance", "time": "time", "res": "resistance"}
+UNITS = ("cap", "time", "res", "leakage")
+UNIT_NAMES = {"cap": "capacitance", "time": "time", "res": "resistance", "leakage": "leakage power"}
 
 GUARD_DECIMALS = 2
 
@@ -60,7 +60,11 @@ ATTRIBUTE_UNITS = {
     "fall_resistance": "res",
     "pulling_resistance": "res",
     "resistance": "res",
+    "cell_leakage_power": "leakage",
 }
+
+# Attributes of a unit inside a group of one kind only: the value of a leakage_power group
+GROUP_ATTRIBUTE_UNITS = {("leakage_power", "value"): "leakage"}
 
 # Table kind: unit of its values (None for the units not scaled here) and
 # the kind of template that it names.
@@ -110,7 +114,7 @@ VARIABLE_UNITS = {
 
 DECIMAL = r"[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)"
 FACTOR_RE = re.compile(rf"\s*({DECIMAL})\s*(?:/\s*({DECIMAL})\s*)?")
-HISTORY_RE = re.compile(r"eclink scale (cap|time|res) ([0-9]+)/([0-9]+), "
+HISTORY_RE = re.compile(r"eclink scale (cap|time|res|leakage) ([0-9]+)/([0-9]+), "
                         r"([0-9]+) more decimals?")
 INDEX_RE = re.compile(r"index_[0-9]+")
 VARIABLE_RE = re.compile(r"variable_([0-9]+)")
@@ -372,7 +376,7 @@ def collect(library: Group) -> tuple[dict, dict]:
         if type(node) is not Group or node.kind.endswith("_template"):
             continue
         for attr in node.attributes():
-            unit = ATTRIBUTE_UNITS.get(attr.name)
+            unit = GROUP_ATTRIBUTE_UNITS.get((node.kind, attr.name), ATTRIBUTE_UNITS.get(attr.name))
             if unit is not None:
                 places[unit].append(attr)
         if is_table(node):
@@ -428,14 +432,14 @@ def read_library(path) -> Group:
         raise LibertyError(f"cannot read {path}: {error.strerror}") from None
 
 
-def scale_file(path, out_path, cap=None, time=None, res=None) -> str:
+def scale_file(path, out_path, cap=None, time=None, res=None, leakage=None) -> str:
     """Scale the library at ``path`` by the factors given as text and write
     it to ``out_path``; return a one-line summary."""
-    texts = {"cap": cap, "time": time, "res": res}
+    texts = {"cap": cap, "time": time, "res": res, "leakage": leakage}
     factors = {unit: parse_factor(text, unit)
                for unit, text in texts.items() if text is not None}
     if not factors:
-        raise LibertyError("give a factor with --cap, --time or --res")
+        raise LibertyError("give a factor with --cap, --time, --res or --leakage")
 
     library = read_library(path)
     results = scale_library(library, factors)

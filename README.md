@@ -68,6 +68,7 @@ One ngspice process serves one job: a cell, an arc, a side state and a group of 
 | Table value of an arc | the slowest side state at each grid point |
 | three_state_enable | control input threshold to output threshold, the output starting high impedance at the other rail (it floats at the operating point, is pulled there through 5 kohm and is released 0.3 ns before the edge) |
 | three_state_disable | control input threshold to the output moving 10% of the swing away from its driven level, with 10 kohm from the output to the other rail beside the load |
+| Leakage | `leakage_power` a state of the inputs, with its `when`: the current that the supply delivers times the supply voltage, at one DC operating point with the inputs at the rails and the outputs open, gmin 1e-18 S; one ngspice process a cell, `alter` between states; the states in the order of the kit's own library (sg13g2's `when` strings name the output level too, which must be what the function gives); `cell_leakage_power` is the mean of the states. A three-state output is taken in every state of its inputs, so driven and high impedance. No `related_pg_pin`, because neither kit's library has one there |
 | three_state_disable transition | the output between the slew thresholds of its way from the driven level to the other rail, under the same pull |
 | Three-state output capacitance | charge over swing at the output with the driver off |
 | Pin limits | an input's `max_transition` is the largest slew index of its arcs, an output's `max_transition` the largest value of its transition tables and its `max_capacitance` the largest load index, as the kit's library writes them |
@@ -118,7 +119,7 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
 | `merge` | Checks the shape of every table (rows against index_1, values against index_2), as `subset`, `scale` and `diff` do, and joins libraries whose timing header is equal (units, thresholds, slew derate, nominal conditions, operating conditions, voltage maps). Templates are compared by name, variables and size. A header attribute that differs, a template of the same name and another shape, or a cell that appears twice ends the command with an error that names it. |
 | `subset` | Keeps the header and the named cells. Short names take the library prefix. |
 | `scale` | Multiplies every value and index of a unit by an exact factor (see Scaling). A unit with no values adds no history, and a scale that changes nothing is refused. |
-| `diff` | Matches cells, pins, arcs and tables by name, interpolates where the grids differ, and prints for each table type the median, mean and worst relative error, (first - second) / |second|, with a text histogram. A value below 2 ps (times) or 0.1 fF (capacitances) in magnitude is compared by its absolute difference. `--hist` also writes the histograms as a PNG under `build/diff/`. A cell, pin, arc or table in one file only is listed. |
+| `diff` | Matches cells, pins, arcs and tables by name, interpolates where the grids differ, and prints for each table type the median, mean and worst relative error, (first - second) / |second|, with a text histogram. A value below 2 ps (times) or 0.1 fF (capacitances) in magnitude is compared by its absolute difference. `--hist` also writes the histograms as a PNG under `build/diff/`. Leakage states are set side by side by their `when`, whatever the order of its terms, as `leakage_power` and `cell_leakage_power`; the two files must have the same `leakage_power_unit`. A cell, pin, arc, table or leakage state in one file only is listed. |
 
 `make lib` merges the characterised cells into `build/lib/ecl_tt.lib`, which signoff judges, and writes a subset and a scaled copy beside it. The tests read every one of these files and the per-cell files a second time with liberty-parser from PyPI and compare cells, pins, arcs, capacitances and every table number with eclink's own reading. `lib/ecl_tt.lib` is committed as the sample of the merged library.
 
@@ -143,7 +144,7 @@ OpenSTA times a path from an input port through the link's driver, the link SPEF
 
 ## Sign-off and open items
 
-`signoff/eclink.toml` includes the locked `signoff/eclink.limits.toml` and adds the fresh merged library `build/lib/ecl_tt.lib`, the cells, the extracted netlists, `[[rebuilt]]` entries that hold the committed `lib/cells/*.lib` and `lib/ecl_tt.lib` to the fresh build, and a `[[fault]]` for each planted bug of the statement of work: `tests/faults/halve_scale_factor.patch` must make `make scale-test` fail and `tests/faults/swap_link_wires.patch` must make `make equation-test` fail. `signoff/pending` lists every part of the statement of work that is not built yet, one row each with its reason. A test fails when a row names an accuracy check, because an accuracy miss must fail CI instead.
+`signoff/eclink.toml` includes the locked `signoff/eclink.limits.toml` and adds the fresh merged library `build/lib/ecl_tt.lib`, the cells, the extracted netlists, `[[rebuilt]]` entries that hold the committed `lib/cells/*.lib` and `lib/ecl_tt.lib` to the fresh build, and a `[[fault]]` for each planted bug of the statement of work: `tests/faults/halve_scale_factor.patch` must make `make scale-test` fail and `tests/faults/swap_link_wires.patch` must make `make equation-test` fail. Each configuration sets signoff's ngspice gmin to 1e-18 S (`[spice] options`), the gmin of eclink's leakage decks: signoff prints each leakage state at that gmin and at 1e-15 S, where the shunts add their own current (the all-low state of nand3_2 reads 0.0196 pW at 1e-18 and 0.0265 pW at 1e-15 in signoff's run of 2026-12-20). `signoff/pending` lists every part of the statement of work that is not built yet, one row each with its reason. A test fails when a row names an accuracy check, because an accuracy miss must fail CI instead.
 
 ## CharLib peer
 
@@ -187,6 +188,7 @@ A factor is a decimal (`1.05`) or a ratio of decimals (`1/1.05`), and it must be
 | `--cap` | pin `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_capacitance`, `min_capacitance`, and each table index whose template variable is a capacitance (`total_output_net_capacitance`) |
 | `--time` | delay, transition and constraint table values, `max_transition`, `default_max_transition`, and each table index whose template variable is a time (`input_net_transition`, `related_pin_transition`, `constrained_pin_transition`) |
 | `--res` | resistance attributes such as `pulling_resistance` |
+| `--leakage` | the `value` of every `leakage_power` group and `cell_leakage_power`, in the library's `leakage_power_unit` |
 
 The unit of a table index is taken from the `variable_N` of the table's template. A variable, a table kind or a template that eclink does not know ends the command with an error that names it. The placeholder indices of the templates (1, 2, 3) are left as they are.
 
