@@ -170,3 +170,39 @@ def test_diff_sets_the_states_side_by_side(tmp_path):
     assert "leakage_power\n  4 points in 4 tables" in report
     assert "worst +10.000% at leak_nand / leakage_power when A&B" in report
     assert "0 only in one file" in report
+
+
+# Operating points that are not settled states
+
+def one_input_job(netlist, run_dir):
+    states = leakage_states(["A"], Path(netlist).stem, kit_cell([]))
+    return job(netlist, states, run_dir, inputs=("A",))
+
+
+def test_node_just_inside_the_rail_margin(corner, tmp_path):
+    results = run_leakage_job(one_input_job("lifted_inside.spice", tmp_path), corner, CASES / "models.lib", 1.8)
+    print(f"leakage: a node at 1.049 vdd passes, {results}")
+    assert len(results) == 2
+
+
+def test_node_just_past_the_rail_margin_fails(corner, tmp_path):
+    with pytest.raises(LeakageError, match=r"holds node xcell.x at 1.8918 V, outside the rails .* run "):
+        run_leakage_job(one_input_job("lifted_outside.spice", tmp_path), corner, CASES / "models.lib", 1.8)
+
+
+def test_gmin_carried_node_fails(corner, tmp_path):
+    """1 A into a reverse-biased diode: ngspice returns 1e18 V on that node and a plausible supply current."""
+    with pytest.raises(LeakageError, match=f"holds node xcell.n1 at 1e\\+18 V.*run {tmp_path}"):
+        run_leakage_job(one_input_job("stiff.spice", tmp_path), corner, CASES / "models.lib", 1.8)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("eclink state 0\nx = 1.0\n", "of 2 states are not all in the log"),
+    ("eclink state 1\nx = 1.0\neclink state 0\nx = 1.0\n", "out of order"),
+    ("eclink state 0\neclink state 1\nx = 1.0\n", "not all in the log"),
+])
+def test_garbled_node_log_fails(text, message):
+    from eclink.char.leakage import node_levels
+
+    with pytest.raises(LeakageError, match=message):
+        node_levels(text, 2)

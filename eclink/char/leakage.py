@@ -23,6 +23,13 @@ PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # Significant digits of a written leakage value, in the library's unit
 DIGITS = 6
 
+# A settled CMOS cell holds every node between its rails; an operating point with a node further
+# out than this share of the supply is not a settled state (gmin alone can carry a node to 1e18 V)
+RAIL_MARGIN = 0.05
+
+STATE_MARK = re.compile(r"^eclink state (\d+)$")
+NODE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
 
 class LeakageError(EclinkError):
     pass
@@ -141,7 +148,8 @@ def leakage_deck(job, corner, models, vdd):
     for index, (when, levels) in enumerate(job.states):
         lines.append(f"* state {index}: {when}")
         lines += [f"alter v_{pin} dc={level(levels[pin])}" for pin in job.inputs if levels[pin] != previous[pin]]
-        lines += ["op", f"let leak_{index} = -i(vsupply) * {format_number(vdd)}", f"print leak_{index}"]
+        lines += ["op", f"echo eclink state {index}", "print all",
+                  f"let leak_{index} = -i(vsupply) * {format_number(vdd)}", f"print leak_{index}"]
         expected.append(f"leak_{index}")
         previous = levels
     deck = fill_template(DECK_DIR / "leakage.sp", {
@@ -156,6 +164,35 @@ def leakage_deck(job, corner, models, vdd):
     return deck, expected
 
 
+def node_levels(text, count):
+    """Node voltages of each state's operating point, from the lines that follow its mark in the log."""
+    levels, current = [], None
+    for line in text.splitlines():
+        mark = STATE_MARK.match(line.strip())
+        if mark:
+            if int(mark.group(1)) != len(levels):
+                raise LeakageError(f"state mark {mark.group(1)} out of order")
+            current = {}
+            levels.append(current)
+            continue
+        match = NODE_LINE.match(line)
+        if current is not None and match and not match.group(1).startswith("leak_"):
+            current[match.group(1)] = float(match.group(2))
+    if len(levels) != count or not all(levels):
+        raise LeakageError(f"the node voltages of {count} states are not all in the log")
+    return levels
+
+
+def check_rails(job, levels, vdd):
+    """Every node of every state between the rails, within RAIL_MARGIN of the supply."""
+    low, high = -RAIL_MARGIN * vdd, (1.0 + RAIL_MARGIN) * vdd
+    for (when, _), nodes in zip(job.states, levels):
+        for name, volts in nodes.items():
+            if not (math.isfinite(volts) and low <= volts <= high):
+                raise LeakageError(f"{job.cell}: state {when} holds node {name} at {volts:g} V, outside the rails "
+                                   f"({low:g} V to {high:g} V), so its operating point is not settled; run {job.run_dir}")
+
+
 def run_leakage_job(job, corner, models, vdd):
     """[(when, watts)] of every state; a failed or non-converging operating point names the run folder."""
     deck, expected = leakage_deck(job, corner, models, vdd)
@@ -163,6 +200,11 @@ def run_leakage_job(job, corner, models, vdd):
         measures = run_deck(deck, job.run_dir, expected=expected, name="leakage")
     except SpiceError as error:
         raise LeakageError(f"{job.cell}: leakage operating points failed in {job.run_dir}: {error}") from None
+    try:
+        levels = node_levels((Path(job.run_dir) / "leakage.log").read_text(), len(job.states))
+    except (LeakageError, OSError) as error:
+        raise LeakageError(f"{job.cell}: {error}, run {job.run_dir}") from None
+    check_rails(job, levels, vdd)
     results = []
     for index, (when, _) in enumerate(job.states):
         watts = measures[f"leak_{index}"]

@@ -68,7 +68,7 @@ One ngspice process serves one job: a cell, an arc, a side state and a group of 
 | Table value of an arc | the slowest side state at each grid point |
 | three_state_enable | control input threshold to output threshold, the output starting high impedance at the other rail (it floats at the operating point, is pulled there through 5 kohm and is released 0.3 ns before the edge) |
 | three_state_disable | control input threshold to the output moving 10% of the swing away from its driven level, with 10 kohm from the output to the other rail beside the load |
-| Leakage | `leakage_power` a state of the inputs, with its `when`: the current that the supply delivers times the supply voltage, at one DC operating point with the inputs at the rails and the outputs open, gmin 1e-18 S; one ngspice process a cell, `alter` between states; the states in the order of the kit's own library (sg13g2's `when` strings name the output level too, which must be what the function gives); `cell_leakage_power` is the mean of the states. A three-state output is taken in every state of its inputs, so driven and high impedance. No `related_pg_pin`, because neither kit's library has one there |
+| Leakage | `leakage_power` a state of the inputs, with its `when`: the current that the supply delivers times the supply voltage, at one DC operating point with the inputs at the rails and the outputs open, gmin 1e-18 S; one ngspice process a cell, `alter` between states; the states in the order of the kit's own library (sg13g2's `when` strings name the output level too, which must be what the function gives); `cell_leakage_power` is the mean of the states. A state with a node more than 5% of the supply beyond a rail is not a settled operating point and fails its cell (gmin alone can hold an isolated node at 1e18 V while the supply current looks plausible). A three-state output is taken in every state of its inputs, so driven and high impedance. No `related_pg_pin`, because neither kit's library has one there |
 | three_state_disable transition | the output between the slew thresholds of its way from the driven level to the other rail, under the same pull |
 | Three-state output capacitance | charge over swing at the output with the driver off |
 | Pin limits | an input's `max_transition` is the largest slew index of its arcs, an output's `max_transition` the largest value of its transition tables and its `max_capacitance` the largest load index, as the kit's library writes them |
