@@ -1,8 +1,8 @@
 # Reduced link: moments, pi model, effective capacitance and D2M
 
 import math
-from statistics import NormalDist
 from dataclasses import dataclass
+from statistics import NormalDist
 
 from ..errors import EclinkError
 from .driver import EDGES, arc_table, delay_table, find_cell, find_timing, library_thresholds, load_library
@@ -12,7 +12,6 @@ from .model import DRIVER_NODE, link_network
 # Effective capacitance iteration: count limit and the relative change that ends it
 CEFF_ITERATIONS = 30
 CEFF_TOLERANCE = 1e-4
-
 
 
 class ReduceError(EclinkError):
@@ -193,10 +192,6 @@ class ReducedDelay:
         return self.driver_delay + self.wire_delay
 
     @property
-    def total(self):
-        return self.moments.y1
-
-    @property
     def shielding(self):
         """Effective capacitance of the delay over the total, 1 for an unshielded load."""
         return self.ceff_delay / self.moments.y1
@@ -296,6 +291,7 @@ def reduced_delay(link, library, edge, limit=CEFF_ITERATIONS, tolerance=CEFF_TOL
 def format_reduced(result):
     moments, pi = result.moments, result.pi
     lines = [
+        f"receiver: first part {result.crx_pf * 1e3:.3f} fF at the receiver slew",
         f"moments: y1 {moments.y1 * 1e15:.4f} fF, y2 {moments.y2 * 1e27:.5g} fF ps, y3 {moments.y3 * 1e39:.5g} fF ps^2, "
         f"m1 {moments.m1 * 1e12:.5g} ps, m2 {moments.m2 * 1e24:.5g} ps^2",
     ]
@@ -303,7 +299,7 @@ def format_reduced(result):
         lines.append(
             f"pi model: C1 {pi.c1 * 1e15:.3f} fF, R {pi.r:.2f} ohm, C2 {pi.c2 * 1e15:.3f} fF; effective capacitance "
             f"{result.ceff_delay * 1e15:.3f} fF for the delay and {result.ceff_slew * 1e15:.3f} fF for the slew "
-            f"({result.shielding:.3f} of the total) after {result.iterations} passes"
+            f"(the delay's is {result.shielding:.3f} of the total) after {result.iterations} passes"
         )
     else:
         lines.append(f"no resistance between driver and receiver: not reduced, effective capacitance "
