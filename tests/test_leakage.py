@@ -106,6 +106,7 @@ def test_operating_points_by_hand(corner, tmp_path):
 
 
 def test_operating_point_that_fails_names_its_run_folder(corner, tmp_path):
+    """Two sources in parallel: gmin stepping, source stepping and the transient operating point all fail."""
     states = leakage_states(["A"], "shorted", kit_cell([]))
     with pytest.raises(LeakageError, match=f"failed in {tmp_path}"):
         run_leakage_job(job("shorted.spice", states, tmp_path, inputs=("A",)), corner, CASES / "models.lib", 1.8)
