@@ -34,6 +34,12 @@ LINK = Bound(percent=5.0, picoseconds=2.0)
 # So the boundary lies between 0.676 and 0.713. The reduced model misses 5% on the seen rows
 # (-19.49%, wire_dominated_lump rise), so it has a class, not a point gate.
 SHIELD_CLASS = 0.70
+
+
+def inside_shield_class(shield):
+    """Whether a link of this shielding ratio lies in the class of the reduced model and of equation (1)."""
+    return shield >= SHIELD_CLASS
+
 EQUATION_CLASS = Bound(percent=10.0, picoseconds=4.0)
 REDUCED_CLASS = Bound(percent=10.0, picoseconds=4.0)
 

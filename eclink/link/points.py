@@ -100,7 +100,7 @@ class Result:
         """Whether the link lies in the class of the reduced model and of equation (1), by its shielding ratio."""
         if self.shield is None:
             raise PointsError(f"{self.point.name} {self.edge}: no shielding ratio, so no class")
-        return self.shield >= bounds.SHIELD_CLASS
+        return bounds.inside_shield_class(self.shield)
 
     def csm_ratio(self, bound=bounds.LINK):
         """Error over its allowed error; above 1 misses the bound."""

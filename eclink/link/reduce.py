@@ -197,6 +197,15 @@ class ReducedDelay:
         return self.ceff_delay / self.moments.y1
 
 
+def swing_shares(thresholds, edge):
+    """Lower slew, upper slew and delay thresholds as shares of the swing that the edge has travelled."""
+    lower, upper = (getattr(thresholds, f"slew_{side}_threshold_pct_{edge}") / 100.0 for side in ("lower", "upper"))
+    middle = getattr(thresholds, f"output_threshold_pct_{edge}") / 100.0
+    if edge == "fall":
+        return 1.0 - upper, 1.0 - lower, 1.0 - middle
+    return lower, upper, middle
+
+
 def effective_capacitance(pi, slew_at, thresholds, edge, limit=CEFF_ITERATIONS, tolerance=CEFF_TOLERANCE,
                           name="link"):
     """Effective capacitances of the delay and of the slew, by iteration on the driver's transition table.
@@ -210,10 +219,7 @@ def effective_capacitance(pi, slew_at, thresholds, edge, limit=CEFF_ITERATIONS, 
     """
     if pi.r == 0.0 or pi.c2 == 0.0:
         return pi.total, pi.total, 0
-    lower, upper = (getattr(thresholds, f"slew_{side}_threshold_pct_{edge}") / 100.0 for side in ("lower", "upper"))
-    middle = getattr(thresholds, f"output_threshold_pct_{edge}") / 100.0
-    if edge == "fall":
-        lower, upper, middle = 1.0 - upper, 1.0 - lower, 1.0 - middle
+    lower, upper, middle = swing_shares(thresholds, edge)
     derate = thresholds.slew_derate_from_library
 
     ceff_delay = ceff_slew = pi.total
@@ -259,9 +265,7 @@ def reduced_delay(link, library, edge, limit=CEFF_ITERATIONS, tolerance=CEFF_TOL
         except EclinkError as error:
             raise ReduceError(f"{name} {edge}: {error}") from None
 
-    lower, upper = (getattr(thresholds, f"slew_{side}_threshold_pct_{edge}") / 100.0 for side in ("lower", "upper"))
-    if edge == "fall":
-        lower, upper = 1.0 - upper, 1.0 - lower
+    lower, upper, _ = swing_shares(thresholds, edge)
     slew = link.slew_ns
     for count in range(1, receiver_limit + 1):
         # Reduce the link with the receiver's first part on its node

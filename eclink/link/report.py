@@ -8,9 +8,9 @@ from ..kit import Corner
 from ..liberty import parse_file
 from ..outputs import check_file, check_folder, quiet
 from ..units import library_value
+from .anchor import sta_link_delays
 from .equation import evaluate, format_terms, wire_resistance_ratio
 from .evaluate import EDGES, DriverCache, csm_link, receiver_capacitance
-from .anchor import sta_link_delays
 from .model import Link, no_wire, parse_lump, parse_wire
 from .reduce import format_reduced, reduced_delay
 
@@ -81,7 +81,7 @@ def report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlis
 
     def class_text(edge):
         shield = reduced[edge].shielding
-        if shield >= bounds.SHIELD_CLASS:
+        if bounds.inside_shield_class(shield):
             return f"shielding {shield:.3f}, inside its class"
         return f"shielding {shield:.3f}, OUTSIDE its class (below {bounds.SHIELD_CLASS:g}), not for sign-off"
 
