@@ -8,14 +8,27 @@ CELLS := clkinv_4 buf_8 nand3_2 a22oi_1 mux2_4 ebufn_2
 JOBS ?= $(shell nproc)
 KIT ?= sky130A
 
-# sg13g2_stdcell at its typical corner; CI rebuilds the sample and judges the committed rest
+# sg13g2_stdcell at its typical corner
 SG_KIT := ihp-sg13g2
 SG_CORNER := typ_1p20V_25C
 SG_CELLS := inv_4 buf_8 nand3_1 a22oi_1 mux2_2 ebufn_2
-SG_SAMPLE := inv_4 nand3_1 mux2_2
 SG_OUT := build/sg13g2
 
-.PHONY: all setup lib lib-sky130 lib-sg13g2 sg13g2-extract sample-sg13g2 refine-sg13g2 extract char libraries refine test pytest scale-test equation-test signoff pending bench bench-liberty kit-liberty peer peer-setup clean
+# Fixed samples that CI rebuilds on their committed grids, never edited after a miss
+SAMPLE := clkinv_4 mux2_4 ebufn_2
+SG_SAMPLE := inv_4 nand3_1 mux2_2 ebufn_2
+SAMPLE_OUT := build/sample
+
+# A sample cell that stands in signoff/pending as brief:cell:NAME misses the bound, so CI writes its miss report
+LISTED := $(shell sed -n 's/^brief:cell:\([^ ]*\) .*/\1/p' signoff/pending)
+SAMPLE_MISSED := $(filter $(SAMPLE),$(patsubst sky130_fd_sc_hd__%,%,$(LISTED)))
+SAMPLE_BUILT := $(filter-out $(SAMPLE_MISSED),$(SAMPLE))
+SG_MISSED := $(filter $(SG_SAMPLE),$(patsubst sg13g2_%,%,$(LISTED)))
+SG_BUILT := $(filter-out $(SG_MISSED),$(SG_SAMPLE))
+comma := ,
+list = $(subst $(eval) ,$(comma),$(strip $(1)))
+
+.PHONY: all setup lib lib-sky130 lib-sg13g2 sg13g2-extract sample-sky130 sample-sg13g2 refine-sg13g2 extract char libraries refine test pytest scale-test equation-test signoff pending bench bench-liberty kit-liberty peer peer-setup clean
 
 all: lib
 
@@ -38,6 +51,7 @@ endif
 lib-sky130: setup extract char libraries
 
 extract: setup
+	@echo "make: $@ started at $$(date +%T)"
 	$(BIN)/eclink extract $(CELLS)
 
 char: setup
@@ -55,6 +69,7 @@ refine: setup extract
 
 # sg13g2: all six cells, the sample that CI rebuilds, and the refinement of their grids
 sg13g2-extract: setup
+	@echo "make: $@ started at $$(date +%T)"
 	$(BIN)/eclink extract --kit $(SG_KIT) $(SG_CELLS) -o $(SG_OUT)/extracted
 
 lib-sg13g2: sg13g2-extract
@@ -62,20 +77,44 @@ lib-sg13g2: sg13g2-extract
 		--run-dir $(SG_OUT)/run -o $(SG_OUT)/cells -j $(JOBS)
 	$(BIN)/eclink merge $(SG_OUT)/cells/*.lib -o $(SG_OUT)/lib/ecl_sg13g2_typ.lib
 
+# CI's samples: the listed cells into Liberty, the cells that miss into miss reports of their own
+sample-sky130: setup extract
+	@echo "make: $@ started at $$(date +%T)"
+	rm -rf $(SAMPLE_OUT)
+	$(BIN)/eclink char --corner $(CORNER) --cells $(call list,$(SAMPLE_BUILT)) \
+		--run-dir $(SAMPLE_OUT)/run -o $(SAMPLE_OUT)/cells -j $(JOBS)
+ifneq ($(SAMPLE_MISSED),)
+	$(BIN)/eclink char --corner $(CORNER) --cells $(call list,$(SAMPLE_MISSED)) --misses \
+		--run-dir $(SAMPLE_OUT)/run -o $(SAMPLE_OUT)/misses -j $(JOBS)
+endif
+	$(BIN)/eclink merge $(SAMPLE_OUT)/cells/*.lib -o $(SAMPLE_OUT)/ecl_tt_sample.lib
+	$(BIN)/eclink subset $(SAMPLE_OUT)/ecl_tt_sample.lib --cells clkinv_4,mux2_4 -o $(SAMPLE_OUT)/ecl_tt_sample_subset.lib
+	$(BIN)/eclink scale $(SAMPLE_OUT)/ecl_tt_sample.lib --cap 1.05 -o $(SAMPLE_OUT)/ecl_tt_sample_cap105.lib
+
 sample-sg13g2: sg13g2-extract
+	@echo "make: $@ started at $$(date +%T)"
+	rm -rf $(SG_OUT)/sample $(SG_OUT)/misses
 	$(BIN)/eclink char --kit $(SG_KIT) --corner $(SG_CORNER) --netlists $(SG_OUT)/extracted \
-		--cells $(shell echo $(SG_SAMPLE) | tr ' ' ',') --run-dir $(SG_OUT)/run -o $(SG_OUT)/sample -j $(JOBS)
+		--cells $(call list,$(SG_BUILT)) --run-dir $(SG_OUT)/run -o $(SG_OUT)/sample -j $(JOBS)
+ifneq ($(SG_MISSED),)
+	$(BIN)/eclink char --kit $(SG_KIT) --corner $(SG_CORNER) --netlists $(SG_OUT)/extracted \
+		--cells $(call list,$(SG_MISSED)) --misses --run-dir $(SG_OUT)/run -o $(SG_OUT)/misses -j $(JOBS)
+endif
 	$(BIN)/eclink merge $(SG_OUT)/sample/*.lib -o $(SG_OUT)/lib/ecl_sg13g2_sample.lib
 
 refine-sg13g2: sg13g2-extract
 	$(BIN)/eclink char --kit $(SG_KIT) --corner $(SG_CORNER) --netlists $(SG_OUT)/extracted \
 		--run-dir $(SG_OUT)/run -o $(SG_OUT)/cells -j $(JOBS) --refine
 
-# Build afresh, then judge what was built
-test: lib-sky130 sample-sg13g2 pytest signoff pending
+# Rebuild the samples, run the tests and the gates on the committed libraries, then judge both
+test: extract sg13g2-extract sample-sky130 sample-sg13g2 pytest signoff pending
+
+# Run the test files on every allowed core, each file's tests on one worker
+TEST_WORKERS ?= $(shell nproc)
 
 pytest: setup
-	$(BIN)/python -m pytest -q -rA tests
+	@echo "make: $@ started at $$(date +%T)"
+	$(BIN)/python -m pytest -q -rA -n $(TEST_WORKERS) --dist loadfile tests
 
 scale-test: setup
 	$(BIN)/python -m pytest -q tests/test_scale.py
@@ -84,11 +123,14 @@ equation-test: setup
 	$(BIN)/python -m pytest -q tests/test_equation.py
 
 signoff:
+	@echo "make: $@ started at $$(date +%T)"
 	signoff run signoff/eclink.toml
+	signoff run signoff/eclink_committed.toml
 	signoff run signoff/eclink_sg13g2.toml
 	signoff run signoff/eclink_sg13g2_committed.toml
 
 pending:
+	@echo "make: $@ started at $$(date +%T)"
 	@echo "signoff/pending (open items):"
 	@cat signoff/pending
 

@@ -36,8 +36,43 @@ The ratio above 1 comes from the tail of the run, where the last long buf_8 jobs
 
 Per point this is 0.99 s of CPU time. The reference figure of the plan, 0.46 s a point, was taken with a 7 by 7 grid and no refinement. The committed grids hold 11 to 14 values an index, and a point here uses a 5 ps largest time step.
 
+One edge a transient
+--------------------
+
+Each row of a delay job now runs two transients, one an input edge, each from the DC operating point with the input at its first rail. A transient ends once the copy with the largest load is within 1% of its final rail (5% for a disable, whose output only the pull moves), where it used to run a fixed plan of 2 ns, twice the ramp, 8 ns and 6 ns a pF for both edges. The flat tail of that plan at the 5 ps largest step was most of the cost. A job now holds up to 24 slew values, so that fewer jobs load the models.
+
+Runs: ``eclink char`` under ``taskset -c 0,1`` on 2026-12-21, on the committed grids, with other work on the machine's other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Points
+     - Before
+     - After
+   * - sky130 clkinv_4, mux2_4, ebufn_2
+     - 2167
+     - 1046 s
+     - 460 s
+   * - sg13g2 inv_4, nand3_1, mux2_2
+     - 1957
+     - 868 s (2026-12-20)
+     - 457 s
+   * - sky130, all six cells
+     - 5204
+     - 63 minutes (``make lib`` of commit c3e7623)
+     - 1110 s
+   * - sg13g2, the five cells of the library
+     - 4111
+     - 
+     - 1115 s
+
+The second edge used to start from the state that the first edge left, and it now starts from the operating point. On cells whose inner nodes settle slowly this moves some tables at the smallest loads: up to 3.0% (sky130 a22oi_1 rise_transition at 1.5 ns and 0.5 fF) and 2.0% (mux2_4), and up to 4.8% (sg13g2 a22oi_1) and 4.2% (mux2_2). Every other cell moved by less than 0.3%. The committed cells and both merged libraries were written again by these runs. ``signoff run`` of ``signoff/eclink_committed.toml`` and ``signoff/eclink_sg13g2_committed.toml`` on them passed every arc item (146 and 126), with kit medians of 5.23% (sky130, 5.21% before) and 4.15% (sg13g2, 4.08% before).
+
 CI on two cores
 ---------------
+
+The budget of CI on two cores is kept in the README (section CI). The runs below are earlier ones.
 
 Run: ``.ci/run`` on a clean clone of main (commit 01df13d: six cells, Liberty library, driver and link models, timed paths, mapping and ring oscillators) with ``HOME`` empty and ``CI=true``, under ``taskset -c 0,1``.
 

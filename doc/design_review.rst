@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture (its first section) gives findings R1 to R9, and its review of the second release plan gives S2-1 to S2-5; both are the work of reviewers who read only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. S1 and S2 are the cases of an earlier second review that held for the plan. C1 to C7 are from the review of the changes made to the plan during the build (characterisation jobs, refinement, three-state definitions, scale decimals, current-source driver, equation (1) class, merged library, pin capacitance), by one reviewer who read only the statement of work, the plan and the list of changes. A finding whose part a later issue builds stays open until that part and its cover exist. F1 to F10 are the survivors of a random draw of 30 single-token faults in the Liberty, link, ring and characterisation code: six that no test caught, and four that were read at review as changing nothing a user can see. Each was applied to a copy of the tree, and each new test was run there with the fault and on the clean tree. K1, L1 to L3, P1, B1 to B10 and D1 are the cases that the issues of this release brought from trying the product: the kit's Liberty files, links, rings and bad input.
+The design review of the architecture (its first section) gives findings R1 to R9, its review of the second release plan gives S2-1 to S2-5, and its review of the third release plan gives S3-1 to S3-3; all are the work of reviewers who read only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. S1 and S2 are the cases of an earlier second review that held for the plan. C1 to C7 are from the review of the changes made to the plan during the build (characterisation jobs, refinement, three-state definitions, scale decimals, current-source driver, equation (1) class, merged library, pin capacitance), by one reviewer who read only the statement of work, the plan and the list of changes. A finding whose part a later issue builds stays open until that part and its cover exist. F1 to F10 are the survivors of a random draw of 30 single-token faults in the Liberty, link, ring and characterisation code: six that no test caught, and four that were read at review as changing nothing a user can see. Each was applied to a copy of the tree, and each new test was run there with the fault and on the clean tree. K1, L1 to L3, P1, B1 to B10 and D1 are the cases that the issues of this release brought from trying the product: the kit's Liberty files, links, rings and bad input.
 
 .. list-table::
    :header-rows: 1
@@ -252,9 +252,24 @@ The design review of the architecture (its first section) gives findings R1 to R
      - About 27 cell-arc-states of sg13g2 at about 220 points each bring CI with both kits to 53 to 75 minutes on two cores.
      - high
      - Measured first: the sg13g2 sample of three cells alone took 868 s on two cores, and the sky130 build alone 63 minutes, so all twelve cells do not fit. CI rebuilds the fixed sample inv_4, nand3_1 and mux2_2 on the committed grids, signoff judges that fresh sample with ``[[rebuilt]]`` against the committed cells and, in a second configuration, the whole committed sg13g2 library. ebufn_2 is left out of the library (its enable arc misses the bound between grid points) in place of the three-state cell of the plan's sample. The sky130 flow still needs its own fixed sample.
-     - Partly covered: both sg13g2 sign-offs in CI (``signoff/eclink_sg13g2.toml``, ``signoff/eclink_sg13g2_committed.toml``), the budget table of the benchmark guide, and the rows ``brief:ci:sg13g2_buf_8``, ``brief:ci:sg13g2_a22oi_1``, ``brief:cell:sg13g2_ebufn_2`` and ``brief:ci:two_core_time`` of ``signoff/pending``.
+     - Both sg13g2 sign-offs in CI (``signoff/eclink_sg13g2.toml``, ``signoff/eclink_sg13g2_committed.toml``) and the two-core CI time of the README's budget table. The sample is now the fixed list of S3-1, so buf_8 and a22oi_1 are not open items, and ebufn_2 is back in it (S3-3).
    * - S2-3
      - buf_8 with met2:0u, 50 fF, met2:0u gives y2 = y3 = 0, so the pi model and D2M are 0/0.
      - medium
      - Fixed: a link with no resistance between driver and receiver is not reduced; the effective capacitance is the total and the wire delay zero. A zero-length driver-side wire with a receiver-side wire is reduced as any other.
      - ``tests/test_reduce.py`` (the zero-resistance link and the zero-length driver-side wire), and the ``unseen2`` rows buf_zero_wires (this case), clkinv_zero_wires_to_mux_s and clkinv_zero_tx_long_rx in ``tests/test_link_gates.py``: -0.60% and -0.07% for this case, rise and fall, in the run of the link guide.
+   * - S3-1
+     - Four more corners at about 6 minutes each on two cores (a whole inverter, a multi-state cell and a signoff run a corner) bring CI to 69 minutes before the corner rings and the sg13g2 gates; the sg13g2 sample of inv_4 and mux2_2 alone is about 1,330 points, 590 s a corner.
+     - high
+     - CI rebuilds a fixed sample of cells at each kit's typical corner (sky130 clkinv_4, mux2_4 and ebufn_2; sg13g2 inv_4, nand3_1, mux2_2 and ebufn_2), signs off the committed libraries whole, and runs the link, path and ring gates on the committed libraries with fresh decks. A point costs less: each transient holds one edge from its DC operating point and ends once the largest load has settled, and a job holds up to 24 slew values. A link deck holds every row of one driver arc and side state, so the models load once. pytest runs its files on every allowed core. The corner issues sample nets only.
+     - CI_TIME_COVER
+   * - S3-2
+     - sky130_fd_sc_hd__dfrtp_1 with RESET_B high holds Q in a latch, so one DC operating point a vector has two solutions and can rest at the latch's metastable point, which the guard of 5% beyond a rail does not catch.
+     - high
+     - Open: the sequential cells are a later issue of this release, which sets each state by a short transient and fails a storage node that is not within 5% of a rail.
+     - Not yet covered.
+   * - S3-3
+     - sg13g2_ebufn_2 misses the bound with its enable arc, so a sample that holds it would fail CI on every landing, and the earlier sample swapped it for mux2_2, a case that passes.
+     - high
+     - The sample lists are fixed in the Makefile. A sample cell that stands in ``signoff/pending`` as ``brief:cell:NAME`` is characterised by ``eclink char --misses`` into a folder that no signoff configuration reads, which writes every point between grid points that misses. sg13g2_ebufn_2 is back in the typ sample, on the last grid of its refinement, committed with its miss.
+     - ``tests/test_sample_misses.py`` in every CI run: EBUFN_COVER It fails when the miss grows past the figure of the row and when the cell meets the bound while its row stands, with cases just inside and just past the figure.

@@ -82,6 +82,40 @@ Side states
 
 A Liberty delay table holds the slowest sensitising side state at each point, so the judged link delay is that of the slowest state too. The deck runs the link once for every sensitising state of the driver arc, each in its own folder, and takes the slowest of each edge. The current-source driver first runs every state into the link's lumped load (wires, lump and the receiver's pin capacitance) at the link's input slew, one short ngspice run a state, once for both edges, and takes the slowest state of each edge for its held-output run and its Cout fit. A driver with one state skips that run. The other inputs of the receiver are tied as they were for its pin capacitance. The link report and the points table name the state of each edge. On every unseen row the deck and the current-source driver chose the same state.
 
+Deck batches
+------------
+
+Every ngspice process of a link deck first loads the kit's device models, which takes about 8 s, while the transient of one link takes under a second. The link points therefore run their decks in batches. ``eclink.link.deck.LinkBatches`` writes one deck for each driver arc and side state, and every link of that arc is an instance of its own in it, with its own input source, driver, wires and receiver. The names of its nodes, elements and measures end in ``_1``, ``_2`` and so on. All instances run in one transient, which lasts until the latest of their run plans ends, and each link keeps its own edge times and measures. ``tests/test_link_gates.py`` and ``scripts/link_points.py`` run the 50 link points in 23 decks instead of 69, in one pool with the current-source, held-output and OpenSTA runs, the largest deck first.
+
+A deck of one link, as ``eclink link --deck`` writes it in each state folder, comes from the same templates (``eclink/link/decks/link.sp``, ``link_instance.sp`` and ``link_measures.sp``) with plain names, and you can run it by hand with ``ngspice -b link.sp``.
+
+Each input is a behavioural source (``b`` element with ``v=pwl(time, ...)``) instead of a PWL voltage source. A PWL source sets a breakpoint at each of its corners, and ngspice shortens its steps after every breakpoint, so with voltage sources the corners of each link changed the time grid of every other link in the deck. A behavioural source sets no breakpoint, and every link then steps on the same 5 ps grid in a batch as in a deck of its own. The table gives the 23 buf_8 A:X links of the points, each method on one core, against the links' own decks of the same kind of source:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Time
+     - Largest difference of delay or pin transition
+   * - 23 decks of their own
+     - 170 s
+     - reference
+   * - one transient, PWL voltage sources
+     - 177 s
+     - 0.093 ps (statement_example, slew_fall)
+   * - one ``alter`` sequence, one transient a link with the other sources held still
+     - 836 s
+     - 0.0084 ps (buf_slow_long)
+   * - one transient, behavioural sources
+     - 143 s
+     - 0.0075 ps (wire_dominated_lump, slew_rise)
+
+The difference with voltage sources is the size of the deck's own discretization error: at its largest time step of 5 ps a figure lies up to 0.26 ps from the same deck at 0.5 ps (buf_short_to_buf, slew_fall), mostly from the linear interpolation of the measures between time points. The ``alter`` sequence keeps each link's own grid, but every transient evaluates every instance, so its time grows with the square of the links. With behavioural sources the remaining difference comes from the Newton iterations, which run until every instance of the deck has converged. The change of source moved the deck figures of the buf_8 links by up to 0.04 ps in delay and 0.13 ps in pin transition.
+
+``tests/test_link_gates.py`` holds three links of different drivers to their own decks, every state, delay and pin transition, rise and fall, within 0.01 ps (``LINK_BATCH_PS`` in ``eclink/bounds.py``): statement_example (buf_8), clkinv_long (clkinv_4) and a22oi_long_to_clkinv (a22oi_1, three side states). The own decks of the last are those of a real ``eclink link --deck`` run that the gate starts beside its pool, and the gate also checks the progress lines of that run on its standard error.
+
+On two cores (``taskset -c 2,3``) the gate module took 792 s, against 810 s with one deck a link and state, and that includes the command-line run and the two own decks that it added. The link decks took 414 s of process time in that run, the longest the 23 buf_8 links with 146 s. The current-source driver still loads the models in every run: its 20 held-output runs took 586 s and its 13 calls of driver state runs (one process a state) 284 s, so these are now the larger part of the gate.
+
 Link points
 -----------
 
@@ -100,7 +134,7 @@ The output capacitance of the current-source driver is fitted at lumped loads of
      - Where it is run
    * - Current-source delay of every ``unseen`` and ``unseen2`` point against the deck, rise and fall
      - 5% or 2 ps, whichever is larger
-     - ``tests/test_link_gates.py`` in every CI run, on the fresh library
+     - ``tests/test_link_gates.py`` in every CI run, on the committed ``lib/ecl_tt.lib``
    * - Reduced delay inside its class, every ``unseen2`` point
      - 10% or 4 ps (twice the link bound)
      - the same test; a miss fails CI
@@ -133,7 +167,7 @@ OpenSTA's default calculator is within 0.78% of the deck at the median of all 10
 Results
 ^^^^^^^
 
-Run: ``scripts/link_points.py --set all --lib lib/ecl_tt.lib -j 7`` on 2026-12-20, after the class choice was committed, which writes ``build/link/points_all.csv`` (here ``--out build/link_all``). ``tests/test_link_gates.py`` runs the same rows on the fresh library in every CI run. ``scripts/link_table.py`` writes the table below from that CSV; the links themselves are the rows of ``tests/cases/link_points.csv``. An error is the model's delay against the deck, and ``no path`` marks OpenSTA's two-pole calculator on a link with no wire resistance.
+Run: ``scripts/link_points.py --set all --lib lib/ecl_tt.lib -j 7`` on 2026-12-20, after the class choice was committed, which writes ``build/link/points_all.csv`` (here ``--out build/link_all``). ``tests/test_link_gates.py`` runs the same rows on the committed library in every CI run, with fresh decks. ``scripts/link_table.py`` writes the table below from that CSV; the links themselves are the rows of ``tests/cases/link_points.csv``. An error is the model's delay against the deck, and ``no path`` marks OpenSTA's two-pole calculator on a link with no wire resistance.
 
 .. csv-table::
    :header: "Set", "Point", "Edge", "Driver state", "R wire / Rdr", "Shielding", "ngspice (ps)", "Current source (ps)", "Error", "Reduced (ps)", "Error", "Equation (1) (ps)", "Error", "OpenSTA default (ps)", "Error", "OpenSTA two-pole (ps)", "Error", "Class"

@@ -46,16 +46,16 @@ The mapping is checked on one stage of the statement's ring in ``tests/test_ro_g
 Ring deck
 ---------
 
-With ``--simulate`` every ring is also run in ngspice. The deck contains N copies of the extracted stage netlist and N links, each of 20 pi segments as in the link deck. Stage k takes node ``n<k>``. An ``.ic`` sets the inputs to alternate levels, so that ``n0`` and the last input are both high and the ring cannot rest. The run lasts 12 predicted periods, and the period is the mean of the last 4 of the first 8 periods at ``n0``, from its rising 50% crossings. A ring whose crossings are missing does not oscillate, and a ring whose last two periods differ by more than 1% has not settled. Both are errors that name the run folder, and no period is reported for them. A run longer than 100000 steps of 5 ps is refused before it starts.
+With ``--simulate`` every ring is also run in ngspice. The deck contains N copies of the extracted stage netlist and N links, each of 20 pi segments as in the link deck. Stage k takes node ``n<k>``. An ``.ic`` sets the inputs to alternate levels, so that ``n0`` and the last input are both high and the ring cannot rest. The period is the mean of the last 4 of the first 8 periods at ``n0``, from its rising 50% crossings, and only ``v(n0)`` is saved. The run lasts 10 predicted periods. The ninth rising crossing, the last one measured, comes about 8.5 ring periods after the start, so it stays inside the run with half a predicted period to spare for a ring that is 1/0.9 times slower than predicted, the slowest that the 10% bound passes. A ring whose crossings are missing does not oscillate, and a ring whose last two periods differ by more than 1% has not settled. Both are errors that name the run folder, and no period is reported for them. A run longer than 100000 steps of 5 ps is refused before it starts.
 
 The rings run in parallel threads, one ngspice thread each, under ``build/ro/ring_<cell>_<N>_<link>`` (``-j`` sets the number at once).
 
 Gate
 ----
 
-``tests/cases/ro/rings.csv`` holds the ring cases: the statement's two rings (clkinv_4, ``tx=met3:200u,lump=20f``, 21 and 41 stages) and four more, written and committed before the prediction ran on them. Every case must be within 10% of its ring deck, and the goal is 3%. ``tests/test_ro_gate.py`` checks this in every CI run on the fresh library, writes ``build/ro/rings.csv`` and fails CI when a ring misses.
+``tests/cases/ro/rings.csv`` holds the ring cases: the statement's two rings (clkinv_4, ``tx=met3:200u,lump=20f``, 21 and 41 stages) and four more, written and committed before the prediction ran on them. Every case must be within 10% of its ring deck, and the goal is 3%. ``tests/test_ro_gate.py`` checks this in every CI run on the committed library ``lib/ecl_tt.lib``, writes ``build/ro/rings.csv`` and fails CI when a ring misses. The statement's two rings are run by one ``eclink ro --simulate --measured`` command under ``build/ro/cli``, and the gate judges that command's own prediction and ring decks, so that no pass or deck runs twice. The same run's standard error must show the table slews, one line for each stage pass and one for each ring deck, each naming a folder that the run wrote.
 
-Run: ``tests/test_ro_gate.py`` on the fresh library of the receiver release (2026-12-20, 8 cores shared with a CI run on two of them, so the ring run times are long).
+Run: ``tests/test_ro_gate.py`` on the committed library ``lib/ecl_tt.lib`` (2026-12-21, two cores under ``taskset -c 6,7``, 638 s for the whole gate).
 
 .. list-table::
    :header-rows: 1
@@ -69,39 +69,39 @@ Run: ``tests/test_ro_gate.py`` on the fresh library of the receiver release (202
    * - statement_21
      - tx=met3:200u, lump=20f
      - 21
-     - 5.0570 ns
+     - 5.0554 ns
      - 5.1196 ns
-     - -1.22%
+     - -1.25%
    * - statement_41
      - tx=met3:200u, lump=20f
      - 41
-     - 9.8731 ns
+     - 9.8701 ns
      - 9.9954 ns
-     - -1.22%
+     - -1.25%
    * - met2_long_small_lump
      - tx=met2:500u, lump=5f
      - 31
-     - 9.0990 ns
+     - 9.0972 ns
      - 9.2191 ns
-     - -1.30%
+     - -1.32%
    * - met3_receiver_wire
      - tx=met3:300u, lump=30f, rx=met3:200u
      - 15
-     - 6.0378 ns
+     - 6.0371 ns
      - 6.0732 ns
-     - -0.58%
+     - -0.59%
    * - met2_short_large_lump
      - tx=met2:100u, lump=60f
      - 25
-     - 9.5644 ns
+     - 9.5633 ns
      - 9.6504 ns
-     - -0.89%
+     - -0.90%
    * - met2_both_wires
      - tx=met2:250u, lump=10f, rx=met2:250u
      - 19
-     - 5.9930 ns
+     - 5.9920 ns
      - 6.0654 ns
-     - -1.19%
+     - -1.21%
 
 Every case is within the 3% goal. With ramp-driven stages (the release before) the statement's rings were -9.46%. The prediction is still fast by 0.6% to 1.3% on every case. In a probe of this release on the statement's ring, with the stage model and the link deck both driven by the waveform traced in the ring deck, the delays agreed within 0.1% (125.34 ps against 125.44 ps, 118.29 ps against 118.37 ps) while the model's receiver-pin edge was 2% faster between the slew thresholds (104.35 ps against 106.65 ps on the rise, 101.12 ps against 103.12 ps on the fall). The passes carry that faster edge into the next stage, which is the measured cause of the remaining error. On a ramp-driven link with a plain capacitor in place of the receiver netlist, the model's slew is within 1.3% of the deck's, so most of the 2% is the two-piece receiver.
 

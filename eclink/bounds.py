@@ -22,6 +22,9 @@ TABLE = Bound(percent=5.0, picoseconds=2.0)
 # Current-source link delay against the 20-segment deck, at every unseen link point
 LINK = Bound(percent=5.0, picoseconds=2.0)
 
+# A link's delays and pin transitions from a deck of many links against its own single-link deck, in ps
+LINK_BATCH_PS = 0.01
+
 # Class of the reduced link and of equation (1): links whose effective capacitance of the delay
 # is at least this share of the total (the shielding ratio of the reduced model, rise and fall apart).
 # Chosen on every row seen before the unseen2 rows (the 7 fit and 30 unseen rows, rise and fall),

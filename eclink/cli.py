@@ -88,15 +88,20 @@ def extract(cells, kit_name, out_dir, jobs):
 @jobs_option("ngspice runs at once (default: the cores this process may use)")
 @click.option("--refine", is_flag=True, help="refine the index grids and write them to --grids")
 @click.option("--run-dir", default="build/run", show_default=True)
-def char(corner, out_dir, cells, kit_name, netlists, grids, jobs, refine, run_dir):
+@click.option("--misses", is_flag=True,
+              help="write CELL.misses.csv, every point between grid points that misses the bound, in place of "
+                   "the Liberty file of a cell that misses")
+def char(corner, out_dir, cells, kit_name, netlists, grids, jobs, refine, run_dir, misses):
     """Characterise extracted cells into Liberty at one corner."""
     from .char.flow import characterise
 
+    if misses and refine:
+        raise click.UsageError("--misses reports the misses of committed grids, so it does not go with --refine")
     kit = Kit(kit_name)
     names = cells.split(",") if cells else None
     result = characterise(
         kit, corner, out_dir, cells=names, netlist_dir=netlists, grid_dir=grids,
-        jobs=jobs, refine=refine, run_root=run_dir,
+        jobs=jobs, refine=refine, run_root=run_dir, report_misses=misses,
     )
     for line in result.failures():
         click.echo(f"eclink: char: {line}", err=True)

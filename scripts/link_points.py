@@ -7,7 +7,7 @@ from pathlib import Path
 from eclink.cores import available_cores, jobs_argument
 from eclink.kit import Kit
 from eclink.liberty import parse_file
-from eclink.link.deck import run_link_deck
+from eclink.link.deck import LinkBatches
 from eclink.link.equation import evaluate
 from eclink.link.anchor import sta_link_delays
 from eclink.link.evaluate import DriverCache, csm_link
@@ -31,14 +31,14 @@ def main():
     out = Path(arguments.out)
     cache = DriverCache(arguments.lib, kit, run_root=out / "run")
     corner = library.attr("default_operating_conditions")
-
-    def deck(link, kit, library_path, run_dir):
-        return run_link_deck(link, kit, library_path, corner, run_dir)
+    decks = LinkBatches([point.link for point in points], kit, arguments.lib, corner, out / "run",
+                        names=[point.name for point in points], progress=print)
+    print(f"link points: {len(decks.batches)} link decks, one a driver arc and state")
 
     results = evaluate_points(
         points, arguments.lib, kit, cache, out / "run", jobs=arguments.jobs,
         equation=lambda link, library_path, edge: evaluate(link, library, edge),
-        deck=lambda link, kit, library_path, run_dir: deck(link, kit, arguments.lib, run_dir),
+        deck=decks,
         csm=lambda link, library_path, cache, edge: csm_link(link, library, cache, edge),
         reduced=lambda link, library_path, edge: reduced_delay(link, library, edge),
         anchor=lambda link, run_dir: sta_link_delays(link, kit, arguments.lib, run_dir),

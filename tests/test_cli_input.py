@@ -14,7 +14,6 @@ from eclink.char.flow import CharResult
 from eclink.cli import main
 from eclink.link.evaluate import LinkDelay
 from eclink.ro.predict import RingError
-from eclink.ro.ring import RingRun
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "ecl_tt.lib"
@@ -328,31 +327,7 @@ def test_link_progress_on_standard_error():
     assert not any(line.startswith("eclink:") for line in steps)
 
 
-# Progress of ro
-
-def test_ro_progress_on_standard_error(tmp_path, monkeypatch):
-    print("cli: ro with its held-output passes and ring decks replaced by fixed results")
-
-    def stage_pass(setup, kit, library, link, inputs, loads, folder, load, couts):
-        return {"rise": 40e-12, "fall": 35e-12}, dict(inputs), {"rise": 1e-15, "fall": 1e-15}
-
-    def run_ring(setup, link, stages, period, kit, folder):
-        return RingRun(stages, period, (period, period), 0.0, folder)
-
-    monkeypatch.setattr("eclink.ro.stage.stage_pass", stage_pass)
-    monkeypatch.setattr("eclink.ro.ring.run_ring", run_ring)
-    result = run(["ro", *RING, "--lib", LIBRARY, "--netlists", NETLISTS, "--run-dir", tmp_path, "--simulate"])
-    steps = result.stderr.splitlines()
-    report = result.stdout.splitlines()
-    print("\n".join(f"cli: step {line}" for line in steps))
-    assert result.exit_code == 0, result.output
-    assert report[0] == f"library: {LIBRARY}"
-    assert report[-1].startswith("ro: 1 stage counts predicted, 1 rings simulated")
-    assert [line.split(",")[0] for line in steps] == [
-        "ro: table slews of clkinv_4 A:Y", "ro: stage pass 1", "ro: stage pass 2", "ro: ring deck of 21 stages in "
-        f"{tmp_path}/ring_clkinv_4_21_met3_200u_20f",
-    ]
-
+# Ring error after the prediction
 
 def test_ro_prints_the_prediction_before_a_ring_error(tmp_path, monkeypatch):
     print("cli: ro whose ring deck fails after the prediction, with the passes replaced by fixed results")

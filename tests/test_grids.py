@@ -129,3 +129,10 @@ def test_grid_file_round_trip_and_garbled(tmp_path):
 def test_count_limits():
     assert grids.MAX_PASSES == 3
     assert grids.MAX_VALUES == 16
+
+
+def test_saved_miss_is_written_and_read_back(tmp_path):
+    print("grids: a failed refinement keeps its grids and names its miss")
+    path = grids.save_grid(tmp_path, "typ_1p20V_25C", "cell", {"A:Y": ([0.1, 0.2], [0.01, 0.02])}, miss="arc A:Y: 2 points")
+    assert json.loads(path.read_text())["miss"] == "arc A:Y: 2 points"
+    assert grids.load_grid(tmp_path, "typ_1p20V_25C", "cell")["A:Y"]["index_1"] == [0.1, 0.2]

@@ -8,7 +8,7 @@ from eclink.liberty import parse_file
 from eclink.spice import fill_template, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = ROOT / "build" / "lib" / "ecl_tt.lib"
+LIBRARY = ROOT / "build" / "sample" / "ecl_tt_sample.lib"
 NETLISTS = ROOT / "build" / "extracted"
 DECK = ROOT / "tests" / "cases" / "leakage" / "hold_low.sp"
 CELL = "sky130_fd_sc_hd__clkinv_4"
@@ -19,7 +19,7 @@ LIMIT = 0.01
 
 def test_inverter_input_low_against_a_transient(tmp_path):
     """The operating point of clkinv_4 with A low, as written, against a 200 ns transient that holds A low."""
-    assert LIBRARY.exists(), f"{LIBRARY} was not built; run make lib first"
+    assert LIBRARY.exists(), f"{LIBRARY} was not built; run make sample-sky130 first"
     library = parse_file(LIBRARY)
     cell = library.group("cell", CELL)
     states = {group.attr("when"): float(group.attr("value")) for group in cell.groups("leakage_power")}

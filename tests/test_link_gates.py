@@ -1,6 +1,12 @@
-# Link gates on the fresh library
+# Link gates on the committed library
 
+import csv
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -9,7 +15,7 @@ from eclink.cores import available_cores
 from eclink.kit import Kit
 from eclink.liberty import parse_file
 from eclink.link.anchor import sta_link_delays
-from eclink.link.deck import run_link_deck
+from eclink.link.deck import LinkBatches, check_batch, logged_figures, run_state_deck
 from eclink.link.equation import evaluate
 from eclink.link.evaluate import DriverCache, csm_delay, csm_link
 from eclink.link.model import Link, parse_lump, parse_wire
@@ -19,36 +25,90 @@ from eclink.link.points import (CLASS_SET, UNSEEN, equation_class_misses, evalua
 from eclink.pending import read_rows
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = ROOT / "build" / "lib" / "ecl_tt.lib"
+LIBRARY = ROOT / "lib" / "ecl_tt.lib"
+NETLISTS = ROOT / "build" / "extracted"
+POINTS = ROOT / "tests" / "cases" / "link_points.csv"
 OUT = ROOT / "build" / "link"
+
+# Rows held to their own single-link decks: three drivers, the last with three side states
+ALONE = ("statement_example", "clkinv_long", "a22oi_long_to_clkinv")
+
+# Row of the command-line run, whose decks serve as the last row's own
+COMMAND_ROW = "a22oi_long_to_clkinv"
+COMMAND_DECK = OUT / "command" / "deck"
+
+
+def command_arguments(name):
+    """eclink link arguments of one row of the points file."""
+    with POINTS.open(newline="") as handle:
+        row = next(row for row in csv.DictReader(handle) if row["name"] == name)
+    return [
+        "link", "--driver", row["driver"], "--arc", row["arc"], "--tx", row["tx"], "--lump", row["lump"],
+        "--rx", row["rx"], "--load", row["load"], "--slew", row["slew_ns"], "--lib", str(LIBRARY),
+        "--netlists", str(NETLISTS), "--deck", str(COMMAND_DECK),
+    ]
 
 
 @pytest.fixture(scope="module")
 def setting():
-    assert LIBRARY.exists(), f"{LIBRARY} was not built; run make lib before the link gates"
+    assert LIBRARY.exists(), f"{LIBRARY} is missing"
     kit = Kit()
     library = parse_file(LIBRARY)
     corner = library.attr("default_operating_conditions")
-    cache = DriverCache(str(LIBRARY), kit, run_root=OUT / "run")
+    cache = DriverCache(str(LIBRARY), kit, netlist_dir=NETLISTS, run_root=OUT / "run")
     return kit, library, corner, cache
 
 
 @pytest.fixture(scope="module")
-def results(setting):
+def gate(setting):
     kit, library, corner, cache = setting
-    points = read_points(ROOT / "tests" / "cases" / "link_points.csv", kit)
+    points = read_points(POINTS, kit)
     print(f"link gates: {len(points)} points, deck, current-source delay, equation (1), reduced delay and OpenSTA")
+
+    # Start one command-line run with its deck beside the gate
+    shutil.rmtree(COMMAND_DECK.parent, ignore_errors=True)
+    COMMAND_DECK.parent.mkdir(parents=True)
+    arguments = command_arguments(COMMAND_ROW)
+    print(f"link gates: eclink {' '.join(arguments)}")
+    with (COMMAND_DECK.parent / "stdout.txt").open("w") as stdout, (COMMAND_DECK.parent / "stderr.txt").open("w") as stderr:
+        child = subprocess.Popen([sys.executable, "-m", "eclink.cli", *arguments], cwd=ROOT, stdin=subprocess.DEVNULL,
+                                 stdout=stdout, stderr=stderr)
+
+    # Run one deck a driver arc and state, and the models of every point
+    decks = LinkBatches([point.link for point in points], kit, str(LIBRARY), corner, OUT / "run", netlist_dir=NETLISTS,
+                        names=[point.name for point in points], progress=print)
+    print(f"link gates: {len(decks.batches)} link decks, one a driver arc and state")
     rows = evaluate_points(
         points, str(LIBRARY), kit, cache, OUT / "run", jobs=available_cores(),
         equation=lambda link, path, edge: evaluate(link, library, edge),
-        deck=lambda link, kit, path, run_dir: run_link_deck(link, kit, str(LIBRARY), corner, run_dir),
+        deck=decks,
         csm=lambda link, path, cache, edge: csm_link(link, library, cache, edge),
         reduced=lambda link, path, edge: reduced_delay(link, library, edge),
-        anchor=lambda link, run_dir: sta_link_delays(link, kit, str(LIBRARY), run_dir),
+        anchor=lambda link, run_dir: sta_link_delays(link, kit, str(LIBRARY), run_dir, netlist_dir=NETLISTS),
     )
     path = write_results(rows, OUT / "points_all.csv")
     print(path.read_text())
-    return rows
+
+    # Report the time of each kind of ngspice run
+    for kind, seconds in (("link decks", decks.seconds), ("held-output runs", cache.held_seconds),
+                          ("driver state runs", cache.state_seconds)):
+        print(f"link gates: {len(seconds)} {kind}, {sum(seconds.values()):.1f} s in all, "
+              f"longest {max(seconds.values(), default=0.0):.1f} s")
+
+    # Wait for the command-line run
+    status = child.wait()
+    command = SimpleNamespace(
+        status=status,
+        report=(COMMAND_DECK.parent / "stdout.txt").read_text().splitlines(),
+        steps=(COMMAND_DECK.parent / "stderr.txt").read_text().splitlines(),
+    )
+    print("\n".join(f"link gates: command step {line}" for line in command.steps))
+    return SimpleNamespace(points=points, rows=rows, decks=decks, command=command)
+
+
+@pytest.fixture(scope="module")
+def results(gate):
+    return gate.rows
 
 
 def pending_rows():
@@ -122,7 +182,12 @@ def test_lump_near_driver_is_faster(setting, tmp_path):
         )
         for place, tx, rx in (("near_receiver", "met2:1800u", "met2:200u"), ("near_driver", "met2:200u", "met2:1800u"))
     }
-    decks = {place: run_link_deck(link, kit, str(LIBRARY), corner, tmp_path / place) for place, link in links.items()}
+    places = list(links)
+    batches = LinkBatches([links[place] for place in places], kit, str(LIBRARY), corner, tmp_path, netlist_dir=NETLISTS,
+                          names=places, progress=print)
+    for batch in batches.batches:
+        batches.run(batch)
+    decks = dict(zip(places, batches.results()))
     for edge in ("rise", "fall"):
         for name, delay in (
             ("ngspice", lambda place: decks[place][edge]),
@@ -133,3 +198,56 @@ def test_lump_near_driver_is_faster(setting, tmp_path):
             near, far = delay("near_driver"), delay("near_receiver")
             print(f"ordering: {name} {edge}: lump near the driver {near * 1e12:.1f} ps, near the receiver {far * 1e12:.1f} ps")
             assert near < far
+
+
+def test_batched_decks_equal_single_link_decks(setting, gate, tmp_path):
+    """A link's figures from its arc's deck are those of its own deck, every state, to 0.01 ps."""
+    kit, library, corner, cache = setting
+    names = [point.name for point in gate.points]
+    assert gate.command.status == 0, gate.command.steps
+
+    # Run the own decks of the rows that the command did not run
+    def alone(name):
+        index = names.index(name)
+        states = [state for state, _ in gate.decks.state_runs(index)]
+        if name == COMMAND_ROW:
+            folders = [COMMAND_DECK / f"state{state}" for state in range(len(states))] if len(states) > 1 else [COMMAND_DECK]
+            return [(state, logged_figures(folder)) for state, folder in zip(states, folders)]
+        link = gate.points[index].link
+        return [(state, run_state_deck(link, kit, str(LIBRARY), corner, tmp_path / name / f"state{number}",
+                                       netlist_dir=NETLISTS, state=number))
+                for number, state in enumerate(states)]
+
+    with ThreadPoolExecutor(max_workers=available_cores()) as pool:
+        singles = dict(zip(ALONE, pool.map(alone, ALONE)))
+    drivers = {gate.points[names.index(name)].link.driver for name in ALONE}
+    assert len(drivers) == len(ALONE) and max(len(runs) for runs in singles.values()) > 1
+
+    for name in ALONE:
+        batched = gate.decks.state_runs(names.index(name))
+        for (state, first), (_, second) in zip(batched, singles[name]):
+            shown = ", ".join(f"{figure} {first[figure] * 1e12:.4f} against {second[figure] * 1e12:.4f} ps"
+                              for figure in first)
+            print(f"link gates: {name} state {state}: {shown}")
+        gap, state, figure = check_batch(batched, singles[name])
+        print(f"link gates: {name} largest difference {gap * 1e12:.4f} ps ({figure}, state {state}), "
+              f"limit {bounds.LINK_BATCH_PS:g} ps")
+
+
+def test_command_line_progress(gate):
+    """The steps of a real eclink link --deck run on standard error, and its report on standard output."""
+    command = gate.command
+    assert command.status == 0, command.steps
+    assert command.report[0] == f"library: {LIBRARY}"
+    assert command.report[-2].startswith("ngspice deck rise: ")
+    assert command.report[-1].startswith("ngspice deck fall: ")
+    assert not any(line in command.report for line in command.steps)
+    assert not any(line.startswith("eclink:") for line in command.steps)
+    assert command.steps[:2] == ["link: moments, pi model and effective capacitance", "link: equation (1)"]
+    assert "link: solving the current-source delay, receiver pin rise" in command.steps
+    assert any(line.startswith("link: 3 driver state runs of a22oi_1 A1:Y at 0.1 ns into ") for line in command.steps)
+    assert any(line.startswith("link: held-output run of a22oi_1 A1:Y at 0.1 ns, driver state ") for line in command.steps)
+    assert command.steps[-4] == "link: OpenSTA on the link SPEF"
+    assert command.steps[-3:] == [
+        f"link: deck run, driver state {state} of 3, in {COMMAND_DECK / f'state{state - 1}'}" for state in (1, 2, 3)
+    ]

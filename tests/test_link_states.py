@@ -189,6 +189,26 @@ def test_cache_slowest_picks_and_keeps(monkeypatch):
     # Check that another load runs again
     cache.slowest("a22oi_1", "A1:Y", 0.1, 0.06)
     assert calls == [(0.1, 0.05), (0.1, 0.06)]
+    assert len(cache.state_seconds) == 2 and all(seconds >= 0 for seconds in cache.state_seconds.values())
+
+
+def test_cache_times_each_held_output_run_once(monkeypatch):
+    print("states: the cache times one held-output run a state and slew, and none for a repeat")
+    runs = []
+
+    def settled_run(setup, kit, slew_ns, folder):
+        runs.append(folder)
+        return {"rise": None, "fall": None}
+
+    monkeypatch.setattr(evaluate, "settled_run", settled_run)
+    cache, _ = fake_cache(monkeypatch, [{"rise": 0.2, "fall": 0.4}, {"rise": 0.3, "fall": 0.1}])
+    setup = cache.entries[("setup", "a22oi_1", "A1:Y")]
+    setup.for_state = lambda state: SimpleNamespace(short="a22oi_1", related="A1", pin="Y", states=setup.states,
+                                                    state_text=lambda: f"s{state}")
+    for state in (0, 1, 0):
+        cache.get("a22oi_1", "A1:Y", 0.1, state)
+    assert len(runs) == 2
+    assert list(cache.held_seconds) == runs
 
 
 def test_cache_slowest_of_one_state(monkeypatch):

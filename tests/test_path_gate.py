@@ -1,5 +1,6 @@
-# Timed path gate on the fresh library
+# Timed path gate on the committed library
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -14,7 +15,7 @@ from eclink.path import (EDGES, PathError, compare_paths, evaluate_paths, format
                          path_misses, pin_limit_violations, run_path_deck, sta_delays, worst_row, write_table)
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = ROOT / "build" / "lib" / "ecl_tt.lib"
+LIBRARY = ROOT / "lib" / "ecl_tt.lib"
 NETLISTS = ROOT / "build" / "extracted"
 OUT = ROOT / "build" / "path"
 
@@ -25,7 +26,7 @@ EXAMPLE = ("met2:400u", "50f", "met2:100u")
 
 @pytest.fixture(scope="module")
 def setting():
-    assert LIBRARY.exists(), f"{LIBRARY} was not built; run make lib before the path gate"
+    assert LIBRARY.exists(), f"{LIBRARY} is missing"
     kit = Kit()
     points = {point.name: point for point in read_points(ROOT / "tests" / "cases" / "link_points.csv", kit)}
     missing = [name for name in NAMES if name not in points]
@@ -34,15 +35,34 @@ def setting():
     return kit, {name: points[name].link for name in NAMES}
 
 
+def heavy_load_error(kit, link, folder):
+    """The error of the example path with 0.2 pF on y, which cannot settle within the run, or None."""
+    cells = path_cells(link, kit, LIBRARY, NETLISTS)
+    try:
+        run_path_deck(link, cells, kit, folder, load_pf=0.2)
+    except PathError as error:
+        return error
+    return None
+
+
 @pytest.fixture(scope="module")
-def rows(setting):
+def gate(setting, tmp_path_factory):
+    """The path rows, with the heavy-load deck of the settle check run beside the path decks."""
     kit, links = setting
-    print(f"path gate: {len(links)} paths, OpenSTA with the link SPEF and ngspice, one deck a thread")
-    rows = evaluate_paths(links, LIBRARY, kit, OUT, netlist_dir=NETLISTS, jobs=available_cores())
+    print(f"path gate: {len(links)} paths, OpenSTA with the link SPEF and ngspice, one deck a thread, and the "
+          f"example with 0.2 pF on y beside them")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        heavy = pool.submit(heavy_load_error, kit, links["statement_example"], tmp_path_factory.mktemp("heavy_load"))
+        rows = evaluate_paths(links, LIBRARY, kit, OUT, netlist_dir=NETLISTS, jobs=available_cores())
     path = write_table(rows, OUT / "paths.csv")
     print(f"path gate: {path}")
     print(format_table(rows))
-    return rows
+    return rows, heavy
+
+
+@pytest.fixture(scope="module")
+def rows(gate):
+    return gate[0]
 
 
 def test_statement_example_is_the_example_link(setting):
@@ -83,13 +103,10 @@ def test_gate_catches_a_missing_wire(setting, rows, tmp_path):
     assert len(path_misses(faulted)) == 2
 
 
-def test_settle_check_catches_a_heavy_load(setting, tmp_path):
-    kit, links = setting
-    link = links["statement_example"]
-    print("path gate: the example with 0.2 pF on y, which cannot settle within the run")
-    cells = path_cells(link, kit, LIBRARY, NETLISTS)
-    with pytest.raises(PathError, match="not within"):
-        run_path_deck(link, cells, kit, tmp_path, load_pf=0.2)
+def test_settle_check_catches_a_heavy_load(gate):
+    error = gate[1].result()
+    print(f"path gate: the example with 0.2 pF on y, which cannot settle within the run: {error}")
+    assert isinstance(error, PathError) and "not within" in str(error)
 
 
 def test_no_pin_limit_is_violated_on_the_paths(setting, rows):

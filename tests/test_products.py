@@ -1,4 +1,4 @@
-# Fresh Liberty products of make lib
+# Fresh Liberty products of the CI sample
 
 import tomllib
 from pathlib import Path
@@ -12,7 +12,8 @@ from eclink.liberty import parse_file
 from eclink.spice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILT = ROOT / "build" / "cells"
+SAMPLE = ROOT / "build" / "sample"
+BUILT = SAMPLE / "cells"
 COMMITTED = ROOT / "lib" / "cells"
 CORNER = "tt_025C_1v80"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -28,7 +29,7 @@ def libraries():
     found = {}
     for cell in signed_cells():
         path = BUILT / f"{cell}.lib"
-        assert path.exists(), f"{path} was not built; run make lib before the product tests"
+        assert path.exists(), f"{path} was not built; run make sample-sky130 before the product tests"
         found[cell] = parse_file(path)
     return found
 
@@ -184,9 +185,9 @@ def test_arcs_match_the_kit_arcs(libraries):
 
 
 def written_files():
-    """Every Liberty file that make lib writes; a missing one fails."""
+    """Every Liberty file that make sample-sky130 writes; a missing one fails."""
     files = [BUILT / f"{cell}.lib" for cell in signed_cells()]
-    files += [ROOT / "build" / "lib" / name for name in ("ecl_tt.lib", "ecl_tt_subset.lib", "ecl_tt_cap105.lib")]
+    files += [SAMPLE / name for name in ("ecl_tt_sample.lib", "ecl_tt_sample_subset.lib", "ecl_tt_sample_cap105.lib")]
     return files
 
 
@@ -194,7 +195,7 @@ def written_files():
 def test_liberty_parser_reads_every_written_file(path):
     from eclink.liberty.crosscheck import cross_check
 
-    assert path.exists(), f"{path} was not written by make lib"
+    assert path.exists(), f"{path} was not written by make sample-sky130"
     counts, differences = cross_check(path)
     print(f"products: liberty-parser on {path.name}: {counts}, {len(differences)} differences")
     assert counts["tables"] > 0
@@ -203,12 +204,12 @@ def test_liberty_parser_reads_every_written_file(path):
 
 # signoff reads the merged library itself, so this reads the other written files
 @pytest.mark.parametrize(
-    "path", [path for path in written_files() if path.name != "ecl_tt.lib"], ids=lambda path: path.name,
+    "path", [path for path in written_files() if path.name != "ecl_tt_sample.lib"], ids=lambda path: path.name,
 )
 def test_opensta_reads_every_written_file(path):
     from eclink.path import read_with_sta
 
-    assert path.exists(), f"{path} was not written by make lib"
+    assert path.exists(), f"{path} was not written by make sample-sky130"
     cells = read_with_sta(path)
     print(f"products: OpenSTA reads {path.name} with {cells} cells and no warning")
     assert cells >= 1

@@ -35,7 +35,8 @@ def setting(monkeypatch, tmp_path, half_misses, full_misses, values):
     monkeypatch.setattr(flow, "arc_misses", arc_misses)
     monkeypatch.setattr(grid_rules, "split", split)
     saved = []
-    monkeypatch.setattr(grid_rules, "save_grid", lambda folder, corner, cell, arcs: saved.append(cell))
+    monkeypatch.setattr(grid_rules, "save_grid",
+                        lambda folder, corner, cell, arcs, miss=None: saved.append((cell, miss is not None)))
     runner = FakeRunner()
     failed = flow.refine_grids(runner, [plan], tmp_path, "typ_1p20V_25C")
     return failed, saved, runner
@@ -44,14 +45,17 @@ def setting(monkeypatch, tmp_path, half_misses, full_misses, values):
 def test_last_pass_within_the_whole_bound_keeps_the_grid(monkeypatch, tmp_path):
     print("refine: misses of half the bound after the last pass, none of the whole bound: grid kept")
     failed, saved, runner = setting(monkeypatch, tmp_path, [MISS], [], values=4)
-    assert failed == {} and saved == ["sg13g2_inv_4"]
+    assert failed == {} and saved == [("sg13g2_inv_4", False)]
     assert runner.passes == grid_rules.MAX_PASSES + 1
 
 
 def test_last_pass_past_the_whole_bound_fails(monkeypatch, tmp_path):
     print("refine: a miss of the whole bound after the last pass fails the cell")
     failed, saved, _ = setting(monkeypatch, tmp_path, [MISS], [MISS], values=4)
-    assert "did not converge" in failed["sg13g2_inv_4"] and saved == []
+    assert "did not converge" in failed["sg13g2_inv_4"]
+
+    # Keep the last grids with their miss, so that CI can run the miss again
+    assert saved == [("sg13g2_inv_4", True)]
 
 
 @pytest.mark.parametrize("full, outcome", [([], "kept"), ([MISS], "failed")])
@@ -60,6 +64,6 @@ def test_too_many_values_checks_the_whole_bound(monkeypatch, tmp_path, full, out
     failed, saved, runner = setting(monkeypatch, tmp_path, [MISS], full, values=grid_rules.MAX_VALUES + 1)
     assert runner.passes == 1
     if outcome == "kept":
-        assert failed == {} and saved == ["sg13g2_inv_4"]
+        assert failed == {} and saved == [("sg13g2_inv_4", False)]
     else:
-        assert "more than 16 index values" in failed["sg13g2_inv_4"] and saved == []
+        assert "more than 16 index values" in failed["sg13g2_inv_4"] and saved == [("sg13g2_inv_4", True)]

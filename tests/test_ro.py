@@ -16,8 +16,8 @@ from eclink.link.deck import MAX_STEP_NS
 from eclink.ro.measured import matching_rows, read_measured
 from eclink.ro.predict import (SLEW_ITERATIONS, SLEW_TOLERANCE, RingError, parse_ring_link, parse_stages,
                                ring_period, settled_slews, stage_cell)
-from eclink.ro.ring import (MEAN_PERIODS, PERIOD_AGREEMENT, RUN_PERIODS, STEP_LIMIT, RingRow, mean_period,
-                            ring_deck, ring_misses, run_ring)
+from eclink.ro.ring import (MEAN_PERIODS, MEASURED_PERIODS, PERIOD_AGREEMENT, RUN_PERIODS, STEP_LIMIT, RingRow,
+                            RingRun, mean_period, ring_deck, ring_misses, run_ring)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "ecl_tt.lib"
@@ -119,6 +119,8 @@ def test_ring_deck_places_every_stage(kit):
     levels = [line for line in lines if line.startswith(".ic")]
     assert levels == [f".ic v(n{index})={'1.8' if index % 2 == 0 else '0'}" for index in range(7)]
     assert len([line for line in lines if line.startswith("meas tran cross")]) == 9
+    assert all("v(n0)" in line for line in lines if line.startswith("meas tran cross"))
+    assert "save v(n0)" in lines
 
 
 def test_ring_run_length_just_past_the_limit(kit):
@@ -129,6 +131,25 @@ def test_ring_run_length_just_past_the_limit(kit):
     ring_deck(setup, link, 21, longest * (1 - 1e-6), kit)
     with pytest.raises(RingError, match=f"more than {STEP_LIMIT} time steps"):
         ring_deck(setup, link, 21, longest * (1 + 1e-6), kit)
+
+
+def test_run_holds_the_last_crossing_of_a_ring_at_the_bound():
+    slowest = 1 / (1 - bounds.RING.percent / 100)
+    last = (MEASURED_PERIODS + 0.5) * slowest
+    print(f"ro: a ring {slowest:.4f} times slower than predicted crosses for the last measured time at "
+          f"{last:.3f} predicted periods, in a run of {RUN_PERIODS}")
+    assert last <= RUN_PERIODS - 0.5
+    assert last > RUN_PERIODS - 1
+
+
+def test_spare_periods_of_a_run():
+    run = RingRun(21, 1e-9, (), 1.0, "a", last_crossing=8.6e-9, stop=RUN_PERIODS * 1e-9)
+    print(f"ro: last crossing at 8.6 of {RUN_PERIODS} predicted periods leaves {run.spare_periods:.3f}")
+    assert run.spare_periods == pytest.approx(RUN_PERIODS - 8.6)
+    for missing in (RingRun(21, 1e-9, (), 1.0, "b"), RingRun(21, 1e-9, (), 1.0, "c", last_crossing=8.6e-9),
+                    RingRun(21, 1e-9, (), 1.0, "d", last_crossing=8.6e-9, stop=0.0)):
+        with pytest.raises(RingError, match=f"ring run {missing.run_dir} holds no run length or last crossing"):
+            missing.spare_periods
 
 
 def test_dead_ring_fails_and_names_the_run(kit, tmp_path):

@@ -1,12 +1,15 @@
-# Ring period gate on the fresh build
+# Ring period gate on the committed library
 
 import csv
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from click.testing import CliRunner
 
+import eclink.ro
 from eclink import bounds
 from eclink.cli import main
 from eclink.cores import available_cores
@@ -16,12 +19,12 @@ from eclink.link.csm import arc_setup
 from eclink.link.deck import run_state_deck
 from eclink.link.evaluate import EDGES
 from eclink.ro.predict import predict
-from eclink.ro.ring import (TABLE_FIELDS, compare_rings, format_table, read_ring_cases, ring_misses, run_ring,
-                            write_table)
+from eclink.ro.ring import (RUN_PERIODS, TABLE_FIELDS, compare_rings, format_table, read_ring_cases, ring_misses,
+                            run_ring, write_table)
 from eclink.ro.stage import STAGE_ITERATIONS, stage_pass
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = ROOT / "build" / "lib" / "ecl_tt.lib"
+LIBRARY = ROOT / "lib" / "ecl_tt.lib"
 NETLISTS = ROOT / "build" / "extracted"
 OUT = ROOT / "build" / "ro"
 CASES = ROOT / "tests" / "cases" / "ro"
@@ -37,7 +40,7 @@ MAPPING_BOUND = 0.02
 
 @pytest.fixture(scope="module")
 def setting():
-    assert LIBRARY.is_file(), f"{LIBRARY} was not built; run make lib before the ring gate"
+    assert LIBRARY.is_file(), f"{LIBRARY} is missing"
     kit = Kit()
     cases = read_ring_cases(CASES / "rings.csv", kit.tlef)
     for case in cases:
@@ -46,35 +49,97 @@ def setting():
     return kit, cases
 
 
+def mapping_delays(kit, prediction):
+    """Delays of one stage driven by the settled waveforms, in the model and in the link deck, receiver outputs open."""
+    library = parse_file(LIBRARY)
+    stage = prediction.stage
+    setup = arc_setup(LIBRARY, kit, stage.cell, stage.arc, NETLISTS)
+    inputs = prediction.waveforms
+    loads = {edge: prediction.loads_pf[edge] for edge in EDGES}
+    model, _, _ = stage_pass(setup, kit, library, prediction.link, inputs, loads, OUT / "mapping" / "model",
+                             receiver_load_pf=None, couts=prediction.couts)
+    link = prediction.link.stage_link(setup.cell, setup.arc, setup.related, prediction.run_slews["rise"])
+    corner = library.attr("default_operating_conditions")
+    deck = run_state_deck(link, kit, str(LIBRARY), corner, OUT / "mapping" / "deck", netlist_dir=NETLISTS,
+                          inputs=inputs)
+    return model, deck
+
+
 @pytest.fixture(scope="module")
-def predictions(setting):
+def gate(setting):
+    """Every prediction and ring deck of the gate, the statement's rings through one eclink ro run.
+
+    The CLI run predicts the statement's link and runs its two rings, and the gate takes that very
+    prediction and those runs, so that no held-output pass or ring deck runs twice.
+    """
     kit, cases = setting
-    keys = list(dict.fromkeys(case.key for case in cases))
-    links = {case.key: case.link for case in cases}
-    print(f"ring gate: predicting {len(keys)} stage and link pairs of {len(cases)} ring cases, one ngspice thread each")
+    statement = {case.stages: case.name for case in cases if case.key == (STAGE, LINK)}
+    others = [case for case in cases if case.key != (STAGE, LINK)]
+    keys = list(dict.fromkeys(case.key for case in others))
+    links = {case.key: case.link for case in others}
+    print(f"ring gate: {len(keys) + 1} stage and link pairs of {len(cases)} ring cases, the statement's pair through "
+          f"eclink ro, one ngspice thread a run")
 
-    def one(key):
-        return predict(LIBRARY, kit, key[0], links[key], netlist_dir=NETLISTS, run_root=OUT / "run")
-
-    with ThreadPoolExecutor(max_workers=min(len(keys), available_cores())) as pool:
-        return dict(zip(keys, pool.map(one, keys)))
-
-
-@pytest.fixture(scope="module")
-def rows(setting, predictions):
-    kit, cases = setting
-    print(f"ring gate: running {len(cases)} ring decks, one ngspice thread each")
-
-    def one(case):
-        prediction = predictions[case.key]
+    # Predict each other pair and run its rings, the pair with the most stages first
+    def chain(key):
+        prediction = predict(LIBRARY, kit, key[0], links[key], netlist_dir=NETLISTS, run_root=OUT / "run")
         stage = prediction.stage
         setup = arc_setup(LIBRARY, kit, stage.cell, stage.arc, NETLISTS)
-        folder = OUT / f"ring_{case.name}"
-        run = run_ring(setup, case.link, case.stages, prediction.period(case.stages), kit, folder)
-        return compare_rings(prediction, [run], {case.stages: case.name})[0]
+        runs = {}
+        for case in others:
+            if case.key == key:
+                runs[case.name] = run_ring(setup, case.link, case.stages, prediction.period(case.stages), kit,
+                                           OUT / f"ring_{case.name}")
+        return prediction, runs
 
+    keys.sort(key=lambda key: -max(case.stages for case in others if case.key == key))
+    shutil.rmtree(OUT / "cli", ignore_errors=True)
     with ThreadPoolExecutor(max_workers=available_cores()) as pool:
-        rows = list(pool.map(one, cases))
+        chains = {key: pool.submit(chain, key) for key in keys}
+
+        # Run the statement's rings through the command line, keeping its prediction and runs
+        recorded = {}
+        run_predict, run_rings = eclink.ro.predict, eclink.ro.simulate_rings
+
+        def predicted(*arguments, **options):
+            recorded["prediction"] = run_predict(*arguments, **options)
+            recorded["mapping"] = pool.submit(mapping_delays, kit, recorded["prediction"])
+            return recorded["prediction"]
+
+        def simulated(*arguments, **options):
+            recorded["runs"] = run_rings(*arguments, **options)
+            return recorded["runs"]
+
+        arguments = ["ro", "--stage", STAGE, "--stages", ",".join(map(str, COUNTS)), "--link", LINK, "--simulate",
+                     "--lib", str(LIBRARY), "--netlists", str(NETLISTS), "--run-dir", str(OUT / "cli"),
+                     "--measured", str(CASES / "frequencies.csv")]
+        print(f"ring gate: eclink {' '.join(arguments)}")
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(eclink.ro, "predict", predicted)
+            patch.setattr(eclink.ro, "simulate_rings", simulated)
+            cli = CliRunner().invoke(main, arguments)
+        done = {key: future.result() for key, future in chains.items()}
+
+    print(cli.stdout)
+    assert cli.exit_code == 0, cli.output
+    predictions = {(STAGE, LINK): recorded["prediction"]}
+    runs = {statement[run.stages]: run for run in recorded["runs"]}
+    for key, (prediction, chain_runs) in done.items():
+        predictions[key] = prediction
+        runs.update(chain_runs)
+    return SimpleNamespace(predictions=predictions, runs=runs, cli=cli, mapping=recorded["mapping"])
+
+
+@pytest.fixture(scope="module")
+def predictions(gate):
+    return gate.predictions
+
+
+@pytest.fixture(scope="module")
+def rows(setting, gate):
+    _, cases = setting
+    rows = [compare_rings(gate.predictions[case.key], [gate.runs[case.name]], {case.stages: case.name})[0]
+            for case in cases]
     path = write_table(rows, OUT / "rings.csv")
     print(f"ring gate: {path}")
     print(format_table(rows))
@@ -97,10 +162,12 @@ def test_predictions_settle(predictions):
         assert prediction.period(21) == pytest.approx(21 * (delays["rise"] + delays["fall"]), rel=1e-12)
 
 
-def test_every_ring_within_bound(rows):
+def test_every_ring_within_bound(gate, rows):
     for row in rows:
+        spare = gate.runs[row.name].spare_periods
         print(f"ring gate: {row.name} ({row.stages} stages) {100 * row.error:+.2f}% against the "
-              f"{bounds.RING.percent:g}% bound")
+              f"{bounds.RING.percent:g}% bound, last crossing {spare:.2f} predicted periods before the end of its "
+              f"{RUN_PERIODS}-period run")
     misses = ring_misses(rows)
     assert not misses, [(row.name, f"{100 * row.error:+.2f}%", row.run_dir) for row in misses]
 
@@ -121,21 +188,9 @@ def test_table_file(setting, rows):
     assert [line[0] for line in table[1:]] == [case.name for case in cases]
 
 
-def test_mapping_against_a_deck_driven_by_the_same_waveform(setting, predictions):
+def test_mapping_against_a_deck_driven_by_the_same_waveform(gate):
     """One stage driven by the settled waveforms, in the model and in the link deck, with open receiver outputs."""
-    kit, _ = setting
-    prediction = predictions[(STAGE, LINK)]
-    library = parse_file(LIBRARY)
-    stage = prediction.stage
-    setup = arc_setup(LIBRARY, kit, stage.cell, stage.arc, NETLISTS)
-    inputs = prediction.waveforms
-    loads = {edge: prediction.loads_pf[edge] for edge in EDGES}
-    model, _, _ = stage_pass(setup, kit, library, prediction.link, inputs, loads, OUT / "mapping" / "model",
-                             receiver_load_pf=None, couts=prediction.couts)
-    link = prediction.link.stage_link(setup.cell, setup.arc, setup.related, prediction.run_slews["rise"])
-    corner = library.attr("default_operating_conditions")
-    deck = run_state_deck(link, kit, str(LIBRARY), corner, OUT / "mapping" / "deck", netlist_dir=NETLISTS,
-                          inputs=inputs)
+    model, deck = gate.mapping.result()
     for edge in EDGES:
         error = model[edge] / deck[edge] - 1.0
         print(f"ring gate: mapping {edge}: model {model[edge] * 1e12:.2f} ps, deck driven by the same waveform "
@@ -143,21 +198,37 @@ def test_mapping_against_a_deck_driven_by_the_same_waveform(setting, predictions
         assert abs(error) <= MAPPING_BOUND
 
 
-def test_cli_prints_measured_beside_prediction(setting, predictions, rows):
+def test_cli_prints_measured_beside_prediction(gate, predictions, rows):
     measured = CASES / "frequencies.csv"
-    arguments = ["ro", "--stage", STAGE, "--stages", ",".join(map(str, COUNTS)), "--link", LINK,
-                 "--lib", str(LIBRARY), "--netlists", str(NETLISTS), "--run-dir", str(OUT / "cli"),
-                 "--measured", str(measured)]
-    print(f"ring gate: eclink {' '.join(arguments)}")
-    result = CliRunner().invoke(main, arguments)
-    print(result.output)
-    assert result.exit_code == 0, result.output
-    lines = result.output.splitlines()
+    lines = gate.cli.stdout.splitlines()
     table = {int(line.split()[0]): line.split() for line in lines if line.split() and line.split()[0] in ("21", "41")
              and len(line.split()) == 5}
+    print(f"ring gate: frequency rows {table[21]} and {table[41]}")
+    assert lines[0] == f"library: {LIBRARY}"
     assert table[21][3] == "195.30" and table[41][3] == "100.05"
-    assert table[21][2] == "-"
     prediction = predictions[(STAGE, LINK)]
+    simulated = {row.stages: row.simulated_ns for row in rows if row.link == LINK}
     for count in COUNTS:
         assert table[count][1] == f"{1e-6 / prediction.period(count):.2f}"
-    assert lines[-1] == f"ro: 2 stage counts predicted, 2 of them measured in {measured}"
+        assert table[count][2] == f"{1e3 / simulated[count]:.2f}"
+    assert lines[-1] == (f"ro: 2 stage counts predicted, 2 rings simulated, all within the {bounds.RING.percent:g}% "
+                         f"ring bound, 2 of them measured in {measured}")
+
+
+def test_cli_progress_lines(gate, predictions):
+    """The steps of the real run on standard error, each naming the folder of a run that it made."""
+    steps = gate.cli.stderr.splitlines()
+    print("\n".join(f"ring gate: step {line}" for line in steps))
+    stage = OUT / "cli" / "run" / "stage_clkinv_4_met3_200u_20f"
+    passes = predictions[(STAGE, LINK)].passes
+    expected = [f"ro: stage pass {count}, held-output run in {stage / f'pass{count}'}" for count in range(1, passes + 1)]
+    assert steps[0] == "ro: table slews of clkinv_4 A:Y"
+    assert steps[1:1 + passes] == expected
+    rings = {count: OUT / "cli" / f"ring_clkinv_4_{count}_met3_200u_20f" for count in COUNTS}
+    assert sorted(steps[1 + passes:]) == sorted(f"ro: ring deck of {count} stages in {rings[count]}" for count in COUNTS)
+    for count in range(1, passes + 1):
+        assert (stage / f"pass{count}" / "held_output.log").is_file()
+    assert not (stage / f"pass{passes + 1}").exists()
+    for folder in rings.values():
+        assert (folder / "ring.log").is_file()
+    assert not any(line in gate.cli.stdout.splitlines() for line in steps)

@@ -1,4 +1,4 @@
-# Yosys mapping of every library that make lib writes
+# Yosys mapping of every library that CI writes, and of the committed library
 
 from pathlib import Path
 
@@ -18,11 +18,13 @@ CELL_DESIGNS = {
     "mux2_4": "adder4",
     "ebufn_2": "buffer",
 }
+SAMPLE_CELLS = ("clkinv_4", "mux2_4", "ebufn_2")
 LIBRARIES = {
-    **{f"cells/{PREFIX}{cell}.lib": design for cell, design in CELL_DESIGNS.items()},
+    **{f"build/sample/cells/{PREFIX}{cell}.lib": CELL_DESIGNS[cell] for cell in SAMPLE_CELLS},
+    "build/sample/ecl_tt_sample.lib": "adder4",
+    "build/sample/ecl_tt_sample_subset.lib": "adder4",
+    "build/sample/ecl_tt_sample_cap105.lib": "adder4",
     "lib/ecl_tt.lib": "adder4",
-    "lib/ecl_tt_subset.lib": "invbuf",
-    "lib/ecl_tt_cap105.lib": "adder4",
 }
 
 
@@ -31,16 +33,15 @@ def cell_names(path):
 
 
 def test_build_holds_every_library():
-    written = {str(path.relative_to(BUILD)) for path in (BUILD / "cells").glob("*.lib")}
-    written |= {str(path.relative_to(BUILD)) for path in (BUILD / "lib").glob("*.lib")}
-    print(f"synth gate: {len(written)} libraries in build")
-    assert set(LIBRARIES) <= written
+    written = {str(path.relative_to(ROOT)) for path in (BUILD / "sample").rglob("*.lib")}
+    print(f"synth gate: {len(written)} libraries in build/sample")
+    assert {name for name in LIBRARIES if name.startswith("build/")} <= written
 
 
 @pytest.mark.parametrize("name", list(LIBRARIES))
 def test_library_maps_and_proves(tmp_path, name):
-    path = BUILD / name
-    assert path.is_file(), f"{path} is missing, run make lib"
+    path = ROOT / name
+    assert path.is_file(), f"{path} is missing, run make sample-sky130"
     results, lines = map_all([path], tmp_path)
     result = results[0]
     print(f"synth gate: {lines[0]}")
@@ -55,9 +56,9 @@ def test_library_maps_and_proves(tmp_path, name):
 
 
 def test_scaled_library_maps_alike(tmp_path):
-    paths = [BUILD / "lib" / "ecl_tt.lib", BUILD / "lib" / "ecl_tt_cap105.lib"]
+    paths = [BUILD / "sample" / "ecl_tt_sample.lib", BUILD / "sample" / "ecl_tt_sample_cap105.lib"]
     for path in paths:
-        assert path.is_file(), f"{path} is missing, run make lib"
+        assert path.is_file(), f"{path} is missing, run make sample-sky130"
     results, lines = map_all(paths, tmp_path)
     for line in lines:
         print(f"synth gate: {line}")

@@ -1,5 +1,6 @@
 # Characterisation flow
 
+import csv
 import itertools
 import math
 import os
@@ -31,13 +32,16 @@ MODES = {"combinational": "combinational", "three_state_enable": "enable", "thre
 
 # Fewest and most rows (slew values) a delay job
 MIN_ROWS = 4
-MAX_ROWS = 8
+MAX_ROWS = 24
 
 # Longest quiet spell of the progress lines, in seconds
 PROGRESS_SECONDS = 60
 
 # Accuracy bound that the tables must hold between grid points
 BOUND = bounds.TABLE
+
+# Columns of a miss report, written in place of the Liberty file of a cell that misses
+MISS_FIELDS = ("cell", "arc", "table", "slew_ns", "load_pf", "table_ns", "ngspice_ns", "allowed_ns", "error_pct")
 
 
 @dataclass
@@ -55,6 +59,7 @@ class CellPlan:
 class CharResult:
     written: list = field(default_factory=list)
     failed: dict = field(default_factory=dict)
+    reported: list = field(default_factory=list)
     jobs: int = 0
     points: int = 0
     transients: int = 0
@@ -63,8 +68,9 @@ class CharResult:
     cores: int = 1
 
     def summary(self):
+        reports = f"{len(self.reported)} miss reports, " if self.reported else ""
         return (
-            f"char: {len(self.written)} cells written, {len(self.failed)} failed, "
+            f"char: {len(self.written)} cells written, {reports}{len(self.failed)} failed, "
             f"{self.jobs} jobs, {self.points} points, {self.wall_seconds:.0f} s on {self.cores} cores"
         )
 
@@ -307,6 +313,26 @@ def arc_misses(runner, plan, arc, share, with_axes):
     return ratios, misses
 
 
+def miss_rows(plan, arc, misses):
+    """Report rows of the points of an arc that miss the bound, each with its error in % of ngspice."""
+    rows = []
+    for name, slew, load, estimate, reference, allowed in misses:
+        rows.append({
+            "cell": plan.name, "arc": arc.key, "table": name, "slew_ns": f"{slew:g}", "load_pf": f"{load:g}",
+            "table_ns": f"{estimate:.6g}", "ngspice_ns": f"{reference:.6g}", "allowed_ns": f"{allowed:.6g}",
+            "error_pct": f"{100 * (estimate - reference) / abs(reference):+.3f}",
+        })
+    return rows
+
+
+def write_miss_report(path, rows):
+    with Path(path).open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=MISS_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return Path(path)
+
+
 def describe_misses(arc, misses):
     worst = max(misses, key=lambda miss: abs(miss[3] - miss[4]) / miss[5])
     name, slew, load, estimate, reference, allowed = worst
@@ -344,6 +370,9 @@ def refine_grids(runner, plans, grid_dir, corner_name):
                     reason = ("refinement did not converge: " if last
                               else f"refinement needs more than {grid_rules.MAX_VALUES} index values: ")
                     failed[plan.name] = reason + describe_misses(arc, over)
+
+                    # Keep the last simulated grids, so that the miss can be run again on them
+                    grid_rules.save_grid(grid_dir, corner_name, plan.name, plan.grids, miss=failed[plan.name])
                     break
                 plan.grids[arc.key] = (new_1, new_2)
                 changed = True
@@ -486,7 +515,7 @@ def three_state_comment(plan):
 
 
 def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extracted", grid_dir="grids",
-                 jobs=None, refine=False, run_root="build/run"):
+                 jobs=None, refine=False, run_root="build/run", report_misses=False):
     started = time.time()
     cpu_start = os.times()
     corner = kit.corner(corner_name)
@@ -522,14 +551,27 @@ def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extra
         failed = refine_grids(runner, plans, grid_dir, corner_name)
     else:
         failed = runner.simulate(plans, wanted_points(plans, with_axes=False), "grid")
+        missed = {}
         for plan in plans:
             if plan.name in failed:
                 continue
             for arc in plan.arcs:
                 _, misses = arc_misses(runner, plan, arc, 1.0, with_axes=False)
-                if misses:
+                if misses and report_misses:
+                    missed.setdefault(plan.name, []).extend(miss_rows(plan, arc, misses))
+                elif misses:
                     failed[plan.name] = describe_misses(arc, misses)
                     break
+
+        # Write the report of a cell that misses in place of its Liberty file
+        for name, rows in missed.items():
+            check_folder(out_dir, "output folder").mkdir(parents=True, exist_ok=True)
+            result.reported.append(write_miss_report(Path(out_dir) / f"{name}.misses.csv", rows))
+            for row in rows:
+                print(f"char: {name} misses {row['arc']} {row['table']} at slew {row['slew_ns']} ns load "
+                      f"{row['load_pf']} pF: table {row['table_ns']} ns against ngspice {row['ngspice_ns']} ns "
+                      f"({row['error_pct']}%)")
+        plans = [plan for plan in plans if plan.name not in missed]
 
     capacitances = pincap_results(runner, plans, failed)
     result.jobs += len(capacitances)

@@ -180,15 +180,18 @@ def load_grid(grid_dir, corner, cell):
     return arcs
 
 
-def save_grid(grid_dir, corner, cell, arcs):
+def save_grid(grid_dir, corner, cell, arcs, miss=None):
+    """Write a cell's grids; miss names the bound that a failed refinement left unmet on them."""
     path = grid_path(grid_dir, corner, cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     data = {
         "generator": "eclink char --refine; refined from the kit's index values of the same cell and arc",
         "cell": cell,
         "corner": corner,
-        "arcs": {key: {"index_1": grid[0], "index_2": grid[1]} for key, grid in sorted(arcs.items())},
     }
+    if miss:
+        data["miss"] = miss
+    data["arcs"] = {key: {"index_1": grid[0], "index_2": grid[1]} for key, grid in sorted(arcs.items())}
     temporary = path.with_suffix(".json.tmp")
     temporary.write_text(json.dumps(data, indent=2) + "\n")
     temporary.replace(path)

@@ -41,6 +41,15 @@ AFTER_RAMP_NS = (0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064)
 # Largest time step of every transient
 MAX_STEP = "5p"
 
+# A transient of one edge ends once the copy with the largest load is within
+# this share of the swing of its final rail, or at the end of its plan
+STOP_SHARE = 0.01
+
+# A disabled output approaches the other rail only through the pull, so its run
+# ends sooner, and it must end within the second share, past its far slew threshold
+DISABLE_STOP_SHARE = 0.05
+DISABLE_REACH_SHARE = 0.1
+
 MEASURES = ("d1", "d2", "t1", "t2", "s1", "s2")
 
 # Pin capacitance is taken at this input slew (ns) with the output unloaded
@@ -68,6 +77,7 @@ class DelayJob:
     name: str = ""
     mode: str = "combinational"
     results: dict = field(default_factory=dict)
+    states: list = None
 
     @property
     def cost(self):
@@ -81,15 +91,20 @@ class DelayJob:
         except OSError:
             return 1
 
-    def port_nodes(self, slew_node, out_node):
+    def copy_states(self, count):
+        """Side state of each copy: the job's own, or one of several states a copy at one load."""
+        return list(self.states) if self.states else [self.state] * count
+
+    def port_nodes(self, slew_node, out_node, state=None):
+        state = state or self.state
         nodes = []
         for port in self.ports:
             if port == self.related_pin:
                 nodes.append(slew_node)
             elif port == self.pin:
                 nodes.append(out_node)
-            elif port in self.state.values:
-                nodes.append("vdd" if self.state.values[port] else "0")
+            elif port in state.values:
+                nodes.append("vdd" if state.values[port] else "0")
             elif port in POWER_NODES:
                 nodes.append(POWER_NODES[port])
             else:
@@ -141,58 +156,69 @@ def job_rows(points):
     return [(slew, sorted(loads)) for slew, loads in sorted(rows.items())]
 
 
+def stop_condition(slowest, rises, vdd, share=STOP_SHARE):
+    """Template values that end a transient once the copy with the largest load is near its final rail."""
+    if rises:
+        return {"slowest": slowest, "compare": ">", "stop_level": format_number((1.0 - share) * vdd)}
+    return {"slowest": slowest, "compare": "<", "stop_level": format_number(share * vdd)}
+
+
 def delay_deck(job, thresholds, corner, models, vdd):
     rows = job_rows(job.points)
-    copies_needed = max(len(loads) for _, loads in rows)
-    output_rises_first = job.state.positive
-    output_one = "rise" if output_rises_first else "fall"
-    output_two = "fall" if output_rises_first else "rise"
-    low_one, high_one = thresholds.levels(vdd, output_one)
-    low_two, high_two = thresholds.levels(vdd, output_two)
+    if job.states and len(rows) != 1 or job.states and len(rows[0][1]) != 1:
+        raise JobError(f"{job.cell}: a job of several side states takes one slew and one load")
+    copies_needed = len(job.states) if job.states else max(len(loads) for _, loads in rows)
+    states = job.copy_states(copies_needed)
 
-    # Fill one copy a load column
+    # Fill one copy a load column, or one a side state
     copies = [
         fill_template(DECK_DIR / "delay_copy.sp", {
             "copy": copy,
-            "ports": job.port_nodes("in", f"out{copy}"),
+            "ports": job.port_nodes("in", f"out{copy}", states[copy]),
             "cell": job.cell,
         }).rstrip("\n")
         for copy in range(copies_needed)
     ]
 
-    # Fill one transient a row, then its measures
+    # Fill two transients a row, input rise then input fall, each with its measures
     blocks, expected = [], []
     for row, (slew, loads) in enumerate(rows):
-        first, second, stop = edge_plan(thresholds, slew, max(loads))
+        first, second, _ = edge_plan(thresholds, slew, max(loads))
         padded = loads + [loads[-1]] * (copies_needed - len(loads))
-        blocks.append(fill_template(DECK_DIR / "delay_row.sp", {
-            "points": ramp_points(
-                vdd, first, thresholds.ramp_time(slew, "rise"), second, thresholds.ramp_time(slew, "fall")
-            ),
-            "loads": "\n".join(f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(padded)),
-            "step": "10p",
-            "stop": f"{format_number(stop)}n",
-            "max_step": MAX_STEP,
-        }).rstrip("\n"))
-        for copy in range(len(loads)):
-            blocks.append(fill_template(DECK_DIR / "delay_measures.sp", {
-                "row": row,
-                "copy": copy,
-                "input_level_one": format_number(thresholds.input_level(vdd, "rise")),
-                "input_edge_one": "rise",
-                "input_level_two": format_number(thresholds.input_level(vdd, "fall")),
-                "input_edge_two": "fall",
-                "output_level_one": format_number(thresholds.output_level(vdd, output_one)),
-                "output_edge_one": output_one,
-                "output_level_two": format_number(thresholds.output_level(vdd, output_two)),
-                "output_edge_two": output_two,
-                "slew_from_one": format_number(low_one if output_rises_first else high_one),
-                "slew_to_one": format_number(high_one if output_rises_first else low_one),
-                "slew_from_two": format_number(high_two if output_rises_first else low_two),
-                "slew_to_two": format_number(low_two if output_rises_first else high_two),
-                "settle_one": f"{format_number(second)}n",
-                "settle_two": f"{format_number(stop - 0.01)}n",
+        for edge, input_rises in ((1, True), (2, False)):
+            input_edge = "rise" if input_rises else "fall"
+
+            # End at the largest load once it settles; copies of several states run the whole plan
+            stop_line = ""
+            if not job.states:
+                condition = stop_condition(len(loads) - 1, job.state.positive == input_rises, vdd)
+                stop_line = "stop when v(out{slowest}) {compare} {stop_level}".format(**condition)
+            blocks.append(fill_template(DECK_DIR / "delay_edge.sp", {
+                "points": single_ramp_points(vdd, first, thresholds.ramp_time(slew, input_edge), input_rises),
+                "loads": "\n".join(
+                    f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(padded)
+                ),
+                "stop_line": stop_line,
+                "step": "10p",
+                "stop": f"{format_number(second)}n",
+                "max_step": MAX_STEP,
             }).rstrip("\n"))
+            for copy in range(copies_needed if job.states else len(loads)):
+                output_rises = states[copy].positive == input_rises
+                output_edge = "rise" if output_rises else "fall"
+                low, high = thresholds.levels(vdd, output_edge)
+                blocks.append(fill_template(DECK_DIR / "delay_edge_measures.sp", {
+                    "row": row,
+                    "edge": edge,
+                    "copy": copy,
+                    "input_level": format_number(thresholds.input_level(vdd, input_edge)),
+                    "input_edge": input_edge,
+                    "output_level": format_number(thresholds.output_level(vdd, output_edge)),
+                    "output_edge": output_edge,
+                    "slew_from": format_number(low if output_rises else high),
+                    "slew_to": format_number(high if output_rises else low),
+                }).rstrip("\n"))
+        for copy in range(copies_needed if job.states else len(loads)):
             expected += [f"r{row}_{kind}_{copy}" for kind in MEASURES]
 
     deck = fill_template(DECK_DIR / "delay.sp", {
@@ -206,13 +232,48 @@ def delay_deck(job, thresholds, corner, models, vdd):
     return deck, expected, rows
 
 
+def copy_tables(value, state, thresholds, vdd, where):
+    """Table values in ns of one copy's measures, after its settle and transition checks."""
+    rises_first = state.positive
+
+    # Check that each edge reached its final rail
+    for key, high in (("s1", rises_first), ("s2", not rises_first)):
+        target = vdd if high else 0.0
+        if abs(value[key] - target) > SETTLE_SHARE * vdd:
+            raise JobError(f"{where}: output did not settle ({value[key]:.3f} V against {target} V)")
+    for key in ("t1", "t2"):
+        if value[key] <= 0:
+            raise JobError(f"{where}: transition {key} is not positive")
+
+    first = {"cell": value["d1"], "transition": thresholds.transition(value["t1"])}
+    second = {"cell": value["d2"], "transition": thresholds.transition(value["t2"])}
+    rise, fall = (first, second) if rises_first else (second, first)
+    return {
+        "cell_rise": rise["cell"] * 1e9,
+        "rise_transition": rise["transition"] * 1e9,
+        "cell_fall": fall["cell"] * 1e9,
+        "fall_transition": fall["transition"] * 1e9,
+    }
+
+
 def run_delay_job(job, thresholds, corner, models, vdd):
-    """Simulate every point of a job and return {(slew, load): {table: ns}}."""
+    """Simulate every point of a job and return {(slew, load): {table: ns}}.
+
+    A job of several side states returns [{table: ns}] in state order instead.
+    """
     if job.mode in ("enable", "disable"):
         return run_edge_job(job, thresholds, corner, models, vdd)
     deck, expected, rows = delay_deck(job, thresholds, corner, models, vdd)
     measures = run_deck(deck, job.run_dir, expected=expected, name="delay")
-    rises_first = job.state.positive
+    if job.states:
+        (slew, (load,)), = rows
+        return [
+            copy_tables({kind: measures[f"r0_{kind}_{copy}"] for kind in MEASURES}, state, thresholds, vdd, (
+                f"{job.cell} {job.related_pin}:{job.pin} state {state.when() or 'none'} "
+                f"at slew {slew:g} ns, load {load:g} pF, run {job.run_dir}"
+            ))
+            for copy, state in enumerate(job.states)
+        ]
     results = {}
     for row, (slew, loads) in enumerate(rows):
         for copy, load in enumerate(loads):
@@ -221,25 +282,7 @@ def run_delay_job(job, thresholds, corner, models, vdd):
                 f"{job.cell} {job.related_pin}:{job.pin} state {job.state.when() or 'none'} "
                 f"at slew {slew:g} ns, load {load:g} pF, run {job.run_dir}"
             )
-
-            # Check that each edge settled before the next
-            for key, high in (("s1", rises_first), ("s2", not rises_first)):
-                target = vdd if high else 0.0
-                if abs(value[key] - target) > SETTLE_SHARE * vdd:
-                    raise JobError(f"{where}: output did not settle ({value[key]:.3f} V against {target} V)")
-            for key in ("t1", "t2"):
-                if value[key] <= 0:
-                    raise JobError(f"{where}: transition {key} is not positive")
-
-            first = {"cell": value["d1"], "transition": thresholds.transition(value["t1"])}
-            second = {"cell": value["d2"], "transition": thresholds.transition(value["t2"])}
-            rise, fall = (first, second) if rises_first else (second, first)
-            results[(slew, load)] = {
-                "cell_rise": rise["cell"] * 1e9,
-                "rise_transition": rise["transition"] * 1e9,
-                "cell_fall": fall["cell"] * 1e9,
-                "fall_transition": fall["transition"] * 1e9,
-            }
+            results[(slew, load)] = copy_tables(value, job.state, thresholds, vdd, where)
     job.results = results
     return results
 
@@ -301,6 +344,7 @@ def edge_deck(job, thresholds, corner, models, vdd):
     # Fill one transient a row, then its measures
     blocks, expected = [], []
     low, high = thresholds.levels(vdd, output_edge)
+    share = DISABLE_STOP_SHARE if job.mode == "disable" else STOP_SHARE
     for row, (slew, loads) in enumerate(rows):
         ramp = thresholds.ramp_time(slew, input_edge)
         first, _, stop = edge_plan(thresholds, slew, max(loads))
@@ -318,6 +362,7 @@ def edge_deck(job, thresholds, corner, models, vdd):
             "points": single_ramp_points(vdd, first, ramp, control_rises),
             "hold_alter": hold_alter,
             "loads": "\n".join(f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(padded)),
+            **stop_condition(len(loads) - 1, rises, vdd, share),
             "step": "10p",
             "stop": f"{format_number(stop)}n",
             "max_step": MAX_STEP,
@@ -335,7 +380,6 @@ def edge_deck(job, thresholds, corner, models, vdd):
                 "final": format_number(vdd if rises else 0.0),
                 "lower_share": format_number(getattr(thresholds, f"slew_lower_threshold_pct_{output_edge}") / 100),
                 "upper_share": format_number(getattr(thresholds, f"slew_upper_threshold_pct_{output_edge}") / 100),
-                "settle": f"{format_number(stop - 0.01)}n",
             }).rstrip("\n"))
             if job.mode == "enable":
                 blocks.append(fill_template(DECK_DIR / "edge_transition.sp", {
@@ -385,7 +429,7 @@ def run_edge_job(job, thresholds, corner, models, vdd):
 
             settled = measures[f"r{row}_s_{copy}"]
             target = vdd if rises else 0.0
-            if abs(settled - target) > SETTLE_SHARE * vdd:
+            if abs(settled - target) > (DISABLE_REACH_SHARE if job.mode == "disable" else SETTLE_SHARE) * vdd:
                 raise JobError(f"{where}: output did not settle ({settled:.3f} V against {target} V)")
             transition = measures[f"r{row}_t_{copy}"]
             if transition <= 0:

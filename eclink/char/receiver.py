@@ -7,8 +7,8 @@ from pathlib import Path
 from ..errors import EclinkError
 from ..spice import DECK_DIR, fill_template, run_deck
 from .arcs import Function
-from .jobs import (MAX_STEP, POWER_NODES, SETTLE_SHARE, edge_plan, format_number, job_rows, ramp_points,
-                   setting_values)
+from .jobs import (MAX_STEP, POWER_NODES, SETTLE_SHARE, edge_plan, format_number, job_rows, setting_values,
+                   single_ramp_points, stop_condition)
 
 KINDS = (
     "receiver_capacitance1_rise", "receiver_capacitance1_fall",
@@ -94,31 +94,39 @@ def receiver_deck(job, thresholds, corner, models, vdd):
     fall_share = thresholds.input_level(1.0, "fall")
     rise_far, fall_far = far_shares(thresholds)
 
-    # Fill one transient a row, then its charge windows
-    blocks, expected, windows = [], [], []
+    # Fill two transients a row, pin rise then pin fall, each with its charge windows
+    blocks, expected = [], []
     for row, (slew, loads) in enumerate(rows):
-        first, second, stop = edge_plan(thresholds, slew, max(loads))
-        rise_ramp = thresholds.ramp_time(slew, "rise")
-        fall_ramp = thresholds.ramp_time(slew, "fall")
+        first, second, _ = edge_plan(thresholds, slew, max(loads))
         padded = loads + [loads[-1]] * (copies_needed - len(loads))
-        blocks.append(fill_template(DECK_DIR / "delay_row.sp", {
-            "points": ramp_points(vdd, first, rise_ramp, second, fall_ramp),
-            "loads": "\n".join(f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(padded)),
-            "step": "10p",
-            "stop": f"{format_number(stop)}n",
-            "max_step": MAX_STEP,
-        }).rstrip("\n"))
-        window = {
-            "rise_start": first, "rise_middle": first + rise_share * rise_ramp,
-            "rise_end": first + rise_far * rise_ramp,
-            "fall_start": second, "fall_middle": second + (1.0 - fall_share) * fall_ramp,
-            "fall_end": second + (1.0 - fall_far) * fall_ramp, "settle_one": second, "settle_two": stop - 0.01,
-        }
-        windows.append(window)
+        for rises in (True, False):
+            edge = "rise" if rises else "fall"
+            ramp = thresholds.ramp_time(slew, edge)
+            middle = rise_share if rises else 1.0 - fall_share
+            far = rise_far if rises else 1.0 - fall_far
+
+            # End once the slowest copy's output is near its rail; a floating output runs the whole plan
+            level = job.settled_level(rises, vdd)
+            stop_line = ""
+            if level is not None:
+                condition = stop_condition(len(loads) - 1, level > 0, vdd)
+                stop_line = "stop when v(out{slowest}) {compare} {stop_level}".format(**condition)
+            blocks.append(fill_template(DECK_DIR / "receiver_edge.sp", {
+                "points": single_ramp_points(vdd, first, ramp, rises),
+                "loads": "\n".join(
+                    f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(padded)
+                ),
+                "stop_line": stop_line,
+                "step": "10p",
+                "stop": f"{format_number(second)}n",
+                "max_step": MAX_STEP,
+            }).rstrip("\n"))
+            window = {"start": first, "middle": first + middle * ramp, "end": first + far * ramp}
+            for copy in range(len(loads)):
+                blocks.append(fill_template(DECK_DIR / f"receiver_{edge}_measures.sp", dict(
+                    {key: format_number(value) for key, value in window.items()}, row=row, copy=copy,
+                )).rstrip("\n"))
         for copy in range(len(loads)):
-            blocks.append(fill_template(DECK_DIR / "receiver_measures.sp", dict(
-                {key: format_number(value) for key, value in window.items()}, row=row, copy=copy,
-            )).rstrip("\n"))
             expected += [f"r{row}_{kind}_{copy}" for kind in MEASURES]
 
     deck = fill_template(DECK_DIR / "receiver.sp", {
@@ -177,7 +185,7 @@ def run_receiver_job(job, thresholds, corner, models, vdd):
             value = {kind: measures[f"r{row}_{kind}_{copy}"] for kind in MEASURES}
             where = f"{job.cell} pin {job.pin} at slew {slew:g} ns, load {load:g} pF, run {job.run_dir}"
 
-            # Check that the output settled before the next edge, where it is driven
+            # Check that the output reached its rail after each edge, where it is driven
             for key, target in (("s1", after_rise), ("s2", after_fall)):
                 if target is not None and abs(value[key] - target) > SETTLE_SHARE * vdd:
                     raise ReceiverError(f"{where}: output did not settle ({value[key]:.3f} V against {target} V)")

@@ -145,11 +145,11 @@ class ArcSetup:
         """Input edge that moves the output along edge."""
         return edge if self.state.positive else ("fall" if edge == "rise" else "rise")
 
-    def port_nodes(self, out_node):
+    def port_nodes(self, out_node, in_node="in"):
         nodes = []
         for port in self.ports:
             if port == self.related:
-                nodes.append("in")
+                nodes.append(in_node)
             elif port == self.pin:
                 nodes.append(out_node)
             elif port in self.state.values:
@@ -675,21 +675,21 @@ def csm_command(library, kit, cell, arc_name, slew=None, netlist_dir="build/extr
 # Slowest side state
 
 def state_delays(setup, kit, slew_ns, load_pf, run_dir):
-    """Delays in ns of every sensitising state into a lumped load: [{edge: ns}] in state order."""
+    """Delays in ns of every sensitising state into a lumped load: [{edge: ns}] in state order.
+
+    Every state is a copy of its own in one ngspice process, so that the models load once.
+    """
     from ..char.jobs import DelayJob, run_delay_job
 
-    delays = []
-    for index, state in enumerate(setup.states):
-        job = DelayJob(
-            setup.cell, setup.netlist, setup.related, setup.pin, state, [(slew_ns, load_pf)], setup.ports,
-            Path(run_dir) / f"state{index}", name=f"state{index}",
-        )
-        try:
-            values = run_delay_job(job, setup.thresholds, setup.corner, str(kit.models), setup.vdd)[(slew_ns, load_pf)]
-        except EclinkError as error:
-            raise CsmError(f"{setup.cell} {setup.arc} state {state.when() or 'none'}: {error}") from None
-        delays.append({"rise": values["cell_rise"], "fall": values["cell_fall"]})
-    return delays
+    job = DelayJob(
+        setup.cell, setup.netlist, setup.related, setup.pin, setup.states[0], [(slew_ns, load_pf)], setup.ports,
+        Path(run_dir), name="states", states=list(setup.states),
+    )
+    try:
+        values = run_delay_job(job, setup.thresholds, setup.corner, str(kit.models), setup.vdd)
+    except EclinkError as error:
+        raise CsmError(f"{setup.cell} {setup.arc} side states: {error}") from None
+    return [{"rise": value["cell_rise"], "fall": value["cell_fall"]} for value in values]
 
 
 def slowest_states(delays):

@@ -1,15 +1,17 @@
 # Link deck
 
 import math
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..char.arcs import combinational_arcs, three_state_arcs
 from ..char.jobs import LEAD_NS, POWER_NODES, SETTLE_SHARE, format_number, ramp_points
+from .. import bounds
 from ..errors import EclinkError
 from ..kit import Corner
 from ..outputs import quiet
-from ..spice import fill_template, run_deck
+from ..spice import fill_template, parse_measures, run_deck
 from ..char.receiver import capacitance_state
 from .csm import arc_setup, find_cell, load_library
 from .model import DRIVER_NODE, SEGMENTS, LinkError, link_network
@@ -18,6 +20,7 @@ from .waveform import pair_points
 DECK_DIR = Path(__file__).parent / "decks"
 
 EDGES = ("rise", "fall")
+FIGURES = ("rise", "fall", "slew_rise", "slew_fall")
 MEASURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "level_start", "level_first", "level_second")
 
 # Time step and largest time step of the transient, in ns
@@ -44,8 +47,8 @@ class Receiver:
     netlist: Path
     capacitance_pf: float
 
-    def port_nodes(self, pin_node, output_nodes=None):
-        nodes = {output: f"rcv_{output.lower()}" for output in self.outputs}
+    def port_nodes(self, pin_node, output_nodes=None, tag=""):
+        nodes = {output: f"rcv_{output.lower()}{tag}" for output in self.outputs}
         nodes.update(output_nodes or {})
         nodes.update({name: "vdd" if level else "0" for name, level in self.state.values.items()})
         nodes[self.pin] = pin_node
@@ -149,38 +152,45 @@ def check_levels(measures, targets, vdd, run_dir):
             raise LinkError(f"link deck {run_dir}: {name} is {measures[name]:g} s, not positive")
 
 
-def network_lines(network):
+def network_lines(network, tag=""):
     """Element lines of the RC network, from the same pi segments as the solver."""
     lines = []
     for index, (first, second, ohms) in enumerate(network.resistors, start=1):
         lines.append(fill_template(DECK_DIR / "link_element.sp", {
-            "name": f"r{index}", "nodes": f"{first} {second}", "value": format_number(ohms),
+            "name": f"r{index}{tag}", "nodes": f"{first}{tag} {second}{tag}", "value": format_number(ohms),
         }).rstrip("\n"))
     nodes = [(node, farads) for node, farads in network.capacitance.items() if farads > 0]
     for index, (node, farads) in enumerate(nodes, start=1):
         lines.append(fill_template(DECK_DIR / "link_element.sp", {
-            "name": f"c{index}", "nodes": f"{node} 0", "value": format_number(farads),
+            "name": f"c{index}{tag}", "nodes": f"{node}{tag} 0", "value": format_number(farads),
         }).rstrip("\n"))
     return lines
 
 
-def deck_values(link, kit, corner, driver, receiver, plan, ramps, output_nodes=None):
+def include_lines(netlists):
+    paths = dict.fromkeys(Path(path).resolve() for path in netlists)
+    return "\n".join(fill_template(DECK_DIR / "link_include.sp", {"netlist": path}).rstrip("\n") for path in paths)
+
+
+def deck_values(link, kit, corner, driver, receiver, plan, ramps, output_nodes=None, tag=""):
     """Template values of the link and path decks but for their edge measures.
 
     output_nodes maps receiver outputs to deck nodes; any other output gets
-    a node of its own.
+    a node of its own. tag ends the name of every node and element of the
+    link, so that several links can share one deck.
     """
     vdd = corner.vdd
 
     # Build the wires and the two instances
     network, receiver_node = link_network(link, 0.0)
-    netlists = list(dict.fromkeys(path.resolve() for path in (driver.netlist, receiver.netlist)))
+    receiver_node += tag
     instances = {
-        "driver_instance": ("xdrv", driver.port_nodes(DRIVER_NODE), driver.cell),
-        "receiver_instance": ("xrcv", receiver.port_nodes(receiver_node, output_nodes), receiver.cell),
+        "driver_instance": (f"xdrv{tag}", driver.port_nodes(DRIVER_NODE + tag, f"in{tag}"), driver.cell),
+        "receiver_instance": (f"xrcv{tag}", receiver.port_nodes(receiver_node, output_nodes, tag), receiver.cell),
     }
 
     values = {
+        "tag": tag,
         "driver": driver.cell,
         "arc": link.arc,
         "tx": link.tx.text(),
@@ -193,13 +203,11 @@ def deck_values(link, kit, corner, driver, receiver, plan, ramps, output_nodes=N
         "receiver_node": receiver_node,
         "models": kit.models,
         "process": corner.process,
-        "includes": "\n".join(
-            fill_template(DECK_DIR / "link_include.sp", {"netlist": path}).rstrip("\n") for path in netlists
-        ),
+        "includes": include_lines([driver.netlist, receiver.netlist]),
         "temp": format_number(corner.temp),
         "vdd": format_number(vdd),
         "points": ramp_points(vdd, plan.first, ramps[0], plan.second, ramps[1]),
-        "network": "\n".join(network_lines(network)),
+        "network": "\n".join(network_lines(network, tag)),
         "step": f"{format_number(STEP_NS)}n",
         "max_step": f"{format_number(MAX_STEP_NS)}n",
         "first": format_number(plan.first),
@@ -213,29 +221,46 @@ def deck_values(link, kit, corner, driver, receiver, plan, ramps, output_nodes=N
     return values
 
 
-def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted", state=0, inputs=None):
-    """Deck text, run plan and expected levels of one link, the driver at one sensitising state.
+@dataclass(frozen=True)
+class LinkRow:
+    """One link of a link deck, its driver at one sensitising state."""
+
+    link: object
+    name: str
+    driver: object
+    receiver: Receiver
+    plan: RunPlan
+    ramps: list
+    edge_start: dict
+    targets: dict
+    inputs: dict = None
+
+
+def link_row(link, kit, library_path, corner, netlist_dir="build/extracted", state=0, inputs=None, name="",
+             setup=None, library=None):
+    """A link at one driver state, with its run plan and expected levels.
 
     The input is the library's straight ramp at the link's slew, or with
     inputs, a Waveform of each input edge ({"rise": ..., "fall": ...}).
+    setup and library, when given, spare a reading of the library.
     """
     if isinstance(corner, str):
         corner = Corner.parse(corner)
     if not link.slew_ns > 0:
         raise LinkError(f"input slew {link.slew_ns!r} ns is not positive")
-    library = load_library(library_path)
+    library = load_library(library_path) if library is None else library
     try:
-        driver = arc_setup(library_path, kit, link.driver, link.arc, netlist_dir, state=state)
+        driver = arc_setup(library_path, kit, link.driver, link.arc, netlist_dir, state=state) if setup is None \
+            else setup.for_state(state)
     except EclinkError as error:
         raise LinkError(f"driver {link.driver} {link.arc}: {error}") from None
     if driver.corner.name != corner.name:
         raise LinkError(f"{library_path} is characterised at {driver.corner.name}, not at {corner.name}")
     receiver = receiver_setup(library, kit, link.receiver, link.receiver_pin, netlist_dir)
-    thresholds, vdd = driver.thresholds, corner.vdd
+    thresholds = driver.thresholds
 
     # Order the receiver pin edges by the input rise, then fall, that cause them
     halves = ["rise", "fall"] if driver.state.positive else ["fall", "rise"]
-    input_edge = {edge: driver.input_edge(edge) for edge in EDGES}
 
     # Size each half from the driver and the whole link
     total_pf = link.total_capacitance * 1e12 + receiver.capacitance_pf
@@ -246,48 +271,129 @@ def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted", st
         ramps = [inputs[edge].duration_ns for edge in EDGES]
     constants = [(driver_kohm(driver.tables[edge], link.slew_ns) + wire_kohm) * total_pf for edge in halves]
     plan = run_plan(ramps, constants)
-    edge_start = {halves[0]: plan.first, halves[1]: plan.second}
 
-    values = deck_values(link, kit, corner, driver, receiver, plan, ramps)
-    if inputs is not None:
-        values["points"] = pair_points(inputs["rise"], inputs["fall"], vdd, plan.first, plan.second)
+    # Expect the pin low before a rise, high after it, and back at the end
+    start = 0.0 if halves[0] == "rise" else corner.vdd
+    targets = {"level_start": start, "level_first": corner.vdd - start, "level_second": start}
+    return LinkRow(link, name, driver, receiver, plan, ramps, {halves[0]: plan.first, halves[1]: plan.second},
+                   targets, inputs)
+
+
+def row_values(row, kit, corner, tag=""):
+    """Template values of one link's instance and measures."""
+    thresholds, vdd = row.driver.thresholds, corner.vdd
+    values = deck_values(row.link, kit, corner, row.driver, row.receiver, row.plan, row.ramps, tag=tag)
+    values["label"] = f" {row.name}" if row.name else ""
+    if row.inputs is not None:
+        values["points"] = pair_points(row.inputs["rise"], row.inputs["fall"], vdd, row.plan.first, row.plan.second)
+
+    # Hold the last level past the end, because a behavioural pwl extends its last segment
+    words = values["points"].split()
+    words += [format_number((row.plan.stop + 1.0) * 1e-9), words[-1]]
+    values["source_points"] = ", ".join(words)
     for edge in EDGES:
+        input_edge = row.driver.input_edge(edge)
         low, high = thresholds.levels(vdd, edge)
         values.update({
-            f"{edge}_input_level": format_number(thresholds.input_level(vdd, input_edge[edge])),
-            f"{edge}_input_edge": input_edge[edge],
+            f"{edge}_input_level": format_number(thresholds.input_level(vdd, input_edge)),
+            f"{edge}_input_edge": input_edge,
             f"{edge}_level": format_number(thresholds.input_level(vdd, edge)),
-            f"{edge}_from": format_number(edge_start[edge]),
+            f"{edge}_from": format_number(row.edge_start[edge]),
             f"{edge}_low": format_number(low),
             f"{edge}_high": format_number(high),
         })
-    deck = fill_template(DECK_DIR / "link.sp", values)
+    return values
 
-    # Expect the pin low before a rise, high after it, and back at the end
-    start = 0.0 if halves[0] == "rise" else vdd
-    targets = {"level_start": start, "level_first": vdd - start, "level_second": start}
-    return deck, plan, targets
+
+def row_tags(count):
+    """Name endings of the links of a deck: none for a deck of one link, _1, _2, ... for more."""
+    return [""] if count == 1 else [f"_{number}" for number in range(1, count + 1)]
+
+
+def batch_deck(rows, kit, corner):
+    """Deck text of links that share a driver arc and state, each an instance of its own in one transient.
+
+    Every link keeps its own input source and run plan, and the transient
+    lasts until the latest of them ends.
+    """
+    if not rows:
+        raise LinkError("a link deck needs at least one link")
+    drivers = sorted({f"{row.driver.cell} {row.driver.arc} {row.driver.state_text()}" for row in rows})
+    if len(drivers) > 1:
+        raise LinkError(f"the links of one deck must share a driver arc and state, not {', '.join(drivers)}")
+    instances, measures = [], []
+    for row, tag in zip(rows, row_tags(len(rows))):
+        values = row_values(row, kit, corner, tag)
+        instances.append(fill_template(DECK_DIR / "link_instance.sp", values).rstrip("\n"))
+        measures.append(fill_template(DECK_DIR / "link_measures.sp", values).rstrip("\n"))
+    first = rows[0]
+    stop = max(row.plan.stop for row in rows)
+    return fill_template(DECK_DIR / "link.sp", {
+        "driver": first.driver.cell,
+        "arc": first.driver.arc,
+        "state": first.driver.state_text(),
+        "links": "1 link" if len(rows) == 1 else f"{len(rows)} links",
+        "segments": SEGMENTS,
+        "stop": format_number(stop),
+        "models": kit.models,
+        "process": corner.process,
+        "includes": include_lines(path for row in rows for path in (row.driver.netlist, row.receiver.netlist)),
+        "temp": format_number(corner.temp),
+        "vdd": format_number(corner.vdd),
+        "instances": "\n\n".join(instances),
+        "step": f"{format_number(STEP_NS)}n",
+        "max_step": f"{format_number(MAX_STEP_NS)}n",
+        "measures": "\n".join(measures),
+    })
+
+
+def link_deck(link, kit, library_path, corner, netlist_dir="build/extracted", state=0, inputs=None):
+    """Deck text, run plan and expected levels of one link, the driver at one sensitising state.
+
+    The input is the library's straight ramp at the link's slew, or with
+    inputs, a Waveform of each input edge ({"rise": ..., "fall": ...}).
+    """
+    if isinstance(corner, str):
+        corner = Corner.parse(corner)
+    row = link_row(link, kit, library_path, corner, netlist_dir, state=state, inputs=inputs)
+    return batch_deck([row], kit, corner), row.plan, row.targets
+
+
+def run_rows(rows, kit, corner, run_dir):
+    """Delays and pin transitions in seconds of each link, from one deck of all of them."""
+    if isinstance(corner, str):
+        corner = Corner.parse(corner)
+    deck = batch_deck(rows, kit, corner)
+    tags = row_tags(len(rows))
+    expected = [f"{name}{tag}" for tag in tags for name in MEASURES]
+
+    # Say when a run was cut, which is the likely cause of a failure
+    try:
+        measures = run_deck(deck, run_dir, expected=expected, name="link")
+        results = []
+        for row, tag in zip(rows, tags):
+            own = {name: measures[f"{name}{tag}"] for name in MEASURES}
+            check_levels(own, row.targets, corner.vdd, run_dir if not tag else f"{run_dir} link{tag} {row.name}")
+            results.append({
+                "rise": own["delay_rise"],
+                "fall": own["delay_fall"],
+                "slew_rise": own["slew_rise"],
+                "slew_fall": own["slew_fall"],
+            })
+    except EclinkError as error:
+        capped = [row.name or "the link" for row in rows if row.plan.capped]
+        if capped:
+            raise type(error)(
+                f"{error}; each half of the run of {', '.join(capped)} was cut at {HALF_STEP_LIMIT} time steps"
+            ) from None
+        raise
+    return results
 
 
 def run_state_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/extracted", state=0, inputs=None):
     """Delays and pin transitions in seconds of one driver state."""
-    if isinstance(corner, str):
-        corner = Corner.parse(corner)
-    deck, plan, targets = link_deck(link, kit, library_path, corner, netlist_dir, state=state, inputs=inputs)
-    # Say when the run was cut, which is the likely cause of a failure
-    try:
-        measures = run_deck(deck, run_dir, expected=MEASURES, name="link")
-        check_levels(measures, targets, corner.vdd, run_dir)
-    except EclinkError as error:
-        if plan.capped:
-            raise type(error)(f"{error}; each half of the run was cut at {HALF_STEP_LIMIT} time steps") from None
-        raise
-    return {
-        "rise": measures["delay_rise"],
-        "fall": measures["delay_fall"],
-        "slew_rise": measures["slew_rise"],
-        "slew_fall": measures["slew_fall"],
-    }
+    row = link_row(link, kit, library_path, corner, netlist_dir, state=state, inputs=inputs)
+    return run_rows([row], kit, corner, run_dir)[0]
 
 
 def slowest_runs(runs):
@@ -330,3 +436,122 @@ def run_link_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/e
         measures = run_state_deck(link, kit, library_path, corner, folder, netlist_dir, state)
         runs.append((setup.for_state(state).state_text(), measures))
     return slowest_runs(runs)
+
+
+@dataclass(frozen=True)
+class DeckBatch:
+    setup: object
+    state: int
+    indices: tuple
+    folder: Path
+
+
+class LinkBatches:
+    """Link decks of many links: one deck a driver arc and side state, with every link of that arc in it.
+
+    The device models then load once a deck instead of once a link and
+    state. Each link keeps its own instance, source and run plan, so its
+    figures are those of its own deck.
+    """
+
+    def __init__(self, links, kit, library_path, corner, run_root, netlist_dir="build/extracted", names=None,
+                 progress=quiet):
+        self.links = list(links)
+        self.names = list(names) if names is not None else [f"link {number}" for number in range(1, len(self.links) + 1)]
+        if len(self.names) != len(self.links):
+            raise LinkError(f"{len(self.names)} names for {len(self.links)} links")
+        self.kit = kit
+        self.library_path = library_path
+        self.corner = Corner.parse(corner) if isinstance(corner, str) else corner
+        self.netlist_dir = netlist_dir
+        self.progress = progress
+        self.library = load_library(library_path)
+
+        # Group the links by driver arc
+        groups = {}
+        for index, link in enumerate(self.links):
+            groups.setdefault((link.driver, link.arc), []).append(index)
+        self.setups = {}
+        self.batches = []
+        for (cell, arc), indices in groups.items():
+            try:
+                setup = arc_setup(library_path, kit, cell, arc, netlist_dir)
+            except EclinkError as error:
+                raise LinkError(f"driver {cell} {arc}: {error}") from None
+            self.setups[(cell, arc)] = setup
+            for state in range(len(setup.states)):
+                folder = Path(run_root) / f"deck_{setup.short}_{setup.related}_{setup.pin}_s{state}"
+                self.batches.append(DeckBatch(setup, state, tuple(indices), folder))
+
+        # Start the largest decks first
+        self.batches.sort(key=lambda batch: -len(batch.indices))
+        self.measures = {}
+        self.seconds = {}
+
+    def run(self, batch):
+        """Run one deck and keep the figures of each of its links."""
+        setup = batch.setup.for_state(batch.state)
+        rows = [
+            link_row(self.links[index], self.kit, self.library_path, self.corner, self.netlist_dir, state=batch.state,
+                     name=self.names[index], setup=batch.setup, library=self.library)
+            for index in batch.indices
+        ]
+        count = len(rows)
+        self.progress(f"link: deck of {count} link{'s' if count > 1 else ''} of {setup.short} {setup.arc}, driver "
+                      f"state {batch.state + 1} of {len(setup.states)}, in {batch.folder}")
+        start = time.monotonic()
+        results = run_rows(rows, self.kit, self.corner, batch.folder)
+        self.seconds[batch.folder] = time.monotonic() - start
+        for index, measures in zip(batch.indices, results):
+            self.measures[(index, batch.state)] = measures
+
+    def state_runs(self, index):
+        """[(state name, measures)] of one link in state order; every state's deck must have run."""
+        link = self.links[index]
+        setup = self.setups[(link.driver, link.arc)]
+        missing = [state for state in range(len(setup.states)) if (index, state) not in self.measures]
+        if missing:
+            shown = ", ".join(str(state + 1) for state in missing)
+            raise LinkError(f"{self.names[index]}: no deck ran for driver state {shown} of {len(setup.states)}")
+        return [(setup.for_state(state).state_text(), self.measures[(index, state)])
+                for state in range(len(setup.states))]
+
+    def results(self):
+        """Slowest state of each edge of every link, in the order of the links."""
+        return [slowest_runs(self.state_runs(index)) for index in range(len(self.links))]
+
+
+def logged_figures(run_dir):
+    """Delays and pin transitions in seconds of a single-link deck that has run, from its log."""
+    log = Path(run_dir) / "link.log"
+    if not log.is_file():
+        raise LinkError(f"link deck log {log} does not exist")
+    measures = parse_measures(log.read_text())
+    missing = [name for name in MEASURES[:4] if name not in measures]
+    if missing:
+        raise LinkError(f"link deck log {log} has no {', '.join(missing)}")
+    return {figure: measures[name] for figure, name in zip(FIGURES, MEASURES[:4])}
+
+
+def check_batch(batched, single, limit_ps=bounds.LINK_BATCH_PS):
+    """Largest difference between a link's figures from a deck of many links and from its own deck.
+
+    Each is [(state name, figures)] in state order. Returns the difference
+    in seconds with its state and figure, and fails past limit_ps.
+    """
+    if not batched or [name for name, _ in batched] != [name for name, _ in single]:
+        raise LinkError(f"the batched states {[name for name, _ in batched]} are not the single-link deck's "
+                        f"{[name for name, _ in single]}")
+    worst = None
+    for (state, first), (_, second) in zip(batched, single):
+        for figure in FIGURES:
+            values = (first.get(figure), second.get(figure))
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+                raise LinkError(f"state {state}: {figure} is {values[0]!r} batched and {values[1]!r} alone")
+            gap = abs(values[0] - values[1])
+            if worst is None or gap > worst[0]:
+                worst = (gap, state, figure)
+    if worst[0] > limit_ps * 1e-12:
+        raise LinkError(f"state {worst[1]}: the batched {worst[2]} differs from the single-link deck's by "
+                        f"{worst[0] * 1e12:.4f} ps, past {limit_ps:g} ps")
+    return worst

@@ -1,6 +1,7 @@
 # Current-source delay of a link
 
 import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -117,6 +118,8 @@ class DriverCache:
         self.choices = {}
         self.locks = {}
         self.guard = threading.Lock()
+        self.held_seconds = {}
+        self.state_seconds = {}
 
     def _lock(self, key):
         with self.guard:
@@ -137,7 +140,9 @@ class DriverCache:
                 folder = self.run_root / f"link_csm_{setup.short}_{setup.related}_{setup.pin}_{slew_ns:g}_s{state}"
                 shown = f", driver state {setup.state_text()}" if len(setup.states) > 1 else ""
                 self.progress(f"link: held-output run of {setup.short} {arc} at {slew_ns:g} ns{shown}")
+                start = time.monotonic()
                 self.entries[key] = (setup, settled_run(setup, self.kit, slew_ns, folder))
+                self.held_seconds[folder] = time.monotonic() - start
         return self.entries[key]
 
     def fit(self, link, state, edge, table, references, share):
@@ -162,7 +167,9 @@ class DriverCache:
                     )
                     self.progress(f"link: {len(setup.states)} driver state runs of {setup.short} {arc} at "
                                   f"{slew_ns:g} ns into {load_pf:.4g} pF")
+                    start = time.monotonic()
                     delays = state_delays(setup, self.kit, slew_ns, load_pf, folder)
+                    self.state_seconds[folder] = time.monotonic() - start
                     self.choices[key] = (slowest_states(delays), delays, setup.states)
         return self.choices[key]
 

@@ -142,33 +142,51 @@ def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None
                     anchor=None):
     """Deck, current-source, equation (1), reduced and OpenSTA delays of every point, rise and fall.
 
-    The evaluators are passed in so that a test can stand in for one.
-    reduced(link, library, edge) gives the reduced delay with its shielding
-    ratio, and anchor(link, run_dir) OpenSTA's delays by calculator.
+    The evaluators are passed in so that a test can stand in for one. deck
+    holds the link decks of the points (a LinkBatches of their links, in
+    their order): its batches, run(batch) and results(). reduced(link,
+    library, edge) gives the reduced delay with its shielding ratio, and
+    anchor(link, run_dir) OpenSTA's delays by calculator.
     """
     run_root = Path(run_root)
+    if list(deck.links) != [point.link for point in points]:
+        raise PointsError("the link decks were set up for other links than the points")
 
-    def one(point):
-        decks = deck(point.link, kit, library, run_root / point.name)
+    def models(point):
         stas = anchor(point.link, run_root / point.name / "sta") if anchor else {}
-        rows = []
+        edges = {}
         for edge in ("rise", "fall"):
-            result = equation(point.link, library, edge)
             solved = csm(point.link, library, cache, edge)
-            delay, state = (solved.delay, solved.state) if hasattr(solved, "delay") else (solved, "")
-            short = reduced(point.link, library, edge) if reduced else None
+            edges[edge] = (
+                equation(point.link, library, edge),
+                (solved.delay, solved.state) if hasattr(solved, "delay") else (solved, ""),
+                reduced(point.link, library, edge) if reduced else None,
+            )
+        return stas, edges
+
+    def rows(point, modelled, decks):
+        stas, edges = modelled
+        found = []
+        for edge in ("rise", "fall"):
+            result, (delay, state), short = edges[edge]
             two_pole = stas.get("dmp_ceff_two_pole")
-            rows.append(Result(
+            found.append(Result(
                 point, edge, decks[edge], delay, result.total, wire_resistance_ratio(point.link, result.rdr_kohm),
                 decks.get(f"state_{edge}", ""), state,
                 short.delay if short else None, short.shielding if short else None,
                 stas["default"][edge] if stas else None, two_pole[edge] if two_pole else None,
             ))
-        return rows
+        return found
 
-    # Run the points in parallel; the cache runs each driver arc, state and slew once
+    # Run the decks, largest first, and the models in one pool; the cache runs each driver arc, state and slew once
     with ThreadPoolExecutor(max_workers=job_count(jobs)) as pool:
-        results = [row for rows in pool.map(one, points) for row in rows]
+        runs = [pool.submit(deck.run, batch) for batch in deck.batches]
+        modelled = [pool.submit(models, point) for point in points]
+        for run in runs:
+            run.result()
+        simulated = deck.results()
+        results = [row for point, future, decks in zip(points, modelled, simulated)
+                   for row in rows(point, future.result(), decks)]
     return results
 
 

@@ -21,10 +21,14 @@ from .predict import RingError, check_stage_count, link_folder, parse_ring_link
 
 DECK_DIR = Path(__file__).parent / "decks"
 
-# Periods measured at n0, the last of them averaged, and predicted periods run
+# Periods measured at n0 and the last of them averaged
 MEASURED_PERIODS = 8
 MEAN_PERIODS = 4
-RUN_PERIODS = 12
+
+# Predicted periods run. The last measured rise of n0 comes about MEASURED_PERIODS + 1/2 ring periods
+# after the start, and a ring that still meets the 10% ring bound can be 1/0.9 times slower than
+# predicted, which puts that rise at 9.45 predicted periods and leaves half a period of the run to spare.
+RUN_PERIODS = 10
 
 # Largest share by which the last two periods may differ
 PERIOD_AGREEMENT = 0.01
@@ -100,6 +104,7 @@ def ring_deck(setup, link, stages, period_s, kit):
         "stop": format_number(stop_ns),
         "max_step": f"{format_number(MAX_STEP_NS)}n",
         "measures": "\n".join(measures),
+        "probe": inputs[0],
     })
     return deck, stop_ns
 
@@ -111,6 +116,15 @@ class RingRun:
     periods: tuple
     seconds: float
     run_dir: Path
+    last_crossing: float = math.nan
+    stop: float = math.nan
+
+    @property
+    def spare_periods(self):
+        """Run time after the last measured crossing, in predicted periods."""
+        if not (math.isfinite(self.stop) and self.stop > 0 and math.isfinite(self.last_crossing)):
+            raise RingError(f"ring run {self.run_dir} holds no run length or last crossing")
+        return (self.stop - self.last_crossing) * RUN_PERIODS / self.stop
 
 
 def mean_period(crossings, run_dir):
@@ -130,16 +144,19 @@ def mean_period(crossings, run_dir):
 def run_ring(setup, link, stages, period_s, kit, run_dir):
     """Simulated ring period from the deck, with the run's wall time."""
     run_dir = Path(run_dir)
-    deck, _ = ring_deck(setup, link, stages, period_s, kit)
+    deck, stop_ns = ring_deck(setup, link, stages, period_s, kit)
     names = crossing_names()
     start = time.perf_counter()
     try:
         measures = run_deck(deck, run_dir, expected=names, name="ring")
     except EclinkError as error:
-        raise RingError(f"ring deck {run_dir} does not oscillate: {error}") from None
+        raise RingError(
+            f"ring deck {run_dir} does not oscillate within its run of {RUN_PERIODS} predicted periods: {error}"
+        ) from None
     seconds = time.perf_counter() - start
-    period, periods = mean_period([measures[name] for name in names], run_dir)
-    return RingRun(stages, period, periods, seconds, run_dir)
+    crossings = [measures[name] for name in names]
+    period, periods = mean_period(crossings, run_dir)
+    return RingRun(stages, period, periods, seconds, run_dir, crossings[-1], stop_ns * 1e-9)
 
 
 def simulate_rings(prediction, kit, counts, run_root, netlist_dir="build/extracted", jobs=None, progress=quiet):

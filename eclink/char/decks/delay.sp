@@ -1,6 +1,7 @@
 * eclink delay and transition job: $cell $arc state $state
-* One input source drives one copy of the cell a load. Each row of the job is one
-* transient: the source takes the row's slew and the loads take the row's values.
+* One input source drives one copy of the cell a load. Each row of the job is two
+* transients, one an input edge, each from its operating point: the source takes the
+* row's slew and the loads take the row's values.
 .lib "$models" $process
 .include "$netlist"
 .temp $temp

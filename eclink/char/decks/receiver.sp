@@ -1,6 +1,7 @@
 * eclink receiver capacitance job: $cell pin $pin state $state
 * One input source drives one copy of the cell a load through its own sense
-* source. Each row is one transient with a rising, then a falling, input ramp.
+* source. Each row is two transients from their operating points, a rising and then
+* a falling input ramp.
 * The first part is the charge from the rail to the input threshold over that
 * swing, the second the charge from the threshold to the far slew threshold.
 .lib "$models" $process

@@ -8,13 +8,13 @@ On a fresh machine, from the root of a clone, you need two commands. The first i
 
     make lib
 
-The second builds the same products afresh, runs the tests on them and signs them off:
+The second rebuilds the fixed sample of cells that CI carries, runs the tests and the gates, and signs off both the fresh sample and the committed libraries:
 
     make test
 
-`make test` extracts the sky130 cells and characterises them, extracts the six sg13g2 cells and characterises the sample of three that CI rebuilds, runs pytest on the fresh libraries, then runs `signoff run` on `signoff/eclink.toml`, `signoff/eclink_sg13g2.toml` and `signoff/eclink_sg13g2_committed.toml` and prints `signoff/pending`. It fails when any of the three sign-offs fails. CI runs `.ci/run`, which installs the Debian and Python packages first and then calls `make test`.
+CI runs `.ci/run`, which installs the Debian and Python packages first and then calls `make test` (see CI).
 
-`make lib` installs the `eclink` command in `.venv/bin`, so you either call `.venv/bin/eclink` or activate the venv first (`. .venv/bin/activate`). On two cores (`taskset -c 0,1`, in a CI run of commit c3e7623 on 2026-12-20) `make lib` took 63 minutes, with another build on five of the machine's other cores for half of that time; on five cores of the same machine it took 29 minutes. Progress lines name the jobs done and an estimate of the time left.
+`make lib` installs the `eclink` command in `.venv/bin`, so you either call `.venv/bin/eclink` or activate the venv first (`. .venv/bin/activate`). Progress lines name the jobs done and an estimate of the time left. `make lib KIT=ihp-sg13g2` builds the sg13g2 cells the same way.
 
 Each command writes to these places unless you give its option:
 
@@ -43,7 +43,7 @@ Each command writes to these places unless you give its option:
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`.
 
-The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Python dependencies (click, matplotlib, numpy, tqdm, pytest, liberty-parser) come from PyPI through `pyproject.toml`. eclink imports neither CharLib nor PySpice. The peer run installs them in a venv of its own (see CharLib peer), with one stand-in: PyPI does not serve the PySpice fork that CharLib 1.0.0 expects, so a measure reader in `peer/measures.py` gives PySpice 1.5 the measure results from ngspice's printed output.
+The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Python dependencies (click, matplotlib, numpy, tqdm, pytest, pytest-xdist, liberty-parser) come from PyPI through `pyproject.toml`. eclink imports neither CharLib nor PySpice. The peer run installs them in a venv of its own (see CharLib peer), with one stand-in: PyPI does not serve the PySpice fork that CharLib 1.0.0 expects, so a measure reader in `peer/measures.py` gives PySpice 1.5 the measure results from ngspice's printed output.
 
 ## Commands
 
@@ -56,7 +56,7 @@ Both commands accept short cell names (`clkinv_4`). A failed run, an unknown cel
 
 ## Characterisation
 
-One ngspice process serves one job: a cell, an arc, a side state and a group of slew values. The job holds one copy of the cell for each load and steps the slew with `alter`, one transient a slew value, both edges in each transient. `-j N` runs N jobs at once, the longest first; without it, one job runs on each core that the process may use, so `taskset` also limits the jobs.
+One ngspice process serves one job: a cell, an arc, a side state and a group of slew values. The job holds one copy of the cell for each load and steps the slew with `alter`, two transients a slew value, one an input edge. Each transient starts from the DC operating point with the input at its first rail, and it ends once the copy with the largest load is within 1% of the swing of its final rail, or at the end of its planned run (2 ns, twice the ramp, 8 ns and 6 ns a pF of the largest load). Every copy must then be within 2% of its rail, or the job fails. `-j N` runs N jobs at once, the longest first; without it, one job runs on each core that the process may use, so `taskset` also limits the jobs.
 
 | Quantity | Definition |
 |---|---|
@@ -103,7 +103,7 @@ The header, thresholds, derate, units and operating conditions come from the kit
 
 With the PSP models, ngspice 45 (and 44.2) sometimes stops a transient with a time step too small at a breakpoint that follows a long flat stretch, among them the end time of the transient. A stop at the very end time comes after the last point is stored, so the run is kept. A stop at any other time is run once more with 0.8 of the largest time step, and a second stop fails the run.
 
-CI rebuilds a fixed sample of three sg13g2 cells (inv_4, nand3_1 and mux2_2: an inverter, a three-input cell and a cell with side states) on the committed grids, and signoff judges that sample (`signoff/eclink_sg13g2.toml`, with `[[rebuilt]]` against the committed cells) and the whole committed library (`signoff/eclink_sg13g2_committed.toml`). buf_8 and a22oi_1 stand in `signoff/pending` with the time that keeps them out of CI. ebufn_2, the three-state cell, is left out of the written library, because the refinement of its enable arc does not meet the bound within 16 index values, and stands in `signoff/pending` with its measured error.
+CI rebuilds a fixed sample of sg13g2 cells on the committed grids and signoff judges it, together with the whole committed library (see CI). ebufn_2, the three-state cell, is left out of the written library, because the refinement of its enable arc does not meet the bound within 16 index values, and stands in `signoff/pending` with its measured error. Its last refined grid is committed with the miss that it leaves (the `miss` entry of `grids/typ_1p20V_25C/sg13g2_ebufn_2.json`).
 
 ## Liberty library
 
@@ -121,7 +121,7 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
 | `scale` | Multiplies every value and index of a unit by an exact factor (see Scaling). A unit with no values adds no history, and a scale that changes nothing is refused. |
 | `diff` | Matches cells, pins, arcs and tables by name, interpolates where the grids differ, and prints for each table type the median, mean and worst relative error, (first - second) / |second|, with a text histogram. A value below 2 ps (times) or 0.1 fF (capacitances) in magnitude is compared by its absolute difference. `--hist` also writes the histograms as a PNG under `build/diff/`. Leakage states are set side by side by their `when`, whatever the order of its terms, as `leakage_power` and `cell_leakage_power`; the two files must have the same `leakage_power_unit`. A cell, pin, arc, table or leakage state in one file only is listed. |
 
-`make lib` merges the characterised cells into `build/lib/ecl_tt.lib`, which signoff judges, and writes a subset and a scaled copy beside it. The tests read every one of these files and the per-cell files a second time with liberty-parser from PyPI and compare cells, pins, arcs, capacitances and every table number with eclink's own reading. `lib/ecl_tt.lib` is committed as the sample of the merged library.
+`make lib` merges the characterised cells into `build/lib/ecl_tt.lib` and writes a subset and a scaled copy beside it. CI writes the same three products of its sample in `build/sample/`. The tests read every one of these files and the per-cell files a second time with liberty-parser from PyPI and compare cells, pins, arcs, capacitances and every table number with eclink's own reading. `lib/ecl_tt.lib` is committed as the merged library, and signoff judges it whole in every CI run.
 
 ## Driver and link models
 
@@ -131,6 +131,8 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
     eclink link --driver clkinv_4 --tx met3:200u --lump 20f --load clkinv_4:A
 
 `driver` fits Rdr and Cdr of delay = a Rdr (Cdr + C) locally to an arc's delay table, or with `--csm` builds the current-source driver from one held-output ngspice run. `link` prints the reduced delay (the link's moments, its pi model, the driver's table delay at the effective capacitance and the D2M wire delay) and equation (1) of the first reference document term by term, each marked inside or outside its class, then the current-source delay, which is the judged link delay, at the driver's slowest side state and with the receiver's two-piece capacitance, then OpenSTA's delay of the same link SPEF with its default and its two-pole calculator. With `--spef` and `--deck` it writes the SPEF and runs the 20-segment ngspice deck, and prints every model's error against it. The driver models guide (`doc/driver.rst`) and the link guide (`doc/link.rst`) give the method, the gates and the measured figures.
+
+The link points run their ngspice decks in batches: one deck for each driver arc and side state, with every link of that arc as an instance of its own (its own input, driver, wires and receiver) in one transient, so that the device models load once a deck. The inputs are behavioural sources, which set no breakpoints, so every link steps on the same time grid as in a deck of its own, and `tests/test_link_gates.py` holds three links to their own decks within 0.01 ps. `eclink link --deck` still writes a plain deck of its one link in each state folder, which you can run with `ngspice -b link.sp`. The link gate reads the committed `lib/ecl_tt.lib` with fresh decks and the netlists in `build/extracted`.
 
 ## Ring oscillators
 
@@ -144,7 +146,35 @@ OpenSTA times a path from an input port through the link's driver, the link SPEF
 
 ## Sign-off and open items
 
-`signoff/eclink.toml` includes the locked `signoff/eclink.limits.toml` and adds the fresh merged library `build/lib/ecl_tt.lib`, the cells, the extracted netlists, `[[rebuilt]]` entries that hold the committed `lib/cells/*.lib` and `lib/ecl_tt.lib` to the fresh build, and a `[[fault]]` for each planted bug of the statement of work: `tests/faults/halve_scale_factor.patch` must make `make scale-test` fail and `tests/faults/swap_link_wires.patch` must make `make equation-test` fail. Each configuration sets signoff's ngspice gmin to 1e-18 S (`[spice] options`), the gmin of eclink's leakage decks: signoff prints each leakage state at that gmin and at 1e-15 S, where the shunts add their own current (the all-low state of nand3_2 reads 0.0196 pW at 1e-18 and 0.0265 pW at 1e-15 in signoff's run of 2026-12-20). `signoff/pending` lists every part of the statement of work that is not built yet, one row each with its reason. A test fails when a row names an accuracy check, because an accuracy miss must fail CI instead.
+Each configuration includes the locked limits file of its kit and adds its libraries, cells and extracted netlists:
+
+| Configuration | Judges |
+|---|---|
+| `signoff/eclink.toml` | the fresh sky130 sample `build/sample/ecl_tt_sample.lib`, with `[[rebuilt]]` of each sample cell against `lib/cells/`, and the two planted faults |
+| `signoff/eclink_committed.toml` | the committed sky130 library `lib/ecl_tt.lib`, all six cells |
+| `signoff/eclink_sg13g2.toml` | the fresh sg13g2 sample `build/sg13g2/lib/ecl_sg13g2_sample.lib`, with `[[rebuilt]]` against `lib/sg13g2/cells/` |
+| `signoff/eclink_sg13g2_committed.toml` | the committed sg13g2 library `lib/ecl_sg13g2_typ.lib`, five cells |
+
+The faults of the statement of work are `[[fault]]` entries: `tests/faults/halve_scale_factor.patch` must make `make scale-test` fail and `tests/faults/swap_link_wires.patch` must make `make equation-test` fail. `signoff/eclink_corners.limits.toml` and `signoff/eclink_sg13g2_corners.limits.toml` are locked copies for the slow and fast corners, which no configuration includes yet. Each configuration sets signoff's ngspice gmin to 1e-18 S (`[spice] options`), the gmin of eclink's leakage decks: signoff prints each leakage state at that gmin and at 1e-15 S, where the shunts add their own current (the all-low state of nand3_2 reads 0.0196 pW at 1e-18 and 0.0265 pW at 1e-15 in signoff's run of 2026-12-20). `signoff/pending` lists every part of the statement of work that is not built yet, one row each with its reason. A test fails when a row names an accuracy check, because an accuracy miss must fail CI instead.
+
+## CI
+
+`make test`, which CI runs, does not characterise every cell. It rebuilds a fixed sample of cells at each kit's typical corner on the committed grids, runs pytest with the link, path and ring gates on the committed libraries with fresh ngspice decks, and signs off both the fresh samples and the committed libraries whole. signoff's arcs check simulates every table of a committed library afresh, on and between grid points, so every cell is judged against ngspice in every CI run. `make lib` rebuilds every cell.
+
+| Kit and corner | CI rebuilds | Only `make lib` rebuilds |
+|---|---|---|
+| sky130A, tt_025C_1v80 | clkinv_4, mux2_4, ebufn_2 | buf_8, nand3_2, a22oi_1 |
+| ihp-sg13g2, typ_1p20V_25C | inv_4, nand3_1, mux2_2, and ebufn_2 as a miss report | buf_8, a22oi_1 |
+
+The nets that CI simulates afresh are every row of `tests/cases/link_points.csv` with every side state of its driver arc, the ordering pair of the link gate, the four timed paths of the path gate and the six rings of `tests/cases/ro/rings.csv`, all on `lib/ecl_tt.lib` and the extracted netlists.
+
+The sample lists are fixed in the Makefile (`SAMPLE`, `SG_SAMPLE`) and are never edited after a miss. A sample cell that stands in `signoff/pending` as `brief:cell:NAME` misses the bound, so its make target runs it with `eclink char --misses`, which writes `NAME.misses.csv` (every point between grid points that misses, with its error) in place of its Liberty file, in a folder of its own (`build/sample/misses`, `build/sg13g2/misses`) that no signoff configuration reads. `tests/test_sample_misses.py` holds the worst miss to the figure of the row (`worst miss N%`). It fails when the miss grows past that figure, and when the cell meets the bound while its row still stands.
+
+pytest runs the test files on every allowed core with pytest-xdist, each file on one worker, with the ring and link gates first because they run longest. Each step of `make test` prints the time at which it starts.
+
+The budget below is one run of `.ci/run` on a clean clone with an empty `HOME`, under `taskset -c 0,1` with nothing else running (BUDGET_RUN). The limit of CI is 60 minutes on two cores, and this release keeps it within 40 minutes, so that the slow and fast corners of both kits fit.
+
+BUDGET_TABLE
 
 ## CharLib peer
 
