@@ -262,7 +262,7 @@ The design review of the architecture (its first section) gives findings R1 to R
      - Four more corners at about 6 minutes each on two cores (a whole inverter, a multi-state cell and a signoff run a corner) bring CI to 69 minutes before the corner rings and the sg13g2 gates; the sg13g2 sample of inv_4 and mux2_2 alone is about 1,330 points, 590 s a corner.
      - high
      - CI rebuilds a fixed sample of cells at each kit's typical corner (sky130 clkinv_4, mux2_4 and ebufn_2; sg13g2 inv_4, nand3_1, mux2_2 and ebufn_2), signs off the committed libraries whole, and runs the link, path and ring gates on the committed libraries with fresh decks. A point costs less: each transient holds one edge from its DC operating point and ends once the largest load has settled, and a job holds up to 24 slew values. A link deck holds every row of one driver arc and side state, so the models load once. pytest runs its files on every allowed core. The corner issues sample nets only.
-     - CI_TIME_COVER
+     - The two-core run of ``.ci/run`` in the README's budget table (section CI), measured part by part on a clean clone, and ``brief:ci:two_core_time`` in ``signoff/pending`` while that run is past its limit.
    * - S3-2
      - sky130_fd_sc_hd__dfrtp_1 with RESET_B high holds Q in a latch, so one DC operating point a vector has two solutions and can rest at the latch's metastable point, which the guard of 5% beyond a rail does not catch.
      - high
@@ -272,4 +272,4 @@ The design review of the architecture (its first section) gives findings R1 to R
      - sg13g2_ebufn_2 misses the bound with its enable arc, so a sample that holds it would fail CI on every landing, and the earlier sample swapped it for mux2_2, a case that passes.
      - high
      - The sample lists are fixed in the Makefile. A sample cell that stands in ``signoff/pending`` as ``brief:cell:NAME`` is characterised by ``eclink char --misses`` into a folder that no signoff configuration reads, which writes every point between grid points that misses. sg13g2_ebufn_2 is back in the typ sample, on the last grid of its refinement, committed with its miss.
-     - ``tests/test_sample_misses.py`` in every CI run: EBUFN_COVER It fails when the miss grows past the figure of the row and when the cell meets the bound while its row stands, with cases just inside and just past the figure.
+     - ``tests/test_sample_misses.py`` in every CI run: sg13g2_ebufn_2 writes its miss report, worst cell_rise -10.908% at 2.35 ns and 8.4 fF (run of 2026-12-21), against the 10.908% of its row. It fails when the miss grows past the figure of the row and when the cell meets the bound while its row stands, with cases just inside and just past the figure.

@@ -80,7 +80,7 @@ Equation (1) keeps the library pin capacitance of the receiver's edge, as its re
 Side states
 -----------
 
-A Liberty delay table holds the slowest sensitising side state at each point, so the judged link delay is that of the slowest state too. The deck runs the link once for every sensitising state of the driver arc, each in its own folder, and takes the slowest of each edge. The current-source driver first runs every state into the link's lumped load (wires, lump and the receiver's pin capacitance) at the link's input slew, one short ngspice run a state, once for both edges, and takes the slowest state of each edge for its held-output run and its Cout fit. A driver with one state skips that run. The other inputs of the receiver are tied as they were for its pin capacitance. The link report and the points table name the state of each edge. On every unseen row the deck and the current-source driver chose the same state.
+A Liberty delay table holds the slowest sensitising side state at each point, so the judged link delay is that of the slowest state too. The deck runs the link once for every sensitising state of the driver arc, each in its own folder, and takes the slowest of each edge. The current-source driver first runs every state into the link's lumped load (wires, lump and the receiver's pin capacitance) at the link's input slew, in one ngspice run with a copy of the cell a state, once for both edges, and takes the slowest state of each edge for its held-output run and its Cout fit. A driver with one state skips that run. The other inputs of the receiver are tied as they were for its pin capacitance. The link report and the points table name the state of each edge. On every unseen row the deck and the current-source driver chose the same state.
 
 Deck batches
 ------------
@@ -114,7 +114,7 @@ The difference with voltage sources is the size of the deck's own discretization
 
 ``tests/test_link_gates.py`` holds three links of different drivers to their own decks, every state, delay and pin transition, rise and fall, within 0.01 ps (``LINK_BATCH_PS`` in ``eclink/bounds.py``): statement_example (buf_8), clkinv_long (clkinv_4) and a22oi_long_to_clkinv (a22oi_1, three side states). The own decks of the last are those of a real ``eclink link --deck`` run that the gate starts beside its pool, and the gate also checks the progress lines of that run on its standard error.
 
-On two cores (``taskset -c 2,3``) the gate module took 792 s, against 810 s with one deck a link and state, and that includes the command-line run and the two own decks that it added. The link decks took 414 s of process time in that run, the longest the 23 buf_8 links with 146 s. The current-source driver still loads the models in every run: its 20 held-output runs took 586 s and its 13 calls of driver state runs (one process a state) 284 s, so these are now the larger part of the gate.
+On two cores (``taskset -c 2,3``) the gate module took 792 s, against 810 s with one deck a link and state, and that includes the command-line run and the two own decks that it added. The link decks took 414 s of process time in that run, the longest the 23 buf_8 links with 146 s. The current-source driver still loads the models in every held-output run: its 20 held-output runs took 586 s and its 13 calls of driver state runs (then one process a state) 284 s, so these are now the larger part of the gate. The driver state runs of one call have since been put into one process, with a copy of the cell a state, which gives the same delays to 0.1 fs on the three states of a22oi_1 A1:Y at 0.1 ns and 30 fF.
 
 Link points
 -----------

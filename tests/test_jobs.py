@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from eclink.char.arcs import SideState
-from eclink.char.jobs import DelayJob, delay_deck, job_rows, ramp_points, run_delay_job
+from eclink.char.jobs import DelayJob, delay_deck, job_rows, load_groups, ramp_points, run_delay_job
 from eclink.char.thresholds import Thresholds
 from eclink.errors import EclinkError
 from eclink.kit import Corner, Kit
@@ -75,3 +75,40 @@ def test_rc_stand_in_matches_hand_calculation(tmp_path):
 def test_garbled_deck_fails(tmp_path):
     with pytest.raises(EclinkError, match="failed"):
         run_deck("* bad deck\nr1 in\n.control\ntran 1n 2n\n.endc\n.end\n", tmp_path, expected=["x"])
+
+
+def test_deck_of_several_side_states(tmp_path):
+    print("jobs: one copy a side state, each measured on its own edge, no early stop")
+    ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    states = [SideState({"B": False}, False), SideState({"B": True}, True)]
+    item = DelayJob("sky130_fd_sc_hd__clkinv_4", CASES / "stuck_cell.spice", "A", "Y", states[0], [(0.1, 0.01)], ports,
+                    tmp_path, states=states)
+    deck, expected, _ = delay_deck(item, THRESHOLDS, CORNER, "models.lib", 1.8)
+    assert "x0 in 0 0 0 vdd vdd out0" in deck and "x1 in vdd 0 0 vdd vdd out1" in deck
+    assert "stop when" not in deck
+    assert "r0_d1_0 trig v(in) val=0.9 rise=1 targ v(out0) val=0.9 fall=1" in deck
+    assert "r0_d1_1 trig v(in) val=0.9 rise=1 targ v(out1) val=0.9 rise=1" in deck
+    assert len(expected) == 12
+
+
+def test_several_side_states_take_one_point(tmp_path):
+    states = [SideState({}, False), SideState({}, True)]
+    item = DelayJob("sky130_fd_sc_hd__clkinv_4", CASES / "stuck_cell.spice", "A", "Y", states[0],
+                    [(0.1, 0.01), (0.1, 0.02)], PORTS, tmp_path, states=states)
+    with pytest.raises(EclinkError, match="one slew and one load"):
+        delay_deck(item, THRESHOLDS, CORNER, "models.lib", 1.8)
+
+
+def test_load_groups_cut_at_the_middle_load():
+    print("jobs: the smaller loads of each row in a transient of their own")
+    rows = [(0.1, [0.001, 0.01, 0.1, 1.0]), (0.2, [0.005, 0.05, 0.5])]
+    small, large = load_groups(rows)
+    assert small == [(0.1, [0.001, 0.01]), (0.2, [0.005, 0.05])]
+    assert large == [(0.1, [0.1, 1.0]), (0.2, [0.5])]
+
+
+def test_load_groups_keep_a_row_on_one_side_whole():
+    rows = [(0.1, [0.001, 0.002]), (0.2, [0.5, 1.0])]
+    assert load_groups(rows) == [[(0.1, [0.001, 0.002])], [(0.2, [0.5, 1.0])]]
+    assert load_groups([(0.1, [0.01])]) == [[(0.1, [0.01])]]
+    assert sorted(point for group in load_groups(rows) for slew, loads in group for point in loads) == [0.001, 0.002, 0.5, 1.0]

@@ -21,7 +21,8 @@ from ..outputs import check_folder
 from . import grids as grid_rules
 from .arcs import Function, combinational_arcs, three_state_arcs
 from .grids import point_key
-from .jobs import DISABLE_SHARE, PULL_OHMS, DelayJob, PinCapJob, job_rows, run_delay_job, run_pincap_job
+from .jobs import (DISABLE_SHARE, PULL_OHMS, DelayJob, PinCapJob, job_rows, load_groups, run_delay_job,
+                   run_pincap_job)
 from .leakage import GMIN, LeakageJob, leakage_states, power_unit, run_leakage_job
 from .receiver import capacitance_state, receiver_jobs, receiver_tables, run_receiver_job
 from .shipped import ShippedLibrary
@@ -226,8 +227,8 @@ class Runner:
                 for number, state in enumerate(arc.states):
                     cached = self.cache.setdefault((plan.name, arc.key, number), {})
                     fresh = sorted({point for point in points if point not in cached})
-                    if fresh:
-                        pieces.append((plan, arc, number, state, job_rows(fresh)))
+                    for group, rows in enumerate(load_groups(job_rows(fresh)) if fresh else []):
+                        pieces.append((plan, arc, number, state, group, rows))
 
         # Cut the rows into jobs: enough jobs to keep every worker busy and to keep
         # the tail short, but at least MIN_ROWS rows a job, because each job loads
@@ -235,10 +236,10 @@ class Runner:
         total_rows = sum(len(rows) for *_, rows in pieces)
         size = min(MAX_ROWS, max(MIN_ROWS, math.ceil(total_rows / (4 * self.workers))))
         jobs = []
-        for plan, arc, number, state, rows in pieces:
+        for plan, arc, number, state, group, rows in pieces:
             for start in range(0, len(rows), size):
                 chunk = rows[start:start + size]
-                folder = f"{arc.related_pin}_{arc.pin}_{MODES[arc.timing_type]}_s{number}_{label}_r{start}"
+                folder = f"{arc.related_pin}_{arc.pin}_{MODES[arc.timing_type]}_s{number}_{label}_l{group}_r{start}"
                 points = [(slew, load) for slew, loads in chunk for load in loads]
                 jobs.append((plan, arc, number, DelayJob(
                     plan.name, plan.netlist, arc.related_pin, arc.pin, state, points, plan.ports,

@@ -148,6 +148,23 @@ def edge_plan(thresholds, slew, load):
     return first, second, stop
 
 
+def load_groups(rows):
+    """Rows cut at the middle of their loads: the smaller loads, then the larger.
+
+    A transient runs until its largest load has settled, so the small loads of
+    a row run in a shorter transient of their own.
+    """
+    loads = sorted({load for _, row_loads in rows for load in row_loads})
+    if len(loads) < 2:
+        return [rows]
+    cut = loads[(len(loads) - 1) // 2]
+    groups = [
+        [(slew, [load for load in row_loads if load <= cut]) for slew, row_loads in rows],
+        [(slew, [load for load in row_loads if load > cut]) for slew, row_loads in rows],
+    ]
+    return [[row for row in group if row[1]] for group in groups if any(row[1] for row in group)]
+
+
 def job_rows(points):
     """Group the points of a job by slew: [(slew, [loads])]."""
     rows = {}
@@ -161,6 +178,19 @@ def stop_condition(slowest, rises, vdd, share=STOP_SHARE):
     if rises:
         return {"slowest": slowest, "compare": ">", "stop_level": format_number((1.0 - share) * vdd)}
     return {"slowest": slowest, "compare": "<", "stop_level": format_number(share * vdd)}
+
+
+def edge_transient(points, loads, stop_ns, condition=None):
+    """One transient of an input edge with the loads of its row; condition ends it once the largest load settles."""
+    stop_line = "" if condition is None else "stop when v(out{slowest}) {compare} {stop_level}".format(**condition)
+    return fill_template(DECK_DIR / "delay_edge.sp", {
+        "points": points,
+        "loads": "\n".join(f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(loads)),
+        "stop_line": stop_line,
+        "step": "10p",
+        "stop": f"{format_number(stop_ns)}n",
+        "max_step": MAX_STEP,
+    }).rstrip("\n")
 
 
 def delay_deck(job, thresholds, corner, models, vdd):
@@ -189,20 +219,11 @@ def delay_deck(job, thresholds, corner, models, vdd):
             input_edge = "rise" if input_rises else "fall"
 
             # End at the largest load once it settles; copies of several states run the whole plan
-            stop_line = ""
+            condition = None
             if not job.states:
                 condition = stop_condition(len(loads) - 1, job.state.positive == input_rises, vdd)
-                stop_line = "stop when v(out{slowest}) {compare} {stop_level}".format(**condition)
-            blocks.append(fill_template(DECK_DIR / "delay_edge.sp", {
-                "points": single_ramp_points(vdd, first, thresholds.ramp_time(slew, input_edge), input_rises),
-                "loads": "\n".join(
-                    f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(padded)
-                ),
-                "stop_line": stop_line,
-                "step": "10p",
-                "stop": f"{format_number(second)}n",
-                "max_step": MAX_STEP,
-            }).rstrip("\n"))
+            points = single_ramp_points(vdd, first, thresholds.ramp_time(slew, input_edge), input_rises)
+            blocks.append(edge_transient(points, padded, second, condition))
             for copy in range(copies_needed if job.states else len(loads)):
                 output_rises = states[copy].positive == input_rises
                 output_edge = "rise" if output_rises else "fall"

@@ -7,7 +7,7 @@ from pathlib import Path
 from ..errors import EclinkError
 from ..spice import DECK_DIR, fill_template, run_deck
 from .arcs import Function
-from .jobs import (MAX_STEP, POWER_NODES, SETTLE_SHARE, edge_plan, format_number, job_rows, setting_values,
+from .jobs import (POWER_NODES, SETTLE_SHARE, edge_plan, edge_transient, format_number, job_rows, setting_values,
                    single_ramp_points, stop_condition)
 
 KINDS = (
@@ -107,20 +107,8 @@ def receiver_deck(job, thresholds, corner, models, vdd):
 
             # End once the slowest copy's output is near its rail; a floating output runs the whole plan
             level = job.settled_level(rises, vdd)
-            stop_line = ""
-            if level is not None:
-                condition = stop_condition(len(loads) - 1, level > 0, vdd)
-                stop_line = "stop when v(out{slowest}) {compare} {stop_level}".format(**condition)
-            blocks.append(fill_template(DECK_DIR / "receiver_edge.sp", {
-                "points": single_ramp_points(vdd, first, ramp, rises),
-                "loads": "\n".join(
-                    f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(padded)
-                ),
-                "stop_line": stop_line,
-                "step": "10p",
-                "stop": f"{format_number(second)}n",
-                "max_step": MAX_STEP,
-            }).rstrip("\n"))
+            condition = None if level is None else stop_condition(len(loads) - 1, level > 0, vdd)
+            blocks.append(edge_transient(single_ramp_points(vdd, first, ramp, rises), padded, second, condition))
             window = {"start": first, "middle": first + middle * ramp, "end": first + far * ramp}
             for copy in range(len(loads)):
                 blocks.append(fill_template(DECK_DIR / f"receiver_{edge}_measures.sp", dict(
