@@ -41,7 +41,7 @@ One edge a transient
 
 Each row of a delay job now runs two transients, one an input edge, each from the DC operating point with the input at its first rail. A transient ends once the copy with the largest load is within 1% of its final rail (5% for a disable, whose output only the pull moves), where it used to run a fixed plan of 2 ns, twice the ramp, 8 ns and 6 ns a pF for both edges. The flat tail of that plan at the 5 ps largest step was most of the cost. A job now holds up to 24 slew values, so that fewer jobs load the models, and the loads of a slew value are cut at the middle load into two groups with transients of their own, so that the small loads do not wait for the largest to settle.
 
-Runs: ``eclink char`` under ``taskset -c 0,1`` on 2026-12-21, on the committed grids, with other work on the machine's other cores.
+Runs: ``eclink char`` under ``taskset -c 0,1`` on 2026-12-21, on the committed grids. The column of one edge a transient had other work on the machine's other cores, and the last column is the ``.ci/run`` of commit 983ee09 (README, section CI), alone on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -49,23 +49,28 @@ Runs: ``eclink char`` under ``taskset -c 0,1`` on 2026-12-21, on the committed g
    * - Cells
      - Points
      - Before
-     - After
+     - One edge a transient
+     - With load groups
    * - sky130 clkinv_4, mux2_4, ebufn_2
      - 2167
      - 1046 s
      - 460 s
+     - 356 s
    * - sg13g2 inv_4, nand3_1, mux2_2
      - 1957
      - 868 s (2026-12-20)
      - 457 s
+     - 341 s
    * - sky130, all six cells
      - 5204
      - 63 minutes (``make lib`` of commit c3e7623)
      - 1110 s
+     - 
    * - sg13g2, the five cells of the library
      - 4111
      - 
      - 1115 s
+     - 
 
 The second edge used to start from the state that the first edge left, and it now starts from the operating point. On cells whose inner nodes settle slowly this moves some tables at the smallest loads: up to 3.0% (sky130 a22oi_1 rise_transition at 1.5 ns and 0.5 fF) and 2.0% (mux2_4), and up to 4.8% (sg13g2 a22oi_1) and 4.2% (mux2_2). Every other cell moved by less than 0.3%. The load groups then moved every table by less than 0.1%, but for the enable arc of sky130 ebufn_2, up to 2.5% (rise_transition at 1.5 ns and 3.3 fF). Its output is held at the other rail before the edge for ten time constants of the group's largest load, so the small loads are now held for a shorter time, and the table at the small loads depends on that time. The committed cells and both merged libraries were written again by runs with the load groups (``eclink char -j 4`` for each kit on four cores, 2026-12-21: sky130 5204 points in 468 s, sg13g2 4111 points in 430 s). ``signoff run`` of ``signoff/eclink_committed.toml`` and ``signoff/eclink_sg13g2_committed.toml`` on them passed every arc item (146 and 126), with kit medians of 5.23% (sky130, 5.21% before) and 4.15% (sg13g2, 4.08% before).
 
