@@ -74,6 +74,15 @@ Runs: ``eclink char`` under ``taskset -c 0,1`` on 2026-12-21, on the committed g
 
 The second edge used to start from the state that the first edge left, and it now starts from the operating point. On cells whose inner nodes settle slowly this moves some tables at the smallest loads: up to 3.0% (sky130 a22oi_1 rise_transition at 1.5 ns and 0.5 fF) and 2.0% (mux2_4), and up to 4.8% (sg13g2 a22oi_1) and 4.2% (mux2_2). Every other cell moved by less than 0.3%. The load groups then moved every table by less than 0.1%, but for the enable arc of sky130 ebufn_2, up to 2.5% (rise_transition at 1.5 ns and 3.3 fF). Its output is held at the other rail before the edge for ten time constants of the group's largest load, so the small loads are now held for a shorter time, and the table at the small loads depends on that time. The committed cells and both merged libraries were written again by runs with the load groups (``eclink char -j 4`` for each kit on four cores, 2026-12-21: sky130 5204 points in 468 s, sg13g2 4111 points in 430 s). ``signoff run`` of ``signoff/eclink_committed.toml`` and ``signoff/eclink_sg13g2_committed.toml`` on them passed every arc item (146 and 126), with kit medians of 5.23% (sky130, 5.21% before) and 4.15% (sg13g2, 4.08% before).
 
+Pruned model library
+--------------------
+
+The sky130 model library takes about 10 s to read, because every section of ``sky130.lib.spice`` names the whole ``models_fet.spice`` (42,000 lines, 22 transistor subcircuits), and ngspice reads the files of every section that a library holds. A short deck spent most of its run there. eclink therefore writes a copy of the kit's model files without the subcircuits that no cell of ``sky130_fd_sc_hd`` reaches, and a file of one section for each process, and every deck that eclink writes reads that section file. The copy keeps every other line and every file's place under the kit root, so the devices that the cells use have the same cards. sg13g2's models take 0.4 s to read whole and are read as shipped.
+
+The copy is written once into ``$ECLINK_CACHE`` (by default ``~/.cache/eclink``), in a folder named by a hash of the model files and the cell netlist, so a changed kit gets a copy of its own. A deck written by ``eclink link --deck`` names the copy, so you rerun it on the machine that wrote it. The second simulations of the product tests read the shipped library whole.
+
+Runs, 2026-12-21: one clkinv_4 job of two rows (``tests/test_models.py``) took 9.2 s with the shipped library and 1.1 s with the pruned copy, with the same figures. ``eclink char`` of the sky130 sample (clkinv_4, mux2_4 and ebufn_2, 2167 points, ``-j 6`` under ``taskset -c 2-7``) took 169 s with the shipped library and 97 s with the pruned copy, and the three Liberty files were the same byte for byte.
+
 CI on two cores
 ---------------
 

@@ -7,6 +7,7 @@ from functools import cached_property
 from pathlib import Path
 
 from .errors import KitError
+from .models import pruned_library
 
 # Kits that eclink knows how to read, by their folder under $PDK_ROOT. Paths
 # are relative to the kit's root; {library} and {corner} are filled in.
@@ -16,6 +17,7 @@ KITS = {
         "prefix": "sky130_fd_sc_hd__",
         "models": "libs.tech/combined/sky130.lib.spice",
         "section": "{process}",
+        "prune": True,
         "osdi": [],
         "magicrc": "libs.tech/magic/sky130A.magicrc",
         "layout": "libs.ref/{library}/mag",
@@ -33,6 +35,7 @@ KITS = {
         "prefix": "sg13g2_",
         "models": "libs.tech/ngspice/models/cornerMOSlv.lib",
         "section": "mos_{process}",
+        "prune": False,
         "osdi": ["libs.tech/ngspice/osdi/psp103.osdi"],
         "magicrc": "libs.tech/magic/ihp-sg13g2.magicrc",
         "layout": "libs.ref/{library}/gds/{library}.gds",
@@ -79,10 +82,15 @@ class Corner:
 
 @dataclass(frozen=True)
 class Models:
-    """The device models of a kit: library file, section of a process, and compiled Verilog-A."""
+    """The device models of a kit: library file, section of a process, and compiled Verilog-A.
+
+    With pruned (kit root, cell netlist), a deck reads a copy of its section
+    without the subcircuits that no cell uses.
+    """
     path: Path
     section_pattern: str
     osdi: tuple = ()
+    pruned: tuple = None
 
     def __str__(self):
         return str(self.path)
@@ -93,6 +101,14 @@ class Models:
     def section(self, process):
         return self.section_pattern.format(process=process)
 
+    # Load only the subcircuits that the library's cells use: the whole sky130
+    # library takes about 10 s to read, most of a short deck's run
+    def library(self, process):
+        if self.pruned is None:
+            return self.path
+        root, netlist = self.pruned
+        return pruned_library(self.path, root, netlist, self.section(process))
+
     def control_lines(self):
         """Lines for the top of a deck's control block, which load each OSDI file before the netlist."""
         return "\n".join(f"pre_osdi {path}" for path in self.osdi)
@@ -101,7 +117,8 @@ class Models:
 def model_values(corner, models):
     """Template values of a deck's models: file, section and OSDI lines; a bare path is a kit without OSDI."""
     if isinstance(models, Models):
-        return {"models": str(models.path), "process": models.section(corner.process), "osdi": models.control_lines()}
+        return {"models": str(models.library(corner.process)), "process": models.section(corner.process),
+                "osdi": models.control_lines()}
     return {"models": str(models), "process": corner.process, "osdi": ""}
 
 
@@ -142,7 +159,12 @@ class Kit:
 
     @property
     def spice_models(self):
-        return Models(self.models, self.settings["section"], self.osdi)
+        pruned = (self.root, self.spice) if self.settings["prune"] else None
+        return Models(self.models, self.settings["section"], self.osdi, pruned)
+
+    def model_values(self, corner):
+        """Template values of a deck's models at a corner."""
+        return model_values(corner, self.spice_models)
 
     def corner(self, name):
         """A corner of this kit's own naming."""

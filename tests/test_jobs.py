@@ -52,7 +52,7 @@ def test_measure_that_cannot_trigger_fails_the_job(tmp_path):
     kit = Kit()
     item = job(CASES / "stuck_cell.spice", "sky130_fd_sc_hd__clkinv_4", PORTS, [(0.1, 0.01)], tmp_path)
     with pytest.raises(EclinkError, match="failed"):
-        run_delay_job(item, THRESHOLDS, CORNER, str(kit.models), 1.8)
+        run_delay_job(item, THRESHOLDS, CORNER, kit.spice_models, 1.8)
 
 
 def test_rc_stand_in_matches_hand_calculation(tmp_path):
@@ -62,7 +62,7 @@ def test_rc_stand_in_matches_hand_calculation(tmp_path):
     load = 0.01
     item = job(CASES / "rc_cell.spice", "sky130_fd_sc_hd__buf_8", ports, [(0.001, load)], tmp_path,
                positive=True, pin="X")
-    result = run_delay_job(item, THRESHOLDS, CORNER, str(kit.models), 1.8)[(0.001, load)]
+    result = run_delay_job(item, THRESHOLDS, CORNER, kit.spice_models, 1.8)[(0.001, load)]
 
     # A near step into 1 kohm and 20 fF: 50% at RC ln 2, 20% to 80% in RC ln 4
     tau = 1e3 * 20e-15 * 1e9

@@ -36,11 +36,11 @@ def both(setting, tmp_path_factory):
     slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
     job.points = [(slew, load)]
     print(f"receiver: clkinv_4 A at slew {slew:g} ns and load {load:g} pF, ramp drive")
-    ramp = run_receiver_job(job, shipped.thresholds, corner, str(kit.models), shipped.vdd)[(slew, load)]
+    ramp = run_receiver_job(job, shipped.thresholds, corner, kit.spice_models, shipped.vdd)[(slew, load)]
     swing = sum(ramp.values()) / len(ramp)
     print("receiver: constant-current drive")
     current = current_drive(
-        job, slew, load, swing, shipped.thresholds, corner, str(kit.models), shipped.vdd, tmp_path_factory.mktemp("current"),
+        job, slew, load, swing, shipped.thresholds, corner, kit.spice_models, shipped.vdd, tmp_path_factory.mktemp("current"),
     )
     for kind in KINDS:
         print(f"receiver: {kind} ramp {ramp[kind] * 1e3:.3f} fF, constant current {current[kind] * 1e3:.3f} fF")
@@ -81,4 +81,4 @@ def test_bad_drive_fails(both, setting, tmp_path):
     job, _, _ = both
     kit, shipped, _ = setting
     with pytest.raises(ReceiverError, match="positive"):
-        current_drive(job, 0.0, 0.01, 0.01, shipped.thresholds, Corner.parse(CORNER), str(kit.models), shipped.vdd, tmp_path)
+        current_drive(job, 0.0, 0.01, 0.01, shipped.thresholds, Corner.parse(CORNER), kit.spice_models, shipped.vdd, tmp_path)

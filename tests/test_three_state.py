@@ -6,7 +6,8 @@ import pytest
 
 from eclink.char.arcs import Arc, SideState, three_state_arcs
 from eclink.char.flow import CellPlan, Runner, driver_off
-from eclink.char.jobs import DelayJob, PinCapJob, pincap_deck, run_delay_job
+from eclink.char.jobs import (DISABLE_REACH_SHARE, DISABLE_STOP_SHARE, DelayJob, PinCapJob, pincap_deck, reached,
+                              run_delay_job)
 from eclink.char.thresholds import Thresholds
 from eclink.errors import EclinkError
 from eclink.kit import Corner, Kit
@@ -115,7 +116,7 @@ def test_disable_measure_that_cannot_end_fails_the_job(tmp_path):
     job = DelayJob("sky130_fd_sc_hd__ebufn_2", CASES / "stuck_ebufn.spice", "TE_B", "Z", state,
                    [(0.1, 0.01)], PORTS, tmp_path, mode="disable")
     with pytest.raises(EclinkError, match="failed"):
-        run_delay_job(job, THRESHOLDS, CORNER, str(Kit().models), 1.8)
+        run_delay_job(job, THRESHOLDS, CORNER, Kit().spice_models, 1.8)
 
 
 def test_enable_whose_hold_ends_early_fails(tmp_path, monkeypatch):
@@ -132,4 +133,19 @@ def test_enable_whose_hold_ends_early_fails(tmp_path, monkeypatch):
     job = DelayJob("sky130_fd_sc_hd__ebufn_2", netlist, "TE_B", "Z", state, [(0.1, 0.1)], PORTS, tmp_path,
                    mode="enable")
     with pytest.raises(EclinkError, match="when the edge began"):
-        run_delay_job(job, THRESHOLDS, CORNER, str(Kit().models), 1.8)
+        run_delay_job(job, THRESHOLDS, CORNER, Kit().spice_models, 1.8)
+
+
+@pytest.mark.parametrize("target", [0.0, 1.8])
+def test_disable_reach_just_past_fails(target):
+    print(f"three-state: a disabled output {DISABLE_REACH_SHARE:.0%} of the swing from {target} V passes, a little more fails")
+    edge = DISABLE_REACH_SHARE * 1.8
+    toward = 1.0 if target == 0.0 else -1.0
+    assert reached(target + toward * edge * 0.999, target, DISABLE_REACH_SHARE, 1.8)
+    assert not reached(target + toward * edge * 1.001, target, DISABLE_REACH_SHARE, 1.8)
+
+
+def test_disable_stops_past_the_far_slew_threshold():
+    print("three-state: a disable run ends, and is checked, past 80% of the swing")
+    assert 1.0 - DISABLE_REACH_SHARE > 0.8
+    assert DISABLE_STOP_SHARE < DISABLE_REACH_SHARE

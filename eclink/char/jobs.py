@@ -334,6 +334,11 @@ def hold_plan(load):
     return text, off + 0.03 + 0.3
 
 
+def reached(level, target, share, vdd):
+    """True when the output's last level is within share of the swing of its target rail."""
+    return abs(level - target) <= share * vdd
+
+
 def edge_deck(job, thresholds, corner, models, vdd):
     """Deck of an enable or disable job: one control edge a transient."""
     rows = job_rows(job.points)
@@ -450,7 +455,7 @@ def run_edge_job(job, thresholds, corner, models, vdd):
 
             settled = measures[f"r{row}_s_{copy}"]
             target = vdd if rises else 0.0
-            if abs(settled - target) > (DISABLE_REACH_SHARE if job.mode == "disable" else SETTLE_SHARE) * vdd:
+            if not reached(settled, target, DISABLE_REACH_SHARE if job.mode == "disable" else SETTLE_SHARE, vdd):
                 raise JobError(f"{where}: output did not settle ({settled:.3f} V against {target} V)")
             transition = measures[f"r{row}_t_{copy}"]
             if transition <= 0:

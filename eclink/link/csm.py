@@ -451,8 +451,7 @@ def held_output_run(setup, kit, slew_ns, run_dir, tail_ns=HOLD_TAIL_NS, inputs=N
         "slew": format_number(slew_ns),
         "state": setup.state.when() or "none",
         "count": LEVELS,
-        "models": kit.models,
-        "process": setup.corner.process,
+        **kit.model_values(setup.corner),
         "netlist": setup.netlist.resolve(),
         "temp": format_number(setup.corner.temp),
         "vdd": format_number(vdd),
@@ -686,7 +685,7 @@ def state_delays(setup, kit, slew_ns, load_pf, run_dir):
         Path(run_dir), name="states", states=list(setup.states),
     )
     try:
-        values = run_delay_job(job, setup.thresholds, setup.corner, str(kit.models), setup.vdd)
+        values = run_delay_job(job, setup.thresholds, setup.corner, kit.spice_models, setup.vdd)
     except EclinkError as error:
         raise CsmError(f"{setup.cell} {setup.arc} side states: {error}") from None
     return [{"rise": value["cell_rise"], "fall": value["cell_fall"]} for value in values]
