@@ -236,8 +236,8 @@ The design review of the architecture (its first section) gives findings R1 to R
    * - B9
      - ``eclink link`` and ``eclink ro`` are silent for 35 to 60 s, and ``make lib`` prints a line every 8 of 80 jobs, the first two about 9 minutes apart.
      - low
-     - ``link`` and ``ro`` print each step on standard error. ``char`` prints a line at every tenth of its jobs and at least once a minute, with the jobs done and an estimate of the time left from the cost of the jobs done.
-     - ``tests/test_cli_input.py`` (one ``eclink link`` run; the ``ro`` steps with stand-ins for the runs).
+     - ``link`` and ``ro`` print each step on standard error. ``char`` names the jobs and points of the whole run on its first line, then prints a line at every tenth of its jobs and after any minute without one, with the jobs done and the time left over all phases. Since the review of the third release every ngspice run also writes a line every 30 s while it lasts.
+     - ``tests/test_cli_input.py`` (one ``eclink link`` run; the ``ro`` steps with stand-ins for the runs), ``tests/test_char_progress.py``, ``tests/test_step_lines.py`` and ``tests/test_waiting_report.py``.
    * - B10
      - The written libraries have no pin ``max_transition``, so OpenSTA takes ``default_max_transition`` (1.5 ns) inside buf_8's characterised range (5 ns input slew, 6.57 ns output transition).
      - medium

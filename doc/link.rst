@@ -85,9 +85,11 @@ A Liberty delay table holds the slowest sensitising side state at each point, so
 Deck batches
 ------------
 
-Every ngspice process of a link deck first loads the kit's device models, which takes about 8 s, while the transient of one link takes under a second. The link points therefore run their decks in batches. ``eclink.link.deck.LinkBatches`` writes one deck for each driver arc and side state, and every link of that arc is an instance of its own in it, with its own input source, driver, wires and receiver. The names of its nodes, elements and measures end in ``_1``, ``_2`` and so on. All instances run in one transient, which lasts until the latest of their run plans ends, and each link keeps its own edge times and measures. ``tests/test_link_gates.py`` and ``scripts/link_points.py`` run the 50 link points in 23 decks instead of 69, in one pool with the current-source, held-output and OpenSTA runs, the largest deck first.
+Every ngspice process of a link deck first loads the kit's device models, which took about 8 s with the whole sky130 library, while the transient of one link takes under a second. The link points therefore run their decks in batches. Since then every deck reads the pruned copy of the model section (benchmark guide, section Pruned model library), which loads in about 1 s, and the batches still save that second a deck. ``eclink.link.deck.LinkBatches`` writes one deck for each driver arc and side state, and every link of that arc is an instance of its own in it, with its own input source, driver, wires and receiver. The names of its nodes, elements and measures end in ``_1``, ``_2`` and so on. All instances run in the same two transients, one an input edge, and each transient lasts until the latest of their run plans for that edge ends. Each link keeps its own edge times and measures. A deck holds only the links whose runs end within twice the shortest run among them (``RUN_RATIO``), so that no link steps on for long beside the edges of another, and an arc and state with links of very different lengths gets a deck for each length (folders ``deck_..._s0_r1``, ``_r2``). ``tests/test_link_gates.py`` and ``scripts/link_points.py`` run the 51 link points in 32 decks instead of 72, in one pool with the current-source, held-output and OpenSTA runs, the largest deck first. In the gate's run of 2026-12-21 on six cores the 32 decks took 162 s of process time, the longest 30 s.
 
-A deck of one link, as ``eclink link --deck`` writes it in each state folder, comes from the same templates (``eclink/link/decks/link.sp``, ``link_instance.sp`` and ``link_measures.sp``) with plain names, and you can run it by hand with ``ngspice -b link.sp``.
+A deck of one link, as ``eclink link --deck`` writes it in each state folder, comes from the same templates (``eclink/link/decks/link.sp``, ``link_instance.sp`` and ``link_edge_measures.sp``) with plain names, and you can run it by hand with ``ngspice -b link.sp``.
+
+The input rises in the first transient and falls in the second, each at the plan's first edge time, and each transient starts from the DC operating point with the input at its first rail. A control source ``vsel`` picks the falling waveform of every input with ``alter vsel 1`` between the two. The second edge used to start 2.4 ns to 4.6 ns after the first within one transient, which moved its delay by up to 0.16% against a deck that waited 10 ns. Now it starts from a settled link, as the characterisation's transients do, and ``tests/test_link_deck.py`` holds its delay and slew the same, to the last digit, when the first half is made twice as long. The receiver pin must be within 2% of its rail at the start of each edge and at the end of each transient (``level_start``, ``level_first``, ``level_turn`` and ``level_second``).
 
 Each input is a behavioural source (``b`` element with ``v=pwl(time, ...)``) instead of a PWL voltage source. A PWL source sets a breakpoint at each of its corners, and ngspice shortens its steps after every breakpoint, so with voltage sources the corners of each link changed the time grid of every other link in the deck. A behavioural source sets no breakpoint, and every link then steps on the same 5 ps grid in a batch as in a deck of its own. The table gives the 23 buf_8 A:X links of the points, each method on one core, against the links' own decks of the same kind of source:
 
@@ -122,6 +124,7 @@ Link points
 ``tests/cases/link_points.csv`` lists the link points, each in the set ``fit``, ``unseen`` or ``unseen2``. Each set of unseen rows was written and committed before any model that it judges ran on it:
 
 - the first thirteen ``unseen`` rows with the first release, and seventeen more with the receiver model and the side states (short links into clkinv_4 and buf_8 inputs, mux2_4, a22oi_1 and nand3_2 drivers on several arcs, and a link into every input pin of the six cells);
+- one more ``unseen`` row, ``a22oi_weak_long_to_clkinv`` (a22oi_1 A1:Y through 800 um and 250 um of met2 into clkinv_4 A), written and committed before any model ran on it: a weak driver through a long resistive wire, whose receiver-pin rise slew runs past the receiver's ``max_transition`` of 1.5 ns and past the slew index of its receiver capacitance table. In the link gate's run of 2026-12-21 (``tests/test_link_gates.py`` on six cores) the deck's pin rise slew was 1.57 ns to 2.05 ns over the three side states of a22oi_1, and the whole load, 92 fF with the receiver's first part, lies past the driver table's last load of 88.8 fF. The current-source delay was within -0.86% (rise) and -0.15% (fall) of the deck, the reduced delay within -1.57% and -2.00%, equation (1) within -1.12% and +5.34%, and OpenSTA's default calculator within -1.78% and +3.08%;
 - the thirteen ``unseen2`` rows with the reduction, in a commit of their own before the reduced model was written: long and very long links on met2 and met3 from buf_8, clkinv_4, nand3_2, mux2_4 and a22oi_1, a slow input, two links with no wire resistance (buf_8 into 50 fF, the case of review finding S2-3, and clkinv_4 into mux2_4 S) and one with a zero-length driver-side wire only.
 
 The output capacitance of the current-source driver is fitted at lumped loads of the library table. The classes of the reduced model and of equation (1) were chosen on the fit and unseen rows and committed before any model ran on the ``unseen2`` rows.

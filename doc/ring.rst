@@ -46,7 +46,7 @@ The mapping is checked on one stage of the statement's ring in ``tests/test_ro_g
 Ring deck
 ---------
 
-With ``--simulate`` every ring is also run in ngspice. The deck contains N copies of the extracted stage netlist and N links, each of 20 pi segments as in the link deck. Stage k takes node ``n<k>``. An ``.ic`` sets the inputs to alternate levels, so that ``n0`` and the last input are both high and the ring cannot rest. The period is the mean of the last 4 of the first 8 periods at ``n0``, from its rising 50% crossings, and only ``v(n0)`` is saved. The run lasts 10 predicted periods. The ninth rising crossing, the last one measured, comes about 8.5 ring periods after the start, so it stays inside the run with half a predicted period to spare for a ring that is 1/0.9 times slower than predicted, the slowest that the 10% bound passes. A ring whose crossings are missing does not oscillate, and a ring whose last two periods differ by more than 1% has not settled. Both are errors that name the run folder, and no period is reported for them. A run longer than 100000 steps of 5 ps is refused before it starts.
+With ``--simulate`` every ring is also run in ngspice. The deck contains N copies of the extracted stage netlist and N links, each of 20 pi segments as in the link deck. Stage k takes node ``n<k>``. An ``.ic`` sets the inputs to alternate levels, so that ``n0`` and the last input are both high and the ring cannot rest. The period is the mean of the last 4 of the first 5 periods at ``n0``, from its rising 50% crossings, and only ``v(n0)`` is saved. A ring started from alternate levels runs at its own period from the first period on (in the CI run of commit 4494eaf the first 8 periods of each of the six rings of the gate agreed within 0.0002%), so only the first period is left out of the mean. The run lasts 7 predicted periods. The sixth rising crossing, the last one measured, comes about 5.5 ring periods after the start, so it stays inside the run with 0.89 of a predicted period to spare for a ring that is 1/0.9 times slower than predicted, the slowest that the 10% bound passes. A ring whose crossings are missing does not oscillate, and a ring whose last two periods differ by more than 1% has not settled. Both are errors that name the run folder, and no period is reported for them. A run longer than 100000 steps of 5 ps is refused before it starts.
 
 The rings run in parallel threads, one ngspice thread each, under ``build/ro/ring_<cell>_<N>_<link>`` (``-j`` sets the number at once).
 

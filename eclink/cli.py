@@ -19,11 +19,24 @@ def fail(message):
 
 
 class Commands(click.Group):
-    """Turn eclink errors into one message and a non-zero status, after any part of the report made before."""
+    """Turn eclink errors into one message and a non-zero status, after any part of the report made before.
+
+    SIGTERM and SIGINT kill every ngspice and OpenSTA child of the run and end it with 128 plus the signal number.
+    """
 
     def invoke(self, context):
+        from . import children
+        from .spice import set_waiting_report
+
+        # Take the stop signals and report long ngspice runs
+        previous = children.install()
         try:
+            set_waiting_report(progress_line)
             return super().invoke(context)
+        except children.Stopped as stop:
+            command = context.invoked_subcommand or context.info_name
+            click.echo(f"eclink: {command} stopped by {children.signal_name(stop.signum)}", err=True)
+            sys.exit(128 + stop.signum)
         except EclinkError as error:
             report = getattr(error, "report", None)
             if report:
@@ -31,6 +44,9 @@ class Commands(click.Group):
             fail(str(error))
         except OSError as error:
             fail(f"{error.filename}: {error.strerror}" if error.filename else str(error))
+        finally:
+            set_waiting_report(None)
+            children.restore(previous)
 
 
 def library_file(given):
@@ -47,9 +63,15 @@ def library_file(given):
 
 
 def jobs_option(help_text):
-    """-j of every command, refused below 1 with one error line."""
+    """-j of every command, refused below 1 with one error line and lowered to the cores this process may use."""
     def check(context, parameter, value):
-        return check_jobs(value)
+        from .cores import lowered_jobs
+
+        jobs = lowered_jobs(check_jobs(value))
+        if jobs != value:
+            progress_line(f"{context.info_name}: -j {value} lowered to the {jobs} "
+                          f"{'core' if jobs == 1 else 'cores'} this process may use")
+        return jobs
 
     return click.option("-j", "--jobs", type=int, default=None, callback=check, help=help_text)
 
@@ -99,6 +121,13 @@ def char(corner, out_dir, cells, kit_name, netlists, grids, jobs, refine, run_di
         raise click.UsageError("--misses reports the misses of committed grids, so it does not go with --refine")
     kit = Kit(kit_name)
     names = cells.split(",") if cells else None
+
+    # Check the grids to read; --refine writes its own, so its folder may be new
+    if not refine:
+        from .char.grids import check_grid_folder
+
+        source = click.get_current_context().get_parameter_source("grids")
+        check_grid_folder(grids, corner, given=source is not click.core.ParameterSource.DEFAULT)
     result = characterise(
         kit, corner, out_dir, cells=names, netlist_dir=netlists, grid_dir=grids,
         jobs=jobs, refine=refine, run_root=run_dir, report_misses=misses,
@@ -123,7 +152,8 @@ def merge(libraries, out_path, name):
 
 @main.command()
 @click.argument("library")
-@click.option("--cells", required=True, help="comma-separated cells; short names take the library prefix")
+@click.option("--cells", required=True,
+              help="comma-separated cells; a short name takes the kit's prefix (sky130_fd_sc_hd__, sg13g2_)")
 @click.option("-o", "--out", "out_path", default=None, help="output file (default: standard output)")
 def subset(library, cells, out_path):
     """Keep the header and the named cells of a library."""
@@ -146,8 +176,11 @@ def subset(library, cells, out_path):
 def scale(library, cap, time_factor, res, leakage, out_path):
     """Scale every value and index of a unit by an exact factor."""
     from .liberty.scale import scale_file
+    from .outputs import check_output_file, output_parent
 
-    click.echo(scale_file(library, out_path, cap=cap, time=time_factor, res=res, leakage=leakage))
+    check_output_file(out_path, [library])
+    with output_parent(out_path):
+        click.echo(scale_file(library, out_path, cap=cap, time=time_factor, res=res, leakage=leakage))
 
 
 @main.command()
@@ -179,7 +212,8 @@ def driver(library, cell, arc_name, load, slew, csm, kit_name, netlists, run_dir
     if csm:
         from .link.csm import csm_command
 
-        click.echo(csm_command(library, kit, cell, arc_name, slew=slew, load=load, netlist_dir=netlists, run_root=run_dir))
+        click.echo(csm_command(library, kit, cell, arc_name, slew=slew, load=load, netlist_dir=netlists, run_root=run_dir,
+                               progress=progress_line))
     else:
         from .link.driver import driver_command
 
@@ -197,16 +231,31 @@ def driver(library, cell, arc_name, load, slew, csm, kit_name, netlists, run_dir
 @click.option("--slew", default="0.1", show_default=True, help="input slew: ns, or with a SPICE suffix")
 @click.option("--lib", "library", default=None, help=f"Liberty file (default: {LIBRARY_PLACES[0]} when it exists, "
               f"else {LIBRARY_PLACES[1]})")
-@click.option("--spef", default=None, help="write the link as SPEF to this file")
+@click.option("--spef", default=None, help="write the link as SPEF to this file, whose name ends in .spef")
 @click.option("--deck", "deck_dir", default=None, help="also run the 20-segment ngspice deck in this folder")
 @click.option("--kit", "kit_name", default="sky130A", show_default=True)
 @click.option("--netlists", default="build/extracted", show_default=True)
 def link(driver_cell, arc_name, tx, lump, rx, load_pin, slew, library, spef, deck_dir, kit_name, netlists):
     """Delay of a driver, wire, lump, wire and receiver link."""
-    from .link.report import link_command
+    from .liberty import parse_file
+    from .link.model import check_link_range
+    from .link.report import build_link, link_command
+    from .outputs import check_file, check_not_input
 
     library = library_file(library)
     kit = Kit(kit_name)
+
+    # Check the given slew, wires and lump against the driver's tables before any model runs
+    parsed = parse_file(library)
+    given = {"--tx": tx, "--lump": lump, "--rx": rx}
+    check_link_range(build_link(kit, parsed, driver_cell, arc_name, tx, lump, rx, load_pin, slew), parsed, given)
+
+    # Check the SPEF place and name
+    if spef:
+        check_file(spef, "SPEF file")
+        if Path(spef).suffix.lower() != ".spef":
+            raise EclinkError(f"--spef {spef}: the name does not end in .spef")
+        check_not_input(spef, [library], "SPEF file")
     click.echo(link_command(
         kit, library, driver_cell, arc_name, tx, lump, rx, load_pin, slew,
         spef=spef, deck_dir=deck_dir, netlist_dir=netlists, progress=progress_line,

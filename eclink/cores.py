@@ -20,6 +20,13 @@ def check_jobs(jobs):
     return jobs
 
 
+def lowered_jobs(jobs):
+    """A given job count held to the cores this process may use; None stays None."""
+    if check_jobs(jobs) is None:
+        return None
+    return min(jobs, available_cores())
+
+
 def job_count(jobs=None, most=None):
     """The given job count, else one a core this process may use, and no more than most when it is given."""
     if check_jobs(jobs) is not None:

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bounds, result_table
+from . import bounds, children, result_table
 from .char.jobs import POWER_NODES, SETTLE_SHARE, format_number
 from .cores import job_count
 from .errors import EclinkError
@@ -172,13 +172,18 @@ def run_sta(library_path, verilog, spef, slew_ns, load_pf=OUTPUT_LOAD_PF, script
         ECLINK_DESIGN=MODULE, ECLINK_SLEW_NS=format_number(slew_ns), ECLINK_LOAD_PF=format_number(load_pf),
         **(extra or {}),
     )
-    result = subprocess.run(
+    child = children.start(
         [sta, "-no_init", "-no_splash", "-exit", str(script)], env=environment, stdin=subprocess.DEVNULL,
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
-    if result.returncode != 0:
-        raise PathError(f"sta exited with status {result.returncode} on {verilog}: {result.stdout.strip()[-300:]}")
-    return result.stdout
+    try:
+        output = child.communicate()[0]
+    finally:
+        children.finish(child)
+    children.check()
+    if child.returncode != 0:
+        raise PathError(f"sta exited with status {child.returncode} on {verilog}: {output.strip()[-300:]}")
+    return output
 
 
 def limit_violations(text):

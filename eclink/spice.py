@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 from string import Template
 
+from . import children
 from .errors import SpiceError
 from .units import spice_number
 
@@ -34,6 +35,19 @@ FAILURE_PATTERNS = [
 ]
 
 DECK_DIR = Path(__file__).parent / "char" / "decks"
+
+# Line writer and interval of the report on long runs; no writer, no report
+_waiting = (None, 30.0)
+
+
+def set_waiting_report(writer, every=30.0):
+    """Have run_once call writer with a line every `every` seconds that a run lasts; None turns it off."""
+    global _waiting
+    if writer is not None and not callable(writer):
+        raise TypeError(f"the waiting report needs a callable writer, not {writer!r}")
+    if isinstance(every, bool) or not isinstance(every, (int, float)) or not every > 0:
+        raise ValueError(f"the waiting report interval must be a positive number of seconds, not {every!r}")
+    _waiting = (writer, float(every))
 
 
 def ngspice_path():
@@ -112,6 +126,20 @@ def smaller_steps(deck_text, share=RETRY_STEP_SHARE):
     return TRAN_STEPS.sub(cut, deck_text)
 
 
+def wait_for(child, run_dir):
+    """The output of a child, with a line to the waiting report at every interval that it runs."""
+    writer, every = _waiting
+    if writer is None:
+        return child.communicate()[0]
+    count = 0
+    while True:
+        try:
+            return child.communicate(timeout=every)[0]
+        except subprocess.TimeoutExpired:
+            count += 1
+            writer(f"ngspice: {run_dir} still running after {count * every:g} s")
+
+
 def run_once(deck_text, run_dir, expected, name):
     """One ngspice run in its folder: its measures and the problems that void it."""
     run_dir = Path(run_dir)
@@ -121,7 +149,7 @@ def run_once(deck_text, run_dir, expected, name):
     deck.write_text(deck_text)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(
+    child = children.start(
         [ngspice_path(), "-b", deck.name],
         cwd=run_dir,
         env=environment,
@@ -130,12 +158,17 @@ def run_once(deck_text, run_dir, expected, name):
         stderr=subprocess.STDOUT,
         text=True,
     )
-    log.write_text(result.stdout)
+    try:
+        output = wait_for(child, run_dir)
+    finally:
+        children.finish(child)
+    log.write_text(output)
+    children.check()
 
-    problems = failure_lines(result.stdout, end_times(deck_text))
-    if result.returncode != 0:
-        problems.insert(0, f"ngspice exited with status {result.returncode}")
-    measures = parse_measures(result.stdout)
+    problems = failure_lines(output, end_times(deck_text))
+    if child.returncode != 0:
+        problems.insert(0, f"ngspice exited with status {child.returncode}")
+    measures = parse_measures(output)
     missing = [key for key in expected if key.lower() not in measures]
     if missing:
         shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")

@@ -141,7 +141,8 @@ def test_link_prints_the_report_before_a_late_error(folder, monkeypatch):
     lines = result.stdout.splitlines()
     assert result.exit_code == 1
     assert lines[0] == f"library: {LIBRARY}"
-    assert lines[-3].startswith("current-source delay fall: 200.00 ps")
+    assert lines[-5].startswith("current-source delay fall: 200.00 ps")
+    assert lines[-3].startswith("max_transition fall: receiver pin sky130_fd_sc_hd__nand3_2:A limit 1.5000 ns")
     assert lines[-1] == "OpenSTA fall: default 202.00 ps, dmp_ceff_two_pole finds no path"
     assert result.stderr.splitlines()[-1] == "eclink: x.spef: No space left on device"
 
@@ -316,8 +317,10 @@ def test_link_progress_on_standard_error():
     assert result.exit_code == 0, result.output
     assert report[0] == f"library: {LIBRARY}"
     assert report[1].startswith("link: sky130_fd_sc_hd__buf_8 A:X, tx met2:400u:0.14u, lump 50 fF")
-    assert [line.split(":")[0] for line in report[-4:]] == [
-        "current-source delay rise", "current-source delay fall", "OpenSTA rise", "OpenSTA fall"]
+    assert [line.split(":")[0] for line in report[-6:]] == [
+        "current-source delay rise", "current-source delay fall", "max_transition rise", "max_transition fall",
+        "OpenSTA rise", "OpenSTA fall"]
+    assert report[-3].endswith("(MET)") and report[3].startswith("runs: ")
     assert not any(line in report for line in steps)
     assert "link: moments, pi model and effective capacitance" in steps
     assert "link: equation (1)" in steps

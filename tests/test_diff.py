@@ -61,6 +61,8 @@ def test_file_against_itself_is_zero():
     kinds = result.ordered_types()
     assert kinds == ["cell_rise", "cell_fall", "rise_transition", "fall_transition",
                      "cell_leakage_power", "leakage_power",
+                     "receiver_capacitance1_fall", "receiver_capacitance1_rise", "receiver_capacitance2_fall",
+                     "receiver_capacitance2_rise",
                      "capacitance", "rise_capacitance", "fall_capacitance"]
     for kind in kinds:
         stats = result.stats[kind]
@@ -70,7 +72,7 @@ def test_file_against_itself_is_zero():
 
     report = diff_files(CLKINV, CLKINV)
     assert report.splitlines()[-1] == (
-        "diff: 1 cell, 678 points, worst 0.000%, 0 near zero, 0 outside, "
+        "diff: 1 cell, 874 points, worst 0.000%, 0 near zero, 0 outside, "
         "0 only in one file, 0 not compared")
     assert "only in" not in report.split("\n\n", 1)[1].rsplit("\n\n", 1)[0]
 
@@ -87,7 +89,7 @@ def test_one_value_three_percent(tmp_path):
     assert "0.0% to +2.5% 167 " + "#" * 40 in lines
     assert section(report, "cell_rise")[1].endswith("worst 0.000%")
     assert report.splitlines()[-1].startswith(
-        f"diff: 1 cell, 678 points, worst +3.000% at {places[0]} (cell_fall)")
+        f"diff: 1 cell, 874 points, worst +3.000% at {places[0]} (cell_fall)")
 
     # The sign follows the first file
     report = diff_files(CLKINV, changed)
@@ -372,7 +374,7 @@ def test_cli(tmp_path, monkeypatch):
     result = runner.invoke(main, ["diff", str(changed), str(CLKINV)])
     assert result.exit_code == 0, result.output
     assert result.output.splitlines()[-1].startswith(
-        f"diff: 1 cell, 678 points, worst +3.000% at {places[0]}")
+        f"diff: 1 cell, 874 points, worst +3.000% at {places[0]}")
 
     monkeypatch.chdir(tmp_path)
     result = runner.invoke(main, ["diff", str(changed), str(CLKINV), "--hist"])

@@ -9,7 +9,7 @@ import pytest
 from eclink import bounds
 from eclink.kit import Corner, Kit
 from eclink.link import deck as link_deck_module
-from eclink.link.deck import (FIGURES, LinkBatches, batch_deck, check_batch, link_deck, link_row, logged_figures,
+from eclink.link.deck import (FIGURES, LinkBatches, batch_deck, check_batch, link_deck, link_row, logged_figures, run_groups,
                               row_tags)
 from eclink.link.model import Link, LinkError, parse_lump, parse_wire
 from eclink.link.points import Point, PointsError, evaluate_points
@@ -58,19 +58,24 @@ def test_batch_deck_gives_each_link_its_own_instance(kit):
                           ("_2", "0 0 vdd vdd rcv_y_2 sky130_fd_sc_hd__clkinv_4")):
         assert f"xdrv{tag} in{tag} 0 0 vdd vdd drv{tag} sky130_fd_sc_hd__buf_8" in lines
         assert f"xrcv{tag} rcv{tag} {receiver}" in lines
-        assert sum(line.startswith(f"bin{tag} in{tag} 0 v=pwl(time, 0, 0, ") for line in lines) == 1
+        assert sum(line.startswith(f"bin{tag} in{tag} 0 v=v(sel) < 0.5 ? pwl(time, 0, 0, ") for line in lines) == 1
         resistors = [line for line in lines if line[:1] == "r" and line.split()[0].endswith(tag)]
         assert len(resistors) == 40
     assert sum(line.startswith(".include") for line in lines) == 3
 
-    # Check one transient to the later stop, and each link's measures at its own times
+    # Check two transients, each to the later stop of its half, and each link's measures at its own times
     trans = [line for line in lines if line.startswith("tran ")]
-    assert trans == [f"tran 0.01n {max(short.plan.stop, long.plan.stop):.9g}n 0 0.005n"]
+    assert trans == [f"tran 0.01n {max(short.plan.first_stop, long.plan.first_stop):.9g}n 0 0.005n",
+                     f"tran 0.01n {max(short.plan.second_stop, long.plan.second_stop):.9g}n 0 0.005n"]
+    switch = lines.index("alter vsel 1")
     for tag, row in (("_1", short), ("_2", long)):
-        fall = next(line for line in lines if line.startswith(f"meas tran delay_fall{tag} "))
-        assert f"trig v(in{tag})" in fall and f"targ v(rcv{tag})" in fall and f"td={row.plan.second:.9g}n" in fall
+        fall = next(number for number, line in enumerate(lines) if line.startswith(f"meas tran delay_fall{tag} "))
+        assert f"trig v(in{tag})" in lines[fall] and f"targ v(rcv{tag})" in lines[fall]
+        assert f"td={row.plan.first:.9g}n" in lines[fall] and fall > switch
+        first = next(line for line in lines if line.startswith(f"meas tran level_first{tag} "))
+        assert first.endswith(f"at={row.plan.first_stop - 0.01:.9g}n")
         settle = next(line for line in lines if line.startswith(f"meas tran level_second{tag} "))
-        assert settle.endswith(f"at={row.plan.stop - 0.01:.9g}n")
+        assert settle.endswith(f"at={row.plan.second_stop - 0.01:.9g}n")
     assert short.plan.stop != long.plan.stop
 
 
@@ -81,7 +86,8 @@ def test_deck_of_one_link_keeps_plain_names(kit):
     assert "xdrv in 0 0 vdd vdd drv sky130_fd_sc_hd__buf_8" in deck
     assert "meas tran delay_rise trig v(in)" in deck
     assert "_1" not in deck
-    assert f"tran 0.01n {plan.stop:.9g}n 0 0.005n" in deck
+    assert f"tran 0.01n {plan.first_stop:.9g}n 0 0.005n" in deck
+    assert f"tran 0.01n {plan.second_stop:.9g}n 0 0.005n" in deck
 
 
 def test_source_holds_its_last_level_past_the_end(kit):
@@ -89,14 +95,18 @@ def test_source_holds_its_last_level_past_the_end(kit):
     link = make_link(kit, "met3:200u", "20f", "met3:0u", driver="clkinv_4", arc="A:Y", receiver="clkinv_4")
     inputs = {"rise": Waveform("rise", (0.0, 0.05, 0.17), (0.0, 0.3, 1.0)),
               "fall": Waveform("fall", (0.0, 0.04, 0.15), (0.0, 0.6, 1.0))}
+    head = "bin in 0 v=v(sel) < 0.5 ? "
     for given in (None, inputs):
         deck, plan, _ = link_deck(link, kit, LIBRARY, CORNER, NETLISTS, inputs=given)
-        source = next(line for line in deck.splitlines() if line.startswith("bin in 0 v=pwl(time, "))
-        values = [float(word) for word in source[len("bin in 0 v=pwl(time, "):-1].split(", ")]
-        times, levels = values[0::2], values[1::2]
-        print(f"batch: last points {list(zip(times[-2:], levels[-2:]))}, stop {plan.stop:g} ns")
-        assert times[-1] > plan.stop * 1e-9 and levels[-1] == levels[-2] == 0.0
-        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+        source = next(line for line in deck.splitlines() if line.startswith(head))
+        rise, fall = source[len(head):].split(" : ")
+        for text, stop, level in ((rise, plan.first_stop, 1.8), (fall, plan.second_stop, 0.0)):
+            values = [float(word) for word in text[len("pwl(time, "):-1].split(", ")]
+            times, levels = values[0::2], values[1::2]
+            print(f"batch: last points {list(zip(times[-2:], levels[-2:]))}, stop {stop:g} ns")
+            assert times[-1] > stop * 1e-9 and levels[-1] == levels[-2] == level
+            assert levels[0] == 1.8 - level
+            assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
 def test_batch_deck_refuses_other_drivers_and_nothing(kit):
@@ -232,3 +242,21 @@ def test_logged_figures(tmp_path):
     (tmp_path / "link.log").write_text((CASES / "garbled_log.txt").read_text())
     with pytest.raises(LinkError, match="has no delay_fall, slew_fall"):
         logged_figures(tmp_path)
+
+
+def test_run_groups_cut_at_twice_the_shortest():
+    print("batch: links grouped by run length, a group ending within twice its shortest run")
+    stops = {0: 3.0, 1: 6.0, 2: 6.0 * 1.0001, 3: 25.0, 4: 13.0}
+    assert run_groups(stops) == [[0, 1], [2], [3, 4]]
+
+    # Order of the links does not change the groups
+    reordered = dict(reversed(list(stops.items())))
+    assert run_groups(reordered) == [[0, 1], [2], [3, 4]]
+    assert run_groups({5: 4.0}) == [[5]]
+
+
+@pytest.mark.parametrize("stops", [{0: 0.0}, {0: float("nan")}, {0: -1.0, 1: 2.0}])
+def test_run_groups_refuse_a_garbled_length(stops):
+    print(f"batch: run lengths {stops} must fail")
+    with pytest.raises(LinkError, match="not positive"):
+        run_groups(stops)

@@ -151,13 +151,20 @@ def test_inverting_driver_edges(kit):
     print("link deck: clkinv_4 A:Y, the receiver pin rises on the falling input")
     link = make_link(kit, "met2:400u", "50f", "met2:100u", driver="clkinv_4", arc="A:Y")
     deck, plan, targets = link_deck(link, kit, LIBRARY, CORNER, NETLISTS)
-    second = f"td={plan.second:.9g}n"
     first = f"td={plan.first:.9g}n"
-    rise = next(line for line in deck.splitlines() if line.startswith("meas tran delay_rise"))
-    fall = next(line for line in deck.splitlines() if line.startswith("meas tran delay_fall"))
-    assert "trig v(in) val=0.9 fall=1" in rise and second in rise and "targ v(rcv) val=0.9 rise=1" in rise
+    lines = deck.splitlines()
+    rise = next(line for line in lines if line.startswith("meas tran delay_rise"))
+    fall = next(line for line in lines if line.startswith("meas tran delay_fall"))
+    assert "trig v(in) val=0.9 fall=1" in rise and first in rise and "targ v(rcv) val=0.9 rise=1" in rise
     assert "trig v(in) val=0.9 rise=1" in fall and first in fall and "targ v(rcv) val=0.9 fall=1" in fall
-    assert targets == {"level_start": VDD, "level_first": 0.0, "level_second": VDD}
+    assert targets == {"level_start": VDD, "level_first": 0.0, "level_turn": 0.0, "level_second": VDD}
+
+    # Measure the input fall, which raises the pin, after the second transient from the operating point
+    transients = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+    switch = lines.index("alter vsel 1")
+    assert len(transients) == 2 and transients[0] < lines.index(fall) < switch < transients[1] < lines.index(rise)
+    assert lines[transients[0]].split()[2] == f"{plan.first_stop:.9g}n"
+    assert lines[transients[1]].split()[2] == f"{plan.second_stop:.9g}n"
     assert "xdrv in 0 0 vdd vdd drv sky130_fd_sc_hd__clkinv_4" in deck
     assert "xrcv rcv vdd vdd 0 0 vdd vdd rcv_y sky130_fd_sc_hd__nand3_2" in deck
 
@@ -215,3 +222,25 @@ def test_level_check_limits(tmp_path):
     with pytest.raises(LinkError, match="delay_fall"):
         check_levels({**good, "delay_fall": 0.0, "level_start": 0.0, "level_first": VDD, "level_second": 0.0},
                      targets, VDD, tmp_path)
+
+
+def test_second_edge_does_not_depend_on_the_first_half(kit, tmp_path, monkeypatch):
+    print("link deck: a first half twice as long leaves the second edge's figures as they were")
+    from eclink.link import deck as deck_module
+
+    link = make_link(kit, "met2:400u", "50f", "met2:100u", driver="clkinv_4", arc="A:Y")
+    plain = run(link, kit, tmp_path / "plain")
+    plan = deck_module.run_plan
+
+    def longer(ramps, constants):
+        found = plan(ramps, constants)
+        return deck_module.RunPlan(found.first, found.first + 2 * (found.second - found.first),
+                                   found.stop + (found.second - found.first), found.capped)
+
+    monkeypatch.setattr(deck_module, "run_plan", longer)
+    waited = run(link, kit, tmp_path / "waited")
+    print(f"link deck: rise {plain['rise'] * 1e12:.4f} ps and {waited['rise'] * 1e12:.4f} ps, "
+          f"fall {plain['fall'] * 1e12:.4f} ps and {waited['fall'] * 1e12:.4f} ps")
+
+    # The input falls second and raises the inverter's output: its delay and slew stay
+    assert waited["rise"] == plain["rise"] and waited["slew_rise"] == plain["slew_rise"]

@@ -77,7 +77,7 @@ def gate(setting):
     # Run one deck a driver arc and state, and the models of every point
     decks = LinkBatches([point.link for point in points], kit, str(LIBRARY), corner, OUT / "run", netlist_dir=NETLISTS,
                         names=[point.name for point in points], progress=print)
-    print(f"link gates: {len(decks.batches)} link decks, one a driver arc and state")
+    print(f"link gates: {len(decks.batches)} link decks, one a driver arc, state and run length")
     rows = evaluate_points(
         points, str(LIBRARY), kit, cache, OUT / "run", jobs=available_cores(),
         equation=lambda link, path, edge: evaluate(link, library, edge),

@@ -118,7 +118,7 @@ def test_ring_deck_places_every_stage(kit):
     assert "xl6 d6 n0 ring_link" in lines
     levels = [line for line in lines if line.startswith(".ic")]
     assert levels == [f".ic v(n{index})={'1.8' if index % 2 == 0 else '0'}" for index in range(7)]
-    assert len([line for line in lines if line.startswith("meas tran cross")]) == 9
+    assert len([line for line in lines if line.startswith("meas tran cross")]) == MEASURED_PERIODS + 1
     assert all("v(n0)" in line for line in lines if line.startswith("meas tran cross"))
     assert "save v(n0)" in lines
 
@@ -143,9 +143,9 @@ def test_run_holds_the_last_crossing_of_a_ring_at_the_bound():
 
 
 def test_spare_periods_of_a_run():
-    run = RingRun(21, 1e-9, (), 1.0, "a", last_crossing=8.6e-9, stop=RUN_PERIODS * 1e-9)
-    print(f"ro: last crossing at 8.6 of {RUN_PERIODS} predicted periods leaves {run.spare_periods:.3f}")
-    assert run.spare_periods == pytest.approx(RUN_PERIODS - 8.6)
+    run = RingRun(21, 1e-9, (), 1.0, "a", last_crossing=5.6e-9, stop=RUN_PERIODS * 1e-9)
+    print(f"ro: last crossing at 5.6 of {RUN_PERIODS} predicted periods leaves {run.spare_periods:.3f}")
+    assert run.spare_periods == pytest.approx(RUN_PERIODS - 5.6)
     for missing in (RingRun(21, 1e-9, (), 1.0, "b"), RingRun(21, 1e-9, (), 1.0, "c", last_crossing=8.6e-9),
                     RingRun(21, 1e-9, (), 1.0, "d", last_crossing=8.6e-9, stop=0.0)):
         with pytest.raises(RingError, match=f"ring run {missing.run_dir} holds no run length or last crossing"):

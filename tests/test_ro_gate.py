@@ -1,6 +1,7 @@
 # Ring period gate on the committed library
 
 import csv
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -217,15 +218,24 @@ def test_cli_prints_measured_beside_prediction(gate, predictions, rows):
 
 def test_cli_progress_lines(gate, predictions):
     """The steps of the real run on standard error, each naming the folder of a run that it made."""
-    steps = gate.cli.stderr.splitlines()
-    print("\n".join(f"ring gate: step {line}" for line in steps))
+    lines = gate.cli.stderr.splitlines()
+    print("\n".join(f"ring gate: step {line}" for line in lines))
+
+    # Leave out the lines that a long ngspice run writes while it lasts
+    steps = [line for line in lines if not line.startswith("ngspice: ")]
     stage = OUT / "cli" / "run" / "stage_clkinv_4_met3_200u_20f"
     passes = predictions[(STAGE, LINK)].passes
     expected = [f"ro: stage pass {count}, held-output run in {stage / f'pass{count}'}" for count in range(1, passes + 1)]
     assert steps[0] == "ro: table slews of clkinv_4 A:Y"
     assert steps[1:1 + passes] == expected
     rings = {count: OUT / "cli" / f"ring_clkinv_4_{count}_met3_200u_20f" for count in COUNTS}
-    assert sorted(steps[1 + passes:]) == sorted(f"ro: ring deck of {count} stages in {rings[count]}" for count in COUNTS)
+    rings_steps = steps[1 + passes:]
+    assert re.fullmatch(rf"ro: {len(COUNTS)} ring decks, [12] at once", rings_steps[0])
+    starts = sorted(line for line in rings_steps if " stages in " in line)
+    assert starts == sorted(f"ro: ring deck of {count} stages in {rings[count]}" for count in COUNTS)
+    ends = sorted(line.split(" done after ")[0] for line in rings_steps if " done after " in line)
+    assert ends == sorted(f"ro: ring deck of {count} stages" for count in COUNTS)
+    assert len(rings_steps) == 1 + 2 * len(COUNTS)
     for count in range(1, passes + 1):
         assert (stage / f"pass{count}" / "held_output.log").is_file()
     assert not (stage / f"pass{passes + 1}").exists()

@@ -9,6 +9,7 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
+from functools import cache
 from pathlib import Path
 
 from tqdm import tqdm
@@ -24,7 +25,7 @@ from .grids import point_key
 from .jobs import (DISABLE_SHARE, PULL_OHMS, DelayJob, PinCapJob, job_rows, load_groups, run_delay_job,
                    run_pincap_job)
 from .leakage import GMIN, LeakageJob, leakage_states, power_unit, run_leakage_job
-from .receiver import capacitance_state, receiver_jobs, receiver_tables, run_receiver_job
+from .receiver import ReceiverJob, capacitance_state, receiver_jobs, receiver_tables, run_receiver_job
 from .shipped import ShippedLibrary
 from .writer import cell_group, library_group, write_library
 
@@ -37,6 +38,10 @@ MAX_ROWS = 24
 
 # Longest quiet spell of the progress lines, in seconds
 PROGRESS_SECONDS = 60
+
+# Phases that run after the grids, in their order, and the progress names of the grid passes
+LATER_PHASES = ("pin capacitance", "receiver", "leakage")
+GRID_PHASES = {"grid": "grid and check points"}
 
 # Accuracy bound that the tables must hold between grid points
 BOUND = bounds.TABLE
@@ -81,7 +86,7 @@ class CharResult:
 
 
 def check_netlist(netlist, cell, ports):
-    """Refuse a netlist that is not one .subckt of the cell with the kit's ports in the kit's order.
+    """Refuse a netlist that is not one .subckt of the cell, closed by one .ends, with the kit's ports in their order.
 
     The decks connect the cell by position, so a netlist that fails here would only fail later inside every
     ngspice run.
@@ -148,58 +153,149 @@ def plan_cell(kit, shipped, cell, netlist_dir, grid_dir, corner):
     return CellPlan(cell, netlist, ports, pins, arcs, grids, source)
 
 
-class Progress:
-    """A tqdm bar on a terminal; elsewhere a line at every tenth of the jobs and at least once a minute.
+def counted(number, noun):
+    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
 
-    The estimate of the time left scales the time so far by the cost of the
-    jobs still to finish against the cost of those done, so it needs one
-    finished job.
+
+class Progress:
+    """Jobs, points and time left of a whole characterisation run, over all of its phases.
+
+    Phases are planned before the first job runs, so that the first line names the jobs of the run, and a phase
+    drops the planned jobs of cells that failed or missed before it starts. A terminal gets a tqdm bar; any other stream gets
+    plain lines, at every tenth of the jobs and after each quiet spell of PROGRESS_SECONDS. The time left scales the
+    time so far by the cost of the jobs still to run against the cost of those done, so it needs one finished job.
     """
 
-    def __init__(self, total, label, costs=None, interval=PROGRESS_SECONDS):
-        self.total = total
+    def __init__(self, label, workers, stream=None, interval=None):
         self.label = label
+        self.workers = workers
+        self.stream = stream if stream is not None else sys.stderr
+        self.interval = PROGRESS_SECONDS if interval is None else interval
+        self.phases = {}
         self.done = 0
-        self.costs = list(costs) if costs else [1.0] * total
+        self.points_done = 0
         self.cost_done = 0.0
-        self.started = time.time()
+        self.started = None
+        self.spoken = 0.0
         self.lock = threading.Lock()
-        self.bar = tqdm(total=total, desc=label, unit="job") if sys.stderr.isatty() else None
+        self.bar = None
         self.stopped = threading.Event()
         self.ticker = None
-        if not self.bar and total:
-            self.ticker = threading.Thread(target=self._tick, args=(interval,), daemon=True)
-            self.ticker.start()
+
+    @property
+    def total(self):
+        return sum(jobs for jobs, _, _ in self.phases.values())
+
+    @property
+    def points(self):
+        return sum(points for _, points, _ in self.phases.values())
+
+    @property
+    def cost(self):
+        return sum(cost for _, _, cost in self.phases.values())
+
+    def say(self, text):
+        self.spoken = time.time()
+        if self.bar is not None:
+            self.bar.write(text, file=self.stream)
+        else:
+            print(text, file=self.stream, flush=True)
+
+    def add(self, phase, jobs, points, cost):
+        """Plan the jobs of a phase, or of a further refinement pass once the run has started."""
+        if not (isinstance(jobs, int) and jobs >= 0 and isinstance(points, int) and points >= 0 and cost >= 0):
+            raise EclinkError(f"progress of {self.label}: phase {phase} cannot plan {jobs!r} jobs, "
+                              f"{points!r} points at cost {cost!r}")
+        with self.lock:
+            if phase in self.phases:
+                raise EclinkError(f"progress of {self.label}: phase {phase} is planned twice")
+            self.phases[phase] = (jobs, points, float(cost))
+            if self.started is not None:
+                self.say(f"{self.label}: {phase}, {counted(jobs, 'job')}, {counted(points, 'point')}, "
+                         f"{counted(self.total, 'job')} in all")
+                self._resize()
+
+    def settle(self, phase, jobs, points, cost):
+        """Replace the planned jobs of a phase by those that run, without the cells that have failed."""
+        with self.lock:
+            if phase not in self.phases:
+                raise EclinkError(f"progress of {self.label}: phase {phase} was never planned")
+            planned = self.phases[phase][0]
+            if not 0 <= jobs <= planned:
+                raise EclinkError(f"progress of {self.label}: phase {phase} runs {jobs} jobs, planned {planned}")
+            self.phases[phase] = (jobs, points, float(cost))
+            text = f"{self.label}: {phase}, {counted(jobs, 'job')}"
+            if jobs < planned:
+                text += f", {planned - jobs} left out with failed or missed cells, {counted(self.total, 'job')} in all"
+            self.say(text)
+            self._resize()
+
+    def start(self, cells):
+        """Write the first line, which names the whole run, once."""
+        with self.lock:
+            if self.started is not None:
+                return
+            self.started = time.time()
+            parts = []
+            for phase in sorted(self.phases, key=lambda name: name in LATER_PHASES):
+                jobs, points, _ = self.phases[phase]
+                shown = f" ({counted(points, 'point')})" if points else ""
+                parts.append(f"{counted(jobs, 'job')} of {phase}{shown}")
+            self.say(
+                f"{self.label}: {counted(cells, 'cell')} on {counted(self.workers, 'core')}, "
+                f"{counted(self.total, 'job')} and {counted(self.points, 'point')}: {', '.join(parts)}"
+            )
+            if getattr(self.stream, "isatty", lambda: False)():
+                self.bar = tqdm(total=self.total, desc=self.label, unit="job", file=self.stream)
+            elif self.total:
+                self.ticker = threading.Thread(target=self._tick, daemon=True)
+                self.ticker.start()
+
+    def _resize(self):
+        if self.bar is not None:
+            self.bar.total = self.total
+            self.bar.refresh()
 
     def line(self):
         elapsed = time.time() - self.started
         text = f"{self.label}: {self.done} of {self.total} jobs done after {elapsed / 60:.1f} min"
-        total_cost = sum(self.costs)
-        if 0 < self.cost_done < total_cost:
-            left = elapsed * (total_cost - self.cost_done) / self.cost_done
+        if 0 < self.cost_done < self.cost:
+            left = elapsed * (self.cost - self.cost_done) / self.cost_done
             text += f", about {left / 60:.1f} min left"
-        elif not self.cost_done:
+        elif not self.cost_done and self.done < self.total:
             text += ", time left known after the first job"
         return text
 
-    def _tick(self, interval):
-        while not self.stopped.wait(interval):
+    def _tick(self):
+        while not self.stopped.wait(max(1.0, self.spoken + self.interval - time.time())):
             with self.lock:
-                print(self.line(), file=sys.stderr, flush=True)
+                if time.time() - self.spoken >= self.interval:
+                    self.say(self.line())
 
-    def update(self, count, cost=None):
+    def update(self, points, cost):
+        """Count one finished job, failed or not."""
         with self.lock:
-            self.done += count
-            self.cost_done += cost if cost is not None else count
-            if self.bar:
-                self.bar.update(count)
-            elif self.total and (self.done * 10 // self.total) != ((self.done - count) * 10 // self.total):
-                print(self.line(), file=sys.stderr, flush=True)
+            if self.started is None:
+                raise EclinkError(f"progress of {self.label}: a job finished before the run started")
+            if self.done >= self.total:
+                raise EclinkError(f"progress of {self.label}: more jobs finished than the {self.total} planned")
+            self.done += 1
+            self.points_done += points
+            self.cost_done += cost
+            if self.bar is not None:
+                self.bar.update(1)
+            elif self.done * 10 // self.total != (self.done - 1) * 10 // self.total:
+                self.say(self.line())
 
     def close(self):
+        """Stop the lines; the last one repeats the job count of the end line."""
         self.stopped.set()
-        if self.bar:
-            self.bar.close()
+        with self.lock:
+            if self.bar is not None:
+                self.bar.close()
+                self.bar = None
+            if self.started is not None and self.done * 10 // max(1, self.total) != 10:
+                self.say(self.line())
 
 
 class Runner:
@@ -214,6 +310,7 @@ class Runner:
         self.run_root = Path(run_root)
         self.cache = {}
         self.result = None
+        self.progress = Progress("char", self.workers)
 
     def simulate(self, plans, wanted, label):
         """Simulate the wanted points of every arc state that are not cached.
@@ -247,17 +344,23 @@ class Runner:
                 )))
 
         # Start the longest jobs first
-        jobs.sort(key=lambda item: -item[3].cost)
+        costs = {id(job): job_cost(job) for *_, job in jobs}
+        jobs.sort(key=lambda item: -costs[id(item[3])])
+
+        # Count the pass into the run before its first job
+        phase = GRID_PHASES.get(label) or f"refine pass {label.removeprefix('refine')}"
+        self.progress.add(phase, len(jobs), sum(len(job.points) for *_, job in jobs), sum(costs.values()))
+        self.progress.start(len(plans))
+
         errors = {}
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             futures = {
                 pool.submit(run_delay_job, job, self.shipped.thresholds, self.corner, self.models, self.vdd): (plan, arc, number, job)
                 for plan, arc, number, job in jobs
             }
-            progress = Progress(len(futures), f"char {label}", [job.cost for *_, job in jobs])
             for future in as_completed(futures):
                 plan, arc, number, job = futures[future]
-                progress.update(1, job.cost)
+                self.progress.update(len(job.points), costs[id(job)])
                 try:
                     results = future.result()
                 except EclinkError as error:
@@ -265,10 +368,7 @@ class Runner:
                     continue
                 self.cache[(plan.name, arc.key, number)].update(results)
                 if self.result:
-                    self.result.jobs += 1
-                    self.result.points += len(job.points)
                     self.result.transients += len({slew for slew, _ in job.points})
-            progress.close()
         return errors
 
     def tables(self, plan, arc, points):
@@ -405,13 +505,42 @@ def signal_pins(plan):
     return inputs, outputs
 
 
-def cell_jobs(runner, jobs, run, failed):
+@cache
+def device_count(netlist):
+    try:
+        return max(1, sum(1 for line in Path(netlist).read_text().splitlines() if line[:1] in "XxMm"))
+    except OSError:
+        return 1
+
+
+def job_cost(job):
+    """Rough ngspice work of a job for the time left, in the unit of DelayJob.cost (a transient weighs ten points)."""
+    if isinstance(job, DelayJob):
+        return job.cost
+    devices = device_count(job.netlist)
+    if isinstance(job, ReceiverJob):
+        return job.cost * devices
+    if isinstance(job, PinCapJob):
+        return (len(job.pins) + 10) * devices
+    if isinstance(job, LeakageJob):
+        return len(job.states) * devices
+    raise EclinkError(f"no cost for a job of type {type(job).__name__}")
+
+
+def settle_phase(runner, phase, jobs):
+    runner.progress.settle(phase, len(jobs), sum(len(getattr(job, "points", ())) for job in jobs),
+                           sum(job_cost(job) for job in jobs))
+
+
+def cell_jobs(runner, jobs, run, failed, phase):
     """Run one job a cell on the runner's workers: {cell: result}; a failed job fails its cell."""
+    settle_phase(runner, phase, jobs)
     results = {}
     with ThreadPoolExecutor(max_workers=runner.workers) as pool:
         futures = {pool.submit(run, job): job for job in jobs}
         for future in as_completed(futures):
             job = futures[future]
+            runner.progress.update(0, job_cost(job))
             try:
                 results[job.cell] = future.result()
             except EclinkError as error:
@@ -419,7 +548,7 @@ def cell_jobs(runner, jobs, run, failed):
     return results
 
 
-def pincap_results(runner, plans, failed):
+def pincap_jobs(runner, plans, failed):
     jobs = []
     for plan in plans:
         if plan.name in failed:
@@ -437,12 +566,15 @@ def pincap_results(runner, plans, failed):
             plan.name, plan.netlist, driven, sensitizing, plan.ports, outputs,
             runner.run_root / plan.name / "pincap", name="pincap",
         ))
-    return cell_jobs(runner, jobs, lambda job: run_pincap_job(
-        job, runner.shipped.thresholds, runner.corner, runner.models, runner.vdd), failed)
+    return jobs
 
 
-def leakage_results(runner, plans, failed):
-    """Leakage of every input state: {cell: [(when, watts)]}, one ngspice process a cell."""
+def pincap_results(runner, plans, failed):
+    return cell_jobs(runner, pincap_jobs(runner, plans, failed), lambda job: run_pincap_job(
+        job, runner.shipped.thresholds, runner.corner, runner.models, runner.vdd), failed, "pin capacitance")
+
+
+def leakage_jobs(runner, plans, failed):
     jobs = []
     for plan in plans:
         if plan.name in failed:
@@ -456,11 +588,17 @@ def leakage_results(runner, plans, failed):
             continue
         jobs.append(LeakageJob(plan.name, plan.netlist, plan.ports, inputs, outputs, states,
                                runner.run_root / plan.name / "leakage"))
-    return cell_jobs(runner, jobs, lambda job: run_leakage_job(job, runner.corner, runner.models, runner.vdd), failed)
+    return jobs
 
 
-def receiver_results(runner, plans, failed):
-    """Receiver capacitance tables of every input pin: {cell: {pin: (index_1, index_2, values)}}."""
+def leakage_results(runner, plans, failed):
+    """Leakage of every input state: {cell: [(when, watts)]}, one ngspice process a cell."""
+    jobs = leakage_jobs(runner, plans, failed)
+    return cell_jobs(runner, jobs, lambda job: run_leakage_job(job, runner.corner, runner.models, runner.vdd), failed,
+                     "leakage")
+
+
+def receiver_list(runner, plans, failed):
     jobs = []
     for plan in plans:
         if plan.name in failed:
@@ -469,17 +607,23 @@ def receiver_results(runner, plans, failed):
             jobs += receiver_jobs(plan, runner.shipped, runner.run_root)
         except EclinkError as error:
             failed.setdefault(plan.name, str(error))
+    return jobs
+
+
+def receiver_results(runner, plans, failed):
+    """Receiver capacitance tables of every input pin: {cell: {pin: (index_1, index_2, values)}}."""
+    jobs = receiver_list(runner, plans, failed)
     jobs.sort(key=lambda job: -job.cost)
+    settle_phase(runner, "receiver", jobs)
     results = {}
     with ThreadPoolExecutor(max_workers=runner.workers) as pool:
         futures = {
             pool.submit(run_receiver_job, job, runner.shipped.thresholds, runner.corner, runner.models, runner.vdd): job
             for job in jobs
         }
-        progress = Progress(len(futures), "char receiver", [job.cost for job in jobs])
         for future in as_completed(futures):
             job = futures[future]
-            progress.update(1, job.cost)
+            runner.progress.update(len(job.points), job_cost(job))
             try:
                 future.result()
             except EclinkError as error:
@@ -487,11 +631,20 @@ def receiver_results(runner, plans, failed):
                 continue
             results.setdefault(job.cell, {})[job.pin] = receiver_tables(job)
             if runner.result:
-                runner.result.jobs += 1
-                runner.result.points += len(job.points)
                 runner.result.transients += len({slew for slew, _ in job.points})
-        progress.close()
     return results
+
+
+def plan_later_phases(runner, plans):
+    """Count the pin capacitance, receiver and leakage jobs into the run before the grids start.
+
+    A cell that fails its plan here is left out of the later phases and fails again when its phase runs.
+    """
+    failed = {}
+    for phase, build in zip(LATER_PHASES, (pincap_jobs, receiver_list, leakage_jobs)):
+        jobs = build(runner, plans, failed)
+        runner.progress.add(phase, len(jobs), sum(len(getattr(job, "points", ())) for job in jobs),
+                            sum(job_cost(job) for job in jobs))
 
 
 def three_state_comment(plan):
@@ -547,39 +700,45 @@ def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extra
     result = CharResult(cores=runner.workers)
     runner.result = result
 
-    # Simulate grids and the points between them
-    if refine:
-        failed = refine_grids(runner, plans, grid_dir, corner_name)
-    else:
-        failed = runner.simulate(plans, wanted_points(plans, with_axes=False), "grid")
-        missed = {}
-        for plan in plans:
-            if plan.name in failed:
-                continue
-            for arc in plan.arcs:
-                _, misses = arc_misses(runner, plan, arc, 1.0, with_axes=False)
-                if misses and report_misses:
-                    missed.setdefault(plan.name, []).extend(miss_rows(plan, arc, misses))
-                elif misses:
-                    failed[plan.name] = describe_misses(arc, misses)
-                    break
+    # Plan the later phases, so that the first line names every job
+    try:
+        plan_later_phases(runner, plans)
 
-        # Write the report of a cell that misses in place of its Liberty file
-        for name, rows in missed.items():
-            check_folder(out_dir, "output folder").mkdir(parents=True, exist_ok=True)
-            result.reported.append(write_miss_report(Path(out_dir) / f"{name}.misses.csv", rows))
-            for row in rows:
-                print(f"char: {name} misses {row['arc']} {row['table']} at slew {row['slew_ns']} ns load "
-                      f"{row['load_pf']} pF: table {row['table_ns']} ns against ngspice {row['ngspice_ns']} ns "
-                      f"({row['error_pct']}%)")
-        plans = [plan for plan in plans if plan.name not in missed]
+        # Simulate grids and the points between them
+        if refine:
+            failed = refine_grids(runner, plans, grid_dir, corner_name)
+        else:
+            failed = runner.simulate(plans, wanted_points(plans, with_axes=False), "grid")
+            missed = {}
+            for plan in plans:
+                if plan.name in failed:
+                    continue
+                for arc in plan.arcs:
+                    _, misses = arc_misses(runner, plan, arc, 1.0, with_axes=False)
+                    if misses and report_misses:
+                        missed.setdefault(plan.name, []).extend(miss_rows(plan, arc, misses))
+                    elif misses:
+                        failed[plan.name] = describe_misses(arc, misses)
+                        break
 
-    capacitances = pincap_results(runner, plans, failed)
-    result.jobs += len(capacitances)
-    result.transients += len(capacitances)
-    receivers = receiver_results(runner, plans, failed)
-    leakages = leakage_results(runner, plans, failed)
-    result.jobs += len(leakages)
+            # Write the report of a cell that misses in place of its Liberty file
+            for name, rows in missed.items():
+                check_folder(out_dir, "output folder").mkdir(parents=True, exist_ok=True)
+                result.reported.append(write_miss_report(Path(out_dir) / f"{name}.misses.csv", rows))
+                for row in rows:
+                    print(f"char: {name} misses {row['arc']} {row['table']} at slew {row['slew_ns']} ns load "
+                          f"{row['load_pf']} pF: table {row['table_ns']} ns against ngspice {row['ngspice_ns']} ns "
+                          f"({row['error_pct']}%)")
+            plans = [plan for plan in plans if plan.name not in missed]
+
+        capacitances = pincap_results(runner, plans, failed)
+        result.transients += len(capacitances)
+        receivers = receiver_results(runner, plans, failed)
+        leakages = leakage_results(runner, plans, failed)
+    finally:
+        runner.progress.close()
+    result.jobs = runner.progress.done
+    result.points = runner.progress.points_done
     unit = power_unit(shipped.library.attr("leakage_power_unit"))
 
     # Write one library a cell

@@ -162,6 +162,24 @@ def grid_path(grid_dir, corner, cell):
     return Path(grid_dir) / corner / f"{cell}.json"
 
 
+def check_grid_folder(grid_dir, corner, given=True):
+    """Refuse a grid folder that cannot hold the committed grids of the corner.
+
+    A folder that was named must exist and hold the corner's folder. The default may be absent, and every cell then
+    takes the kit's index values.
+    """
+    folder = Path(grid_dir)
+    if folder.exists() and not folder.is_dir():
+        raise GridError(f"grid folder {folder} is not a folder")
+    if not given:
+        return folder
+    if not folder.is_dir():
+        raise GridError(f"grid folder {folder} does not exist")
+    if not (folder / corner).is_dir():
+        raise GridError(f"grid folder {folder} holds no grids of corner {corner} ({folder / corner} is not a folder)")
+    return folder
+
+
 def load_grid(grid_dir, corner, cell):
     path = grid_path(grid_dir, corner, cell)
     if not path.exists():

@@ -4,6 +4,7 @@ import os
 import secrets
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from importlib import resources
 from pathlib import Path
@@ -11,6 +12,7 @@ from string import Template
 
 from tqdm import tqdm
 
+from .. import children
 from ..cores import job_count
 from ..errors import EclinkError
 from ..outputs import check_folder
@@ -46,6 +48,20 @@ def subckt_header(lines, name):
     end = start + 1
     while end < len(lines) and lines[end].startswith("+"):
         end += 1
+
+    # Check for one .ends after the header, bare or naming the cell
+    closes = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if not closes:
+        raise ExtractError(f"cell {name}: netlist has no .ends to close .subckt {name}")
+    if len(closes) > 1:
+        shown = ", ".join(str(index + 1) for index in closes)
+        raise ExtractError(f"cell {name}: netlist must hold exactly one .ends (found on lines {shown})")
+    if closes[0] < start:
+        raise ExtractError(f"cell {name}: .ends on line {closes[0] + 1} comes before .subckt {name}")
+    closing = lines[closes[0]].split()[1:]
+    if closing not in ([], [name]):
+        raise ExtractError(f"cell {name}: .ends on line {closes[0] + 1} names {' '.join(closing)}, not {name}")
+
     words = lines[start].split()[2:]
     for line in lines[start + 1:end]:
         words += line[1:].split()
@@ -126,9 +142,12 @@ def run_magic(kit, name, run_dir):
     # Run Magic in batch mode
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script_path)]
     with open(log, "w") as output:
-        status = subprocess.run(
-            command, cwd=run_dir, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT
-        ).returncode
+        child = children.start(command, cwd=run_dir, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
+        try:
+            status = child.wait()
+        finally:
+            children.finish(child)
+    children.check()
 
     # Check the run
     if status != 0:
@@ -175,16 +194,29 @@ def extract_cells(kit, cells, out_dir="build/extracted", jobs=None, run_root="bu
     failures = {}
 
     # Run the cells in parallel
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(extract_cell, kit, name, out_dir, run_root): name for name in names}
-        with tqdm(total=len(names), desc="extract", unit="cell") as progress:
-            for future in as_completed(futures):
+    cells = f"{len(names)} cell" + ("s" if len(names) > 1 else "")
+    runs = f"{min(jobs, len(names))} Magic run" + ("s" if min(jobs, len(names)) > 1 else "")
+    print(f"extract: {cells}, {runs} at once", file=sys.stderr, flush=True)
+
+    # Keep the bar to a terminal, because its carriage returns garble a log
+    bar = tqdm(total=len(names), desc="extract", unit="cell") if sys.stderr.isatty() else None
+    try:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = {pool.submit(extract_cell, kit, name, out_dir, run_root): name for name in names}
+            for count, future in enumerate(as_completed(futures), start=1):
                 name = futures[future]
                 try:
                     written[name] = future.result()
                 except EclinkError as error:
                     failures[name] = str(error)
-                progress.update()
+                if bar is not None:
+                    bar.update()
+                else:
+                    state = "failed" if name in failures else "written"
+                    print(f"extract: {count} of {len(names)} cells done, {name} {state}", file=sys.stderr, flush=True)
+    finally:
+        if bar is not None:
+            bar.close()
 
     # Report every failed cell
     if failures:

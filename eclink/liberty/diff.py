@@ -24,6 +24,11 @@ __all__ = ["diff_files", "diff_libraries", "histogram", "BIN_LABELS"]
 TIMING_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
+# Pin groups whose own tables are compared, and the table kinds that are.
+# A CCS vector has three indices, which diff does not interpolate.
+ARC_KINDS = ("timing", "internal_power", "receiver_capacitance")
+KNOWN_KINDS = frozenset(kind for kind in TABLE_KINDS if kind != "vector")
+
 # A second value whose magnitude is below the floor of its kind is judged
 # by the difference alone, because a relative error near zero means nothing
 # (0.007 ns against -0.000385 ns would read +1918 %). Times and capacitances
@@ -320,6 +325,8 @@ def _arc_key(group: Group) -> tuple:
         return ("timing", group.attr("related_pin") or "",
                 group.attr("timing_type") or "combinational",
                 group.attr("timing_sense") or "", when)
+    if group.kind == "receiver_capacitance":
+        return ("receiver_capacitance", when)
     return ("internal_power", group.attr("related_pin") or "",
             group.attr("related_pg_pin") or "", when)
 
@@ -328,6 +335,9 @@ def arc_name(key: tuple) -> str:
     if key[0] == "timing":
         _, related, timing_type, sense, when = key
         words = [related or "-", timing_type] + ([sense] if sense else [])
+    elif key[0] == "receiver_capacitance":
+        _, when = key
+        words = ["receiver_capacitance"]
     else:
         _, related, pg_pin, when = key
         words = ["internal_power", related or "-"] + ([pg_pin] if pg_pin else [])
@@ -338,7 +348,7 @@ def arc_name(key: tuple) -> str:
 
 def _arcs(pin: Group, where: str) -> dict:
     out = {}
-    for group in pin.groups("timing") + pin.groups("internal_power"):
+    for group in [group for kind in ARC_KINDS for group in pin.groups(kind)]:
         key = _arc_key(group)
         if key in out:
             raise LibertyError(f"{where}: arc '{arc_name(key)}' appears twice",
@@ -347,16 +357,57 @@ def _arcs(pin: Group, where: str) -> dict:
     return out
 
 
+def _is_table(group: Group) -> bool:
+    return any(a.is_complex for a in group.attributes("values"))
+
+
 def _tables(arc: Group, where: str) -> dict:
     out = {}
     for group in arc.groups():
-        if not any(a.is_complex for a in group.attributes("values")):
+        if not _is_table(group):
             continue
         if group.kind in out:
             raise LibertyError(f"{where}: table '{group.kind}' appears twice",
                                group.filename, group.line)
         out[group.kind] = group
     return out
+
+
+def _unread(group: Group, place: tuple, skip) -> dict:
+    """Kind of each table below ``group`` that the walk of diff does not
+    reach, by place, leaving out the children for which ``skip`` holds."""
+    found = {}
+    labels = {}
+    for child in group.groups():
+        if skip(child) or child.kind.endswith("_template"):
+            continue
+
+        # Number repeated groups, such as the vectors of a CCS table
+        label = child.kind
+        if child.name is not None and not _is_table(child):
+            label += f" {child.name}"
+        labels[label] = labels.get(label, 0) + 1
+        if labels[label] > 1:
+            label += f" #{labels[label]}"
+
+        if _is_table(child):
+            found[place + (label,)] = child.kind
+        found.update(_unread(child, place + (label,), lambda _: False))
+    return found
+
+
+def _note_unread(result, place: tuple, groups: list, skip) -> None:
+    """List the tables below the two groups that diff does not read as
+    not compared, once for a place that both files have."""
+    found = [_unread(group, place, skip) for group in groups]
+    for where in list(found[0]) + [where for where in found[1] if where not in found[0]]:
+        if where in found[0] and where in found[1]:
+            alone = ""
+        else:
+            alone = f", only in {result.first if where in found[0] else result.second}"
+        kind = found[0].get(where) or found[1][where]
+        result.not_compared.append(
+            (where, f"{kind} table outside the groups that diff reads{alone}"))
 
 
 def _capacitance(pin: Group, name: str) -> float | None:
@@ -476,11 +527,14 @@ def diff_libraries(first: Group, second: Group) -> Differences:
                          floors=bounds)
     libraries = (first, second)
     cells = [_by_name(library.groups("cell"), "cell") for library in libraries]
+    _note_unread(result, (), libraries, lambda group: group.kind == "cell")
 
     for cell_name in _match(result, "cells", (), *cells):
         result.cells += 1
         cell_place = (cell_name,)
         pins = [_pins(cells[k][cell_name]) for k in range(2)]
+        _note_unread(result, cell_place, [cells[k][cell_name] for k in range(2)],
+                     lambda group: group.kind in ("pin", "leakage_power"))
 
         # Leakage of each state, side by side by its when
         leakages = [_leakage(cells[k][cell_name]) for k in range(2)]
@@ -493,6 +547,7 @@ def diff_libraries(first: Group, second: Group) -> Differences:
         for pin_name in _match(result, "pins", cell_place, *pins):
             pin_place = cell_place + (pin_name,)
             pin_groups = [pins[k][pin_name] for k in range(2)]
+            _note_unread(result, pin_place, pin_groups, lambda group: group.kind in ARC_KINDS)
 
             # Pin capacitances
             for name in CAPACITANCES:
@@ -513,7 +568,12 @@ def diff_libraries(first: Group, second: Group) -> Differences:
                 arc_place = pin_place + (arc_name(key),)
                 arc_where = place_text(arc_place)
                 tables = [_tables(arcs[k][key], arc_where) for k in range(2)]
+                _note_unread(result, arc_place, [arcs[k][key] for k in range(2)], _is_table)
                 for kind in _match(result, "tables", arc_place, *tables):
+                    if kind not in KNOWN_KINDS:
+                        result.not_compared.append(
+                            (arc_place + (kind,), "a table kind that diff does not know"))
+                        continue
                     _compare_tables(result, arc_place + (kind,), kind,
                                     tables[0][kind], tables[1][kind], libraries)
     return result

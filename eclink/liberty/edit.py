@@ -5,6 +5,8 @@ from __future__ import annotations
 import os
 import re
 
+from ..kit import KITS
+from ..outputs import check_output_file
 from .errors import LibertyError
 from .model import (NUMBER_LIST_RE, NUMBER_RE, Attribute, Comment, Group,
                     unquote)
@@ -12,7 +14,7 @@ from .reader import parse_file
 from .table import check_shapes
 from .writer import write_file, write_text
 
-__all__ = ["merge_files", "subset_file"]
+__all__ = ["merge_files", "short_name_matches", "subset_file"]
 
 UNITS = (
     "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
@@ -48,6 +50,19 @@ def read_library(path) -> Group:
         raise LibertyError(f"top-level group is '{root.kind}', not library",
                            root.filename, root.line)
     return root
+
+
+def short_name_matches(names, short: str) -> list[str]:
+    """Names that are a kit's cell prefix followed by ``short``, or that
+    end in ``__`` and ``short``.
+
+    The second form keeps the library__cell convention of libraries that
+    come from no kit eclink knows.
+    """
+    prefixes = {settings["prefix"] for settings in KITS.values()}
+    return [name for name in names
+            if any(name == prefix + short for prefix in prefixes)
+            or name.endswith("__" + short)]
 
 
 def is_cell(item) -> bool:
@@ -287,6 +302,7 @@ def merge_files(paths, out_path, name=None) -> str:
     paths = list(paths)
     if not paths:
         raise LibertyError("merge needs at least one Liberty file")
+    check_output_file(out_path, paths)
 
     # Read and check every input before writing anything
     roots = [read_library(path) for path in paths]
@@ -354,17 +370,13 @@ def merge_files(paths, out_path, name=None) -> str:
 
 
 def subset_file(path, cells, out_path=None) -> tuple[str, str]:
+    if out_path is not None:
+        check_output_file(out_path, [path])
     root = read_library(path)
     blocks = cell_blocks(root)
-    present = {cell.name for _start, _end, cell in blocks}
-    prefix = ""
-    if blocks:
-        first_name = blocks[0][2].name
-        cut = first_name.find("__")
-        if cut >= 0:
-            prefix = first_name[:cut + 2]
+    present = [cell.name for _start, _end, cell in blocks]
 
-    # Resolve the requested names
+    # Resolve the requested names, a short one by its kit prefix
     wanted = set()
     for requested in cells:
         requested = requested.strip()
@@ -372,11 +384,15 @@ def subset_file(path, cells, out_path=None) -> tuple[str, str]:
             raise LibertyError("empty cell name in the cell list")
         if requested in present:
             wanted.add(requested)
-        elif prefix + requested in present:
-            wanted.add(prefix + requested)
-        else:
+            continue
+        matches = short_name_matches(present, requested)
+        if len(matches) > 1:
+            raise LibertyError(f"cell {requested} is ambiguous: "
+                               f"{', '.join(matches)}", os.fspath(path))
+        if not matches:
             raise LibertyError(f"cell {requested} is not in the library",
                                os.fspath(path))
+        wanted.add(matches[0])
     if not wanted:
         raise LibertyError("no cells named for the subset")
 

@@ -357,9 +357,26 @@ def check_shape(group: Group, library: Group) -> None:
                                attribute.filename, line)
 
 
+OWNER_KINDS = ("cell", "bus", "bundle", "pin")
+
+
 def check_shapes(library: Group) -> None:
-    """Check the shape of every table of ``library``."""
-    for node in library.walk():
-        if (type(node) is Group and not node.kind.endswith("_template")
+    """Check the shape of every table of ``library``. The error of a bad
+    table ends with the cell and pin that hold it."""
+    stack = [(library, ())]
+    while stack:
+        node, owners = stack.pop()
+        if (not node.kind.endswith("_template")
                 and any(a.is_complex for a in node.attributes("values"))):
-            check_shape(node, library)
+            try:
+                check_shape(node, library)
+            except LibertyError as error:
+                if not owners:
+                    raise
+                raise LibertyError(f"{error.reason}, in {', '.join(owners)}",
+                                   error.filename, error.line) from None
+
+        # Name each cell and pin on the way down
+        if node.kind in OWNER_KINDS:
+            owners = owners + (f"{node.kind} {node.name}",)
+        stack.extend((child, owners) for child in reversed(node.groups()))

@@ -12,6 +12,7 @@ from ..char.thresholds import NAMES, Thresholds
 from ..errors import EclinkError
 from ..kit import Corner
 from ..liberty import parse_file, table_from_group
+from ..outputs import quiet
 from ..spice import fill_template, run_deck
 from ..units import library_value
 from . import driver
@@ -62,7 +63,12 @@ def load_library(path):
     path = Path(path)
     if not path.is_file():
         raise CsmError(f"library {path} does not exist")
-    return parse_file(path)
+    from ..liberty.table import check_shapes
+
+    # Refuse a bad table anywhere, as merge does, even one that no run reads
+    library = parse_file(path)
+    check_shapes(library)
+    return library
 
 
 def find_cell(library, name):
@@ -627,18 +633,21 @@ def settled_run(setup, kit, slew_ns, run_dir, tail_ns=HOLD_TAIL_NS, inputs=None)
 
 
 def build_driver(library, kit, cell, arc_name, slew_ns, load_pf=DEFAULT_LOAD_PF, netlist_dir="build/extracted",
-                 run_root="build/run", table_dir="build/csm", tail_ns=HOLD_TAIL_NS):
+                 run_root="build/run", table_dir="build/csm", tail_ns=HOLD_TAIL_NS, progress=quiet):
     """Held-output run, Cout fit and stored tables of both edges of an arc."""
     if not slew_ns > 0:
         raise CsmError(f"slew {slew_ns:g} ns is not positive")
     setup = arc_setup(library, kit, cell, arc_name, netlist_dir)
     run_dir = Path(run_root) / f"csm_{setup.short}_{setup.related}_{setup.pin}_{slew_ns:g}"
+    progress(f"driver: held-output run of {setup.short} {setup.arc} at {slew_ns:g} ns in {run_dir}")
     tables = settled_run(setup, kit, slew_ns, run_dir, tail_ns=tail_ns)
 
     fits, paths = {}, {}
     for edge in EDGES:
         delays = setup.tables[edge]
         references = {load: delays.lookup(slew_ns, load) for load in nearest_loads(delays.index_2, load_pf)}
+        shown = ", ".join(f"{load:g}" for load in references)
+        progress(f"driver: Cout fit of the {edge} edge over the table delays at {shown} pF")
         fits[edge] = fit_cout(tables[edge], references, output_share(setup.thresholds, edge))
         paths[edge] = tables[edge].save(
             Path(table_dir) / table_name(setup, edge, slew_ns), fits[edge].cout, fits[edge].loads, fits[edge].errors,
@@ -647,11 +656,12 @@ def build_driver(library, kit, cell, arc_name, slew_ns, load_pf=DEFAULT_LOAD_PF,
 
 
 def csm_command(library, kit, cell, arc_name, slew=None, netlist_dir="build/extracted", run_root="build/run",
-                load=None, table_dir="build/csm"):
+                load=None, table_dir="build/csm", progress=quiet):
     slew_ns = DEFAULT_SLEW_NS if slew is None else library_value(slew, 1e-9)
     load_pf = DEFAULT_LOAD_PF if load is None else library_value(load, 1e-12)
     result = build_driver(
         library, kit, cell, arc_name, slew_ns, load_pf, netlist_dir=netlist_dir, run_root=run_root, table_dir=table_dir,
+        progress=progress,
     )
     setup = result.setup
     lines = [

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..char.arcs import combinational_arcs, three_state_arcs
-from ..char.jobs import LEAD_NS, POWER_NODES, SETTLE_SHARE, format_number, ramp_points
+from ..char.jobs import LEAD_NS, POWER_NODES, SETTLE_SHARE, format_number, ramp_points, single_ramp_points
 from .. import bounds
 from ..errors import EclinkError
 from ..kit import Corner
@@ -15,13 +15,13 @@ from ..spice import fill_template, parse_measures, run_deck
 from ..char.receiver import capacitance_state
 from .csm import arc_setup, find_cell, load_library
 from .model import DRIVER_NODE, SEGMENTS, LinkError, link_network
-from .waveform import pair_points
 
 DECK_DIR = Path(__file__).parent / "decks"
 
 EDGES = ("rise", "fall")
 FIGURES = ("rise", "fall", "slew_rise", "slew_fall")
-MEASURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "level_start", "level_first", "level_second")
+MEASURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "level_start", "level_first", "level_turn",
+            "level_second")
 
 # Time step and largest time step of the transient, in ns
 STEP_NS = 0.01
@@ -31,6 +31,9 @@ MAX_STEP_NS = 0.005
 # a number of time constants of the whole link
 SETTLE_FLOOR_NS = 1.0
 SETTLE_CONSTANTS = 8
+
+# A deck of many links holds those whose runs end within this ratio of the shortest of them
+RUN_RATIO = 2.0
 
 # Each half of the run is cut at this many of the largest time steps. A link
 # that needs longer is still run, and its measures or the settle check fail.
@@ -61,6 +64,15 @@ class RunPlan:
     second: float
     stop: float
     capped: bool
+
+    # A link deck runs each half in a transient of its own, with its edge at first
+    @property
+    def first_stop(self):
+        return self.second
+
+    @property
+    def second_stop(self):
+        return self.first + self.stop - self.second
 
 
 def instance_nodes(cell, ports, nodes):
@@ -230,7 +242,7 @@ class LinkRow:
     receiver: Receiver
     plan: RunPlan
     ramps: list
-    edge_start: dict
+    halves: list
     targets: dict
     inputs: dict = None
 
@@ -271,37 +283,59 @@ def link_row(link, kit, library_path, corner, netlist_dir="build/extracted", sta
     constants = [(driver_kohm(driver.tables[edge], link.slew_ns) + wire_kohm) * total_pf for edge in halves]
     plan = run_plan(ramps, constants)
 
-    # Expect the pin low before a rise, high after it, and back at the end
+    # Expect the pin low before a rise and high after it, then the other way in the second transient
     start = 0.0 if halves[0] == "rise" else corner.vdd
-    targets = {"level_start": start, "level_first": corner.vdd - start, "level_second": start}
-    return LinkRow(link, name, driver, receiver, plan, ramps, {halves[0]: plan.first, halves[1]: plan.second},
-                   targets, inputs)
+    targets = {"level_start": start, "level_first": corner.vdd - start, "level_turn": corner.vdd - start,
+               "level_second": start}
+    return LinkRow(link, name, driver, receiver, plan, ramps, halves, targets, inputs)
+
+
+def source_points(points, stop):
+    """PWL pairs of a behavioural source, with the last level held past stop, because it extends its last segment."""
+    words = points.split()
+    words += [format_number((stop + 1.0) * 1e-9), words[-1]]
+    return ", ".join(words)
 
 
 def row_values(row, kit, corner, tag=""):
-    """Template values of one link's instance and measures."""
+    """Template values of one link's instance, and of its edge measures by transient."""
     thresholds, vdd = row.driver.thresholds, corner.vdd
-    values = deck_values(row.link, kit, corner, row.driver, row.receiver, row.plan, row.ramps, tag=tag)
+    plan = row.plan
+    values = deck_values(row.link, kit, corner, row.driver, row.receiver, plan, row.ramps, tag=tag)
     values["label"] = f" {row.name}" if row.name else ""
-    if row.inputs is not None:
-        values["points"] = pair_points(row.inputs["rise"], row.inputs["fall"], vdd, row.plan.first, row.plan.second)
 
-    # Hold the last level past the end, because a behavioural pwl extends its last segment
-    words = values["points"].split()
-    words += [format_number((row.plan.stop + 1.0) * 1e-9), words[-1]]
-    values["source_points"] = ", ".join(words)
-    for edge in EDGES:
+    # Place the input rise and the input fall each at the start of its own transient
+    if row.inputs is None:
+        rise = single_ramp_points(vdd, plan.first, row.ramps[0], True)
+        fall = single_ramp_points(vdd, plan.first, row.ramps[1], False)
+    else:
+        rise, fall = (row.inputs[edge].points(vdd, plan.first) for edge in EDGES)
+    values["rise_points"] = source_points(rise, plan.first_stop)
+    values["fall_points"] = source_points(fall, plan.second_stop)
+
+    # Measure each receiver pin edge in the transient of the input edge that causes it
+    measures = {}
+    for number, (edge, stop, before, after) in enumerate((
+        (row.halves[0], plan.first_stop, "level_start", "level_first"),
+        (row.halves[1], plan.second_stop, "level_turn", "level_second"),
+    )):
         input_edge = row.driver.input_edge(edge)
         low, high = thresholds.levels(vdd, edge)
-        values.update({
-            f"{edge}_input_level": format_number(thresholds.input_level(vdd, input_edge)),
-            f"{edge}_input_edge": input_edge,
-            f"{edge}_level": format_number(thresholds.input_level(vdd, edge)),
-            f"{edge}_from": format_number(row.edge_start[edge]),
-            f"{edge}_low": format_number(low),
-            f"{edge}_high": format_number(high),
-        })
-    return values
+        measures[number] = fill_template(DECK_DIR / "link_edge_measures.sp", {
+            "edge": edge,
+            "tag": tag,
+            "input_level": format_number(thresholds.input_level(vdd, input_edge)),
+            "input_edge": input_edge,
+            "receiver_node": values["receiver_node"],
+            "level": format_number(thresholds.input_level(vdd, edge)),
+            "from": format_number(plan.first),
+            "slew_from": format_number(low if edge == "rise" else high),
+            "slew_to": format_number(high if edge == "rise" else low),
+            "before": before,
+            "after": after,
+            "settle": format_number(stop - 0.01),
+        }).rstrip("\n")
+    return values, measures
 
 
 def row_tags(count):
@@ -310,9 +344,9 @@ def row_tags(count):
 
 
 def batch_deck(rows, kit, corner):
-    """Deck text of links that share a driver arc and state, each an instance of its own in one transient.
+    """Deck text of links that share a driver arc and state, each an instance of its own in the same transients.
 
-    Every link keeps its own input source and run plan, and the transient
+    Every link keeps its own input source and run plan, and each transient
     lasts until the latest of them ends.
     """
     if not rows:
@@ -320,20 +354,21 @@ def batch_deck(rows, kit, corner):
     drivers = sorted({f"{row.driver.cell} {row.driver.arc} {row.driver.state_text()}" for row in rows})
     if len(drivers) > 1:
         raise LinkError(f"the links of one deck must share a driver arc and state, not {', '.join(drivers)}")
-    instances, measures = [], []
+    instances, measures = [], {0: [], 1: []}
     for row, tag in zip(rows, row_tags(len(rows))):
-        values = row_values(row, kit, corner, tag)
+        values, edges = row_values(row, kit, corner, tag)
         instances.append(fill_template(DECK_DIR / "link_instance.sp", values).rstrip("\n"))
-        measures.append(fill_template(DECK_DIR / "link_measures.sp", values).rstrip("\n"))
+        for number, text in edges.items():
+            measures[number].append(text)
     first = rows[0]
-    stop = max(row.plan.stop for row in rows)
     return fill_template(DECK_DIR / "link.sp", {
         "driver": first.driver.cell,
         "arc": first.driver.arc,
         "state": first.driver.state_text(),
         "links": "1 link" if len(rows) == 1 else f"{len(rows)} links",
         "segments": SEGMENTS,
-        "stop": format_number(stop),
+        "first_stop": format_number(max(row.plan.first_stop for row in rows)),
+        "second_stop": format_number(max(row.plan.second_stop for row in rows)),
         **kit.model_values(corner),
         "includes": include_lines(path for row in rows for path in (row.driver.netlist, row.receiver.netlist)),
         "temp": format_number(corner.temp),
@@ -341,7 +376,8 @@ def batch_deck(rows, kit, corner):
         "instances": "\n\n".join(instances),
         "step": f"{format_number(STEP_NS)}n",
         "max_step": f"{format_number(MAX_STEP_NS)}n",
-        "measures": "\n".join(measures),
+        "first_measures": "\n".join(measures[0]),
+        "second_measures": "\n".join(measures[1]),
     })
 
 
@@ -436,6 +472,26 @@ def run_link_deck(link, kit, library_path, corner, run_dir, netlist_dir="build/e
     return slowest_runs(runs)
 
 
+def run_groups(stops, ratio=RUN_RATIO):
+    """Links cut into groups of like run length: {index: stop} to [[index, ...], ...], shortest first.
+
+    A group holds the links whose runs end within ratio times the shortest
+    of them, so that no link steps on for long beside another's edges.
+    """
+    if not ratio > 1:
+        raise LinkError(f"run ratio {ratio!r} is not above 1")
+    groups = []
+    for index in sorted(stops, key=lambda item: (stops[item], item)):
+        stop = stops[index]
+        if not (math.isfinite(stop) and stop > 0):
+            raise LinkError(f"run length {stop!r} ns of link {index} is not positive")
+        if groups and stop <= ratio * stops[groups[-1][0]]:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    return [sorted(group) for group in groups]
+
+
 @dataclass(frozen=True)
 class DeckBatch:
     setup: object
@@ -445,7 +501,7 @@ class DeckBatch:
 
 
 class LinkBatches:
-    """Link decks of many links: one deck a driver arc and side state, with every link of that arc in it.
+    """Link decks of many links: one deck a driver arc, side state and run length, with every such link in it.
 
     The device models then load once a deck instead of once a link and
     state. Each link keeps its own instance, source and run plan, so its
@@ -478,8 +534,14 @@ class LinkBatches:
                 raise LinkError(f"driver {cell} {arc}: {error}") from None
             self.setups[(cell, arc)] = setup
             for state in range(len(setup.states)):
-                folder = Path(run_root) / f"deck_{setup.short}_{setup.related}_{setup.pin}_s{state}"
-                self.batches.append(DeckBatch(setup, state, tuple(indices), folder))
+                stops = {index: link_row(self.links[index], kit, library_path, self.corner, netlist_dir, state=state,
+                                         setup=setup, library=self.library).plan.stop for index in indices}
+                groups = run_groups(stops)
+                for number, group in enumerate(groups, start=1):
+                    folder = Path(run_root) / f"deck_{setup.short}_{setup.related}_{setup.pin}_s{state}"
+                    if len(groups) > 1:
+                        folder = folder.with_name(f"{folder.name}_r{number}")
+                    self.batches.append(DeckBatch(setup, state, tuple(group), folder))
 
         # Start the largest decks first
         self.batches.sort(key=lambda batch: -len(batch.indices))

@@ -10,6 +10,7 @@ from ..char.jobs import LEAD_NS, SETTLE_SHARE, format_number, single_ramp_points
 from ..char.thresholds import NAMES, Thresholds
 from ..errors import EclinkError
 from ..liberty import Group, parse_file, table_from_group
+from ..liberty.table import check_shapes
 from ..spice import fill_template, run_deck
 from ..units import library_value
 from .coefficients import lumped_coefficient
@@ -78,23 +79,29 @@ def load_library(library):
     if isinstance(library, Group):
         return library
     try:
-        return parse_file(library)
+        library = parse_file(library)
     except OSError as error:
         raise DriverError(f"{library}: cannot read the library ({error.strerror})") from None
+    check_shapes(library)
+    return library
 
 
 def find_cell(library, name):
-    cells = library.groups("cell")
-    for cell in cells:
-        if cell.name == name:
-            return cell
+    from ..liberty.edit import short_name_matches
 
-    # Take a short name when exactly one cell of the library ends with it
-    matches = [cell for cell in cells if cell.name.endswith("__" + name)]
+    cells = {}
+    for cell in library.groups("cell"):
+        if cell.name is not None:
+            cells.setdefault(cell.name, cell)
+    if name in cells:
+        return cells[name]
+
+    # Take a short name when exactly one cell is a kit prefix followed by it
+    matches = short_name_matches(cells, name)
     if len(matches) == 1:
-        return matches[0]
+        return cells[matches[0]]
     if matches:
-        raise DriverError(f"cell {name} is ambiguous: {', '.join(cell.name for cell in matches)}")
+        raise DriverError(f"cell {name} is ambiguous: {', '.join(matches)}")
     raise DriverError(f"cell {name} is not in the library")
 
 
@@ -307,34 +314,89 @@ def parse_slew(text):
     return DEFAULT_SLEW_NS if text is None else library_value(text, 1e-9)
 
 
+# Physical range of a window fit: Rdr in kohm, Cdr from zero to the largest load index of its table
+RDR_LOWEST_KOHM = 0.001
+RDR_HIGHEST_KOHM = 1000.0
+MARKS = ("Rdr<1ohm", "Rdr>1Mohm", "Cdr<0", "Cdr>Cmax")
+
+
+def fit_marks(fit, largest_load):
+    """Marks of a fit outside the physical range, in the order of MARKS."""
+    marks = []
+    if not fit.rdr_kohm >= RDR_LOWEST_KOHM:
+        marks.append("Rdr<1ohm")
+    elif fit.rdr_kohm > RDR_HIGHEST_KOHM:
+        marks.append("Rdr>1Mohm")
+    if not fit.cdr_pf >= 0:
+        marks.append("Cdr<0")
+    elif fit.cdr_pf > largest_load:
+        marks.append("Cdr>Cmax")
+    return marks
+
+
+def middle_text(table, where, edge):
+    """Rdr and Cdr of an edge at the middle slew and load index, with any marks."""
+    row, column = (len(table.index_1) - 1) // 2, (len(table.index_2) - 1) // 2
+    fit = fit_window(table, row, table.index_2[column], where)
+    notes = fit_marks(fit, table.index_2[-1]) + (["refused"] if fit.refused else [])
+    return (
+        f"{edge} Rdr {fit.rdr_kohm:.4g} kohm, Cdr {fit.cdr_pf:.4g} pF (slew {table.index_1[row]:g} ns, "
+        f"load {table.index_2[column]:g} pF{''.join(', ' + note for note in notes)})"
+    )
+
+
 def fit_table(library, cell, arc_name):
-    """Text table of every slew row and every load window of both edges."""
+    """Headline at the middle of the table, then every slew row and every load window of both edges."""
     group = find_cell(library, cell)
     timing = find_timing(group, arc_name)
     lines = [
+        "",
         f"{group.name} {arc_name}: delay = a Rdr (Cdr + C), a = {coefficient():.6f}, "
         f"windows centred on each grid load, refused over {RESIDUAL_LIMIT:.0%}",
     ]
-    refused = 0
+    middles = []
+    refused = outside = 0
+    counts = dict.fromkeys(MARKS, 0)
+    largest = {}
     for edge in EDGES:
         table = delay_table(library, group, timing, arc_name, edge)
+        where = f"{group.name} {arc_name} {edge}"
+        largest[edge] = table.index_2[-1]
+        middles.append(middle_text(table, where, edge))
         lines += [
             "",
-            f"{edge} (cell_{edge})",
-            f"{'slew (ns)':>10} {'load (pF)':>11} {'window (pF)':>23} {'Rdr (kohm)':>11} {'Cdr (pF)':>10} {'residual (%)':>13}",
+            f"{edge} (cell_{edge}), Cmax {largest[edge]:g} pF",
+            f"{'slew (ns)':>10} {'load (pF)':>11} {'window (pF)':>23} {'Rdr (kohm)':>11} {'Cdr (pF)':>10} "
+            f"{'residual (%)':>13}  marks",
         ]
         for row, slew in enumerate(table.index_1):
             for load in table.index_2:
-                fit = fit_window(table, row, load, f"{group.name} {arc_name} {edge}")
+                fit = fit_window(table, row, load, where)
                 span = f"{fit.loads[0]:.4g} to {fit.loads[-1]:.4g} ({len(fit.loads)})"
-                mark = " refused" if fit.refused else ""
-                refused += fit.refused
+
+                # Put refused last, so that a refused row still ends with the word
+                marks = fit_marks(fit, largest[edge])
+                for mark in marks:
+                    counts[mark] += 1
+                outside += bool(marks)
+                if fit.refused:
+                    marks.append("refused")
+                    refused += 1
                 lines.append(
-                    f"{slew:10.4g} {load:11.4g} {span:>23} {fit.rdr_kohm:11.4f} {fit.cdr_pf:10.5f} "
-                    f"{100 * fit.residual:13.2f}{mark}"
+                    f"{slew:10.4g} {load:11.4g} {span:>23} {fit.rdr_kohm:11.4g} {fit.cdr_pf:10.4g} "
+                    f"{100 * fit.residual:13.2f}{'  ' + ' '.join(marks) if marks else ''}"
                 )
-    lines += ["", f"{refused} windows refused"]
-    return "\n".join(lines)
+
+    # Count the marks under the table
+    shown = ", ".join(f"{count} {mark}" for mark, count in counts.items())
+    lines += [
+        "",
+        f"{refused} windows refused",
+        f"{outside} fits outside the physical range ({shown}), which is Rdr from {RDR_LOWEST_KOHM:g} to "
+        f"{RDR_HIGHEST_KOHM:g} kohm and Cdr from 0 to Cmax, the largest load index",
+    ]
+    headline = f"{group.name} {arc_name} at the middle of the table: {'; '.join(middles)}"
+    return "\n".join([headline, *lines])
 
 
 def point_text(library, cell, arc_name, load, slew):
@@ -348,7 +410,7 @@ def point_text(library, cell, arc_name, load, slew):
         term = model.delay_ns(load)
         span = f"{model.loads[0]:.4g} to {model.loads[-1]:.4g}"
         lines.append(
-            f"{model.edge:<5} {model.rdr_kohm:11.4f} {model.cdr_pf:10.5f} {100 * model.residual:13.2f} {span:>17} "
+            f"{model.edge:<5} {model.rdr_kohm:11.4g} {model.cdr_pf:10.4g} {100 * model.residual:13.2f} {span:>17} "
             f"{term:21.5f} {model.table_ns:11.5f} {100 * (term / model.table_ns - 1):15.2f}"
         )
     return "\n".join(lines)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from functools import cache
 
 from .coefficients import distributed_coefficient, lumped_coefficient
-from .driver import EDGES, driver_model, find_cell, load_library
+from .driver import EDGES, delay_table, driver_model, find_cell, find_timing, load_library
 from .model import Link, LinkError
 
 TERMS = ("lump", "driver", "cross", "distributed", "receiver_through_wire")
@@ -37,6 +37,7 @@ class EquationResult:
     cdr_pf: float
     crx_pf: float
     load_pf: float
+    past: str = ""
 
     @property
     def terms(self):
@@ -89,6 +90,13 @@ def check_link(link):
 
 # Terms
 
+def delay_loads(library, cell_name, arc_name, edge):
+    """Load index of the arc's delay table for the output edge, in pF."""
+    cell = find_cell(library, cell_name)
+    timing = find_timing(cell, arc_name)
+    return delay_table(library, cell, timing, arc_name, edge).index_2
+
+
 def evaluate(link, library_path, edge):
     """The 50% delay of the link by equation (1) for a rising or falling receiver pin."""
     if edge not in EDGES:
@@ -102,8 +110,14 @@ def evaluate(link, library_path, edge):
     tx, rx = link.tx, link.rx
     load_pf = (tx.capacitance + rx.capacitance + link.lump_f) * 1e12 + crx_pf
 
-    # The wire does not invert, so the driver output edge is the receiver edge for every driver
-    model = driver_model(library, link.driver, link.arc, edge, load_pf, link.slew_ns)
+    # The wire does not invert, so the driver output edge is the receiver edge for every driver.
+    # A load past the table's loads takes the window at the table's end, and says so.
+    loads = delay_loads(library, link.driver, link.arc, edge)
+    fitted_pf = min(max(load_pf, loads[0]), loads[-1])
+    past = "" if fitted_pf == load_pf else (
+        f"the whole load {load_pf:.4g} pF lies past the driver table's load {fitted_pf:g} pF, so Rdr and Cdr are "
+        f"fitted at the table's end")
+    model = driver_model(library, link.driver, link.arc, edge, fitted_pf, link.slew_ns)
 
     # Assemble the terms in ohms, farads and seconds
     a, b = coefficients()
@@ -119,7 +133,7 @@ def evaluate(link, library_path, edge):
     }
     return EquationResult(
         link=link, edge=edge, **terms, total=sum(terms.values()),
-        rdr_kohm=model.rdr_kohm, cdr_pf=model.cdr_pf, crx_pf=crx_pf, load_pf=load_pf,
+        rdr_kohm=model.rdr_kohm, cdr_pf=model.cdr_pf, crx_pf=crx_pf, load_pf=load_pf, past=past,
     )
 
 
@@ -138,7 +152,7 @@ def format_terms(result):
         f"{link.driver} {link.arc} {link.tx.text()} {link.lump_f * 1e15:g}f {link.rx.text()} "
         f"{link.receiver}:{link.receiver_pin}, slew {link.slew_ns:g} ns, receiver {result.edge}",
         f"Rdr {result.rdr_kohm:.4f} kohm, Cdr {result.cdr_pf:.5f} pF, Crx {result.crx_pf:.6f} pF, "
-        f"fitted at {result.load_pf:.5f} pF",
+        f"fitted at {result.load_pf:.5f} pF" + (f" ({result.past})" if result.past else ""),
     ]
     for name in TERMS:
         lines.append(f"{name:<22} {getattr(result, name) * 1e12:10.3f} ps")

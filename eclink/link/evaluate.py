@@ -41,6 +41,22 @@ def input_pin(library, cell_name, pin_name):
     return library, pin
 
 
+def beyond_loads(table, slew_ns, load_pf):
+    """Value of a delay or transition table at a slew and load, and the last or first load index when the load lies
+    past it, else None.
+
+    Past the load index the value is taken on the straight line through the
+    two nearest loads, each interpolated at the slew, as STA extrapolates.
+    The slew must lie within its index.
+    """
+    loads = table.index_2
+    if len(loads) < 2 or loads[0] <= load_pf <= loads[-1]:
+        return table.lookup(slew_ns, load_pf), None
+    near, far = (loads[-1], loads[-2]) if load_pf > loads[-1] else (loads[0], loads[1])
+    at_near, at_far = table.lookup(slew_ns, near), table.lookup(slew_ns, far)
+    return at_near + (at_near - at_far) * (load_pf - near) / (near - far), near
+
+
 def receiver_capacitance(library, cell_name, pin_name, edge):
     """Receiver pin capacitance in F for the pin's own edge, from the library."""
     _, pin = input_pin(library, cell_name, pin_name)
@@ -58,9 +74,11 @@ class Receiver:
     and its own output load.
     """
 
-    def __init__(self, library, cell_name, pin_name):
+    def __init__(self, library, cell_name, pin_name, hold_slew=False):
         library, pin = input_pin(library, cell_name, pin_name)
         self.name = f"{cell_name}:{pin_name}"
+        self.hold_slew = hold_slew
+        self.held = {}
         groups = pin.groups("receiver_capacitance")
         if len(groups) != 1:
             raise EvaluateError(f"receiver pin {self.name} has {len(groups)} receiver_capacitance groups, not one")
@@ -90,13 +108,34 @@ class Receiver:
         return self.tables[RECEIVER_KINDS[0]].index_2[0]
 
     def part(self, number, edge, slew_ns, load_pf=None):
-        """Part 1 or 2 of the pin's edge in F."""
+        """Part 1 or 2 of the pin's edge in F.
+
+        With hold_slew, a pin slew past the table's slew index takes the
+        value at the nearest end of it, and held records the slew and the end
+        for the part, so that the caller can say which figure leans on it.
+        """
         table = self.tables[f"receiver_capacitance{number}_{edge}"]
         load = self.open_load() if load_pf is None else load_pf
+        if self.hold_slew:
+            end = min(max(slew_ns, table.index_1[0]), table.index_1[-1])
+            if end != slew_ns:
+                self.held[(number, edge)] = (slew_ns, end)
+                slew_ns = end
+            else:
+                self.held.pop((number, edge), None)
         try:
             return table.lookup(slew_ns, load) * 1e-12
         except EclinkError as error:
             raise EvaluateError(f"receiver pin {self.name}: {error}") from None
+
+    def held_text(self, edge):
+        """What the last lookups of an edge took past the table's slew index, or an empty string."""
+        held = [self.held[(number, edge)] for number in (1, 2) if (number, edge) in self.held]
+        if not held:
+            return ""
+        slew, end = held[0]
+        return (f"receiver capacitance of {self.name} taken at the table's slew {end:g} ns, the end of its index, "
+                f"for the pin slew {slew:.4g} ns")
 
     def swing(self, edge, slew_ns, load_pf=None):
         """Charge over the whole swing of the edge divided by the swing, in F, the second part taken to the rail."""
@@ -185,6 +224,7 @@ class LinkDelay:
     cout: float
     iterations: int
     solution: object = None
+    held: str = ""
 
 
 def receiver_slew_ns(solution, thresholds, edge):
@@ -205,18 +245,19 @@ def library_driver(link, cache, edge, probe_pf):
     delays = setup.tables[edge]
 
     def driver(total_pf):
+        # Fit Cout at the nearest loads of the table, and say so, for a link load past its ends
+        driver.past = ""
         if not delays.index_2[0] <= total_pf <= delays.index_2[-1]:
-            raise EvaluateError(
-                f"{setup.cell} {link.arc}: the link load {total_pf:.4g} pF lies outside the table's loads "
-                f"{delays.index_2[0]:g} to {delays.index_2[-1]:g} pF"
-            )
+            end = delays.index_2[-1] if total_pf > delays.index_2[-1] else delays.index_2[0]
+            driver.past = (f"the link load {total_pf:.4g} pF lies past the driver table's load {end:g} pF, so Cout is "
+                           f"fitted at the table's nearest loads")
 
         # Take the held-output run of the slowest state
         states, _, _ = cache.slowest(link.driver, link.arc, link.slew_ns, probe_pf)
         state_setup, tables = cache.get(link.driver, link.arc, link.slew_ns, states[edge])
 
         # Fit Cout at the lumped loads around the link's whole load
-        loads = nearest_loads(delays.index_2, total_pf)
+        loads = nearest_loads(delays.index_2, min(max(total_pf, delays.index_2[0]), delays.index_2[-1]))
         references = {load: delays.lookup(link.slew_ns, load) for load in loads}
         fit = cache.fit(link, states[edge], edge, tables[edge], references, share)
         return state_setup, tables[edge], fit.cout
@@ -236,7 +277,7 @@ def csm_link(link, library, cache, edge, receiver_load_pf=None, limit=RECEIVER_I
     With record, the solution carries the receiver pin's trace to 99.9% of
     its swing.
     """
-    receiver = Receiver(library, link.receiver, link.receiver_pin)
+    receiver = Receiver(library, link.receiver, link.receiver_pin, hold_slew=True)
     if driver is None:
         pin_pf = sum(receiver_capacitance(library, link.receiver, link.receiver_pin, side) for side in EDGES) / 2
         driver = library_driver(link, cache, edge, (link.total_capacitance + pin_pf) * 1e12)
@@ -259,7 +300,9 @@ def csm_link(link, library, cache, edge, receiver_load_pf=None, limit=RECEIVER_I
         )
         following = receiver_slew_ns(solution, setup.thresholds, edge)
         if abs(following / slew - 1.0) < tolerance:
-            return LinkDelay(edge, solution.delay, following, setup.state_text(), first, second, cout, count, solution)
+            notes = [text for text in (receiver.held_text(edge), getattr(driver, "past", "")) if text]
+            return LinkDelay(edge, solution.delay, following, setup.state_text(), first, second, cout, count, solution,
+                             "; ".join(notes))
         slew = following
     raise EvaluateError(
         f"{link.driver} {link.arc} into {link.receiver}:{link.receiver_pin} {edge}: the receiver slew does not settle "

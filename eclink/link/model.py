@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 from ..errors import EclinkError
 from ..units import bare, spice_quantity
+from .driver import EDGES, delay_table, find_cell, find_timing
 from .solver import RCNetwork
 from .tech import layer
 
@@ -96,6 +97,29 @@ def parse_lump(text):
     if value < 0:
         raise LinkError(f"lump {text!r} is negative")
     return value
+
+
+def check_link_range(link, library, given=None):
+    """Refuse an input slew or a wire and lump load outside the driver's delay tables, before any model runs.
+
+    given maps the wire and lump options to their text (--tx, --lump, --rx), which the error names.
+    """
+    cell = find_cell(library, link.driver)
+    timing = find_timing(cell, link.arc)
+    tables = [delay_table(library, cell, timing, link.arc, edge) for edge in EDGES]
+    slews = (max(table.index_1[0] for table in tables), min(table.index_1[-1] for table in tables))
+    loads = (max(table.index_2[0] for table in tables), min(table.index_2[-1] for table in tables))
+    where = f"{cell.name} {link.arc}"
+    if not slews[0] <= link.slew_ns <= slews[1]:
+        raise LinkError(f"--slew {link.slew_ns:g} ns is outside the slew index of {where} "
+                        f"({slews[0]:g} to {slews[1]:g} ns)")
+
+    # Check the wires and the lump alone, because the receiver pin adds to them inside the model
+    total_pf = link.total_capacitance * 1e12
+    if not total_pf <= loads[1]:
+        named = ", ".join(f"{option} {text}" for option, text in (given or {}).items() if text is not None)
+        raise LinkError(f"{named or 'link'}: the wires and the lump total {total_pf:g} pF, above the load index of "
+                        f"{where} ({loads[0]:g} to {loads[1]:g} pF)")
 
 
 def add_wire(network, wire, start, end, segments=SEGMENTS, prefix="w"):

@@ -6,7 +6,7 @@ from statistics import NormalDist
 
 from ..errors import EclinkError
 from .driver import EDGES, arc_table, delay_table, find_cell, find_timing, library_thresholds, load_library
-from .evaluate import RECEIVER_ITERATIONS, RECEIVER_TOLERANCE, Receiver
+from .evaluate import beyond_loads, RECEIVER_ITERATIONS, RECEIVER_TOLERANCE, Receiver
 from .model import DRIVER_NODE, link_network
 
 # Effective capacitance iteration: count limit and the relative change that ends it
@@ -186,6 +186,7 @@ class ReducedDelay:
     receiver_slew: float
     iterations: int
     crx_pf: float
+    held: str = ""
 
     @property
     def delay(self):
@@ -256,14 +257,19 @@ def reduced_delay(link, library, edge, limit=CEFF_ITERATIONS, tolerance=CEFF_TOL
     delays = delay_table(library, cell, timing, link.arc, edge)
     slews = arc_table(library, cell, timing, link.arc, f"{edge}_transition")
     thresholds = library_thresholds(library)
-    receiver = Receiver(library, link.receiver, link.receiver_pin)
+    receiver = Receiver(library, link.receiver, link.receiver_pin, hold_slew=True)
     name = f"{link.driver} {link.arc} into {link.receiver}:{link.receiver_pin}"
+
+    past = {}
 
     def lookup(table, farads):
         try:
-            return table.lookup(link.slew_ns, farads * 1e12) * 1e-9
+            value, end = beyond_loads(table, link.slew_ns, farads * 1e12)
         except EclinkError as error:
             raise ReduceError(f"{name} {edge}: {error}") from None
+        if end is not None:
+            past[table.kind or "table"] = (farads * 1e12, end)
+        return value * 1e-9
 
     lower, upper, _ = swing_shares(thresholds, edge)
     slew = link.slew_ns
@@ -281,9 +287,13 @@ def reduced_delay(link, library, edge, limit=CEFF_ITERATIONS, tolerance=CEFF_TOL
         wire = wire_slew(moments, lower, upper) / thresholds.slew_derate_from_library
         following = math.hypot(driver_slew, wire) * 1e9
         if abs(following / slew - 1.0) < receiver_tolerance:
+            delay = lookup(delays, ceff_delay)
+            notes = [receiver.held_text(edge)] + [
+                f"{kind} taken at {load:.4g} pF on the line through the table's two loads nearest {end:g} pF, past its "
+                f"end, as STA extrapolates" for kind, (load, end) in past.items()]
             return ReducedDelay(
-                edge, moments, pi, ceff_delay, ceff_slew, lookup(delays, ceff_delay), driver_slew, d2m(moments), wire,
-                following * 1e-9, passes, crx * 1e12,
+                edge, moments, pi, ceff_delay, ceff_slew, delay, driver_slew, d2m(moments), wire,
+                following * 1e-9, passes, crx * 1e12, "; ".join(note for note in notes if note),
             )
         slew = following
     raise ReduceError(
@@ -295,7 +305,8 @@ def reduced_delay(link, library, edge, limit=CEFF_ITERATIONS, tolerance=CEFF_TOL
 def format_reduced(result):
     moments, pi = result.moments, result.pi
     lines = [
-        f"receiver: first part {result.crx_pf * 1e3:.3f} fF at the receiver slew",
+        f"receiver: first part {result.crx_pf * 1e3:.3f} fF at the receiver slew"
+        + (f" ({result.held})" if result.held else ""),
         f"moments: y1 {moments.y1 * 1e15:.4f} fF, y2 {moments.y2 * 1e27:.5g} fF ps, y3 {moments.y3 * 1e39:.5g} fF ps^2, "
         f"m1 {moments.m1 * 1e12:.5g} ps, m2 {moments.m2 * 1e24:.5g} ps^2",
     ]

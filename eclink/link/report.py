@@ -1,16 +1,17 @@
 # eclink link command
 
+import tempfile
 from pathlib import Path
 
 from .. import bounds
 from ..errors import EclinkError, ReportError
 from ..kit import Corner
-from ..liberty import parse_file
 from ..outputs import check_file, check_folder, quiet
 from ..units import library_value
 from .anchor import sta_link_delays
+from .csm import load_library
 from .equation import evaluate, format_terms, wire_resistance_ratio
-from .evaluate import EDGES, DriverCache, csm_link, receiver_capacitance
+from .evaluate import EDGES, DriverCache, EvaluateError, csm_link, input_pin, receiver_capacitance
 from .model import Link, no_wire, parse_lump, parse_wire
 from .reduce import format_reduced, reduced_delay
 
@@ -43,10 +44,17 @@ def build_link(kit, library, driver, arc, tx, lump, rx, load, slew):
     )
 
 
+def own_run_folder(root, name="link"):
+    """A new folder under root for one run, so that two runs at once never share their decks and reports."""
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{name}_", dir=root))
+
+
 def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=None, deck_dir=None,
                  netlist_dir="build/extracted", run_root="build/run", progress=quiet):
     """The link report; an error after its first lines carries them, so that the command prints them first."""
-    library = parse_file(library_path)
+    library = load_library(library_path)
     link = build_link(kit, library, driver, arc, tx, lump, rx, load, slew)
 
     # Check every output place before the first run
@@ -55,6 +63,7 @@ def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=
     if deck_dir:
         check_folder(deck_dir, "deck folder")
     check_folder(run_root, "run folder")
+    run_root = own_run_folder(run_root)
 
     lines = [
         f"library: {library_path}",
@@ -62,6 +71,7 @@ def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=
         f"rx {link.rx.text()}, receiver {link.receiver}:{link.receiver_pin}, slew {link.slew_ns:g} ns",
         f"wire: tx {link.tx.resistance:.1f} ohm {link.tx.capacitance * 1e15:.2f} fF, "
         f"rx {link.rx.resistance:.1f} ohm {link.rx.capacitance * 1e15:.2f} fF",
+        f"runs: {run_root}",
     ]
     try:
         report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlist_dir, run_root, progress)
@@ -70,6 +80,28 @@ def link_command(kit, library_path, driver, arc, tx, lump, rx, load, slew, spef=
     except OSError as error:
         raise ReportError("\n".join(lines), f"{error.filename or 'link'}: {error.strerror}") from None
     return "\n".join(lines)
+
+
+def max_transition(library, cell_name, pin_name):
+    """max_transition of the receiver pin in ns, else the library's default_max_transition, else None."""
+    _, pin = input_pin(library, cell_name, pin_name)
+    text = pin.attr("max_transition") or library.attr("default_max_transition")
+    if text is None:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise EvaluateError(f"receiver pin {cell_name}:{pin_name}: max_transition {text!r} is not a number") from None
+
+
+def transition_check(link, edge, slew_ns, limit_ns):
+    """One report line of the receiver pin's slew against its max_transition, with STA's slack and verdict."""
+    where = f"max_transition {edge}: receiver pin {link.receiver}:{link.receiver_pin}"
+    if limit_ns is None:
+        return f"{where} slew {slew_ns:.4f} ns, no max_transition in the library"
+    slack = limit_ns - slew_ns
+    verdict = "MET" if slack >= 0 else "VIOLATED"
+    return f"{where} limit {limit_ns:.4f} ns, slew {slew_ns:.4f} ns, slack {slack:+.4f} ns ({verdict})"
 
 
 def report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlist_dir, run_root, progress):
@@ -115,7 +147,13 @@ def report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlis
         lines.append(
             f"current-source delay {edge}: {item.delay * 1e12:.2f} ps, driver state {item.state}, receiver "
             f"{item.first_f * 1e15:.2f} fF then {item.second_f * 1e15:.2f} fF at its slew {item.receiver_slew_ns:.4f} ns"
+            + (f" ({item.held})" if item.held else "")
         )
+
+    # Check the receiver pin's slew against its max_transition, as STA does
+    limit = max_transition(library, link.receiver, link.receiver_pin)
+    for edge in EDGES:
+        lines.append(transition_check(link, edge, solved[edge].receiver_slew_ns, limit))
 
     # Anchor on OpenSTA's own delay calculation of the link SPEF
     progress("link: OpenSTA on the link SPEF")

@@ -6,9 +6,9 @@ from pathlib import Path
 
 from ..char.arcs import Function
 from ..errors import EclinkError
-from ..liberty import parse_file, table_from_group
+from ..liberty import table_from_group
 from ..link.csm import find_cell, library_thresholds
-from ..link.csm import arc_setup
+from ..link.csm import arc_setup, load_library
 from ..link.evaluate import EDGES, Receiver
 from ..link.waveform import Waveform
 from ..outputs import quiet
@@ -179,6 +179,34 @@ def stage_cell(library, kit, name):
     return StageCell(full, source, output.name, tables)
 
 
+def index_span(tables, axis):
+    """Smallest first and largest last value that every table's index of an axis holds."""
+    indices = [getattr(table, axis) for table in tables]
+    return max(index[0] for index in indices), min(index[-1] for index in indices)
+
+
+def check_start_slew(stage, receiver, start_ns):
+    """Refuse a start slew outside the stage's transition tables and its input's receiver tables, before any lookup."""
+    low, high = index_span([*stage.tables.values(), *receiver.tables.values()], "index_1")
+    if not start_ns > 0:
+        raise RingError(f"--slew-start {start_ns:g} ns is not positive")
+    if not low <= start_ns <= high:
+        raise RingError(f"--slew-start {start_ns:g} ns is outside the slew index of {stage.cell} {stage.arc} "
+                        f"({low:g} to {high:g} ns)")
+
+
+def check_stage_load(stage, link, loads_pf):
+    """Refuse a stage load, the link and the next stage's input, above the stage's transition tables."""
+    low, high = index_span(stage.tables.values(), "index_2")
+    worst = max(loads_pf.values())
+    if not worst <= high:
+        raise RingError(
+            f"--link {link.text}: the wires and the lump ({link.total_capacitance * 1e12:g} pF) and the input of the "
+            f"next stage load each stage with up to {worst:g} pF, above the load index of {stage.cell} {stage.arc} "
+            f"({low:g} to {high:g} pF)"
+        )
+
+
 # Slew fixed point
 
 @dataclass(frozen=True)
@@ -244,13 +272,15 @@ class Prediction:
 
 def predict(library_path, kit, cell, link, netlist_dir="build/extracted", run_root="build/ro/run",
             start_ns=START_SLEW_NS, progress=quiet):
-    library = parse_file(library_path)
+    library = load_library(library_path)
     stage = stage_cell(library, kit, cell)
 
     # Settle the ramp slews at the stage's whole load, for the first pass
     progress(f"ro: table slews of {kit.short_name(stage.cell)} {stage.arc}")
     receiver = Receiver(library, stage.cell, stage.input)
+    check_start_slew(stage, receiver, start_ns)
     loads = {edge: (link.total_capacitance + receiver.swing(edge, start_ns)) * 1e12 for edge in EDGES}
+    check_stage_load(stage, link, loads)
     slews = settled_slews(stage.tables, loads, start_ns=start_ns)
 
     # Drive each stage with the waveform that the stage before gives, until it repeats

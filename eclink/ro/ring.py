@@ -21,14 +21,15 @@ from .predict import RingError, check_stage_count, link_folder, parse_ring_link
 
 DECK_DIR = Path(__file__).parent / "decks"
 
-# Periods measured at n0 and the last of them averaged
-MEASURED_PERIODS = 8
+# Periods measured at n0 and the last of them averaged. A ring started from alternate levels
+# oscillates at its own period from its first period on, so only the first is left out of the mean.
+MEASURED_PERIODS = 5
 MEAN_PERIODS = 4
 
 # Predicted periods run. The last measured rise of n0 comes about MEASURED_PERIODS + 1/2 ring periods
 # after the start, and a ring that still meets the 10% ring bound can be 1/0.9 times slower than
-# predicted, which puts that rise at 9.45 predicted periods and leaves half a period of the run to spare.
-RUN_PERIODS = 10
+# predicted, which puts that rise at 6.11 predicted periods and leaves 0.89 of a period of the run to spare.
+RUN_PERIODS = 7
 
 # Largest share by which the last two periods may differ
 PERIOD_AGREEMENT = 0.01
@@ -171,8 +172,16 @@ def simulate_rings(prediction, kit, counts, run_root, netlist_dir="build/extract
     def one(count):
         folder = run_root / f"ring_{setup.short}_{count}_{link_folder(prediction.link)}"
         progress(f"ro: ring deck of {count} stages in {folder}")
-        return run_ring(setup, prediction.link, count, prediction.period(count), kit, folder)
+        started = time.perf_counter()
+        try:
+            run = run_ring(setup, prediction.link, count, prediction.period(count), kit, folder)
+        except EclinkError:
+            progress(f"ro: ring deck of {count} stages failed after {time.perf_counter() - started:.0f} s")
+            raise
+        progress(f"ro: ring deck of {count} stages done after {run.seconds:.0f} s, period {run.period * 1e9:.4f} ns")
+        return run
 
+    progress(f"ro: {len(counts)} ring decks, {workers} at once")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, counts))
 

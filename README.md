@@ -14,7 +14,7 @@ The second rebuilds the fixed sample of cells that CI carries, runs the tests an
 
 CI runs `.ci/run`, which installs the Debian and Python packages first and then calls `make test` (see CI).
 
-`make lib` installs the `eclink` command in `.venv/bin`, so you either call `.venv/bin/eclink` or activate the venv first (`. .venv/bin/activate`). Progress lines name the jobs done and an estimate of the time left. `make lib KIT=ihp-sg13g2` builds the sg13g2 cells the same way.
+`make lib` installs the `eclink` command in `.venv/bin`, so you either call `.venv/bin/eclink` or activate the venv first (`. .venv/bin/activate`). Progress lines go to standard error. `char` names the cells, jobs and points of the whole run on its first line, and then gives the jobs done and an estimate of the time left (see Characterisation). `make lib KIT=ihp-sg13g2` builds the sg13g2 cells the same way.
 
 Each command writes to these places unless you give its option:
 
@@ -26,7 +26,7 @@ Each command writes to these places unless you give its option:
 | `subset` | standard output, or the file given with `-o` |
 | `diff` | standard output; with `--hist` also `build/diff/FIRST_vs_SECOND.png` |
 | `driver --csm` | current tables in `build/csm/`, runs under `build/run/` |
-| `link` | standard output; runs under `build/run/`; a SPEF and a deck only where `--spef` and `--deck` name them |
+| `link` | standard output; runs in a new folder `build/run/link_*` of its own, named on the report's `runs:` line, so that two runs at once never share one; a SPEF and a deck only where `--spef` and `--deck` name them |
 | `ro` | standard output; runs under `build/ro/` |
 
 `link` and `ro` read `build/lib/ecl_tt.lib` when it exists, else `lib/ecl_tt.lib` (where the statement's own `merge` writes it), and name the file that they read on the first line of their report.
@@ -52,11 +52,13 @@ The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Python dep
 
 `extract` runs Magic in batch mode once for each cell, in its own folder under `build/run/extract/`, and writes `build/extracted/CELL.spice` with the kit's port order and every device and coupling capacitance. `char` reads the header of the kit Liberty of the corner (units, thresholds, slew derate, operating conditions, voltage_map) and the cell attributes (function, pg_pin groups), simulates the delay and transition tables and the pin capacitances, and writes one Liberty file a cell. It never reads a table value of the kit.
 
-Both commands accept short cell names (`clkinv_4`). A failed run, an unknown cell or a kit that is not installed ends the command with a non-zero status and a message that names the cell and the run folder. A cell whose run fails is left out, and nothing is written in place of a failed value.
+Both commands accept short cell names (`clkinv_4`). Before any job starts, `char` checks that each netlist holds exactly one `.subckt` of the cell, closed by one `.ends` (bare or naming the cell), with the kit's ports in the kit's order, and refuses a netlist that does not, naming the file. `--grids` names the folder of the committed grids. A folder that you name must exist and hold a folder for the corner, so that a mistyped path cannot silently change the grids. Only the default, `grids` in the working folder, may be absent, and every cell then takes the kit's index values. With `--refine` the folder is written, so it may be new. A failed run, an unknown cell or a kit that is not installed ends the command with a non-zero status and a message that names the cell and the run folder. A cell whose run fails is left out, and nothing is written in place of a failed value.
+
+You can stop any command with Ctrl-C (SIGINT) or SIGTERM. eclink then kills every ngspice, OpenSTA and Magic process that it started, starts no new one, prints `eclink: COMMAND stopped by SIGNAL` on standard error and ends with status 128 plus the signal number (130 or 143). A Liberty file is written to a temporary file beside it and renamed into place, so a stopped run leaves either the whole file or none. The run folders keep the decks and logs of the stopped runs.
 
 ## Characterisation
 
-One ngspice process serves one job: a cell, an arc, a side state and a group of slew values. The job holds one copy of the cell for each load and steps the slew with `alter`, two transients a slew value, one an input edge. Each transient starts from the DC operating point with the input at its first rail, and it ends once the copy with the largest load is within 1% of the swing of its final rail (5% for a three-state disable, whose output only the pull moves), or at the end of its planned run (2 ns, twice the ramp, 8 ns and 6 ns a pF of the largest load). Every copy must then be within 2% of its rail (10% for a disable), or the job fails. The loads of each slew value are cut at the middle load into two groups, each in transients of its own, so that the small loads do not wait for the large ones to settle. A job holds 4 to 24 slew values of one group, so that few jobs load the models. For sky130 every deck reads a copy of the kit's model section without the transistor subcircuits that no cell uses, which loads in about 1 s instead of 10 s and gives the same figures. eclink writes that copy once into `$ECLINK_CACHE` (default `~/.cache/eclink`), so that folder must be writable (see the benchmark guide, section Pruned model library). `-j N` runs N jobs at once, the longest first; without it, one job runs on each core that the process may use, so `taskset` also limits the jobs.
+One ngspice process serves one job: a cell, an arc, a side state and a group of slew values. The job holds one copy of the cell for each load and steps the slew with `alter`, two transients a slew value, one an input edge. Each transient starts from the DC operating point with the input at its first rail, and it ends once the copy with the largest load is within 1% of the swing of its final rail (5% for a three-state disable, whose output only the pull moves), or at the end of its planned run (2 ns, twice the ramp, 8 ns and 6 ns a pF of the largest load). Every copy must then be within 2% of its rail (10% for a disable), or the job fails. The loads of each slew value are cut at the middle load into two groups, each in transients of its own, so that the small loads do not wait for the large ones to settle. A job holds 4 to 24 slew values of one group, so that few jobs load the models. For sky130 every deck reads a copy of the kit's model section without the transistor subcircuits that no cell uses, which loads in about 1 s instead of 10 s and gives the same figures. eclink writes that copy once into `$ECLINK_CACHE` (default `~/.cache/eclink`), so that folder must be writable (see the benchmark guide, section Pruned model library). `-j N` runs N jobs at once, the longest first; without it, one job runs on each core that the process may use, so `taskset` also limits the jobs. A `-j` above the cores that the process may use is lowered to that count with one line on standard error (`char: -j 1000 lowered to the 2 cores this process may use`), and `extract` and `ro` do the same. While an ngspice run lasts, a line on standard error every 30 s names its run folder and the time so far (`ngspice: build/run/char/tt_025C_1v80/... still running after 60 s`). The interval only paces these lines, and no run fails by its length.
 
 | Quantity | Definition |
 |---|---|
@@ -76,6 +78,8 @@ One ngspice process serves one job: a cell, an arc, a side state and a group of 
 Arcs come from the function strings of the kit Liberty. For each input, every side-input vector that makes the output sensitive is simulated, so a22oi_1 has three side states an input and the select of mux2_4 has two (non_unate). The definitions of the three-state measurements are also written into the comment of the cell. signoff does not simulate three_state_disable entries, so the project checks those tables itself (`eclink.char.check`), on and between grid points, against 5% or 2 ps, and `signoff/pending` keeps the item open with a row whose reason starts with 'tool:'.
 
 The index grids are committed in `grids/tt_025C_1v80/CELL.json`. An ordinary run simulates that grid and the centre of every grid rectangle, and a centre whose interpolated value misses 5% or 2 ps fails the cell. `eclink char --refine` starts from the kit's index values, simulates every midpoint along both axes and at the centres, and splits each interval whose midpoint misses half that bound, for at most three passes and 16 values an index. You commit the grids that it writes.
+
+`char` reports its progress on standard error. Its first line is written before the first job starts. It names the cells, the cores, the jobs and points of the whole run, and the jobs of each phase: grid and check points (each refinement pass with `--refine`), pin capacitance, receiver and leakage. A line at every tenth of the jobs, and after any minute without a line, gives the jobs done and the time left over all phases. The time left scales the time so far by the estimated ngspice work of the jobs still to run against that of the jobs done. When a phase starts, a line names its jobs and how many were left out because their cells failed or missed. A further refinement pass adds its jobs to the count when it is planned. The last line and the summary on standard output give the same count of jobs, failed ones included. On a terminal a tqdm bar takes the place of the counting lines. Elsewhere, such as a pipe or a log, every line is plain text, and `extract` also writes one plain line for each cell.
 
 ## sg13g2
 
@@ -116,10 +120,14 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
 
 | Command | What it does |
 |---|---|
-| `merge` | Checks the shape of every table (rows against index_1, values against index_2), as `subset`, `scale` and `diff` do, and joins libraries whose timing header is equal (units, thresholds, slew derate, nominal conditions, operating conditions, voltage maps). Templates are compared by name, variables and size. A header attribute that differs, a template of the same name and another shape, or a cell that appears twice ends the command with an error that names it. |
-| `subset` | Keeps the header and the named cells. Short names take the library prefix. |
+| `merge` | Checks the shape of every table (rows against index_1, values against index_2), as `subset`, `scale`, `diff`, `driver`, `link` and `ro` do, and joins libraries whose timing header is equal (units, thresholds, slew derate, nominal conditions, operating conditions, voltage maps). Templates are compared by name, variables and size. A header attribute that differs, a template of the same name and another shape, or a cell that appears twice ends the command with an error that names it. |
+| `subset` | Keeps the header and the named cells. A short name (`inv_4`) matches the one cell whose name is a kit prefix (`sky130_fd_sc_hd__`, `sg13g2_`), or any name ending in `__`, followed by it. A short name that matches two cells is refused with both names. |
 | `scale` | Multiplies every value and index of a unit by an exact factor (see Scaling). A unit with no values adds no history, and a scale that changes nothing is refused. |
-| `diff` | Matches cells, pins, arcs and tables by name, interpolates where the grids differ, and prints for each table type the median, mean and worst relative error, (first - second) / |second|, with a text histogram. A value below 2 ps (times) or 0.1 fF (capacitances) in magnitude is compared by its absolute difference. `--hist` also writes the histograms as a PNG under `build/diff/`. Leakage states are set side by side by their `when`, whatever the order of its terms, as `leakage_power` and `cell_leakage_power`; the two files must have the same `leakage_power_unit`. A cell, pin, arc, table or leakage state in one file only is listed. |
+| `diff` | Matches cells, pins, arcs, `receiver_capacitance` groups and tables by name, interpolates where the grids differ, and prints for each table type the median, mean and worst relative error, (first - second) / |second|, with a text histogram. A value below 2 ps (times) or 0.1 fF (capacitances) in magnitude is compared by its absolute difference. `--hist` also writes the histograms as a PNG under `build/diff/`. Leakage states are set side by side by their `when`, whatever the order of its terms, as `leakage_power` and `cell_leakage_power`; the two files must have the same `leakage_power_unit`. A cell, pin, arc, table or leakage state in one file only is listed. Every other table that diff meets and does not compare is counted and listed under not compared with its reason: a table kind that diff does not know (an LVF `ocv_sigma_cell_rise`), a table outside the groups that diff reads (a CCS `normalized_driver_waveform` or a `ccsn_first_stage` table), or two tables of different dimension or axes. |
+
+A table whose values do not fit its indices ends every command that reads the library, whether or not the command uses that table. The error gives the file and line, the table and its template, and the cell and pin that hold it (`ecl_tt.lib:214: receiver_capacitance1_rise (del_1_7_7): values row 3 has 6 values, index_2 has 7, in cell sky130_fd_sc_hd__a22oi_1, pin A1`).
+
+`merge`, `subset` and `scale` refuse an output that is a folder, that lies under a file or whose resolved path is one of their own inputs before they read anything, so an input is never replaced. Missing folders above the output are made, and `scale` removes them again when it fails. A read-only place is left to the write, which names the reason that the system gives.
 
 `make lib` merges the characterised cells into `build/lib/ecl_tt.lib` and writes a subset and a scaled copy beside it. CI writes the same three products of its sample in `build/sample/`. The tests read every one of these files and the per-cell files a second time with liberty-parser from PyPI and compare cells, pins, arcs, capacitances and every table number with eclink's own reading. `lib/ecl_tt.lib` is committed as the merged library, and signoff judges it whole in every CI run.
 
@@ -132,13 +140,28 @@ eclink reads and writes Liberty with its own lossless reader (`eclink.liberty`),
 
 `driver` fits Rdr and Cdr of delay = a Rdr (Cdr + C) locally to an arc's delay table, or with `--csm` builds the current-source driver from one held-output ngspice run. `link` prints the reduced delay (the link's moments, its pi model, the driver's table delay at the effective capacitance and the D2M wire delay) and equation (1) of the first reference document term by term, each marked inside or outside its class, then the current-source delay, which is the judged link delay, at the driver's slowest side state and with the receiver's two-piece capacitance, then OpenSTA's delay of the same link SPEF with its default and its two-pole calculator. With `--spef` and `--deck` it writes the SPEF and runs the 20-segment ngspice deck, and prints every model's error against it. The driver models guide (`doc/driver.rst`) and the link guide (`doc/link.rst`) give the method, the gates and the measured figures.
 
-The link points run their ngspice decks in batches: one deck for each driver arc and side state, with every link of that arc as an instance of its own (its own input, driver, wires and receiver) in one transient, so that the device models load once a deck. The inputs are behavioural sources, which set no breakpoints, so every link steps on the same time grid as in a deck of its own, and `tests/test_link_gates.py` holds three links to their own decks within 0.01 ps. `eclink link --deck` still writes a plain deck of its one link in each state folder, which you can run with `ngspice -b link.sp`. The link gate reads the committed `lib/ecl_tt.lib` with fresh decks and the netlists in `build/extracted`.
+Without `--load`, `driver` first prints a headline with Rdr and Cdr of both edges at the middle slew and load index of the table (the lower of the two middle values for an even count). Then it prints the fit of every window, and two counts under the table. A window whose residual exceeds 5% is marked `refused`. A fit outside the physical range is marked on its row, and each mark is counted under the table:
+
+| Mark | Fit |
+|---|---|
+| `Rdr<1ohm` | Rdr below 0.001 kohm, which includes zero and negative values |
+| `Rdr>1Mohm` | Rdr above 1000 kohm |
+| `Cdr<0` | Cdr below zero |
+| `Cdr>Cmax` | Cdr above the largest load index of the edge's table (Cmax, shown above the table) |
+
+A fit exactly at a limit is inside the range, and a fit with Rdr at or below zero is also refused. With `--csm`, `driver` writes a line before the held-output run, naming its folder, and one before the Cout fit of each edge.
+
+`link` checks the given `--slew` against the slew index of the driver arc's delay tables, and the capacitance of the wires and the lump against its load index, before any model runs. The error names the options and the range. The receiver pin adds its own capacitance inside the model, so a link within a few fF of the last load index can still stop there with the model's own message. `--spef` must name a file ending in `.spef`, other than the library.
+
+A weak driver through a long resistive wire can give the receiver pin a slew past its `max_transition` and past the slew index of its receiver capacitance table. The link is still reported in full. The report gives one `max_transition` line an edge with the pin's limit (its own `max_transition`, else the library's `default_max_transition`), the current-source model's pin slew and the slack, marked `VIOLATED` as OpenSTA marks it. The current-source and reduced models then take the receiver capacitance at the last slew of the table's index and say so on their own lines, because the receiver table holds no value past it. The deck and OpenSTA need no table value there. The unseen link point `a22oi_weak_long_to_clkinv` is of this kind.
+
+A link deck runs each input edge in a transient of its own, the input rise first and then the input fall, and each transient starts from the DC operating point with the input at its first rail, as the characterisation's own transients do. The second edge therefore starts from a settled link, so its delay does not depend on how long the first edge was given, and the receiver pin must be within 2% of its rail at the start and at the end of each transient. The link points run their ngspice decks in batches: one deck for each driver arc, side state and run length (links whose runs end within twice the shortest of them), with every such link as an instance of its own (its own input, driver, wires and receiver) in the same two transients, so that the device models load once a deck. The inputs are behavioural sources, which set no breakpoints, so every link steps on the same time grid as in a deck of its own, and `tests/test_link_gates.py` holds three links to their own decks within 0.01 ps. `eclink link --deck` still writes a plain deck of its one link in each state folder, which you can run with `ngspice -b link.sp`. The link gate reads the committed `lib/ecl_tt.lib` with fresh decks and the netlists in `build/extracted`.
 
 ## Ring oscillators
 
     eclink ro --stage clkinv_4 --stages 21,41 --link tx=met3:200u,lump=20f --simulate
 
-`ro` predicts the period of a ring of one inverting cell with one link in each stage as N (t_rise + t_fall), with the stage delays from the current-source link model, each stage driven by the waveform that the model gives at the input of the stage before, repeated until that waveform repeats. With `--simulate` it runs the ring in ngspice with the extracted netlists and 20-segment links, and with `--measured FILE.csv` it prints measured frequencies beside both. `tests/test_ro_gate.py` holds the prediction within 10% of the simulated ring on every case of `tests/cases/ro/rings.csv`, the statement's 21 and 41-stage rings and four more. The guide `doc/ring.rst` gives the method and the results.
+`ro` predicts the period of a ring of one inverting cell with one link in each stage as N (t_rise + t_fall), with the stage delays from the current-source link model, each stage driven by the waveform that the model gives at the input of the stage before, repeated until that waveform repeats. With `--simulate` it runs the ring in ngspice with the extracted netlists and 20-segment links, and with `--measured FILE.csv` it prints measured frequencies beside both. `tests/test_ro_gate.py` holds the prediction within 10% of the simulated ring on every case of `tests/cases/ro/rings.csv`, the statement's 21 and 41-stage rings and four more. The guide `doc/ring.rst` gives the method and the results. `--slew-start` must be positive and within the slew index of the stage's transition tables and of its input's receiver tables, and the link and the next stage's input together must be within the stage's load index. Both are checked before the first lookup. With `--simulate`, `ro` says how many ring decks run at once. Each deck writes a line on standard error when it starts, naming its run folder. When it ends, it writes its ngspice time and period, or its time if the run fails.
 
 ## Timed paths and mapping
 
