@@ -125,6 +125,7 @@ def test_written_report_reads_back(tmp_path):
     rows = read_report(path)
     assert [row["error"] for row in rows] == [pytest.approx(-6.751, abs=1e-3), pytest.approx(11.111, abs=1e-3)]
     assert worst_miss(rows)["table"] == "cell_fall"
+    assert [item.name for item in tmp_path.iterdir()] == ["cell.misses.csv"]
 
 
 def test_misses_do_not_go_with_refine(tmp_path):

@@ -427,11 +427,18 @@ def miss_rows(plan, arc, misses):
 
 
 def write_miss_report(path, rows):
-    with Path(path).open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=MISS_FIELDS)
-        writer.writeheader()
-        writer.writerows(rows)
-    return Path(path)
+    # Write beside the report and rename it into place, so that a stopped run leaves no half of it
+    path = Path(path)
+    partial = path.with_name(f".{path.name}.partial")
+    try:
+        with partial.open("w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=MISS_FIELDS)
+            writer.writeheader()
+            writer.writerows(rows)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+    return path
 
 
 def describe_misses(arc, misses):
