@@ -109,9 +109,9 @@ def test_link_slew_past_the_receiver_index_is_taken(stub_link):
 
 
 @pytest.mark.parametrize("slew, shown", [
-    ("abc", "'abc' is not a number with an optional SPICE suffix"),
-    ("0", "slew '0' is not positive"),
-    ("-0.1", "slew '-0.1' is not positive"),
+    ("abc", "--slew: 'abc' is not a number with an optional SPICE suffix"),
+    ("0", "--slew '0' is not positive"),
+    ("-0.1", "--slew '-0.1' is not positive"),
 ])
 def test_link_garbled_slew_is_refused(stub_link, slew, shown):
     assert error_line(link(slew=slew)) == shown

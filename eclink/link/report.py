@@ -33,9 +33,12 @@ def build_link(kit, library, driver, arc, tx, lump, rx, load, slew):
         raise EclinkError(f"load {load!r} is not CELL:PIN")
     receiver, pin = load.split(":", 1)
     driver = kit.full_name(driver)
-    slew_ns = library_value(slew, 1e-9)
+    try:
+        slew_ns = library_value(slew, 1e-9)
+    except EclinkError as error:
+        raise EclinkError(f"--slew: {error}") from None
     if not slew_ns > 0:
-        raise EclinkError(f"slew {slew!r} is not positive")
+        raise EclinkError(f"--slew {slew!r} is not positive")
     tx_wire = parse_wire(tx, kit.tlef)
     rx_wire = no_wire(kit.tlef, tx_wire.layer) if rx is None else parse_wire(rx, kit.tlef)
     return Link(
