@@ -3,12 +3,11 @@
 from pathlib import Path
 
 import pytest
-from click.testing import CliRunner
 
 from eclink.char.flow import CharResult
 from eclink.char.grids import GridError, check_grid_folder
-from eclink.cli import main
 from eclink.extract.runner import ExtractError, check_ports, subckt_header
+from cli_runs import error_line, run
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build" / "extracted"
@@ -18,24 +17,8 @@ CLKINV = "sky130_fd_sc_hd__clkinv_4"
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
-def run(arguments):
-    print(f"char input: eclink {' '.join(map(str, arguments))}")
-    result = CliRunner().invoke(main, [str(item) for item in arguments])
-    print(f"char input: status {result.exit_code}, stderr {result.stderr.strip()!r}")
-    return result
-
-
-def error_line(result):
-    """The one error line of a failed command, without its eclink: prefix."""
-    lines = result.stderr.splitlines()
-    assert result.exit_code == 1, result.output
-    assert len(lines) == 1 and lines[0].startswith("eclink: "), result.stderr
-    assert "Traceback" not in result.output
-    return lines[0][len("eclink: "):]
-
-
 def char(*extra):
-    return run(["char", "--corner", CORNER, "-o", "out", "--netlists", NETLISTS, "--cells", "clkinv_4", *extra])
+    return run(["char", "--corner", CORNER, "-o", "out", "--netlists", NETLISTS, "--cells", "clkinv_4", *extra], "char input")
 
 
 @pytest.fixture
@@ -131,7 +114,7 @@ def test_check_grid_folder_unit(tmp_path):
 
 def test_netlist_without_ends_is_refused_before_any_job(folder):
     netlists = CASES / "netlists_without_ends"
-    result = run(["char", "--corner", CORNER, "-o", "out", "--netlists", netlists])
+    result = run(["char", "--corner", CORNER, "-o", "out", "--netlists", netlists], "char input")
     assert error_line(result) == (
         f"{netlists / (CLKINV + '.spice')}: cell {CLKINV}: netlist has no .ends to close .subckt {CLKINV}")
     assert result.stdout == ""

@@ -8,12 +8,11 @@ import sys
 from pathlib import Path
 
 import pytest
-from click.testing import CliRunner
 
 from eclink.char.flow import CharResult
-from eclink.cli import main
 from eclink.link.evaluate import LinkDelay
 from eclink.ro.predict import RingError
+from cli_runs import error_line, run
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "ecl_tt.lib"
@@ -22,22 +21,6 @@ CASES = ROOT / "tests" / "cases" / "cli_input"
 CORNER = "tt_025C_1v80"
 LINK = ["--driver", "buf_8", "--tx", "met2:400u", "--lump", "50f", "--load", "nand3_2:A"]
 RING = ["--stage", "clkinv_4", "--stages", "21", "--link", "tx=met3:200u,lump=20f"]
-
-
-def run(arguments):
-    print(f"cli: eclink {' '.join(map(str, arguments))}")
-    result = CliRunner().invoke(main, [str(item) for item in arguments])
-    print(f"cli: status {result.exit_code}, stderr {result.stderr.strip()!r}")
-    return result
-
-
-def error_line(result):
-    """The one error line of a failed command, without its eclink: prefix."""
-    lines = result.stderr.splitlines()
-    assert result.exit_code == 1, result.output
-    assert len(lines) == 1 and lines[0].startswith("eclink: "), result.stderr
-    assert "Traceback" not in result.output
-    return lines[0][len("eclink: "):]
 
 
 @pytest.fixture

@@ -4,13 +4,12 @@ import importlib
 from pathlib import Path
 
 import pytest
-from click.testing import CliRunner
 
-from eclink.cli import main
 from eclink.errors import EclinkError
 from eclink.liberty import parse_file, table_from_group
 from eclink.link.driver import EDGES, delay_table, find_cell, find_timing
 from eclink.link.evaluate import Receiver
+from cli_runs import last_error_line, run
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "ecl_tt.lib"
@@ -20,22 +19,6 @@ STAGE = "sky130_fd_sc_hd__clkinv_4"
 
 # The module itself, because eclink.ro.predict names the function in the package
 PREDICT = importlib.import_module("eclink.ro.predict")
-
-
-def run(arguments):
-    print(f"ranges: eclink {' '.join(map(str, arguments))}")
-    result = CliRunner().invoke(main, [str(item) for item in arguments])
-    print(f"ranges: status {result.exit_code}, stderr {result.stderr.strip()!r}")
-    return result
-
-
-def error_line(result):
-    """The one error line of a failed command, after any progress lines, without its eclink: prefix."""
-    lines = result.stderr.splitlines()
-    assert result.exit_code == 1, result.output
-    assert [line for line in lines if line.startswith("eclink: ")] == lines[-1:], result.stderr
-    assert "Traceback" not in result.output
-    return lines[-1][len("eclink: "):]
 
 
 def delay_tables(cell, arc):
@@ -74,13 +57,13 @@ def stub_link(tmp_path, monkeypatch):
 def link(tx="met2:400u", lump="50f", slew="0.1", rx=None):
     arguments = ["link", "--driver", "buf_8", "--tx", tx, "--lump", lump, "--load", "nand3_2:A", "--slew", slew,
                  "--lib", LIBRARY]
-    return run(arguments + (["--rx", rx] if rx else []))
+    return run(arguments + (["--rx", rx] if rx else []), "ranges")
 
 
 # Slew of link
 
 def test_link_slew_far_outside_is_refused(stub_link):
-    assert error_line(link(slew="1e9")) == f"--slew 1e+09 ns is outside {SLEW_TEXT}"
+    assert last_error_line(link(slew="1e9")) == f"--slew 1e+09 ns is outside {SLEW_TEXT}"
     assert stub_link == []
 
 
@@ -88,7 +71,7 @@ def test_link_slew_far_outside_is_refused(stub_link):
 def test_link_slew_just_past_the_index_is_refused(stub_link, factor):
     slew = SLEWS[0] * factor if factor < 1 else SLEWS[1] * factor
     print(f"ranges: slew {slew:g} ns, just past the index {SLEWS}")
-    assert error_line(link(slew=repr(slew))) == f"--slew {slew:g} ns is outside {SLEW_TEXT}"
+    assert last_error_line(link(slew=repr(slew))) == f"--slew {slew:g} ns is outside {SLEW_TEXT}"
     assert stub_link == []
 
 
@@ -114,14 +97,14 @@ def test_link_slew_past_the_receiver_index_is_taken(stub_link):
     ("-0.1", "--slew '-0.1' is not positive"),
 ])
 def test_link_garbled_slew_is_refused(stub_link, slew, shown):
-    assert error_line(link(slew=slew)) == shown
+    assert last_error_line(link(slew=slew)) == shown
     assert stub_link == []
 
 
 # Wires and lump of link
 
 def test_link_lump_far_outside_is_refused(stub_link):
-    message = error_line(link(lump="1e9f"))
+    message = last_error_line(link(lump="1e9f"))
     assert message.startswith("--tx met2:400u, --lump 1e9f: the wires and the lump total ")
     assert message.endswith(f" pF, above {LOAD_TEXT}")
     assert stub_link == []
@@ -132,7 +115,7 @@ def test_link_lump_far_outside_is_refused(stub_link):
     ("rx", "--tx met2:400u, --lump 50f, --rx met2:1meg"),
 ])
 def test_link_wire_far_outside_is_refused(stub_link, option, named):
-    message = error_line(link(**{option: "met2:1meg"}))
+    message = last_error_line(link(**{option: "met2:1meg"}))
     assert message.startswith(f"{named}: the wires and the lump total ")
     assert message.endswith(f" pF, above {LOAD_TEXT}")
     assert stub_link == []
@@ -147,13 +130,13 @@ def test_link_lump_at_the_end_of_the_index(stub_link, factor, taken):
         assert result.exit_code == 0, result.output
         assert stub_link == [("met2:0u", lump, None, "0.1")]
     else:
-        assert error_line(result).startswith(f"--tx met2:0u, --lump {lump}: the wires and the lump total ")
+        assert last_error_line(result).startswith(f"--tx met2:0u, --lump {lump}: the wires and the lump total ")
         assert stub_link == []
 
 
 def test_link_garbled_lump_is_refused(stub_link):
-    assert "has no SPICE suffix or unit" in error_line(link(lump="50"))
-    assert "'5x0f'" in error_line(link(lump="5x0f"))
+    assert "has no SPICE suffix or unit" in last_error_line(link(lump="50"))
+    assert "'5x0f'" in last_error_line(link(lump="5x0f"))
     assert stub_link == []
 
 
@@ -185,7 +168,7 @@ def stub_stage(tmp_path, monkeypatch):
 def ring(folder, link_text="tx=met3:200u,lump=20f", start=None):
     arguments = ["ro", "--stage", "clkinv_4", "--stages", "21", "--link", link_text, "--lib", LIBRARY,
                  "--netlists", NETLISTS, "--run-dir", folder / "ro"]
-    return run(arguments + (["--slew-start", start] if start is not None else []))
+    return run(arguments + (["--slew-start", start] if start is not None else []), "ranges")
 
 
 PASSED = "stand-in: the checks let the ring through"
@@ -194,25 +177,25 @@ PASSED = "stand-in: the checks let the ring through"
 @pytest.mark.parametrize("start", ["0", "-0.1", "0p", "nan"])
 def test_ro_start_slew_not_positive_is_refused(stub_stage, start):
     value = float("nan") if start == "nan" else (0.0 if start == "0p" else float(start))
-    assert error_line(ring(stub_stage, start=start)) == f"--slew-start {value:g} ns is not positive"
+    assert last_error_line(ring(stub_stage, start=start)) == f"--slew-start {value:g} ns is not positive"
 
 
 @pytest.mark.parametrize("start", ["1e9", "just below", "just above"])
 def test_ro_start_slew_outside_is_refused(stub_stage, start):
     value = {"1e9": 1e9, "just below": STAGE_SLEWS[0] * 0.999, "just above": STAGE_SLEWS[1] * 1.001}[start]
     print(f"ranges: start slew {value:g} ns against {STAGE_SLEWS}")
-    assert error_line(ring(stub_stage, start=repr(value))) == (
+    assert last_error_line(ring(stub_stage, start=repr(value))) == (
         f"--slew-start {value:g} ns is outside the slew index of {STAGE} A:Y "
         f"({STAGE_SLEWS[0]:g} to {STAGE_SLEWS[1]:g} ns)")
 
 
 def test_ro_start_slew_at_the_ends_is_taken(stub_stage):
     for value in STAGE_SLEWS:
-        assert error_line(ring(stub_stage, start=repr(value))) == PASSED
+        assert last_error_line(ring(stub_stage, start=repr(value))) == PASSED
 
 
 def test_ro_garbled_start_slew_is_refused(stub_stage):
-    assert "'abc'" in error_line(ring(stub_stage, start="abc"))
+    assert "'abc'" in last_error_line(ring(stub_stage, start="abc"))
 
 
 def test_ro_link_load_at_the_end_of_the_index(stub_stage):
@@ -220,14 +203,14 @@ def test_ro_link_load_at_the_end_of_the_index(stub_stage):
     pin = max(STAGE_RECEIVER.swing(edge, 0.1) for edge in EDGES) * 1e12
     room = STAGE_LOADS[1] - pin
     inside = f"tx=met3:0u,lump={room * 1e3 * 0.999:.12g}f"
-    assert error_line(ring(stub_stage, inside)) == PASSED
+    assert last_error_line(ring(stub_stage, inside)) == PASSED
     outside = f"tx=met3:0u,lump={room * 1e3 * 1.001:.12g}f"
-    message = error_line(ring(stub_stage, outside))
+    message = last_error_line(ring(stub_stage, outside))
     assert message.startswith("--link tx=met3:0u,lump=")
     assert message.endswith(f"above the load index of {STAGE} A:Y ({STAGE_LOADS[0]:g} to {STAGE_LOADS[1]:g} pF)")
 
 
 def test_ro_link_load_far_outside_is_refused(stub_stage):
-    message = error_line(ring(stub_stage, "tx=met3:200u,lump=1e9f"))
+    message = last_error_line(ring(stub_stage, "tx=met3:200u,lump=1e9f"))
     assert message.startswith("--link tx=met3:200u,lump=1e+09f: the wires and the lump (")
     assert "above the load index of" in message

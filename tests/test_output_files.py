@@ -4,11 +4,10 @@ import shutil
 from pathlib import Path
 
 import pytest
-from click.testing import CliRunner
 
-from eclink.cli import main
 from eclink.errors import EclinkError
 from eclink.outputs import check_not_input, check_output_file, output_parent
+from cli_runs import error_line, run
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "lib" / "cells"
@@ -22,22 +21,6 @@ COMMANDS = {
     "subset": ["subset", "a.lib", "--cells", "clkinv_4", "-o", "OUT"],
     "scale": ["scale", "a.lib", "--cap", "1.05", "-o", "OUT"],
 }
-
-
-def run(arguments):
-    print(f"outputs: eclink {' '.join(map(str, arguments))}")
-    result = CliRunner().invoke(main, [str(item) for item in arguments])
-    print(f"outputs: status {result.exit_code}, stderr {result.stderr.strip()!r}")
-    return result
-
-
-def error_line(result):
-    """The one error line of a failed command, without its eclink: prefix."""
-    lines = result.stderr.splitlines()
-    assert result.exit_code == 1, result.output
-    assert len(lines) == 1 and lines[0].startswith("eclink: "), result.stderr
-    assert "Traceback" not in result.output
-    return lines[0][len("eclink: "):]
 
 
 def command(name, out):
@@ -167,7 +150,7 @@ def stub_link(monkeypatch):
 @pytest.mark.parametrize("name", ["out.lib", "x.spef.lib", "spef", ".spef", "x.spf"])
 def test_spef_name_is_refused(folder, stub_link, name):
     (folder / name).write_text("kept as it is\n")
-    message = error_line(run([*LINK, "--lib", LIBRARY, "--spef", name]))
+    message = error_line(run([*LINK, "--lib", LIBRARY, "--spef", name], "outputs"))
     assert message == f"--spef {name}: the name does not end in .spef"
     assert (folder / name).read_text() == "kept as it is\n"
     assert stub_link == []
@@ -175,7 +158,7 @@ def test_spef_name_is_refused(folder, stub_link, name):
 
 @pytest.mark.parametrize("name", ["x.spef", "x.SPEF", "new/link.spef"])
 def test_spef_name_is_taken(folder, stub_link, name):
-    result = run([*LINK, "--lib", LIBRARY, "--spef", name])
+    result = run([*LINK, "--lib", LIBRARY, "--spef", name], "outputs")
     assert result.exit_code == 0, result.output
     assert stub_link == [name]
 
@@ -183,7 +166,7 @@ def test_spef_name_is_taken(folder, stub_link, name):
 def test_spef_that_is_the_library_is_refused(folder, stub_link):
     shutil.copy(LIBRARY, folder / "library.spef")
     before = (folder / "library.spef").read_bytes()
-    message = error_line(run([*LINK, "--lib", "library.spef", "--spef", "./library.spef"]))
+    message = error_line(run([*LINK, "--lib", "library.spef", "--spef", "./library.spef"], "outputs"))
     assert message == "SPEF file library.spef is the input library.spef, which it would replace"
     assert (folder / "library.spef").read_bytes() == before
     assert stub_link == []

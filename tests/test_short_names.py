@@ -3,14 +3,13 @@
 from pathlib import Path
 
 import pytest
-from click.testing import CliRunner
 
-from eclink.cli import main
 from eclink.kit import KITS, Kit
 from eclink.liberty import parse_file
 from eclink.liberty.edit import short_name_matches
 from eclink.link.driver import DriverError, find_cell
 from eclink.ro.predict import RingError, stage_cell
+from cli_runs import last_error_line, run
 
 ROOT = Path(__file__).resolve().parents[1]
 SKY130 = ROOT / "lib" / "ecl_tt.lib"
@@ -23,22 +22,6 @@ BOTH = {
     "sky130 first": (CASES / "two_kits.lib", ["sky130_fd_sc_hd__inv_1", "sg13g2_inv_1"]),
     "sg13g2 first": (CASES / "two_kits_swapped.lib", ["sg13g2_inv_1", "sky130_fd_sc_hd__inv_1"]),
 }
-
-
-def run(arguments):
-    print(f"names: eclink {' '.join(map(str, arguments))}")
-    result = CliRunner().invoke(main, [str(item) for item in arguments])
-    print(f"names: status {result.exit_code}, stderr {result.stderr.strip()!r}")
-    return result
-
-
-def error_line(result):
-    """The one error line of a failed command, after any progress lines, without its eclink: prefix."""
-    lines = result.stderr.splitlines()
-    assert result.exit_code == 1, result.output
-    assert [line for line in lines if line.startswith("eclink: ")] == lines[-1:], result.stderr
-    assert "Traceback" not in result.output
-    return lines[-1][len("eclink: "):]
 
 
 def cell_names(text):
@@ -67,19 +50,19 @@ def test_short_name_matches():
 # sg13g2 through the commands
 
 def test_subset_takes_the_sg13g2_prefix():
-    result = run(["subset", SG13G2, "--cells", "inv_4,nand3_1"])
+    result = run(["subset", SG13G2, "--cells", "inv_4,nand3_1"], "names")
     assert result.exit_code == 0, result.output
     assert cell_names(result.stdout) == ["sg13g2_inv_4", "sg13g2_nand3_1"]
 
 
 def test_subset_takes_the_sky130_prefix():
-    result = run(["subset", SKY130, "--cells", "clkinv_4,sky130_fd_sc_hd__buf_8"])
+    result = run(["subset", SKY130, "--cells", "clkinv_4,sky130_fd_sc_hd__buf_8"], "names")
     assert result.exit_code == 0, result.output
     assert cell_names(result.stdout) == ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__clkinv_4"]
 
 
 def test_driver_takes_the_sg13g2_prefix():
-    result = run(["driver", SG13G2, "--cell", "inv_4", "--arc", "A:Y"])
+    result = run(["driver", SG13G2, "--cell", "inv_4", "--arc", "A:Y"], "names")
     assert result.exit_code == 0, result.output
     assert result.stdout.startswith("sg13g2_inv_4 A:Y ")
 
@@ -87,8 +70,8 @@ def test_driver_takes_the_sg13g2_prefix():
 def test_ro_takes_the_sg13g2_prefix(tmp_path):
     print("names: ro finds sg13g2_inv_4 by its short name and stops at the start slew, before any ngspice run")
     result = run(["ro", "--kit", "ihp-sg13g2", "--stage", "inv_4", "--stages", "21",
-                  "--link", "tx=Metal2:200u,lump=20f", "--lib", SG13G2, "--slew-start", "5", "--run-dir", tmp_path / "ro"])
-    assert error_line(result).startswith("--slew-start 5 ns is outside the slew index of sg13g2_inv_4 A:Y (")
+                  "--link", "tx=Metal2:200u,lump=20f", "--lib", SG13G2, "--slew-start", "5", "--run-dir", tmp_path / "ro"], "names")
+    assert last_error_line(result).startswith("--slew-start 5 ns is outside the slew index of sg13g2_inv_4 A:Y (")
     assert result.stdout == ""
 
 
@@ -105,8 +88,8 @@ def test_ambiguous_short_name_is_refused(order):
     library, candidates = BOTH[order]
     shown = ", ".join(candidates)
     print(f"names: inv_1 in {library.name}, {order}, must be refused naming {shown}")
-    assert error_line(run(["subset", library, "--cells", "inv_1"])) == f"{library}: cell inv_1 is ambiguous: {shown}"
-    assert error_line(run(["driver", library, "--cell", "inv_1", "--arc", "A:Y"])) == (
+    assert last_error_line(run(["subset", library, "--cells", "inv_1"], "names")) == f"{library}: cell inv_1 is ambiguous: {shown}"
+    assert last_error_line(run(["driver", library, "--cell", "inv_1", "--arc", "A:Y"], "names")) == (
         f"cell inv_1 is ambiguous: {shown}")
     with pytest.raises(DriverError, match=f"^cell inv_1 is ambiguous: {shown}$"):
         find_cell(parse_file(library), "inv_1")
@@ -114,7 +97,7 @@ def test_ambiguous_short_name_is_refused(order):
         stage_cell(parse_file(library), Kit("ihp-sg13g2"), "inv_1")
 
     print("names: the full names and the one short name that is not shared still resolve")
-    result = run(["subset", library, "--cells", f"{candidates[1]},buf_1"])
+    result = run(["subset", library, "--cells", f"{candidates[1]},buf_1"], "names")
     assert result.exit_code == 0, result.output
     assert sorted(cell_names(result.stdout)) == sorted([candidates[1], "sg13g2_buf_1"])
     assert find_cell(parse_file(library), candidates[0]).name == candidates[0]
@@ -124,14 +107,14 @@ def test_ambiguous_short_name_is_refused(order):
 
 @pytest.mark.parametrize("name", ["nocell_9", "g2_inv_4", "_inv_4", "inv_", "inv_44", "sg13g2_inv_4x"])
 def test_unknown_short_name_is_refused(name):
-    assert error_line(run(["subset", SG13G2, "--cells", name])) == f"{SG13G2}: cell {name} is not in the library"
-    assert error_line(run(["driver", SG13G2, "--cell", name, "--arc", "A:Y"])) == f"cell {name} is not in the library"
+    assert last_error_line(run(["subset", SG13G2, "--cells", name], "names")) == f"{SG13G2}: cell {name} is not in the library"
+    assert last_error_line(run(["driver", SG13G2, "--cell", name, "--arc", "A:Y"], "names")) == f"cell {name} is not in the library"
     with pytest.raises(RingError, match=f"^stage {name}: cell {name} is not in the library$"):
         stage_cell(parse_file(SG13G2), Kit("ihp-sg13g2"), name)
 
 
 def test_empty_name_in_the_list_is_refused():
-    assert error_line(run(["subset", SG13G2, "--cells", "inv_4,,nand3_1"])) == "empty cell name in the cell list"
+    assert last_error_line(run(["subset", SG13G2, "--cells", "inv_4,,nand3_1"], "names")) == "empty cell name in the cell list"
 
 
 @pytest.mark.parametrize("library, shown", [
@@ -139,5 +122,5 @@ def test_empty_name_in_the_list_is_refused():
     (GARBLED, f"{GARBLED}:"),
 ])
 def test_missing_or_garbled_library_is_refused(library, shown):
-    assert shown in error_line(run(["subset", library, "--cells", "inv_4"]))
-    assert shown in error_line(run(["driver", library, "--cell", "inv_4", "--arc", "A:Y"]))
+    assert shown in last_error_line(run(["subset", library, "--cells", "inv_4"], "names"))
+    assert shown in last_error_line(run(["driver", library, "--cell", "inv_4", "--arc", "A:Y"], "names"))
