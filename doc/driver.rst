@@ -1,7 +1,7 @@
 Driver models
 =============
 
-eclink models the driver of a link in two ways. The linear model of equation (1) of the first reference document (section II) is a resistance Rdr behind an output capacitance Cdr, with delay = a Rdr (Cdr + C). The current-source driver is the current of the extracted driver cell against time and output voltage, taken from one ngspice run with its output held at 19 levels. It drives the RC network of a link in a small implicit solver, and its delay is the one that the link gate judges.
+eclink models the driver of a link in two ways. The linear model of equation (1) of Impact of On-Chip Interconnect on the Performance of 3-D Integrated Circuits With Through-Silicon Vias: Part II (section II) is a resistance Rdr behind an output capacitance Cdr, with delay = a Rdr (Cdr + C). The current-source driver is the current of the extracted driver cell against time and output voltage, taken from one ngspice run with its output held at 19 levels. It drives the RC network of a link in a small implicit solver, and its delay is the one that the link gate judges.
 
 Coefficients
 ------------

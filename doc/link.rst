@@ -16,7 +16,7 @@ A link is a driver cell, a wire on the driver side, a lumped capacitance, a wire
      - the moments of the same network, its pi model (C1, R, C2), the driver's table delay at the effective capacitance of that pi model, and the wire delay by D2M
      - printed with its class; its class figure is judged on the ``unseen2`` rows
    * - Equation (1)
-     - equation (1) of the first reference document (section II) with the derived coefficients, the local Rdr and Cdr at the link's total load, and the added receiver term a (rtx Ltx + rrx Lrx) Crx, printed term by term
+     - equation (1) of Impact of On-Chip Interconnect on the Performance of 3-D Integrated Circuits With Through-Silicon Vias: Part II (section II) with the derived coefficients, the local Rdr and Cdr at the link's total load, and the added receiver term a (rtx Ltx + rrx Lrx) Crx, printed term by term
      - printed with its class; its class figure is judged on the ``unseen2`` rows
    * - 20-segment deck
      - ngspice with the extracted driver and receiver netlists, the same pi segments, the receiver's other inputs tied as for its pin capacitance and the library's input ramp, once for every sensitising state of the driver arc
@@ -75,7 +75,7 @@ A receiver pin does not take the same charge on both sides of its threshold. Up 
 
 The current-source solver places part 1 of the receiver's edge on the receiver node until that node crosses its threshold, and part 2 after it. Both are looked up at the slew that the receiver pin sees, which the solver itself gives, so lookup and solve repeat until that slew moves by less than 1% (at most 6 passes, else an error). A receiver in a link drives nothing, so its output load is the first index value of its table (0.5 fF for the sky130 cells). The link report prints both parts and the slew.
 
-Equation (1) keeps the library pin capacitance of the receiver's edge, as its receiver load is a pin capacitance in the first reference document. The reduced delay takes the first part, as the current-source solver does up to the receiver's threshold.
+Equation (1) keeps the library pin capacitance of the receiver's edge, as its receiver load is a pin capacitance in Impact of On-Chip Interconnect on the Performance of 3-D Integrated Circuits With Through-Silicon Vias: Part II. The reduced delay takes the first part, as the current-source solver does up to the receiver's threshold.
 
 Side states
 -----------
@@ -343,4 +343,4 @@ The closed form stays below its own network by 2% to 9%, because its coefficient
 Ordering
 ^^^^^^^^
 
-The first reference document found that moving the lumped load toward the driver shortens the delay. ``tests/test_link_gates.py`` moves a 200 fF lump from the receiver end (met2 1800u then 200u) to the driver end (200u then 1800u) of the same 2000 um wire and checks that the delay falls in the deck, in the current-source delay, in equation (1) and in the reduced delay, rise and fall. Its numbers are not compared with the document's.
+Impact of On-Chip Interconnect on the Performance of 3-D Integrated Circuits With Through-Silicon Vias: Part II found that moving the lumped load toward the driver shortens the delay. ``tests/test_link_gates.py`` moves a 200 fF lump from the receiver end (met2 1800u then 200u) to the driver end (200u then 1800u) of the same 2000 um wire and checks that the delay falls in the deck, in the current-source delay, in equation (1) and in the reduced delay, rise and fall. Its numbers are not compared with the document's.

@@ -91,3 +91,13 @@ def test_corner_of_the_other_kit_fails():
         Kit("ihp-sg13g2").corner("tt_025C_1v80")
     with pytest.raises(KitError, match="not of the form"):
         Corner.parse("typ_1p2V")
+
+
+# Sizes read from each kit's cell LEF: SIZE 3.220 BY 2.720 and SIZE 2.88 BY 3.78
+@pytest.mark.parametrize("name, cell, area", [("sky130A", "clkinv_4", 3.22 * 2.72), ("ihp-sg13g2", "inv_4", 2.88 * 3.78)])
+def test_area_of_a_real_cell_from_the_lef(name, cell, area):
+    kit = Kit(name)
+    print(f"kits: {name} {cell} area {kit.area(cell):.4f} um^2 against {area:.4f} from its LEF")
+    assert kit.area(cell) == pytest.approx(area, rel=1e-9)
+    with pytest.raises(KitError):
+        kit.area("nocell_1")

@@ -10,8 +10,8 @@ from eclink.kit import Kit
 from eclink.liberty import parse_file
 from eclink.link.driver import delay_table, find_cell, find_timing
 from eclink.link.model import Link, parse_lump, parse_wire
-from eclink.link.reduce import (Moments, PiModel, ReduceError, d2m, effective_capacitance, link_moments, pi_model,
-                                ramp_share, reduced_delay, tree_moments, wire_slew)
+from eclink.link.reduce import (Moments, PiModel, ReduceError, d2m, effective_capacitance, format_reduced, link_moments,
+                                pi_model, ramp_share, reduced_delay, tree_moments, wire_slew)
 from eclink.link.solver import RCNetwork
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -207,3 +207,45 @@ def test_reduced_receiver_slew_against_the_current_source_solver(kit, library, t
     # The two edges differ by more than the tolerance, so a swapped edge would fail
     rise, fall = slews["rise"][1], slews["fall"][1]
     assert abs(slews["rise"][0] / fall - 1.0) > 0.25 and abs(slews["fall"][0] / rise - 1.0) > 0.25
+
+
+def test_printed_pi_model_and_wire_slew_against_a_hand_calculation(kit, library):
+    """The printed C1, R, C2 and wire slew of an open met2 line into nand3_2 A, against the line's closed forms."""
+    import re
+    from statistics import NormalDist
+
+    link = Link("buf_8", "A:X", parse_wire("met2:1500u", kit.tlef), 0.0, parse_wire("met2:0u", kit.tlef), "nand3_2",
+                "A", 0.1)
+    result = reduced_delay(link, library, "rise")
+    text = format_reduced(result)
+    print("\n".join(f"reduce: {line}" for line in text.splitlines()))
+
+    # Closed forms of a uniform line of R and C with the receiver's first part CL at its end
+    r, c, load = link.tx.resistance, link.tx.capacitance, result.crx_pf * 1e-12
+    y1 = c + load
+    y2 = -r * (c ** 2 / 3 + c * load + load ** 2)
+    y3 = r ** 2 * (2 * c ** 3 / 15 + 2 * c ** 2 * load / 3 + c * load ** 2 + load ** 3)
+    c2 = y2 ** 2 / y3
+    hand = {"C1": (y1 - c2) * 1e15, "R": -y3 ** 2 / y2 ** 3, "C2": c2 * 1e15}
+
+    # Lognormal wire slew from the transfer moments m1 and m2 of the same line
+    share = load / c
+    m1 = -r * c * (0.5 + share)
+    m2 = (r * c) ** 2 * ((0.5 + share) ** 2 - 1 / 24 - share / 6)
+    sigma = math.sqrt(math.log(2 * m2 / m1 ** 2))
+    median = -m1 / math.exp(sigma ** 2 / 2)
+    low, high = NormalDist().inv_cdf(0.2), NormalDist().inv_cdf(0.8)
+    hand["wire"] = median * (math.exp(sigma * high) - math.exp(sigma * low)) * 1e9
+
+    printed = {
+        "C1": float(re.search(r"C1 ([0-9.]+) fF", text).group(1)),
+        "R": float(re.search(r", R ([0-9.]+) ohm", text).group(1)),
+        "C2": float(re.search(r"C2 ([0-9.]+) fF", text).group(1)),
+        "wire": float(re.search(r"wire ([0-9.]+) ns\)", text).group(1)),
+    }
+    # C1 is the difference of two near numbers, so the 20 segments move it most
+    allowed = {"C1": 0.03, "R": 0.01, "C2": 0.01, "wire": 0.01}
+    for name, value in printed.items():
+        print(f"reduce: printed {name} {value:g} against {hand[name]:g} by hand")
+    for name, value in printed.items():
+        assert value == pytest.approx(hand[name], rel=allowed[name]), name

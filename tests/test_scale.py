@@ -267,3 +267,25 @@ def test_command_line(tmp_path):
     print(f"scale: eclink exit status {result.exit_code}")
     assert result.exit_code == 1
     assert "eclink: --res '-1' is below zero" in result.output
+
+
+@pytest.mark.parametrize("factor, inverse, scaled", [("1.2", "1/1.2", "1.212"), ("0.2", "5", "0.202"),
+                                                     ("0.04", "25", "0.0404")])
+def test_factor_with_more_fives_than_twos(tmp_path, factor, inverse, scaled):
+    print(f"scale: 1.01 by {factor}, whose denominator has more fives than twos, is exact, and {inverse} restores it")
+    once, back = scale_twice(SMALL, tmp_path, "cap", factor, inverse)
+    assert pin_text(parse_file(once), "A", "rise_capacitance") == scaled
+    assert back.read_text() == SMALL.read_text()
+
+
+def test_guard_decimals_just_within_and_past_the_limit():
+    from eclink.liberty.scale import GUARD_DECIMALS, GUARD_POWER_LIMIT, guard_decimals
+
+    print(f"scale: guard decimals of a factor that needs {GUARD_POWER_LIMIT - 1} powers of ten, then one more")
+    assert guard_decimals(Fraction(1, 10 ** (GUARD_POWER_LIMIT - 1))) == GUARD_POWER_LIMIT - 1 + GUARD_DECIMALS
+    with pytest.raises(LibertyError, match=f"more than {GUARD_POWER_LIMIT - 1} guard decimals"):
+        guard_decimals(Fraction(1, 10 ** GUARD_POWER_LIMIT))
+    assert guard_decimals(Fraction(3, 2)) == GUARD_DECIMALS
+    for garbled in (Fraction(0), Fraction(-1, 3)):
+        with pytest.raises(LibertyError, match="not above zero"):
+            guard_decimals(garbled)

@@ -291,3 +291,12 @@ def test_to_attributes_round_trip():
     lib = Group.new("library", ["x"], [grp])
     again = parse_text(write_text(lib))
     assert table_from_group(again.group("cell_rise")) == t
+
+
+def test_range_message_names_both_ends_of_the_index():
+    print("table: a lookup past a 3 by 3 table whose last two index values differ names the whole range")
+    table = Table([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], [[1, 2, 3], [4, 5, 6], [7, 8, 9]], kind="cell_rise")
+    with pytest.raises(TableRangeError, match=r"index_1 = 5\.0 outside the index range \[0\.01, 1\.0\]"):
+        table.lookup(5.0, 0.01)
+    with pytest.raises(TableRangeError, match=r"index_2 = 0\.5 outside the index range \[0\.001, 0\.1\]"):
+        table.lookup(0.5, 0.5)

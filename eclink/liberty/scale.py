@@ -36,6 +36,9 @@ UNIT_NAMES = {"cap": "capacitance", "time": "time", "res": "resistance", "leakag
 
 GUARD_DECIMALS = 2
 
+# Powers of ten that guard_decimals tries before it gives up
+GUARD_POWER_LIMIT = 64
+
 ATTRIBUTE_UNITS = {
     "capacitance": "cap",
     "rise_capacitance": "cap",
@@ -185,10 +188,15 @@ def guard_decimals(cumulative: Fraction) -> int:
     """Decimals past the source that keep a rounding at ``cumulative``
     below a hundredth of a unit in the last source decimal once it is
     undone."""
+    if not cumulative > 0:
+        raise LibertyError(f"a cumulative factor of {cumulative} is not above zero")
     power = 0
-    while cumulative * 10 ** power < 1:
+    for _ in range(GUARD_POWER_LIMIT):
+        if cumulative * 10 ** power >= 1:
+            return power + GUARD_DECIMALS
         power += 1
-    return power + GUARD_DECIMALS
+    raise LibertyError(f"a cumulative factor of {float(cumulative):g} needs more than "
+                       f"{GUARD_POWER_LIMIT - 1} guard decimals")
 
 
 def plan_step(unit: str, factor: Fraction, history: list[Step]) -> Plan | None:
