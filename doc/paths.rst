@@ -4,7 +4,7 @@ Timed paths and mapping
 Timed paths
 -----------
 
-OpenSTA times a path through a link with the written Liberty and the link SPEF, and the same path is simulated in ngspice with the extracted netlists. The path is an input port ``a`` with a 0.1 ns input transition, the link's driver cell, the link net (20 pi segments a wire, the lump on the junction node), the receiver cell with its other inputs at non-controlling levels, and an output port ``y`` with 10 fF. ``sta/path.tcl`` reads the library, the Verilog netlist that ``eclink.path`` writes for the link and the SPEF, and reports the delay from ``a`` to ``y`` for each input edge. A line of OpenSTA's output that contains Warning or Error, a non-zero exit or a report that cannot be parsed fails the run.
+OpenSTA times a path through a link with the written Liberty and the link SPEF, and the same path is simulated in ngspice with the extracted netlists. The path is an input port ``a`` with a 0.1 ns input transition, the link's driver cell, the link net (20 pi segments a wire, the lump on the junction node), the receiver cell with its other inputs at non-controlling levels, and an output port ``y`` with 10 fF. ``sta/path.tcl`` reads the library, the Verilog netlist that ``eclink.sta.path`` writes for the link and the SPEF, and reports the delay from ``a`` to ``y`` for each input edge. A line of OpenSTA's output that contains Warning or Error, a non-zero exit or a report that cannot be parsed fails the run.
 
 The gate is 10% of the ngspice delay over the whole path, rise and fall, and it is run in every CI run on the committed merged library ``lib/ecl_tt.lib`` by ``tests/test_path_gate.py``, which writes ``build/path/paths.csv``.
 

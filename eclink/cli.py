@@ -239,7 +239,7 @@ def link(driver_cell, arc_name, tx, lump, rx, load_pin, slew, library, spef, dec
     """Delay of a driver, wire, lump, wire and receiver link."""
     from .liberty import parse_file
     from .link.model import check_link_range
-    from .link.report import build_link, link_command
+    from .sta.link_report import build_link, link_command
     from .outputs import check_file, check_not_input
 
     library = library_file(library)

@@ -9,7 +9,7 @@ from eclink.kit import Kit
 from eclink.liberty import parse_file
 from eclink.link.deck import LinkBatches
 from eclink.link.equation import evaluate
-from eclink.link.anchor import sta_link_delays
+from eclink.sta.anchor import sta_link_delays
 from eclink.link.evaluate import DriverCache, csm_link
 from eclink.link.points import evaluate_points, read_points, write_results
 from eclink.link.reduce import reduced_delay

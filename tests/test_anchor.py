@@ -6,7 +6,7 @@ import pytest
 
 from eclink.kit import Kit
 from eclink.liberty import parse_file
-from eclink.link.anchor import AnchorError, NoPathError, receiver_arrivals, sta_link_delays
+from eclink.sta.anchor import AnchorError, NoPathError, receiver_arrivals, sta_link_delays
 from eclink.link.driver import delay_table, find_cell, find_timing
 from eclink.link.equation import receiver_capacitance
 from eclink.link.model import Link, parse_lump, parse_wire

@@ -117,8 +117,8 @@ def test_link_prints_the_report_before_a_late_error(folder, monkeypatch):
     def full_disk(link, crx, path, driver_pin):
         raise OSError(errno.ENOSPC, "No space left on device", str(path))
 
-    monkeypatch.setattr("eclink.link.report.csm_link", solved)
-    monkeypatch.setattr("eclink.link.report.sta_link_delays", anchored)
+    monkeypatch.setattr("eclink.sta.link_report.csm_link", solved)
+    monkeypatch.setattr("eclink.sta.link_report.sta_link_delays", anchored)
     monkeypatch.setattr("eclink.link.spef.write_spef", full_disk)
     result = run(["link", *LINK, "--lib", LIBRARY, "--spef", "x.spef"])
     lines = result.stdout.splitlines()

@@ -50,7 +50,7 @@ def stub_link(tmp_path, monkeypatch):
         taken.append((tx, lump, rx, slew))
         return "link: stand-in report"
 
-    monkeypatch.setattr("eclink.link.report.link_command", link_command)
+    monkeypatch.setattr("eclink.sta.link_report.link_command", link_command)
     return taken
 
 

@@ -11,7 +11,7 @@ from eclink.kit import Kit
 from eclink.liberty import parse_file
 from eclink.link.equation import evaluate
 from eclink.link.model import JUNCTION_NODE, LinkError, link_network
-from eclink.link.report import build_link
+from eclink.sta.link_report import build_link
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "ecl_tt.lib"

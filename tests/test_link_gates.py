@@ -14,7 +14,7 @@ from eclink import bounds
 from eclink.cores import available_cores
 from eclink.kit import Kit
 from eclink.liberty import parse_file
-from eclink.link.anchor import sta_link_delays
+from eclink.sta.anchor import sta_link_delays
 from eclink.link.deck import LinkBatches, check_batch, logged_figures, run_state_deck
 from eclink.link.equation import evaluate
 from eclink.link.evaluate import DriverCache, csm_delay, csm_link

@@ -2,7 +2,7 @@
 
 import pytest
 
-from eclink.link.report import own_run_folder
+from eclink.sta.link_report import own_run_folder
 
 
 def test_two_runs_get_two_folders(tmp_path):

@@ -143,7 +143,7 @@ def stub_link(monkeypatch):
         taken.append(spef)
         return "link: stand-in report"
 
-    monkeypatch.setattr("eclink.link.report.link_command", link_command)
+    monkeypatch.setattr("eclink.sta.link_report.link_command", link_command)
     return taken
 
 

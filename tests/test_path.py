@@ -9,7 +9,7 @@ from eclink import bounds
 from eclink.kit import Kit
 from eclink.link.model import Link, parse_lump, parse_wire
 from eclink.link.spef import write_spef
-from eclink.path import (MODULE, OUTPUT_LOAD_PF, PathError, compare_paths, format_table, output_edge, parse_report,
+from eclink.sta.path import (MODULE, OUTPUT_LOAD_PF, PathError, compare_paths, format_table, output_edge, parse_report,
                          path_misses, path_verilog, run_sta, worst_row, write_table)
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -11,7 +11,7 @@ from eclink.kit import Kit
 from eclink.liberty import parse_file
 from eclink.link.model import Link, parse_lump, parse_wire
 from eclink.link.points import read_points
-from eclink.path import (EDGES, PathError, compare_paths, evaluate_paths, format_table, limit_violations, path_cells,
+from eclink.sta.path import (EDGES, PathError, compare_paths, evaluate_paths, format_table, limit_violations, path_cells,
                          path_misses, pin_limit_violations, run_path_deck, sta_delays, worst_row, write_table)
 
 ROOT = Path(__file__).resolve().parents[1]

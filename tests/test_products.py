@@ -207,7 +207,7 @@ def test_liberty_parser_reads_every_written_file(path):
     "path", [path for path in written_files() if path.name != "ecl_tt_sample.lib"], ids=lambda path: path.name,
 )
 def test_opensta_reads_every_written_file(path):
-    from eclink.path import read_with_sta
+    from eclink.sta.path import read_with_sta
 
     assert path.exists(), f"{path} was not written by make sample-sky130"
     cells = read_with_sta(path)
@@ -216,7 +216,7 @@ def test_opensta_reads_every_written_file(path):
 
 
 def test_opensta_read_of_a_garbled_file_fails():
-    from eclink.path import PathError, read_with_sta
+    from eclink.sta.path import PathError, read_with_sta
 
     with pytest.raises(PathError):
         read_with_sta(ROOT / "tests" / "cases" / "header" / "truncated.lib")

@@ -9,7 +9,7 @@ import pytest
 from eclink.errors import EclinkError
 from eclink.liberty import parse_file
 from eclink.link.evaluate import Receiver
-from eclink.link.report import max_transition, transition_check
+from eclink.sta.link_report import max_transition, transition_check
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "ecl_tt.lib"

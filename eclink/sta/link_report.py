@@ -8,12 +8,12 @@ from ..errors import EclinkError, ReportError
 from ..kit import Corner
 from ..outputs import check_file, check_folder, quiet
 from ..units import library_value
+from ..link.csm import load_library
+from ..link.equation import evaluate, format_terms, wire_resistance_ratio
+from ..link.evaluate import EDGES, DriverCache, EvaluateError, csm_link, input_pin, receiver_capacitance
+from ..link.model import Link, no_wire, parse_lump, parse_wire
+from ..link.reduce import format_reduced, reduced_delay
 from .anchor import sta_link_delays
-from .csm import load_library
-from .equation import evaluate, format_terms, wire_resistance_ratio
-from .evaluate import EDGES, DriverCache, EvaluateError, csm_link, input_pin, receiver_capacitance
-from .model import Link, no_wire, parse_lump, parse_wire
-from .reduce import format_reduced, reduced_delay
 
 
 def first_arc(library, cell):
@@ -167,14 +167,14 @@ def report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlis
         lines.append(f"OpenSTA {edge}: {', '.join(shown)}")
 
     if spef:
-        from .spef import write_spef
+        from ..link.spef import write_spef
 
         progress(f"link: writing SPEF {spef}")
         crx = receiver_capacitance(library, link.receiver, link.receiver_pin, "rise")
         pin = link.arc.split(":", 1)[1]
         lines.append(f"SPEF: {write_spef(link, crx, spef, driver_pin=pin)}")
     if deck_dir:
-        from .deck import run_link_deck
+        from ..link.deck import run_link_deck
 
         corner = Corner.parse(library.attr("default_operating_conditions"))
         simulated = run_link_deck(link, kit, library_path, corner, Path(deck_dir), netlist_dir=netlist_dir,

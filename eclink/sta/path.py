@@ -9,19 +9,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bounds, children, result_table
-from .char.jobs import POWER_NODES, SETTLE_SHARE, format_number
-from .cores import job_count
-from .errors import EclinkError
-from .link.csm import arc_setup, load_library
-from .link.deck import (DECK_DIR, EDGES, HALF_STEP_LIMIT, check_levels, deck_values, driver_kohm, receiver_setup,
+from .. import bounds, children, result_table
+from ..char.jobs import POWER_NODES, SETTLE_SHARE, format_number
+from ..cores import job_count
+from ..errors import EclinkError
+from ..link.csm import arc_setup, load_library
+from ..link.deck import (DECK_DIR, EDGES, HALF_STEP_LIMIT, check_levels, deck_values, driver_kohm, receiver_setup,
                         run_plan)
-from .link.spef import write_spef
-from .spice import fill_template, run_deck
+from ..link.spef import write_spef
+from ..spice import fill_template, run_deck
 
-READ_SCRIPT = Path(__file__).resolve().parents[1] / "sta" / "read.tcl"
-SCRIPT = Path(__file__).resolve().parents[1] / "sta" / "path.tcl"
-LIMITS_SCRIPT = Path(__file__).resolve().parents[1] / "sta" / "limits.tcl"
+READ_SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "read.tcl"
+SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "path.tcl"
+LIMITS_SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "limits.tcl"
 
 MODULE = "link_path"
 NET = "link"

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from ..errors import EclinkError
-from ..path import (EDGES, RECEIVER_INSTANCE, PathError, path_cells, report_sections, run_sta, section_rows,
+from .path import (EDGES, RECEIVER_INSTANCE, PathError, path_cells, report_sections, run_sta, section_rows,
                     write_sta_inputs)
 
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "link.tcl"

@@ -229,7 +229,7 @@ The peer guide (`doc/peer.rst`) gives the histograms, the medians, the throughpu
 
 | Folder | Contents |
 |---|---|
-| `eclink/` | the package: `kit.py`, `spice.py`, `extract/`, `char/` (deck templates in `char/decks/`), `liberty/` |
+| `eclink/` | the package: `kit.py`, `spice.py`, `extract/`, `char/` (deck templates in `char/decks/`), `liberty/`, `link/` (the link models and decks), `ro/`, and `sta/` (every OpenSTA run: the timed path, the link anchor, and the `link` command's report that reads them), which build on `link/`, which imports none of them |
 | `grids/` | committed index grids, one folder a corner |
 | `sta/`, `synth/` | Tcl for OpenSTA and Yosys scripts |
 | `lib/` | committed Liberty samples: `ecl_tt.lib` (merged) and `cells/`, one a cell, `ecl_sg13g2_typ.lib` and `sg13g2/cells/`, and `peer/charlib_tt.lib` from the CharLib peer run |
