@@ -53,7 +53,7 @@ The rings run in parallel threads, one ngspice thread each, under ``build/ro/rin
 Gate
 ----
 
-``tests/cases/ro/rings.csv`` holds the ring cases: the statement's two rings (clkinv_4, ``tx=met3:200u,lump=20f``, 21 and 41 stages) and four more, written and committed before the prediction ran on them. Every case must be within 10% of its ring deck, and the goal is 3%. ``tests/test_ro_gate.py`` checks this in every CI run on the committed library ``lib/ecl_tt.lib``, writes ``build/ro/rings.csv`` and fails CI when a ring misses. The statement's two rings are run by one ``eclink ro --simulate --measured`` command under ``build/ro/cli``, and the gate judges that command's own prediction and ring decks, so that no pass or deck runs twice. The same run's standard error must show the table slews, one line for each stage pass and one for each ring deck, each naming a folder that the run wrote.
+``tests/cases/ro/rings.csv`` holds the ring cases: the statement's two rings (clkinv_4, ``tx=met3:200u,lump=20f``, 21 and 41 stages) and four more, written and committed before the prediction ran on them, and three short rings (section Short rings). Every case must be within 10% of its ring deck, and the goal is 3%. ``tests/test_ro_gate.py`` checks this in every CI run on the committed library ``lib/ecl_tt.lib``, writes ``build/ro/rings.csv`` and fails CI when a ring misses. The statement's two rings are run by one ``eclink ro --simulate --measured`` command under ``build/ro/cli``, and the gate judges that command's own prediction and ring decks, so that no pass or deck runs twice. The same run's standard error must show the table slews, one line for each stage pass and one for each ring deck, each naming a folder that the run wrote.
 
 Run: ``tests/test_ro_gate.py`` on the committed library ``lib/ecl_tt.lib`` (2026-12-21, two cores under ``taskset -c 6,7``, 638 s for the whole gate).
 
@@ -103,7 +103,42 @@ Run: ``tests/test_ro_gate.py`` on the committed library ``lib/ecl_tt.lib`` (2026
      - 6.0654 ns
      - -1.21%
 
-Every case is within the 3% goal. With ramp-driven stages (the release before) the statement's rings were -9.46%. The prediction is still fast by 0.6% to 1.3% on every case. In a probe of this release on the statement's ring, with the stage model and the link deck both driven by the waveform traced in the ring deck, the delays agreed within 0.1% (125.34 ps against 125.44 ps, 118.29 ps against 118.37 ps) while the model's receiver-pin edge was 2% faster between the slew thresholds (104.35 ps against 106.65 ps on the rise, 101.12 ps against 103.12 ps on the fall). The passes carry that faster edge into the next stage, which is the measured cause of the remaining error. On a ramp-driven link with a plain capacitor in place of the receiver netlist, the model's slew is within 1.3% of the deck's, so most of the 2% is the two-piece receiver.
+Every case of the table above is within the 3% goal. With ramp-driven stages (the release before) the statement's rings were -9.46%. The prediction is still fast by 0.6% to 1.3% on every case. In a probe of this release on the statement's ring, with the stage model and the link deck both driven by the waveform traced in the ring deck, the delays agreed within 0.1% (125.34 ps against 125.44 ps, 118.29 ps against 118.37 ps) while the model's receiver-pin edge was 2% faster between the slew thresholds (104.35 ps against 106.65 ps on the rise, 101.12 ps against 103.12 ps on the fall). The passes carry that faster edge into the next stage, which is the measured cause of the remaining error. On a ramp-driven link with a plain capacitor in place of the receiver netlist, the model's slew is within 1.3% of the deck's, so most of the 2% is the two-piece receiver.
+
+Short rings
+-----------
+
+Three rings of the other class, a few stages of clkinv_4 with almost no wire, so that the next stage's input is most of each stage's load, were written into ``tests/cases/ro/rings.csv`` and committed before the prediction ran on them. Run: ``tests/test_ro_gate.py`` on ``lib/ecl_tt.lib``, 2026-12-21, five cores under ``taskset -c 0-4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Link
+     - Stages
+     - Predicted
+     - Simulated
+     - Error
+   * - short_met2_7
+     - tx=met2:20u, lump=0f
+     - 7
+     - 0.5627 ns
+     - 0.5966 ns
+     - -5.67%
+   * - short_met3_9
+     - tx=met3:40u, lump=2f
+     - 9
+     - 0.8849 ns
+     - 0.9204 ns
+     - -3.85%
+   * - short_rx_11
+     - tx=met2:10u, lump=0f, rx=met2:30u
+     - 11
+     - 0.9623 ns
+     - 1.0181 ns
+     - -5.48%
+
+All three are within the 10% bound of the gate and outside the 3% goal, so the goal of this class stands in ``signoff/pending``. A probe of short_met2_7 (the gate's mapping check on that ring's own prediction) drove one stage in the model and in the link deck with the model's settled waveforms, the receiver outputs open as in a link deck. The model was within -0.80% of the deck on the rise (40.90 ps against 41.23 ps) and -0.46% on the fall (38.88 ps against 39.06 ps), so the single stage's mapping is not the cause. The deck's stage pair there is 80.29 ps, while the ring deck's period gives 85.23 ps a stage pair, 6% more. In the ring each receiver also switches and drives the next stage, and the model carries that only through the two-piece receiver capacitance at the receiver's output load, from tables measured with straight ramps. Which part of that 6% the receiver's own switching takes, and which the difference between the model's waveform and the ring's, was not measured apart in this release.
 
 Measured frequencies
 --------------------

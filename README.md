@@ -161,7 +161,7 @@ A link deck runs each input edge in a transient of its own, the input rise first
 
     eclink ro --stage clkinv_4 --stages 21,41 --link tx=met3:200u,lump=20f --simulate
 
-`ro` predicts the period of a ring of one inverting cell with one link in each stage as N (t_rise + t_fall), with the stage delays from the current-source link model, each stage driven by the waveform that the model gives at the input of the stage before, repeated until that waveform repeats. With `--simulate` it runs the ring in ngspice with the extracted netlists and 20-segment links, and with `--measured FILE.csv` it prints measured frequencies beside both. `tests/test_ro_gate.py` holds the prediction within 10% of the simulated ring on every case of `tests/cases/ro/rings.csv`, the statement's 21 and 41-stage rings and four more. The guide `doc/ring.rst` gives the method and the results. `--slew-start` must be positive and within the slew index of the stage's transition tables and of its input's receiver tables, and the link and the next stage's input together must be within the stage's load index. Both are checked before the first lookup. With `--simulate`, `ro` says how many ring decks run at once. Each deck writes a line on standard error when it starts, naming its run folder. When it ends, it writes its ngspice time and period, or its time if the run fails.
+`ro` predicts the period of a ring of one inverting cell with one link in each stage as N (t_rise + t_fall), with the stage delays from the current-source link model, each stage driven by the waveform that the model gives at the input of the stage before, repeated until that waveform repeats. With `--simulate` it runs the ring in ngspice with the extracted netlists and 20-segment links, and with `--measured FILE.csv` it prints measured frequencies beside both. `tests/test_ro_gate.py` holds the prediction within 10% of the simulated ring on every case of `tests/cases/ro/rings.csv`, the statement's 21 and 41-stage rings and seven more, three of them short rings of a few stages whose 3% goal is not met (see the ring guide). The guide `doc/ring.rst` gives the method and the results. `--slew-start` must be positive and within the slew index of the stage's transition tables and of its input's receiver tables, and the link and the next stage's input together must be within the stage's load index. Both are checked before the first lookup. With `--simulate`, `ro` says how many ring decks run at once. Each deck writes a line on standard error when it starts, naming its run folder. When it ends, it writes its ngspice time and period, or its time if the run fails.
 
 ## Timed paths and mapping
 
