@@ -40,6 +40,8 @@ How the peer is run
 
 PyPI serves PySpice 1.5, and CharLib 1.0.0 was written against its author's fork of PySpice, which returns the results of ``.meas`` cards as numbers. ngspice keeps those results only as printed text, so PySpice 1.5 returns none. The reader in ``peer/measures.py`` stands in for the fork: it takes the ``Measurements for`` block that ngspice prints after each run, gives each result to PySpice's analysis by name, and fails on a card that ngspice reports as failed, on a line in the block that does not parse and on a card that was not printed. ``peer/charlib_run.py`` installs the reader and then starts CharLib's own ``run`` command. The peer runs Debian's 44.2 library, because in the measurements of the plan's Peer section a shared ngspice 45 session slowed with each deck that it loaded (6.7 s, 21 s, 41 s and 68 s for the first four), and 44.2 took 5.1 s, 8.2 s, 9.1 s and 9.8 s.
 
+CharLib's side states follow Python's string hashing. ``Function.operands`` (``charlib/characterizer/functions/functions.py``) lists a function's inputs by iterating a set of their names, and ``CombinationalTestManager.characterize`` (``TestManager.py``) lays each test vector over the inputs in that order. When CharLib recognises a function of its own table (AOI22 for a22oi_1), it takes the stored vectors of that table, which were written for another order, so with a random hash it can move B1 while B2 is held low, and that measure fails. ``scripts/peer_bench.py`` therefore starts every CharLib process with ``PYTHONHASHSEED=0``. With that seed CharLib recognises neither a22oi_1 nor mux2_4 and derives their vectors from their own truth tables, so each arc gets exactly its sensitising side states. ``peer/charlib_run.py`` refuses to start without a fixed seed, and it stops a cell before its first simulation if one of its vectors does not move the output. Two runs of a22oi_1 alone gave the same 24 side states in the same order and the same library, byte for byte. ``make peer JOBS=4`` under ``taskset -c 2-7`` on 2026-12-21, from a fresh clone of commit 6265694 with these changes, ran through to its histograms in 48.6 minutes (CharLib 2571 s, eclink 170 s) while other runs shared the cores. Its CharLib library equals ``lib/peer/charlib_tt.lib`` at all 845 points, and its medians against the kit are those given below. Against eclink the medians agree within 0.002%, and two worst points moved because ``lib/ecl_tt.lib`` was written again after commit 809b1c1: cell_rise to -0.66% (clkinv_4, 0.01 ns, 5.8 fF) and fall_transition to -14.57% (mux2_4 A0, 1.5 ns, 52 fF).
+
 ``scripts/peer_map.py`` maps CharLib's library back before it is compared. It turns the upper-case cell names into the kit's, multiplies each slew index by 0.6, gives each cell its own template, writes the timing sense of each arc from the kit's function (CharLib writes none), and leaves out the zero ``rise_capacitance``, ``fall_capacitance`` and output ``capacitance`` that CharLib writes where it measures nothing. eclink's library is cut to CharLib's grid points by the same script, without interpolation, because eclink's refined grids hold every index value of the kit.
 
 Grid sample

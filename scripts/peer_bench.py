@@ -21,6 +21,12 @@ DELAY_LINE = re.compile(r"^Running delay ")
 CAPACITANCE_LINE = re.compile(r"^Running input_capacitance ")
 WRITTEN_LINE = re.compile(r"^Results written to (\S+)")
 
+# Every CharLib process runs with this string hash seed. CharLib orders a function's inputs by iterating a set of
+# their names and lays the stored vectors of a function that it recognises (AOI22) over that order, so with a random
+# seed it can hold a side input of a22oi_1 at a level that blocks the arc, and its measure fails.
+HASH_SEED = "0"
+SEED_LIMIT = 4294967295
+
 
 def ngspice_version(command, env=None):
     """The version line of an ngspice, run as a program or through a Python snippet."""
@@ -36,11 +42,19 @@ def children_cpu():
     return times.children_user + times.children_system
 
 
-def run_charlib(python, folder, log):
+def hash_seed(text):
+    """A PYTHONHASHSEED value that fixes string hashing; 'random' and anything else fail."""
+    if text is None or not re.fullmatch(r"[0-9]+", str(text)) or int(text) > SEED_LIMIT:
+        raise SystemExit(f"peer: hash seed {text!r} is not a whole number from 0 to {SEED_LIMIT}")
+    return str(int(text))
+
+
+def run_charlib(python, folder, log, seed=HASH_SEED):
     """One CharLib run on one cell; counts its simulations from its own lines."""
+    environment = {**os.environ, "PYTHONHASHSEED": hash_seed(seed)}
     with open(log, "w") as handle:
         status = subprocess.run([python, str(Path(__file__).resolve().parent.parent / "peer" / "charlib_run.py"),
-                                 str(folder)], stdout=handle, stderr=subprocess.STDOUT).returncode
+                                 str(folder)], stdout=handle, stderr=subprocess.STDOUT, env=environment).returncode
     text = Path(log).read_text()
     delays = sum(1 for line in text.splitlines() if DELAY_LINE.match(line))
     capacitances = sum(1 for line in text.splitlines() if CAPACITANCE_LINE.match(line))
@@ -57,7 +71,7 @@ def charlib_phase(python, config_dir, log_dir, jobs):
     # Start the cell with the most side states first
     folders.sort(key=lambda folder: -len(json.loads(
         (folder / "charlib.yml").read_text().split("\n", 1)[1])["cells"].popitem()[1]["inputs"]))
-    print(f"peer: CharLib on {len(folders)} cells, {jobs} at once")
+    print(f"peer: CharLib on {len(folders)} cells, {jobs} at once, hash seed {hash_seed(HASH_SEED)}")
     cpu, started = children_cpu(), time.time()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_charlib, python, folder, log_dir / f"{folder.name}.log") for folder in folders]
@@ -128,7 +142,8 @@ def main():
     report = {
         "cores": arguments.jobs,
         "cells": [kit.short_name(cell) for cell in cells],
-        "charlib": {"ngspice": peer_version, "wall_s": round(peer_wall, 1), "cpu_s": round(peer_cpu, 1),
+        "charlib": {"ngspice": peer_version, "hash_seed": int(HASH_SEED),
+                    "wall_s": round(peer_wall, 1), "cpu_s": round(peer_cpu, 1),
                     "edge_points": peer_points, "cells": peer, "failed": failed,
                     "points_per_cpu_s": round(peer_points / peer_cpu, 4) if peer_cpu else None},
         "eclink": {"ngspice": own_version, "wall_s": round(own_wall, 1), "cpu_s": round(own_cpu, 1), **own,

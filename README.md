@@ -223,6 +223,8 @@ CharLib 1.0.0 characterises the same six cells as a peer, so that you can see wh
 3. maps CharLib's library back to the kit's cell names and slews (`scripts/peer_map.py`), and
 4. prints `eclink diff` of CharLib's library against eclink's tables at the same points and against the kit's, with histograms in `build/peer/`.
 
+Every CharLib process runs with `PYTHONHASHSEED=0`, because CharLib orders a function's inputs by Python's string hashing, and with a random seed it can hold a side input of a22oi_1 at a level that blocks the arc. `peer/charlib_run.py` refuses to start without a fixed seed and stops a cell before its first simulation if one of CharLib's test vectors does not move the output.
+
 The peer guide (`doc/peer.rst`) gives the histograms, the medians, the throughput of both tools and every cell or arc that CharLib could not describe. CI runs the reader's own tests and reads the committed peer library `lib/peer/charlib_tt.lib` with liberty-parser and OpenSTA.
 
 ## Layout
