@@ -51,7 +51,7 @@ def test_section_file_and_pruned_files(kit_copy):
     # Keep what the cells reach, through the inner subcircuit, and drop the rest
     folder = path.parent
     assert subcircuits(folder / "fet.spice") == ["nfet", "nfet_core"]
-    assert subcircuits(folder.parent / "shared" / "other.spice") == ["pfet"]
+    assert subcircuits(folder.parent / "common" / "other.spice") == ["pfet"]
     assert subcircuits(folder / "fet_ss.spice") == ["nfet"]
 
     # Keep every line outside the subcircuits, continuations too
@@ -94,7 +94,7 @@ def test_changed_model_text_gives_a_new_copy(kit_copy):
 
 def test_missing_include_fails(kit_copy):
     root, cache = kit_copy
-    (root / "shared" / "other.spice").unlink()
+    (root / "common" / "other.spice").unlink()
     with pytest.raises(KitError, match="other.spice is missing"):
         prune(root, cache)
 
@@ -107,7 +107,7 @@ def test_missing_section_fails(kit_copy):
 
 def test_subcircuit_without_ends_fails(kit_copy):
     root, cache = kit_copy
-    other = root / "shared" / "other.spice"
+    other = root / "common" / "other.spice"
     other.write_text(other.read_text().replace(".ends esd_diode\n", ""))
     with pytest.raises(KitError, match="esd_diode has no .ends"):
         prune(root, cache)
@@ -123,7 +123,7 @@ def test_netlist_without_model_subcircuits_fails(kit_copy):
 def test_file_outside_the_kit_root_fails(kit_copy):
     root, cache = kit_copy
     top = root / "models" / "top.lib"
-    top.write_text(top.read_text().replace('"../shared/other.spice"', '"../../outside.spice"'))
+    top.write_text(top.read_text().replace('"../common/other.spice"', '"../../outside.spice"'))
     (root.parent / "outside.spice").write_text("* outside\n")
     with pytest.raises(KitError, match="outside the kit root"):
         prune(root, cache)

@@ -32,16 +32,16 @@ def test_ring_cases(tlef):
     print(f"ring cases: {len(cases)} in {RINGS.name}")
     assert [case.name for case in cases] == [
         "statement_21", "statement_41", "met2_long_small_lump", "met3_receiver_wire", "met2_short_large_lump",
-        "met2_both_wires",
+        "met2_both_wires", "short_met2_7", "short_met3_9", "short_rx_11",
     ]
-    assert [case.stages for case in cases] == [21, 41, 31, 15, 25, 19]
+    assert [case.stages for case in cases] == [21, 41, 31, 15, 25, 19, 7, 9, 11]
     assert {case.stage for case in cases} == {"clkinv_4"}
 
     print("ring cases: both statement rings share the statement link and one prediction")
     statement = [case for case in cases if case.name.startswith("statement_")]
     assert [case.link.text for case in statement] == [STATEMENT, STATEMENT]
     assert statement[0].key == statement[1].key == ("clkinv_4", STATEMENT)
-    assert len({case.key for case in cases}) == 5
+    assert len({case.key for case in cases}) == 8
     receiver = cases[3].link
     assert (receiver.rx.layer, receiver.rx.length_um) == ("met3", pytest.approx(200.0))
 

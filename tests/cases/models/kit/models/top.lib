@@ -2,7 +2,7 @@
 .lib tt
 .param corner_factor=1
 .include "fet.spice"
-.include "../shared/other.spice"
+.include "../common/other.spice"
 .endl tt
 
 .lib ss
