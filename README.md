@@ -195,20 +195,20 @@ The sample lists are fixed in the Makefile (`SAMPLE`, `SG_SAMPLE`) and are never
 
 pytest runs the test files on every allowed core with pytest-xdist, each file on one worker, with the ring and link gates first because they run longest. Each step of `make test` prints the time at which it starts.
 
-The budget below is one run of `.ci/run` on a clean clone with an empty `HOME`, under `taskset -c 0,1` with nothing else running (commit 983ee09, 2026-12-21). The limit of CI is 60 minutes on two cores, and this release keeps it within 40 minutes, so that the slow and fast corners of both kits fit.
+The budget below is one run of `.ci/run` on a clean clone with an empty `HOME`, under `taskset -c 0,1` with nothing else running (commit e57fc89, 2026-12-21). The limit of CI is 60 minutes on two cores, and this release keeps it within 40 minutes, so that the slow and fast corners of both kits fit.
 
 | Step | Count | Two cores |
 |---|---|---|
-| Set-up: Debian packages, tool check, venv and Python packages | | 53 s |
+| Set-up: Debian packages, tool check, venv and Python packages | | 56 s |
 | Extraction, both kits | 12 cells | 7 s |
-| sky130 sample at tt_025C_1v80 | 3 cells, 36 jobs, 2167 points | 356 s |
-| sg13g2 sample at typ_1p20V_25C | 3 cells, 37 jobs, 1957 points | 341 s |
-| sg13g2_ebufn_2 miss report | 18 jobs, 1487 points | 697 s |
-| pytest on two workers | 1072 tests, with the link gate (50 rows), the ring gate (6 rings), the path gate (4 paths) | 1634 s |
-| signoff, four configurations | 2 samples, 2 committed libraries, 2 faults | 65 s |
-| Total `.ci/run` | | 3153 s (52.6 min) |
+| sky130 sample at tt_025C_1v80 | 3 cells, 36 jobs, 2167 points | 177 s |
+| sg13g2 sample at typ_1p20V_25C | 3 cells, 37 jobs, 1957 points | 336 s |
+| sg13g2_ebufn_2 miss report | 18 jobs, 1487 points | 464 s |
+| pytest on two workers | 1392 tests, with the link gate (51 rows), the ring gate (9 rings), the path gate (4 paths) | 845 s |
+| signoff, four configurations | 2 samples, 2 committed libraries, 2 faults | 63 s |
+| Total `.ci/run` | | 1948 s (32.5 min) |
 
-This run is within the 60 minutes of CI on two cores, but not within the 40 minutes that the corners need, so that budget stands in `signoff/pending` (`brief:ci:two_core_budget`). Within pytest, the link gate's 23 decks took 1122 s of process time, its 20 held-output runs 1115 s and its 13 driver state runs 203 s, on two cores shared with the other test files.
+Within pytest, the link gate's 32 decks took 139 s of process time, its 20 held-output runs 833 s and its 14 driver state runs 57 s, on two cores shared with the other test files. The run before the pruned model section, the link decks grouped by run length and the ring runs of 7 periods (commit 983ee09) took 3153 s.
 
 ## CharLib peer
 
