@@ -170,8 +170,8 @@ def run_sta(library_path, verilog, spef, slew_ns, load_pf=OUTPUT_LOAD_PF, script
     environment = dict(
         os.environ, ECLINK_LIBERTY=str(library_path), ECLINK_VERILOG=str(verilog), ECLINK_SPEF=str(spef),
         ECLINK_DESIGN=MODULE, ECLINK_SLEW_NS=format_number(slew_ns), ECLINK_LOAD_PF=format_number(load_pf),
-        **(extra or {}),
     )
+    environment.update(extra or {})
     child = children.start(
         [sta, "-no_init", "-no_splash", "-exit", str(script)], env=environment, stdin=subprocess.DEVNULL,
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
