@@ -41,7 +41,7 @@ The design review of the architecture (its first section) gives findings R1 to R
      - ebufn_2 with A high and 10 fF stays at 1.8 V after TE_B rises, so a 10% disable measure never triggers.
      - high
      - A 10 kohm pull resistor to the opposite rail beside the load, and the disable delay taken to the output moving 10% of the swing from its driven level (the pull moves that level 0.25 V off the rail, so a level fixed at 10% of the rail was never crossed). The definition is written into the cell comment. The early ``signoff run --only arcs`` on ebufn_2 showed that signoff does not simulate three_state_disable entries. It also showed that signoff starts an enable from an output that floated at the operating point before it was pulled to the other rail, which is 4% faster than an output held from the operating point, so the enable deck now does the same.
-     - The project's own disable check (``eclink.char.check``) in ``tests/test_products.py`` on every CI run, a hand calculation of the disable transition at the largest load, ``tests/test_three_state.py`` (a disable deck whose measure fails), and the 'tool:' row ``brief:check:three_state_disable`` in ``signoff/pending``.
+     - The project's own check of the tables into a three-state output (``eclink.char.check``) in ``tests/test_products.py`` on every CI run, ``tests/test_three_state.py`` (a disable deck whose measure fails), and the 'tool:' row ``brief:check:three_state_disable`` in ``signoff/pending``.
    * - R7
      - 0.0185589123 scaled by 0.5 and back gives 0.0185589124, and a typed 0.9523809524 for 1/1.05 turns 5 into 5.0000000001.
      - medium
@@ -272,4 +272,9 @@ The design review of the architecture (its first section) gives findings R1 to R
      - sg13g2_ebufn_2 misses the bound with its enable arc, so a sample that holds it would fail CI on every landing, and the earlier sample swapped it for mux2_2, a case that passes.
      - high
      - The sample lists are fixed in the Makefile. A sample cell that stands in ``signoff/pending`` as ``brief:cell:NAME`` is characterised by ``eclink char --misses`` into a folder that no signoff configuration reads, which writes every point between grid points that misses. sg13g2_ebufn_2 is back in the typ sample, on the last grid of its refinement, committed with its miss.
-     - ``tests/test_sample_misses.py`` in every CI run: sg13g2_ebufn_2 writes its miss report, worst cell_rise -10.908% at 2.35 ns and 8.4 fF (run of 2026-12-21), against the 10.908% of its row. It fails when the miss grows past the figure of the row and when the cell meets the bound while its row stands, with cases just inside and just past the figure.
+     - ``tests/test_sample_misses.py`` in every CI run: sg13g2_ebufn_2 writes its miss report, worst cell_rise -10.758% at 2.35 ns and a load index of 14.1 fF (run of 2026-12-21), against the 10.758% of its row. It fails when the miss grows past the figure of the row and when the cell meets the bound while its row stands, with cases just inside and just past the figure.
+   * - S3-4
+     - A path through ebufn_2 A to Z was 30.7% slow in OpenSTA.
+     - high
+     - Disable transitions are scalar zeros; tables into Z take the net total with Z's capacitance as index.
+     - ``tests/test_chain_gate.py``, ``tests/test_products.py``.

@@ -70,6 +70,37 @@ Run: ``tests/test_path_gate.py`` on the merged library of this release, 2026-12-
 
 The links are those of the same names in ``tests/cases/link_points.csv``. clkinv_long has an inverting driver, so its whole path does not invert.
 
+Chain paths
+-----------
+
+A chain path runs from the input port ``a`` through a row of cells to the output port ``y`` with 10 fF. Each cell names its input, its output and the level of every other input, which sits on a tie port (``tie0`` or ``tie1``) under ``set_case_analysis`` in OpenSTA and on the rail in ngspice. At most one link joins two of the cells, written into the SPEF as for the path gate; the other nets have no wire. You list chains in ``tests/cases/path/chains.csv``, and a stage that does not carry its input to an enabled output fails before any run. ``sta/chain.tcl`` reads the library, the Verilog netlist, the SPEF and the SDC that ``eclink.sta.chain`` writes, and reports ``a`` to ``y`` for each input edge; the same rules of the report hold as for the path gate. The gate is the same 10% of the ngspice delay, run in every CI run on ``lib/ecl_tt.lib`` by ``tests/test_chain_gate.py``, which writes ``build/chain/chains.csv``. A chain of buf_8 and nand3_2 with the statement's example link gives the path gate's own figures of that link to the last printed digit (``tests/test_chain_gate.py``).
+
+Run: ``tests/test_chain_gate.py`` on the merged library of this commit, 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Input edge
+     - Edge at y
+     - OpenSTA
+     - ngspice
+     - Error
+   * - ebufn_enabled
+     - rise
+     - fall
+     - 0.2982 ns
+     - 0.2934 ns
+     - +1.63%
+   * - ebufn_enabled
+     - fall
+     - rise
+     - 0.3462 ns
+     - 0.3436 ns
+     - +0.75%
+
+ebufn_enabled is clkinv_4, ebufn_2 A to Z with TE_B at 0, clkinv_4 and clkinv_4. Its disable arc writes scalar zero transitions, because OpenSTA takes the slew at Z as the largest over every arc into Z, and the tables into Z take the net's total capacitance with Z's own 4.381 fF as their index, because OpenSTA adds that capacitance to the net (see the README, section Characterisation).
+
 Mapping with Yosys
 ------------------
 

@@ -18,6 +18,8 @@ KITS = {
         "models": "libs.tech/combined/sky130.lib.spice",
         "section": "{process}",
         "prune": True,
+        # The load index of a three-state output in the kit's library counts that output's own capacitance
+        "index_counts_output": True,
         "osdi": [],
         "magicrc": "libs.tech/magic/sky130A.magicrc",
         "layout": "libs.ref/{library}/mag",
@@ -36,6 +38,7 @@ KITS = {
         "models": "libs.tech/ngspice/models/cornerMOSlv.lib",
         "section": "mos_{process}",
         "prune": False,
+        "index_counts_output": False,
         "osdi": ["libs.tech/ngspice/osdi/psp103.osdi"],
         "magicrc": "libs.tech/magic/ihp-sg13g2.magicrc",
         "layout": "libs.ref/{library}/gds/{library}.gds",

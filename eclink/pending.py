@@ -5,7 +5,9 @@ from pathlib import Path
 
 from .errors import EclinkError
 
-# Accuracy checks may never stand on the list: they fail CI instead
+# Accuracy checks may never stand on the list: they fail CI instead. An arcs item of signoff may stand
+# there only where signoff's own measurement cannot serve the design ('tool:'), with an own check in its place
+TOOL_PATTERNS = (re.compile(r"(^|:)arcs(:|$)"),)
 ACCURACY_PATTERNS = (
     re.compile(r"(^|:)reference(:|$)"),
     re.compile(r"(^|:)arcs(:|$)"),
@@ -39,7 +41,14 @@ def read_rows(text, source="signoff/pending"):
 
 
 def accuracy_rows(rows):
-    return [row for row in rows if any(pattern.search(row[1].lower()) for pattern in ACCURACY_PATTERNS)]
+    def refused(key, reason):
+        found = [pattern for pattern in ACCURACY_PATTERNS if pattern.search(key.lower())]
+        if found and reason.startswith("tool:") and all(pattern.pattern in {tool.pattern for tool in TOOL_PATTERNS}
+                                                         for pattern in found):
+            return False
+        return bool(found)
+
+    return [row for row in rows if refused(row[1], row[2])]
 
 
 def check_file(path):

@@ -67,8 +67,8 @@ def test_plain_lines_in_order():
     run_phases(progress)
     lines = stream.getvalue().splitlines()
     print("\n".join(f"progress: {line}" for line in lines))
-    assert lines[0] == ("char: 1 cell on 2 cores, 27 jobs and 430 points: 20 jobs of grid and check points (400 points), "
-                        "2 jobs of pin capacitance, 3 jobs of receiver (30 points), 2 jobs of leakage")
+    assert lines[0] == ("char: 1 cell on 2 cores, 27 jobs and 430 points: 2 jobs of pin capacitance, 20 jobs of grid "
+                        "and check points (400 points), 3 jobs of receiver (30 points), 2 jobs of leakage")
     assert len(lines) <= MOST_LINES
     places = [next(number for number, line in enumerate(lines) if line.startswith(f"char: {phase}, "))
               for phase in LATER_PHASES]
@@ -232,8 +232,8 @@ def test_char_run_lines(tmp_path):
     assert 1 + len(LATER_PHASES) < len(lines) <= MOST_LINES
 
     # Name the whole run first, and repeat its job and point counts at the end
-    first = re.fullmatch(r"char: 1 cell on (\d+) cores?, (\d+) jobs and (\d+) points: (\d+) jobs of grid and check "
-                         r"points \((\d+) points\), 1 job of pin capacitance, 1 job of receiver \((\d+) points\), "
+    first = re.fullmatch(r"char: 1 cell on (\d+) cores?, (\d+) jobs and (\d+) points: 1 job of pin capacitance, "
+                         r"(\d+) jobs of grid and check points \((\d+) points\), 1 job of receiver \((\d+) points\), "
                          r"1 job of leakage", lines[0])
     assert first, lines[0]
     cores, jobs, points, grid_jobs, grid_points, receiver_points = map(int, first.groups())

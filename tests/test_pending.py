@@ -60,3 +60,17 @@ def test_accuracy_row_in_file_fails(tmp_path):
     path.write_text("brief:command:merge  not built\neclink:arcs:sky130_fd_sc_hd__buf_8  worst 7%\n")
     with pytest.raises(PendingError, match="line 2"):
         check_file(path)
+
+
+@pytest.mark.parametrize("key, reason, refused", [
+    ("eclink:arcs:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/*", "tool: signoff loads Z otherwise; own check", False),
+    ("eclink:arcs:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/*", "worst 7% against 5%", True),
+    ("eclink:arcs:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/*", "a tool: reason that does not start it", True),
+    ("eclink:reference", "tool: the kit median is wrong", True),
+    ("brief:gate:kit_median", "tool: anything", True),
+])
+def test_only_an_arcs_row_of_the_tool_may_stand(key, reason, refused):
+    print(f"pending: {key} with reason {reason!r} is refused: {refused}")
+    rows = read_rows(f"{key}  {reason}\n")
+    assert accuracy_rows(rows) == (rows if refused else [])
+

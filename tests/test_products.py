@@ -59,6 +59,11 @@ def test_tables_carry_their_own_indices(libraries):
             for kind in TABLES:
                 table = timing.group(kind)
                 assert table is not None, f"{cell} lacks {kind}"
+
+                # A disable drives no edge, and its transitions are scalar zeros
+                if timing.attr("timing_type") == "three_state_disable" and kind.endswith("transition"):
+                    assert table.name == "scalar" and table.complex("values") == [['0.000000']], f"{cell} {kind}"
+                    continue
                 index_1 = table.complex("index_1")[0][0].split(",")
                 index_2 = table.complex("index_2")[0][0].split(",")
                 rows = table.complex("values")[0]
@@ -114,23 +119,23 @@ meas tran fall avg i(vin) from=6.2n to=7.8n
     assert written == pytest.approx(second, rel=0.25)
 
 
-def test_disable_tables_against_direct_runs(libraries, tmp_path):
-    """The own check that stands in for signoff on three_state_disable."""
-    from eclink.char.check import check_disable, worst
+def test_three_state_tables_against_direct_runs(libraries, tmp_path):
+    """The own check of every table into a three-state output, which stands in for signoff there."""
+    from eclink.char.check import check_three_state, worst
     from eclink.char.shipped import ShippedLibrary
     from eclink.kit import Corner
 
     kit = Kit()
     thresholds = ShippedLibrary(kit.liberty(CORNER)).thresholds
     cells = [cell for cell, library in libraries.items()
-             if any(timing.attr("timing_type") == "three_state_disable"
-                    for pin in library.group("cell", cell).groups("pin") for timing in pin.groups("timing"))]
-    assert cells, "no written cell has a three_state_disable arc"
+             if any(pin.attr("three_state") for pin in library.group("cell", cell).groups("pin"))]
+    assert cells, "no written cell has a three-state output"
     for cell in cells:
-        rows = check_disable(BUILT / f"{cell}.lib", kit, Corner.parse(CORNER), thresholds,
-                             ROOT / "build" / "extracted", tmp_path)
+        rows = check_three_state(BUILT / f"{cell}.lib", kit, Corner.parse(CORNER), thresholds,
+                                 ROOT / "build" / "extracted", tmp_path)
         for row in rows:
-            print(f"disable check: {cell} {row.text()}")
+            print(f"three-state check: {cell} {row.text()}")
+        assert {row.mode for row in rows} == {"combinational", "enable", "disable"}
         assert all(row.passed for row in rows), worst(rows).text()
 
 
@@ -145,9 +150,8 @@ def test_disable_check_fails_on_swapped_edges(libraries, tmp_path):
     library = parse_file(BUILT / f"{cell}.lib")
     pin = library.group("cell", cell).group("pin", "Z")
     timing = next(t for t in pin.groups("timing") if t.attr("timing_type") == "three_state_disable")
-    for first, second in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
-        one, other = timing.group(first), timing.group(second)
-        one.kind, other.kind = second, first
+    one, other = timing.group("cell_rise"), timing.group("cell_fall")
+    one.kind, other.kind = "cell_fall", "cell_rise"
     swapped = tmp_path / "swapped.lib"
     write_file(library, swapped)
 
@@ -242,3 +246,30 @@ def test_leakage_groups_in_the_kit_order(libraries):
     for cell, library in libraries.items():
         print(f"products: {cell} leakage states {len(library.group('cell', cell).groups('leakage_power'))}")
         check_leakage_groups(cell, library.group("cell", cell), shipped.cell(cell))
+
+
+def test_three_state_check_counts_the_written_capacitance(libraries, tmp_path):
+    """With Z's written capacitance set to 0 in a copy, the capacitor at the smallest load is the whole index, and
+    the check must fail there."""
+    from eclink.char.check import check_three_state
+    from eclink.char.shipped import ShippedLibrary
+    from eclink.kit import Corner
+    from eclink.liberty import write_file
+
+    cell = "sky130_fd_sc_hd__ebufn_2"
+    library = parse_file(BUILT / f"{cell}.lib")
+    pin = library.group("cell", cell).group("pin", "Z")
+    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        pin.set_attr(name, "0.000000")
+    changed = tmp_path / "no_capacitance.lib"
+    write_file(library, changed)
+
+    kit = Kit()
+    thresholds = ShippedLibrary(kit.liberty(CORNER)).thresholds
+    rows = check_three_state(changed, kit, Corner.parse(CORNER), thresholds, ROOT / "build" / "extracted",
+                             tmp_path / "run")
+    failed = [row for row in rows if not row.passed]
+    for row in failed:
+        print(f"products: Z capacitance 0: {row.text()}")
+    smallest = [row for row in rows if row.where == "at the smallest load"]
+    assert smallest and all(not row.passed for row in smallest)

@@ -73,3 +73,4 @@ def test_leakage_groups_in_the_kit_order():
         library = parse_file(path)
         cell = library.groups("cell")[0]
         check_leakage_groups(cell.name, cell, shipped.cell(cell.name))
+

@@ -149,3 +149,78 @@ def test_disable_stops_past_the_far_slew_threshold():
     print("three-state: a disable run ends, and is checked, past 80% of the swing")
     assert 1.0 - DISABLE_REACH_SHARE > 0.8
     assert DISABLE_STOP_SHARE < DISABLE_REACH_SHARE
+
+
+# Load index of a three-state output
+
+def test_capacitor_is_the_index_less_the_written_capacitance():
+    from eclink.char.jobs import load_lines
+
+    print("three-state: capacitors of 4.881 fF and 10 fF indices beside an output of 4.381 fF")
+    lines = load_lines([0.004881, 0.01], 0.004381).splitlines()
+    assert lines == ["alter cload0 = 5e-16", "alter cload1 = 5.619e-15"]
+    assert load_lines([0.01], 0.0) == "alter cload0 = 1e-14"
+
+
+@pytest.mark.parametrize("load, fails", [(0.004381, False), (0.0043809, True)])
+def test_index_just_below_the_written_capacitance_fails(load, fails):
+    from eclink.char.jobs import JobError, load_lines
+
+    print(f"three-state: load index {load} pF beside a written 0.004381 pF fails: {fails}")
+    if fails:
+        with pytest.raises(JobError, match="below the written capacitance"):
+            load_lines([0.01, load], 0.004381)
+    else:
+        assert load_lines([load], 0.004381) == "alter cload0 = 0"
+
+
+def test_kit_index_takes_the_own_capacitance():
+    from eclink.char.flow import own_load_index
+
+    print("three-state: the kit's 3.2537 fF index with its 2.754 fF output is 4.8807 fF with 4.381 fF")
+    assert own_load_index([0.0032537, 0.128191], 0.002754, 0.004381) == pytest.approx([0.0048807, 0.129818])
+
+
+def test_written_capacitance_of_each_three_state_output():
+    from eclink.char.flow import three_state_capacitances
+
+    plan = CellPlan("cell", Path("x.spice"), PORTS, {
+        "A": {"direction": "input", "three_state": None},
+        "Z": {"direction": "output", "three_state": "(TE_B)"},
+    }, [], {}, "kit")
+    found = three_state_capacitances([plan], {"cell": {"A": (0.002, 0.002), "Z": (0.0043804, 0.0043815)}})
+    print(f"three-state: written capacitances {found}")
+    assert found == {("cell", "Z"): 0.004381}
+
+
+@pytest.mark.parametrize("template, text, zero", [
+    ("scalar", 'values("0.000000")', True),
+    ("scalar", 'values("0.000100")', False),
+    ("scalar", 'values("0, 0")', False),
+    ("del_1_1_1", 'values("0")', False),
+])
+def test_disable_transition_must_be_a_scalar_zero(template, text, zero):
+    from eclink.char.check import zero_transition
+    from eclink.liberty.reader import parse_text
+
+    library = parse_text(f'library (x) {{ cell (c) {{ pin (Z) {{ timing () {{ rise_transition ("{template}") {{ {text} ; }} '
+                         f'}} }} }} }}')
+    group = library.group("cell", "c").group("pin", "Z").groups("timing")[0].group("rise_transition")
+    print(f"three-state: disable transition {template} {text} is a scalar zero: {zero}")
+    assert zero_transition(group) == zero
+
+
+def test_writer_gives_a_disable_scalar_zero_transitions():
+    from eclink.char.writer import cell_group
+    from eclink.liberty import Group
+
+    arcs = three_state_arcs("(A)", "(TE_B)", "Z", ["A", "TE_B"])
+    disable = next(arc for arc in arcs if arc.timing_type == "three_state_disable")
+    values = {"cell_rise": {(0.1, 0.01): 0.05}, "cell_fall": {(0.1, 0.01): 0.06}}
+    pins = {"TE_B": {"direction": "input"}, "Z": {"direction": "output", "function": "(A)", "three_state": "(TE_B)"}}
+    group = cell_group("c", 1.0, Group.new("cell", ["c"]), pins, [disable],
+                       {disable.key: ([0.1], [0.01], values)}, {})
+    timing = group.group("pin", "Z").groups("timing")[0]
+    kinds = [(table.kind, table.name) for table in timing.groups()]
+    print(f"three-state: written disable tables {kinds}")
+    assert ("rise_transition", "scalar") in kinds and ("fall_transition", "scalar") in kinds

@@ -27,7 +27,7 @@ from .jobs import (DISABLE_SHARE, PULL_OHMS, DelayJob, PinCapJob, job_rows, load
 from .leakage import GMIN, LeakageJob, leakage_states, power_unit, run_leakage_job
 from .receiver import ReceiverJob, capacitance_state, receiver_jobs, receiver_tables, run_receiver_job
 from .shipped import ShippedLibrary
-from .writer import cell_group, library_group, write_library
+from .writer import cell_group, library_group, number as written_number, write_library
 
 # Job mode of each timing type
 MODES = {"combinational": "combinational", "three_state_enable": "enable", "three_state_disable": "disable"}
@@ -59,6 +59,10 @@ class CellPlan:
     arcs: list
     grids: dict
     grid_source: str
+    # Kit's own capacitance in pF of each three-state output whose tables take the kit's load index
+    kit_output_pf: dict = field(default_factory=dict)
+    # Capacitance in pF that the kit's load index of each three-state output counts: the kit's own, or 0
+    kit_index_pf: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -138,7 +142,11 @@ def plan_cell(kit, shipped, cell, netlist_dir, grid_dir, corner):
 
     # Take the committed grid, else the kit's index values
     committed = grid_rules.load_grid(grid_dir, corner, cell) or {}
-    grids = {}
+    grids, kit_pf = {}, {}
+    counted = {
+        name: float(group.group("pin", name).attr("capacitance") or 0.0) if kit.settings["index_counts_output"] else 0.0
+        for name, info in pins.items() if info["three_state"]
+    }
     source = "committed" if committed else "kit"
     for arc in arcs:
         if arc.key in committed:
@@ -148,9 +156,32 @@ def plan_cell(kit, shipped, cell, netlist_dir, grid_dir, corner):
         if indices is None:
             raise EclinkError(f"cell {cell}: no grid for arc {arc.key}, committed or in the kit")
         grids[arc.key] = indices
+        if pins[arc.pin]["three_state"]:
+            kit_pf[arc.key] = counted[arc.pin]
         if committed:
             source = "mixed"
-    return CellPlan(cell, netlist, ports, pins, arcs, grids, source)
+    return CellPlan(cell, netlist, ports, pins, arcs, grids, source, kit_pf, counted)
+
+
+def own_load_index(index_2, kit_pf, own_pf):
+    """A three-state output's load index from the kit's: the kit's capacitors beside the output (its index less
+    kit_pf, the capacitance that the kit's index counts), plus the output's own written capacitance."""
+    return [round(value - kit_pf + own_pf, 12) for value in index_2]
+
+
+def move_kit_grids(plans, output_pf):
+    """Give the arcs into a three-state output that start from the kit's index this project's own load index."""
+    for plan in plans:
+        for key, kit_pf in plan.kit_output_pf.items():
+            arc = next(arc for arc in plan.arcs if arc.key == key)
+            index_1, index_2 = plan.grids[key]
+            plan.grids[key] = (index_1, own_load_index(index_2, kit_pf, output_pf.get((plan.name, arc.pin), 0.0)))
+        plan.kit_output_pf = {}
+
+
+def phase_rank(phase):
+    """Order of the phases in the first line: pin capacitance, the grids, then the other later phases."""
+    return LATER_PHASES.index(phase) + (1 if phase != LATER_PHASES[0] else 0) if phase in LATER_PHASES else 1
 
 
 def counted(number, noun):
@@ -237,7 +268,7 @@ class Progress:
                 return
             self.started = time.time()
             parts = []
-            for phase in sorted(self.phases, key=lambda name: name in LATER_PHASES):
+            for phase in sorted(self.phases, key=phase_rank):
                 jobs, points, _ = self.phases[phase]
                 shown = f" ({counted(points, 'point')})" if points else ""
                 parts.append(f"{counted(jobs, 'job')} of {phase}{shown}")
@@ -311,11 +342,21 @@ class Runner:
         self.cache = {}
         self.result = None
         self.progress = Progress("char", self.workers)
+        self.output_pf = {}
 
     def simulate(self, plans, wanted, label):
         """Simulate the wanted points of every arc state that are not cached.
 
         wanted: {(cell, arc key): [(slew, load), ...]}. Returns {cell: error}.
+        """
+        jobs = self.plan(plans, wanted, label)
+        self.progress.start(len(plans))
+        return self.run(jobs)
+
+    def plan(self, plans, wanted, label, count=True):
+        """Delay jobs of the wanted points that are not cached, counted into the run as a phase.
+
+        count=False plans the same phase again with as many jobs, without counting them twice.
         """
         pieces = []
         for plan in plans:
@@ -344,13 +385,28 @@ class Runner:
                 )))
 
         # Start the longest jobs first
-        costs = {id(job): job_cost(job) for *_, job in jobs}
-        jobs.sort(key=lambda item: -costs[id(item[3])])
+        jobs.sort(key=lambda item: -job_cost(item[3]))
 
         # Count the pass into the run before its first job
         phase = GRID_PHASES.get(label) or f"refine pass {label.removeprefix('refine')}"
-        self.progress.add(phase, len(jobs), sum(len(job.points) for *_, job in jobs), sum(costs.values()))
-        self.progress.start(len(plans))
+        if count:
+            self.progress.add(phase, len(jobs), sum(len(job.points) for *_, job in jobs),
+                              sum(job_cost(job) for *_, job in jobs))
+        return phase, jobs
+
+    def run(self, planned, failed=None):
+        """Run planned delay jobs but those of failed cells; returns {cell: error}.
+
+        Each job's copies take the written capacitance of a three-state output off their load index.
+        """
+        phase, jobs = planned
+        failed = failed or {}
+        if any(plan.name in failed for plan, *_ in jobs):
+            jobs = [item for item in jobs if item[0].name not in failed]
+            settle_phase(self, phase, [job for *_, job in jobs])
+        for plan, arc, _, job in jobs:
+            job.output_pf = self.output_pf.get((plan.name, arc.pin), 0.0)
+        costs = {id(job): job_cost(job) for *_, job in jobs}
 
         errors = {}
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
@@ -576,6 +632,21 @@ def pincap_jobs(runner, plans, failed):
     return jobs
 
 
+def three_state_capacitances(plans, capacitances):
+    """Written capacitance in pF of each three-state output: {(cell, pin): pF}.
+
+    STA adds a three-state output's own capacitance to the load of the net that it drives, so the tables
+    into that output, and the receiver tables with that output's load, take it off their load index.
+    """
+    found = {}
+    for plan in plans:
+        for pin, info in plan.pins.items():
+            if info["three_state"] and pin in capacitances.get(plan.name, {}):
+                rise, fall = capacitances[plan.name][pin]
+                found[(plan.name, pin)] = float(written_number((rise + fall) / 2))
+    return found
+
+
 def pincap_results(runner, plans, failed):
     return cell_jobs(runner, pincap_jobs(runner, plans, failed), lambda job: run_pincap_job(
         job, runner.shipped.thresholds, runner.corner, runner.models, runner.vdd), failed, "pin capacitance")
@@ -611,7 +682,7 @@ def receiver_list(runner, plans, failed):
         if plan.name in failed:
             continue
         try:
-            jobs += receiver_jobs(plan, runner.shipped, runner.run_root)
+            jobs += receiver_jobs(plan, runner.shipped, runner.run_root, runner.output_pf)
         except EclinkError as error:
             failed.setdefault(plan.name, str(error))
     return jobs
@@ -668,9 +739,11 @@ def three_state_comment(plan):
             f"{pin}: three_state_enable from {', '.join(controls)} at its input threshold to {pin} at its output "
             f"threshold, with {pin} starting high impedance at the other rail. three_state_disable from the same "
             f"edge to {pin} moving {DISABLE_SHARE:.0%} of the swing away from its driven level, with {PULL_OHMS:.0f} ohm "
-            f"from {pin} to the other rail beside the load, and its transition is the time that {pin} takes between the slew thresholds of its way from the driven "
-            f"level to the other rail under the same pull. The capacitance of {pin} is charge over swing with "
-            f"the driver off ({off_text})."
+            f"from {pin} to the other rail beside the load. A disable drives no edge, so its rise_transition and "
+            f"fall_transition are 0, as in the kit's library, and the slew at {pin} is that of the arcs that drive it. "
+            f"The capacitance of {pin} is charge over swing with the driver off ({off_text}). STA adds it to the "
+            f"load of the net that {pin} drives, so the load index of every table into {pin}, and of the receiver "
+            f"tables of the inputs, is that total: the capacitor beside {pin} is the index less this capacitance."
         )
     return " ".join(text)
 
@@ -707,15 +780,28 @@ def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extra
     result = CharResult(cores=runner.workers)
     runner.result = result
 
-    # Plan the later phases, so that the first line names every job
+    # Plan the phases, so that the first line names every job
     try:
         plan_later_phases(runner, plans)
+        grid = None if refine else runner.plan(plans, wanted_points(plans, with_axes=False), "grid")
+        runner.progress.start(len(plans))
+
+        # Measure the pin capacitances first, because the tables into a three-state output count its own
+        failed = {}
+        capacitances = pincap_results(runner, plans, failed)
+        result.transients += len(capacitances)
+        runner.output_pf = three_state_capacitances(plans, capacitances)
+        if any(plan.kit_output_pf for plan in plans):
+            move_kit_grids(plans, runner.output_pf)
+            if not refine:
+                grid = runner.plan(plans, wanted_points(plans, with_axes=False), "grid", count=False)
 
         # Simulate grids and the points between them
         if refine:
-            failed = refine_grids(runner, plans, grid_dir, corner_name)
+            failed.update(refine_grids(runner, [plan for plan in plans if plan.name not in failed], grid_dir,
+                                       corner_name))
         else:
-            failed = runner.simulate(plans, wanted_points(plans, with_axes=False), "grid")
+            failed.update(runner.run(grid, failed))
             missed = {}
             for plan in plans:
                 if plan.name in failed:
@@ -738,8 +824,6 @@ def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extra
                           f"({row['error_pct']}%)")
             plans = [plan for plan in plans if plan.name not in missed]
 
-        capacitances = pincap_results(runner, plans, failed)
-        result.transients += len(capacitances)
         receivers = receiver_results(runner, plans, failed)
         leakages = leakage_results(runner, plans, failed)
     finally:

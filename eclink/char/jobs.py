@@ -78,6 +78,9 @@ class DelayJob:
     mode: str = "combinational"
     results: dict = field(default_factory=dict)
     states: list = None
+    # Capacitance in pF of a three-state output as its Liberty writes it, which STA adds to the net's load:
+    # the capacitor beside the output is the load index less this
+    output_pf: float = 0.0
 
     @property
     def cost(self):
@@ -180,12 +183,23 @@ def stop_condition(slowest, rises, vdd, share=STOP_SHARE):
     return {"slowest": slowest, "compare": "<", "stop_level": format_number(share * vdd)}
 
 
-def edge_transient(points, loads, stop_ns, condition=None):
+def load_lines(loads, output_pf=0.0):
+    """The alter line of each copy's capacitor: the load index less the output's own written capacitance."""
+    below = [load for load in loads if load < output_pf]
+    if below:
+        raise JobError(f"load index {min(below):g} pF is below the written capacitance {output_pf:g} pF of the "
+                       f"three-state output, which the index counts; the grid must start at or above it")
+    return "\n".join(
+        f"alter cload{copy} = {format_number((load - output_pf) * 1e-12)}" for copy, load in enumerate(loads)
+    )
+
+
+def edge_transient(points, loads, stop_ns, condition=None, output_pf=0.0):
     """One transient of an input edge with the loads of its row; condition ends it once the largest load settles."""
     stop_line = "" if condition is None else "stop when v(out{slowest}) {compare} {stop_level}".format(**condition)
     return fill_template(DECK_DIR / "delay_edge.sp", {
         "points": points,
-        "loads": "\n".join(f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(loads)),
+        "loads": load_lines(loads, output_pf),
         "stop_line": stop_line,
         "step": "10p",
         "stop": f"{format_number(stop_ns)}n",
@@ -223,7 +237,7 @@ def delay_deck(job, thresholds, corner, models, vdd):
             if not job.states:
                 condition = stop_condition(len(loads) - 1, job.state.positive == input_rises, vdd)
             points = single_ramp_points(vdd, first, thresholds.ramp_time(slew, input_edge), input_rises)
-            blocks.append(edge_transient(points, padded, second, condition))
+            blocks.append(edge_transient(points, padded, second, condition, job.output_pf))
             for copy in range(copies_needed if job.states else len(loads)):
                 output_rises = states[copy].positive == input_rises
                 output_edge = "rise" if output_rises else "fall"
@@ -387,7 +401,7 @@ def edge_deck(job, thresholds, corner, models, vdd):
         blocks.append(fill_template(DECK_DIR / "edge_row.sp", {
             "points": single_ramp_points(vdd, first, ramp, control_rises),
             "hold_alter": hold_alter,
-            "loads": "\n".join(f"alter cload{copy} = {format_number(load * 1e-12)}" for copy, load in enumerate(padded)),
+            "loads": load_lines(padded, job.output_pf),
             **stop_condition(len(loads) - 1, rises, vdd, share),
             "step": "10p",
             "stop": f"{format_number(stop)}n",
@@ -403,9 +417,6 @@ def edge_deck(job, thresholds, corner, models, vdd):
                 "output_edge": output_edge,
                 "before": f"{format_number(first)}n",
                 "offset": format_number(DISABLE_SHARE * vdd if rises else -DISABLE_SHARE * vdd),
-                "final": format_number(vdd if rises else 0.0),
-                "lower_share": format_number(getattr(thresholds, f"slew_lower_threshold_pct_{output_edge}") / 100),
-                "upper_share": format_number(getattr(thresholds, f"slew_upper_threshold_pct_{output_edge}") / 100),
             }).rstrip("\n"))
             if job.mode == "enable":
                 blocks.append(fill_template(DECK_DIR / "edge_transition.sp", {
@@ -415,9 +426,9 @@ def edge_deck(job, thresholds, corner, models, vdd):
                     "slew_to": format_number(high if rises else low),
                     "output_edge": output_edge,
                 }).rstrip("\n"))
-            expected += [f"r{row}_d_{copy}", f"r{row}_s_{copy}", f"r{row}_t_{copy}"]
+            expected += [f"r{row}_d_{copy}", f"r{row}_s_{copy}"]
             if job.mode == "enable":
-                expected.append(f"r{row}_h_{copy}")
+                expected += [f"r{row}_t_{copy}", f"r{row}_h_{copy}"]
 
     deck = fill_template(DECK_DIR / "edge.sp", {
         "cell": job.cell,
@@ -457,13 +468,14 @@ def run_edge_job(job, thresholds, corner, models, vdd):
             target = vdd if rises else 0.0
             if not reached(settled, target, DISABLE_REACH_SHARE if job.mode == "disable" else SETTLE_SHARE, vdd):
                 raise JobError(f"{where}: output did not settle ({settled:.3f} V against {target} V)")
-            transition = measures[f"r{row}_t_{copy}"]
-            if transition <= 0:
-                raise JobError(f"{where}: transition is not positive")
-            values = {
-                f"cell_{edge}": measures[f"r{row}_d_{copy}"] * 1e9,
-                f"{edge}_transition": thresholds.transition(transition) * 1e9,
-            }
+            values = {f"cell_{edge}": measures[f"r{row}_d_{copy}"] * 1e9}
+
+            # A disable drives no edge, so only an enable has a transition
+            if job.mode == "enable":
+                transition = measures[f"r{row}_t_{copy}"]
+                if transition <= 0:
+                    raise JobError(f"{where}: transition is not positive")
+                values[f"{edge}_transition"] = thresholds.transition(transition) * 1e9
             results[(slew, load)] = values
     job.results = results
     return results

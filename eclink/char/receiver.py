@@ -49,6 +49,8 @@ class ReceiverJob:
     run_dir: Path
     name: str = ""
     results: dict = field(default_factory=dict)
+    # Written capacitance in pF of a three-state output, which the output load index counts
+    output_pf: float = 0.0
 
     @property
     def cost(self):
@@ -108,7 +110,8 @@ def receiver_deck(job, thresholds, corner, models, vdd):
             # End once the slowest copy's output is near its rail; a floating output runs the whole plan
             level = job.settled_level(rises, vdd)
             condition = None if level is None else stop_condition(len(loads) - 1, level > 0, vdd)
-            blocks.append(edge_transient(single_ramp_points(vdd, first, ramp, rises), padded, second, condition))
+            blocks.append(edge_transient(single_ramp_points(vdd, first, ramp, rises), padded, second, condition,
+                                        job.output_pf))
             window = {"start": first, "middle": first + middle * ramp, "end": first + far * ramp}
             for copy in range(len(loads)):
                 blocks.append(fill_template(DECK_DIR / f"receiver_{edge}_measures.sp", dict(
@@ -182,8 +185,13 @@ def run_receiver_job(job, thresholds, corner, models, vdd):
     return results
 
 
-def receiver_jobs(plan, shipped, run_root):
-    """One job a cell input, on the kit's index values of the pin's first arc."""
+def receiver_jobs(plan, shipped, run_root, output_pf=None):
+    """One job a cell input, on the kit's index values of the pin's first arc.
+
+    A three-state output's load index counts its own written capacitance (output_pf, {(cell, pin): pF}) in place
+    of the kit's.
+    """
+    output_pf = output_pf or {}
     inputs = [name for name, info in plan.pins.items() if info["direction"] == "input"]
     jobs = []
     for pin in inputs:
@@ -196,10 +204,14 @@ def receiver_jobs(plan, shipped, run_root):
             raise ReceiverError(f"{plan.name} pin {pin}: the kit has no index values for arc {arc.key}")
         index_1, index_2 = indices
         info = plan.pins[arc.pin]
+        own_pf = output_pf.get((plan.name, arc.pin), 0.0)
+        if info["three_state"]:
+            kit_pf = plan.kit_index_pf.get(arc.pin, 0.0)
+            index_2 = [round(value - kit_pf + own_pf, 12) for value in index_2]
         jobs.append(ReceiverJob(
             plan.name, plan.netlist, pin, arc.pin, info["function"], info["three_state"],
             capacitance_state(plan.arcs, pin, inputs), [(slew, load) for slew in index_1 for load in index_2],
-            plan.ports, Path(run_root) / plan.name / f"receiver_{pin}", name=f"receiver_{pin}",
+            plan.ports, Path(run_root) / plan.name / f"receiver_{pin}", name=f"receiver_{pin}", output_pf=own_pf,
         ))
     return jobs
 

@@ -149,7 +149,17 @@ def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comme
             for kind in TABLES:
                 if kind in values:
                     timing.add(table_group(kind, index_1, index_2, values[kind]))
+
+            # A disable drives no edge: its transitions are scalar zeros, as in the kit's library
+            if arc.timing_type == "three_state_disable":
+                for edge in ("rise", "fall"):
+                    if f"cell_{edge}" in values:
+                        timing.add(scalar_group(f"{edge}_transition", 0.0))
     return group
+
+
+def scalar_group(kind, value):
+    return Group.new(kind, ["scalar"], [Attribute.complex("values", [quote(number(value))])])
 
 
 def write_library(path, library):

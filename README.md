@@ -71,15 +71,16 @@ One ngspice process serves one job: a cell, an arc, a side state and a group of 
 | three_state_enable | control input threshold to output threshold, the output starting high impedance at the other rail (it floats at the operating point, is pulled there through 5 kohm and is released 0.3 ns before the edge) |
 | three_state_disable | control input threshold to the output moving 10% of the swing away from its driven level, with 10 kohm from the output to the other rail beside the load |
 | Leakage | `leakage_power` a state of the inputs, with its `when`: the current that the supply delivers times the supply voltage, at one DC operating point with the inputs at the rails and the outputs open, gmin 1e-18 S; one ngspice process a cell, `alter` between states; the states in the order of the kit's own library (sg13g2's `when` strings name the output level too, which must be what the function gives); `cell_leakage_power` is the mean of the states. A state with a node more than 5% of the supply beyond a rail is not a settled operating point and fails its cell (gmin alone can hold an isolated node at 1e18 V while the supply current looks plausible). A three-state output is taken in every state of its inputs, so driven and high impedance. No `related_pg_pin`, because neither kit's library has one there |
-| three_state_disable transition | the output between the slew thresholds of its way from the driven level to the other rail, under the same pull |
+| three_state_disable transition | a scalar 0, as in the kit's library: a disable drives no edge, and OpenSTA takes the slew at a pin as the largest over every arc into it, so a table of the pull's own RC would become the slew at the output and time the next stage with it |
 | Three-state output capacitance | charge over swing at the output with the driver off |
+| Load index of a three-state output | the total capacitance of the net, with the output's own written capacitance, because OpenSTA adds that capacitance to the load of the net that the output drives (as sky130's index does: the kit's ebufn_2 index starts at 0.5 fF plus the kit's 2.75 fF). The capacitor beside the output in every table into it, and in the receiver tables of the cell's inputs, is the index less that capacitance. A refinement that starts from the kit's index keeps the kit's capacitors (sky130's index less the kit's capacitance, sg13g2's index as it is) and adds the output's own capacitance, so the grid of sky130 ebufn_2 starts at 4.881 fF and that of sg13g2 ebufn_2 at 11.276 fF. A load index below the written capacitance fails its job |
 | Pin limits | an input's `max_transition` is the largest slew index of its arcs, an output's `max_transition` the largest value of its transition tables and its `max_capacitance` the largest load index, as the kit's library writes them |
 
-Arcs come from the function strings of the kit Liberty. For each input, every side-input vector that makes the output sensitive is simulated, so a22oi_1 has three side states an input and the select of mux2_4 has two (non_unate). The definitions of the three-state measurements are also written into the comment of the cell. signoff does not simulate three_state_disable entries, so the project checks those tables itself (`eclink.char.check`), on and between grid points, against 5% or 2 ps, and `signoff/pending` keeps the item open with a row whose reason starts with 'tool:'.
+Arcs come from the function strings of the kit Liberty. For each input, every side-input vector that makes the output sensitive is simulated, so a22oi_1 has three side states an input and the select of mux2_4 has two (non_unate). The definitions of the three-state measurements are also written into the comment of the cell. signoff does not simulate three_state_disable entries, and its arcs check places the load index of a table into a three-state output beside the output as a capacitor, where the index here counts the output's own capacitance as OpenSTA does. So the project checks every delay and transition table into a three-state output itself (`eclink.char.check`, run by `tests/test_products.py`): on the grid, between grid points and at the smallest load, with the index less the output's written capacitance, against 5% or 2 ps. `signoff/pending` keeps both items open with rows whose reason starts with 'tool:'.
 
 The index grids are committed in `grids/tt_025C_1v80/CELL.json`. An ordinary run simulates that grid and the centre of every grid rectangle, and a centre whose interpolated value misses 5% or 2 ps fails the cell. `eclink char --refine` starts from the kit's index values, simulates every midpoint along both axes and at the centres, and splits each interval whose midpoint misses half that bound, for at most three passes and 16 values an index. You commit the grids that it writes.
 
-`char` reports its progress on standard error. Its first line is written before the first job starts. It names the cells, the cores, the jobs and points of the whole run, and the jobs of each phase: grid and check points (each refinement pass with `--refine`), pin capacitance, receiver and leakage. A line at every tenth of the jobs, and after any minute without a line, gives the jobs done and the time left over all phases. The time left scales the time so far by the estimated ngspice work of the jobs still to run against that of the jobs done. When a phase starts, a line names its jobs and how many were left out because their cells failed or missed. A further refinement pass adds its jobs to the count when it is planned. The last line and the summary on standard output give the same count of jobs, failed ones included. On a terminal a tqdm bar takes the place of the counting lines. Elsewhere, such as a pipe or a log, every line is plain text, and `extract` also writes one plain line for each cell.
+`char` reports its progress on standard error. Its first line is written before the first job starts. It names the cells, the cores, the jobs and points of the whole run, and the jobs of each phase: pin capacitance, which runs first because the tables into a three-state output count its capacitance, grid and check points (each refinement pass with `--refine`), receiver and leakage. A line at every tenth of the jobs, and after any minute without a line, gives the jobs done and the time left over all phases. The time left scales the time so far by the estimated ngspice work of the jobs still to run against that of the jobs done. When a phase starts, a line names its jobs and how many were left out because their cells failed or missed. A further refinement pass adds its jobs to the count when it is planned. The last line and the summary on standard output give the same count of jobs, failed ones included. On a terminal a tqdm bar takes the place of the counting lines. Elsewhere, such as a pipe or a log, every line is plain text, and `extract` also writes one plain line for each cell.
 
 ## sg13g2
 
@@ -107,7 +108,7 @@ The header, thresholds, derate, units and operating conditions come from the kit
 
 With the PSP models, ngspice 45 (and 44.2) sometimes stops a transient with a time step too small at a breakpoint that follows a long flat stretch, among them the end time of the transient. A stop at the very end time comes after the last point is stored, so the run is kept. A stop at any other time is run once more with 0.8 of the largest time step, and a second stop fails the run.
 
-CI rebuilds a fixed sample of sg13g2 cells on the committed grids and signoff judges it, together with the whole committed library (see CI). ebufn_2, the three-state cell, is left out of the written library, because the refinement of its enable arc does not meet the bound within 16 index values, and stands in `signoff/pending` with its measured error. Its last refined grid is committed with the miss that it leaves (the `miss` entry of `grids/typ_1p20V_25C/sg13g2_ebufn_2.json`).
+CI rebuilds a fixed sample of sg13g2 cells on the committed grids and signoff judges it, together with the whole committed library (see CI). ebufn_2, the three-state cell, is left out of the written library and stands in `signoff/pending` with its measured error: its refinement from the kit's index meets the bound, but on that grid the centre points of an ordinary run, whose loads are cut into two groups, miss it with the enable arc. A sample cell that stands in `signoff/pending` as `brief:cell:NAME` writes a miss report in place of its Liberty file.
 
 ## Liberty library
 
@@ -165,7 +166,7 @@ A link deck runs each input edge in a transient of its own, the input rise first
 
 ## Timed paths and mapping
 
-OpenSTA times a path from an input port through the link's driver, the link SPEF and the receiver to an output port with `sta/path.tcl`, and `tests/test_path_gate.py` holds it within 10% of the same path in ngspice. Yosys maps a small design onto every library that eclink writes, with the gate types that the library's functions realise, and proves the mapped netlist equal to the RTL (`eclink.synth`, scripts in `synth/`). The guide `doc/paths.rst` gives both with their results.
+OpenSTA times a path from an input port through the link's driver, the link SPEF and the receiver to an output port with `sta/path.tcl`, and `tests/test_path_gate.py` holds it within 10% of the same path in ngspice. A chain path is a row of cells from an input port to an output port, each with its other inputs on tie ports under `set_case_analysis`, and at most one link between two of them (`tests/cases/path/chains.csv`, `sta/chain.tcl`); `tests/test_chain_gate.py` holds each within the same 10%. Yosys maps a small design onto every library that eclink writes, with the gate types that the library's functions realise, and proves the mapped netlist equal to the RTL (`eclink.synth`, scripts in `synth/`). The guide `doc/paths.rst` gives both with their results.
 
 ## Sign-off and open items
 
