@@ -9,6 +9,7 @@ from ..liberty import parse_file, table_from_group
 from ..spice import DECK_DIR, fill_template, run_deck
 from .arcs import three_state_arcs
 from ..bounds import TABLE
+from .leakage import GMIN
 from .jobs import DISABLE_SHARE, HOLD_OHMS, HOLD_SHARE, LEAD_NS, PULL_OHMS, POWER_NODES, SETTLE_SHARE, format_number
 
 BOUND = TABLE
@@ -124,6 +125,7 @@ def simulate_driven(kit, corner, thresholds, vdd, netlist, cell, ports, pin, rel
         **model_values(corner, kit.spice_models),
         "netlist": Path(netlist).resolve(),
         "temp": format_number(corner.temp),
+        "gmin": f"{GMIN:g}",
         "vdd": format_number(vdd),
         "start": format_number(0.0 if input_rises else vdd),
         "end": format_number(vdd if input_rises else 0.0),
@@ -165,6 +167,7 @@ def simulate_disable(kit, corner, thresholds, vdd, netlist, cell, ports, pin, re
         **model_values(corner, kit.spice_models),
         "netlist": Path(netlist).resolve(),
         "temp": format_number(corner.temp),
+        "gmin": f"{GMIN:g}",
         "vdd": format_number(vdd),
         "start": format_number(0.0 if state.edge_rises else vdd),
         "end": format_number(vdd if state.edge_rises else 0.0),

@@ -4,6 +4,7 @@
 .lib "$models" $process
 .include "$netlist"
 .temp $temp
+.option gmin=$gmin
 
 vsupply vdd 0 $vdd
 vin in 0 pwl(0 $start ${edge}n $start ${edge_end}n $end)
