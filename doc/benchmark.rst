@@ -74,6 +74,8 @@ Runs: ``eclink char`` under ``taskset -c 0,1`` on 2026-12-21, on the committed g
 
 The second edge used to start from the state that the first edge left, and it now starts from the operating point. On cells whose inner nodes settle slowly this moves some tables at the smallest loads: up to 3.0% (sky130 a22oi_1 rise_transition at 1.5 ns and 0.5 fF) and 2.0% (mux2_4), and up to 4.8% (sg13g2 a22oi_1) and 4.2% (mux2_2). Every other cell moved by less than 0.3%. The load groups then moved every table by less than 0.1%, but for the enable arc of sky130 ebufn_2, up to 2.5% (rise_transition at 1.5 ns and 3.3 fF). Its output is held at the other rail before the edge for ten time constants of the group's largest load, so the small loads are now held for a shorter time, and the table at the small loads depends on that time. The committed cells and both merged libraries were written again by runs with the load groups (``eclink char -j 4`` for each kit on four cores, 2026-12-21: sky130 5204 points in 468 s, sg13g2 4111 points in 430 s). ``signoff run`` of ``signoff/eclink_committed.toml`` and ``signoff/eclink_sg13g2_committed.toml`` on them passed every arc item (146 and 126), with kit medians of 5.23% (sky130, 5.21% before) and 4.15% (sg13g2, 4.08% before).
 
+Every characterisation deck now runs at gmin 1e-18 S, the gmin of the leakage decks and of every sign-off configuration, where it ran at ngspice's default of 1e-12 S. The committed cells of both kits were written again at that gmin on their committed grids (``eclink char -j 8``, 2026-12-21: sky130 5204 points in 213 s, sg13g2 4111 points in 241 s, on eight cores), and every centre point met the bound. On them ``tests/test_stack_gmin.py`` holds nand3_2 C:Y ``cell_fall`` at 1.5 ns and 0.5 fF within -0.01% of a run at that gmin (-6.34% on the tables of 2026-12-20), and ebufn_2 TE_B:Z enable ``rise_transition`` at 1.5 ns and a load index of 7.635 fF within +0.05% (+6.28% before). ``signoff run signoff/eclink_committed.toml`` gave a kit median of 5.36% (5.23% before), with every arc item outside ebufn_2 passed (132 of 146, the 14 others are the 'tool:' rows of the three-state load index).
+
 Pruned model library
 --------------------
 

@@ -278,3 +278,8 @@ The design review of the architecture (its first section) gives findings R1 to R
      - high
      - Disable transitions are scalar zeros; tables into Z take the net total with Z's capacitance as index.
      - ``tests/test_chain_gate.py``, ``tests/test_products.py``.
+   * - S3-5
+     - nand3_2 C:Y cell_fall was 6.34% fast at gmin 1e-18 S, the sign-off's.
+     - high
+     - Every characterisation and own-check deck runs at gmin 1e-18 S, as the leakage decks.
+     - ``tests/test_stack_gmin.py``.

@@ -10,6 +10,10 @@ from ..spice import DECK_DIR, fill_template, run_deck
 # Supply and body ports of every known kit, by the node that each is tied to
 POWER_NODES = {port: node for settings in KITS.values() for port, node in settings["supplies"].items()}
 
+# gmin of every characterisation deck, the leakage decks' and the sign-off's: its shunts would pull the
+# inner nodes of a series stack below the levels that leakage sets (default 1e-12 S)
+GMIN = 1e-18
+
 # Time before the first edge, for the operating point to hold
 LEAD_NS = 0.1
 
@@ -116,12 +120,13 @@ class DelayJob:
 
 
 def setting_values(corner, models, netlist, vdd):
-    """Template values that place a deck at its corner: models, netlist, temperature and supply."""
+    """Template values that place a deck at its corner: models, netlist, temperature, supply and gmin."""
     return {
         **model_values(corner, models),
         "netlist": Path(netlist).resolve(),
         "temp": format_number(corner.temp),
         "vdd": format_number(vdd),
+        "gmin": f"{GMIN:g}",
     }
 
 

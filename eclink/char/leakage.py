@@ -9,12 +9,10 @@ from pathlib import Path
 from ..errors import EclinkError, SpiceError
 from ..spice import DECK_DIR, fill_template, run_deck
 from .arcs import Function
-from .jobs import POWER_NODES, format_number, setting_values
+from .jobs import GMIN, POWER_NODES, format_number, setting_values
 
-# Shunt conductance and absolute current tolerance of the operating points.
-# The default gmin of 1e-12 S puts picowatts through its shunts at 1.8 V,
-# more than the whole leakage of a sky130 NAND with its inputs low.
-GMIN = 1e-18
+# Absolute current tolerance of the operating points, far below the smallest leakage current; the decks'
+# gmin, GMIN of jobs.py, is as far below it
 ABSTOL = 1e-18
 
 POWER_UNIT = re.compile(r"^\s*([0-9]*\.?[0-9]+)\s*([munpf]?)W\s*$")

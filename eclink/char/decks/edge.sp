@@ -6,7 +6,7 @@
 .lib "$models" $process
 .include "$netlist"
 .temp $temp
-.option reltol=1e-4
+.option reltol=1e-4 gmin=$gmin
 
 vsupply vdd 0 $vdd
 vin in 0 pwl(0 0 1 0)

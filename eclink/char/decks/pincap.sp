@@ -4,7 +4,7 @@
 .lib "$models" $process
 .include "$netlist"
 .temp $temp
-.option reltol=1e-4
+.option reltol=1e-4 gmin=$gmin
 
 vsupply vdd 0 $vdd
 $copies

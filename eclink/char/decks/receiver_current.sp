@@ -5,7 +5,7 @@
 .lib "$models" $process
 .include "$netlist"
 .temp $temp
-.option reltol=1e-4
+.option reltol=1e-4 gmin=$gmin
 
 vsupply vdd 0 $vdd
 vhold hold 0 pwl(0 1 ${release}n 1 ${released}n 0)

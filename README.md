@@ -58,7 +58,7 @@ You can stop any command with Ctrl-C (SIGINT) or SIGTERM. eclink then kills ever
 
 ## Characterisation
 
-One ngspice process serves one job: a cell, an arc, a side state and a group of slew values. The job holds one copy of the cell for each load and steps the slew with `alter`, two transients a slew value, one an input edge. Each transient starts from the DC operating point with the input at its first rail, and it ends once the copy with the largest load is within 1% of the swing of its final rail (5% for a three-state disable, whose output only the pull moves), or at the end of its planned run (2 ns, twice the ramp, 8 ns and 6 ns a pF of the largest load). Every copy must then be within 2% of its rail (10% for a disable), or the job fails. The loads of each slew value are cut at the middle load into two groups, each in transients of its own, so that the small loads do not wait for the large ones to settle. A job holds 4 to 24 slew values of one group, so that few jobs load the models. For sky130 every deck reads a copy of the kit's model section without the transistor subcircuits that no cell uses, which loads in about 1 s instead of 10 s and gives the same figures. eclink writes that copy once into `$ECLINK_CACHE` (default `~/.cache/eclink`), so that folder must be writable (see the benchmark guide, section Pruned model library). `-j N` runs N jobs at once, the longest first; without it, one job runs on each core that the process may use, so `taskset` also limits the jobs. A `-j` above the cores that the process may use is lowered to that count with one line on standard error (`char: -j 1000 lowered to the 2 cores this process may use`), and `extract` and `ro` do the same. While an ngspice run lasts, a line on standard error every 30 s names its run folder and the time so far (`ngspice: build/run/char/tt_025C_1v80/... still running after 60 s`). The interval only paces these lines, and no run fails by its length.
+One ngspice process serves one job: a cell, an arc, a side state and a group of slew values. The job holds one copy of the cell for each load and steps the slew with `alter`, two transients a slew value, one an input edge. Every characterisation deck runs at gmin 1e-18 S, as the leakage decks and the sign-off do: at ngspice's default of 1e-12 S its shunts pull the inner nodes of a series stack below the levels that leakage sets, which made nand3_2 C:Y `cell_fall` 6.34% fast at 1.5 ns and 0.5 fF (`tests/test_stack_gmin.py` on the tables of 2026-12-20). Each transient starts from the DC operating point with the input at its first rail, and it ends once the copy with the largest load is within 1% of the swing of its final rail (5% for a three-state disable, whose output only the pull moves), or at the end of its planned run (2 ns, twice the ramp, 8 ns and 6 ns a pF of the largest load). Every copy must then be within 2% of its rail (10% for a disable), or the job fails. The loads of each slew value are cut at the middle load into two groups, each in transients of its own, so that the small loads do not wait for the large ones to settle. A job holds 4 to 24 slew values of one group, so that few jobs load the models. For sky130 every deck reads a copy of the kit's model section without the transistor subcircuits that no cell uses, which loads in about 1 s instead of 10 s and gives the same figures. eclink writes that copy once into `$ECLINK_CACHE` (default `~/.cache/eclink`), so that folder must be writable (see the benchmark guide, section Pruned model library). `-j N` runs N jobs at once, the longest first; without it, one job runs on each core that the process may use, so `taskset` also limits the jobs. A `-j` above the cores that the process may use is lowered to that count with one line on standard error (`char: -j 1000 lowered to the 2 cores this process may use`), and `extract` and `ro` do the same. While an ngspice run lasts, a line on standard error every 30 s names its run folder and the time so far (`ngspice: build/run/char/tt_025C_1v80/... still running after 60 s`). The interval only paces these lines, and no run fails by its length.
 
 | Quantity | Definition |
 |---|---|
