@@ -283,3 +283,8 @@ The design review of the architecture (its first section) gives findings R1 to R
      - high
      - Every characterisation and own-check deck runs at gmin 1e-18 S, as the leakage decks.
      - ``tests/test_stack_gmin.py``.
+   * - S3-6
+     - A fall of ebufn_2 Z from the DC point takes 9.3% more charge than after a recent rise.
+     - low
+     - The README names the order of the capacitance edges; the measurement stays as it is.
+     - ``scripts/capacitance_order.py``, run of 2026-12-21.

@@ -65,14 +65,14 @@ One ngspice process serves one job: a cell, an arc, a side state and a group of 
 | Input edge | straight ramp whose 20% to 80% time, divided by the slew derate, is the index value |
 | Delay | input crossing of input_threshold_pct to output crossing of output_threshold_pct |
 | Transition | output 20% to 80% time, divided by the slew derate |
-| Pin capacitance | charge delivered by the input source over the swing, rise and fall, at 0.1 ns with the output unloaded |
+| Pin capacitance | charge delivered by the input source over the swing, rise and fall, at 0.1 ns with the output unloaded: one transient from the DC operating point with a rise and, 3 ns later, a fall, so the fall follows a recent rise |
 | Receiver capacitance | `receiver_capacitance1_rise` and `_fall`: charge from the rail to the input threshold over that swing; `receiver_capacitance2_rise` and `_fall`: charge from the input threshold to the far slew threshold (80% of a rise, 20% of a fall) over that swing. Each against input slew and the pin's own output load, on the kit's index values of the pin's first arc, with the other inputs as for the pin capacitance |
 | Table value of an arc | the slowest side state at each grid point |
 | three_state_enable | control input threshold to output threshold, the output starting high impedance at the other rail (it floats at the operating point, is pulled there through 5 kohm and is released 0.3 ns before the edge) |
 | three_state_disable | control input threshold to the output moving 10% of the swing away from its driven level, with 10 kohm from the output to the other rail beside the load |
 | Leakage | `leakage_power` a state of the inputs, with its `when`: the current that the supply delivers times the supply voltage, at one DC operating point with the inputs at the rails and the outputs open, gmin 1e-18 S; one ngspice process a cell, `alter` between states; the states in the order of the kit's own library (sg13g2's `when` strings name the output level too, which must be what the function gives); `cell_leakage_power` is the mean of the states. A state with a node more than 5% of the supply beyond a rail is not a settled operating point and fails its cell (gmin alone can hold an isolated node at 1e18 V while the supply current looks plausible). A three-state output is taken in every state of its inputs, so driven and high impedance. No `related_pg_pin`, because neither kit's library has one there |
 | three_state_disable transition | a scalar 0, as in the kit's library: a disable drives no edge, and OpenSTA takes the slew at a pin as the largest over every arc into it, so a table of the pull's own RC would become the slew at the output and time the next stage with it |
-| Three-state output capacitance | charge over swing at the output with the driver off |
+| Three-state output capacitance | charge over swing at the output with the driver off, in the same transient as the pin capacitance: a rise from the DC operating point and, 3 ns later, a fall. A fall of ebufn_2 Z after a long high interval takes more charge, because the node between the series NMOS has recharged by then. The written Z `fall_capacitance` is right for the measurement that eclink makes: `scripts/capacitance_order.py` gives 4.386 fF for the fall after the rise and 4.795 fF (+9.3%, past the 5% bound) for a fall from the DC operating point, as the delay definition starts (run of 2026-12-21, gmin 1e-18 S) |
 | Load index of a three-state output | the total capacitance of the net, with the output's own written capacitance, because OpenSTA adds that capacitance to the load of the net that the output drives (as sky130's index does: the kit's ebufn_2 index starts at 0.5 fF plus the kit's 2.75 fF). The capacitor beside the output in every table into it, and in the receiver tables of the cell's inputs, is the index less that capacitance. A refinement that starts from the kit's index keeps the kit's capacitors (sky130's index less the kit's capacitance, sg13g2's index as it is) and adds the output's own capacitance, so the grid of sky130 ebufn_2 starts at 4.881 fF and that of sg13g2 ebufn_2 at 11.276 fF. A load index below the written capacitance fails its job |
 | Pin limits | an input's `max_transition` is the largest slew index of its arcs, an output's `max_transition` the largest value of its transition tables and its `max_capacitance` the largest load index, as the kit's library writes them |
 
