@@ -288,3 +288,8 @@ The design review of the architecture (its first section) gives findings R1 to R
      - low
      - The README names the order of the capacitance edges; the measurement stays as it is.
      - ``scripts/capacitance_order.py``, run of 2026-12-21.
+   * - S3-7
+     - mux2_4 S as one non_unate arc timed X = S with the other state's delay: a path 12.65% slow.
+     - high
+     - S is written as the kit writes it, a positive_unate and a negative_unate group.
+     - ``tests/test_chain_gate.py`` (mux_s_link), ``tests/test_products.py``.

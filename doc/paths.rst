@@ -98,8 +98,32 @@ Run: ``tests/test_chain_gate.py`` on the merged library of this commit, 2026-12-
      - 0.3462 ns
      - 0.3436 ns
      - +0.75%
+   * - mux_s_link
+     - rise
+     - fall
+     - 0.5817 ns
+     - 0.5724 ns
+     - +1.62%
+   * - mux_s_link
+     - fall
+     - rise
+     - 0.4876 ns
+     - 0.4785 ns
+     - +1.89%
+   * - mux_s_link_ebufn
+     - rise
+     - rise
+     - 0.7126 ns
+     - 0.7030 ns
+     - +1.37%
+   * - mux_s_link_ebufn
+     - fall
+     - fall
+     - 0.6360 ns
+     - 0.6396 ns
+     - -0.56%
 
-ebufn_enabled is clkinv_4, ebufn_2 A to Z with TE_B at 0, clkinv_4 and clkinv_4. Its disable arc writes scalar zero transitions, because OpenSTA takes the slew at Z as the largest over every arc into Z, and the tables into Z take the net's total capacitance with Z's own 4.381 fF as their index, because OpenSTA adds that capacitance to the net (see the README, section Characterisation).
+ebufn_enabled is clkinv_4, ebufn_2 A to Z with TE_B at 0, clkinv_4 and clkinv_4. mux_s_link is clkinv_4, mux2_4 S with A0 at 0 and A1 at 1, a link of met3 300 um, 30 fF and met3 100 um, clkinv_4 and clkinv_4; mux_s_link_ebufn has ebufn_2 A to Z after the link in place of the first clkinv_4. With A0 at 0 and A1 at 1, X follows S, and OpenSTA takes the positive_unate group of S, which holds that state alone. Its disable arc writes scalar zero transitions, because OpenSTA takes the slew at Z as the largest over every arc into Z, and the tables into Z take the net's total capacitance with Z's own 4.381 fF as their index, because OpenSTA adds that capacitance to the net (see the README, section Characterisation).
 
 Mapping with Yosys
 ------------------

@@ -164,27 +164,23 @@ def test_disable_check_fails_on_swapped_edges(libraries, tmp_path):
 
 
 def test_arcs_match_the_kit_arcs(libraries):
-    """Related pin, timing type and sense of every arc, against the kit Liberty of the corner.
+    """Related pin, timing type and sense of every timing group, against the kit Liberty of the corner.
 
-    The kit writes the select of mux2_4 as two timing groups, one positive_unate
-    and one negative_unate, where eclink writes one non_unate arc.
+    The kit writes the select of mux2_4 as two timing groups, one positive_unate and one negative_unate,
+    and so does eclink.
     """
     shipped = ShippedLibrary(Kit().liberty(CORNER), list(libraries))
 
     def arcs(group):
-        senses = {}
-        for pin in group.groups("pin"):
-            for timing in pin.groups("timing"):
-                key = (pin.name, timing.attr("related_pin"), timing.attr("timing_type") or "combinational")
-                senses.setdefault(key, set()).add(timing.attr("timing_sense"))
-        return {
-            key: "non_unate" if value == {"positive_unate", "negative_unate"} else "/".join(sorted(value))
-            for key, value in senses.items()
-        }
+        return sorted(
+            (pin.name, timing.attr("related_pin"), timing.attr("timing_type") or "combinational",
+             timing.attr("timing_sense"))
+            for pin in group.groups("pin") for timing in pin.groups("timing")
+        )
 
     for cell, library in libraries.items():
         written = arcs(library.group("cell", cell))
-        print(f"products: {cell} arcs {sorted(written.items())}")
+        print(f"products: {cell} timing groups {written}")
         assert written == arcs(shipped.cell(cell))
 
 

@@ -219,7 +219,7 @@ def test_writer_gives_a_disable_scalar_zero_transitions():
     values = {"cell_rise": {(0.1, 0.01): 0.05}, "cell_fall": {(0.1, 0.01): 0.06}}
     pins = {"TE_B": {"direction": "input"}, "Z": {"direction": "output", "function": "(A)", "three_state": "(TE_B)"}}
     group = cell_group("c", 1.0, Group.new("cell", ["c"]), pins, [disable],
-                       {disable.key: ([0.1], [0.01], values)}, {})
+                       {disable.key: ([0.1], [0.01], [("positive_unate", values)])}, {})
     timing = group.group("pin", "Z").groups("timing")[0]
     kinds = [(table.kind, table.name) for table in timing.groups()]
     print(f"three-state: written disable tables {kinds}")

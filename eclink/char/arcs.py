@@ -176,6 +176,21 @@ class Arc:
         return f"{self.related_pin}:{self.pin}:{self.timing_type}"
 
 
+def sense_groups(arc):
+    """Timing groups that an arc is written as: [(timing_sense, state numbers)].
+
+    A data arc whose side states give both senses, such as the select of a mux, is written as a
+    positive_unate and a negative_unate group, each holding the states of its sense, as the kit's
+    library writes it. Any other arc is one group of all its states.
+    """
+    if arc.timing_type == "combinational" and {state.positive for state in arc.states} == {True, False}:
+        return [
+            ("positive_unate", [number for number, state in enumerate(arc.states) if state.positive]),
+            ("negative_unate", [number for number, state in enumerate(arc.states) if not state.positive]),
+        ]
+    return [(arc.timing_sense, list(range(len(arc.states))))]
+
+
 def combinational_arcs(function_text, pin, inputs=None):
     """Every input of the function with the side states that make the pin sensitive to it."""
     function = Function(function_text)

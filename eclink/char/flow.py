@@ -20,7 +20,7 @@ from ..errors import EclinkError
 from ..extract.runner import subckt_header
 from ..outputs import check_folder
 from . import grids as grid_rules
-from .arcs import Function, combinational_arcs, three_state_arcs
+from .arcs import Function, combinational_arcs, sense_groups, three_state_arcs
 from .grids import point_key
 from .jobs import (DISABLE_SHARE, PULL_OHMS, DelayJob, PinCapJob, job_rows, load_groups, run_delay_job,
                    run_pincap_job)
@@ -427,12 +427,13 @@ class Runner:
                     self.result.transients += len({slew for slew, _ in job.points})
         return errors
 
-    def tables(self, plan, arc, points):
-        """Slowest value over the side states at each point, for every table that a state gives."""
+    def tables(self, plan, arc, points, states=None):
+        """Slowest value over the side states (all, or the numbers in states) at each point, for every table
+        that a state gives."""
         tables = {}
         for point in points:
             found = {}
-            for number in range(len(arc.states)):
+            for number in (range(len(arc.states)) if states is None else states):
                 for name, value in self.cache[(plan.name, arc.key, number)][point].items():
                     found.setdefault(name, []).append(value)
             for name, values in found.items():
@@ -463,10 +464,14 @@ def arc_misses(runner, plan, arc, share, with_axes):
     between = [(point_key(x), point_key(y)) for x, y in grid_rules.centre_points(index_1, index_2)]
     if with_axes:
         between += [(point_key(x), point_key(y)) for x, y in grid_rules.axis_points(index_1, index_2)]
-    tables = runner.tables(plan, arc, grid)
-    simulated = runner.tables(plan, arc, between)
-    misses = grid_rules.check_midpoints(keyed_1, keyed_2, tables, simulated, BOUND, share)
-    ratios = grid_rules.error_ratios(keyed_1, keyed_2, tables, simulated, BOUND)
+    # Check each timing group that the arc is written as
+    misses, ratios = [], {}
+    for _, states in sense_groups(arc):
+        tables = runner.tables(plan, arc, grid, states)
+        simulated = runner.tables(plan, arc, between, states)
+        misses += grid_rules.check_midpoints(keyed_1, keyed_2, tables, simulated, BOUND, share)
+        for point, ratio in grid_rules.error_ratios(keyed_1, keyed_2, tables, simulated, BOUND).items():
+            ratios[point] = max(ratios.get(point, 0.0), ratio)
     return ratios, misses
 
 
@@ -843,8 +848,9 @@ def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extra
             index_1, index_2 = plan.grids[arc.key]
             keyed_1 = [point_key(value) for value in index_1]
             keyed_2 = [point_key(value) for value in index_2]
-            values = runner.tables(plan, arc, [(x, y) for x in keyed_1 for y in keyed_2])
-            tables[arc.key] = (keyed_1, keyed_2, values)
+            points = [(x, y) for x in keyed_1 for y in keyed_2]
+            groups = [(sense, runner.tables(plan, arc, points, states)) for sense, states in sense_groups(arc)]
+            tables[arc.key] = (keyed_1, keyed_2, groups)
         templates = {(len(index_1), len(index_2)) for index_1, index_2, _ in tables.values()}
         templates |= {(len(index_1), len(index_2)) for index_1, index_2, _ in receivers.get(plan.name, {}).values()}
         comment = (

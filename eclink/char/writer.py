@@ -80,7 +80,8 @@ def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comme
     """Build one cell group.
 
     pins: ordered {name: {"direction": ..., "function": ..., "three_state": ...}}
-    arcs: list of Arc; tables: {arc key: (index_1, index_2, {table: {(slew, load): ns}})}
+    arcs: list of Arc; tables: {arc key: (index_1, index_2, [(timing_sense, {table: {(slew, load): ns}})])},
+    one timing group for each sense that the arc is written as
     capacitances: {pin: (rise pF, fall pF)}
     receivers: {pin: (index_1, index_2, {receiver table: {(slew, load): pF}})}
     leakage: (watts of the library's leakage_power_unit, [(when, watts)] in the kit's order)
@@ -119,8 +120,8 @@ def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comme
         # Limit each pin to the range that was characterised, as the kit does
         if pin_arcs:
             transitions = [
-                value for arc in pin_arcs for kind in ("rise_transition", "fall_transition")
-                for value in tables[arc.key][2].get(kind, {}).values()
+                value for arc in pin_arcs for _, values in tables[arc.key][2]
+                for kind in ("rise_transition", "fall_transition") for value in values.get(kind, {}).values()
             ]
             if transitions:
                 pin.add(Attribute.simple("max_transition", number(max(transitions))))
@@ -140,21 +141,22 @@ def cell_group(cell, area, shipped_cell, pins, arcs, tables, capacitances, comme
             pin.add(receiver_group(*receivers[name]))
 
         for arc in pin_arcs:
-            index_1, index_2, values = tables[arc.key]
-            timing = Group.new("timing", [])
-            pin.add(timing)
-            timing.add(Attribute.simple("related_pin", quote(arc.related_pin)))
-            timing.add(Attribute.simple("timing_sense", quote(arc.timing_sense)))
-            timing.add(Attribute.simple("timing_type", quote(arc.timing_type)))
-            for kind in TABLES:
-                if kind in values:
-                    timing.add(table_group(kind, index_1, index_2, values[kind]))
+            index_1, index_2, groups = tables[arc.key]
+            for sense, values in groups:
+                timing = Group.new("timing", [])
+                pin.add(timing)
+                timing.add(Attribute.simple("related_pin", quote(arc.related_pin)))
+                timing.add(Attribute.simple("timing_sense", quote(sense)))
+                timing.add(Attribute.simple("timing_type", quote(arc.timing_type)))
+                for kind in TABLES:
+                    if kind in values:
+                        timing.add(table_group(kind, index_1, index_2, values[kind]))
 
-            # A disable drives no edge: its transitions are scalar zeros, as in the kit's library
-            if arc.timing_type == "three_state_disable":
-                for edge in ("rise", "fall"):
-                    if f"cell_{edge}" in values:
-                        timing.add(scalar_group(f"{edge}_transition", 0.0))
+                # A disable drives no edge: its transitions are scalar zeros, as in the kit's library
+                if arc.timing_type == "three_state_disable":
+                    for edge in ("rise", "fall"):
+                        if f"cell_{edge}" in values:
+                            timing.add(scalar_group(f"{edge}_transition", 0.0))
     return group
 
 

@@ -95,9 +95,10 @@ def find_timing(cell, related, pin_name):
     ]
     if not timings:
         raise CsmError(f"{cell.name} has no combinational arc {related}:{pin_name}")
-    if len(timings) > 1:
-        raise CsmError(f"{cell.name} has {len(timings)} combinational timing groups for {related}:{pin_name}")
-    return pin, timings[0]
+    try:
+        return pin, driver.slowest_timing(cell, timings, f"{related}:{pin_name}")
+    except EclinkError as error:
+        raise CsmError(str(error)) from None
 
 
 def delay_table(library, cell, timing, edge):

@@ -112,6 +112,41 @@ def split_arc(arc_name):
     return parts[0].strip(), parts[1].strip()
 
 
+def slowest_timing(cell, timings, arc_name):
+    """One timing group for an arc that the library writes as a group for each sense, as the select of a mux.
+
+    Each table is the slower of the two groups at each point, as the link deck takes the slowest side state.
+    One group is returned as it is; two groups of one sense, or groups on other grids, are errors.
+    """
+    from ..char.grids import TABLES
+    from ..char.writer import table_group
+    from ..liberty import Attribute, Group, quote
+
+    if len(timings) == 1:
+        return timings[0]
+    senses = sorted(timing.attr("timing_sense") or "" for timing in timings)
+    if senses != ["negative_unate", "positive_unate"]:
+        raise DriverError(f"{cell.name} arc {arc_name} has {len(timings)} combinational timing groups of senses "
+                          f"{', '.join(senses)}")
+    merged = Group.new("timing", [], [
+        Attribute.simple("related_pin", quote(timings[0].attr("related_pin"))),
+        Attribute.simple("timing_sense", quote("non_unate")),
+        Attribute.simple("timing_type", quote("combinational")),
+    ])
+    for kind in TABLES:
+        groups = [timing.group(kind) for timing in timings]
+        if any(group is None for group in groups):
+            raise DriverError(f"{cell.name} arc {arc_name}: a timing group has no {kind} table")
+        tables = [table_from_group(group) for group in groups]
+        if any((table.index_1, table.index_2) != (tables[0].index_1, tables[0].index_2) for table in tables):
+            raise DriverError(f"{cell.name} arc {arc_name}: the {kind} tables of the two senses are on other grids")
+        first = tables[0]
+        values = {(x, y): max(table.values[i][j] for table in tables)
+                  for i, x in enumerate(first.index_1) for j, y in enumerate(first.index_2)}
+        merged.add(table_group(kind, first.index_1, first.index_2, values))
+    return merged
+
+
 def find_timing(cell, arc_name):
     related, pin_name = split_arc(arc_name)
     pin = cell.group("pin", pin_name)
@@ -124,9 +159,7 @@ def find_timing(cell, arc_name):
     if not driven:
         kinds = ", ".join(sorted({timing.attr("timing_type") for timing in arcs}))
         raise DriverError(f"{cell.name} arc {arc_name} is not a driver arc ({kinds})")
-    if len(driven) > 1:
-        raise DriverError(f"{cell.name} arc {arc_name} has {len(driven)} combinational timing groups")
-    return driven[0]
+    return slowest_timing(cell, driven, arc_name)
 
 
 def delay_table(library, cell, timing, arc_name, edge):

@@ -76,7 +76,7 @@ One ngspice process serves one job: a cell, an arc, a side state and a group of 
 | Load index of a three-state output | the total capacitance of the net, with the output's own written capacitance, because OpenSTA adds that capacitance to the load of the net that the output drives (as sky130's index does: the kit's ebufn_2 index starts at 0.5 fF plus the kit's 2.75 fF). The capacitor beside the output in every table into it, and in the receiver tables of the cell's inputs, is the index less that capacitance. A refinement that starts from the kit's index keeps the kit's capacitors (sky130's index less the kit's capacitance, sg13g2's index as it is) and adds the output's own capacitance, so the grid of sky130 ebufn_2 starts at 4.881 fF and that of sg13g2 ebufn_2 at 11.276 fF. A load index below the written capacitance fails its job |
 | Pin limits | an input's `max_transition` is the largest slew index of its arcs, an output's `max_transition` the largest value of its transition tables and its `max_capacitance` the largest load index, as the kit's library writes them |
 
-Arcs come from the function strings of the kit Liberty. For each input, every side-input vector that makes the output sensitive is simulated, so a22oi_1 has three side states an input and the select of mux2_4 has two (non_unate). The definitions of the three-state measurements are also written into the comment of the cell. signoff does not simulate three_state_disable entries, and its arcs check places the load index of a table into a three-state output beside the output as a capacitor, where the index here counts the output's own capacitance as OpenSTA does. So the project checks every delay and transition table into a three-state output itself (`eclink.char.check`, run by `tests/test_products.py`): on the grid, between grid points and at the smallest load, with the index less the output's written capacitance, against 5% or 2 ps. `signoff/pending` keeps both items open with rows whose reason starts with 'tool:'.
+Arcs come from the function strings of the kit Liberty. For each input, every side-input vector that makes the output sensitive is simulated, so a22oi_1 has three side states an input and the select of mux2_4 has two. An input whose states give both senses, as the select of mux2_4 and of mux2_2, is written as the kit writes it: a positive_unate and a negative_unate timing group, each holding the slowest state of its own sense (for mux2_4 S, A0=0 A1=1 and A0=1 A1=0), so that OpenSTA times the sense that its case analysis gives. The link and driver models read such a pair as one arc of the slower group at each point, as the link deck takes the slowest side state. The definitions of the three-state measurements are also written into the comment of the cell. signoff does not simulate three_state_disable entries, and its arcs check places the load index of a table into a three-state output beside the output as a capacitor, where the index here counts the output's own capacitance as OpenSTA does. So the project checks every delay and transition table into a three-state output itself (`eclink.char.check`, run by `tests/test_products.py`): on the grid, between grid points and at the smallest load, with the index less the output's written capacitance, against 5% or 2 ps. `signoff/pending` keeps both items open with rows whose reason starts with 'tool:'.
 
 The index grids are committed in `grids/tt_025C_1v80/CELL.json`. An ordinary run simulates that grid and the centre of every grid rectangle, and a centre whose interpolated value misses 5% or 2 ps fails the cell. `eclink char --refine` starts from the kit's index values, simulates every midpoint along both axes and at the centres, and splits each interval whose midpoint misses half that bound, for at most three passes and 16 values an index. You commit the grids that it writes.
 
