@@ -293,3 +293,8 @@ The design review of the architecture (its first section) gives findings R1 to R
      - high
      - S is written as the kit writes it, a positive_unate and a negative_unate group.
      - ``tests/test_chain_gate.py`` (mux_s_link), ``tests/test_products.py``.
+   * - S3-8
+     - 10 of 56 sky130 receiver tables missed 5% between grid points, worst -8.41%.
+     - medium
+     - Receiver grids are refined as the delay grids and committed with them.
+     - ``tests/test_receiver_between.py``.

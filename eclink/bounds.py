@@ -19,6 +19,9 @@ class Bound:
 # Liberty tables against ngspice, on and between grid points
 TABLE = Bound(percent=5.0, picoseconds=2.0)
 
+# Receiver capacitance tables against ngspice between grid points, a share of the value (the floor is 0)
+RECEIVER = Bound(percent=5.0, picoseconds=0.0)
+
 # Current-source link delay against the 20-segment deck, at every unseen link point
 LINK = Bound(percent=5.0, picoseconds=2.0)
 

@@ -72,7 +72,7 @@ def test_file_against_itself_is_zero():
 
     report = diff_files(CLKINV, CLKINV)
     assert report.splitlines()[-1] == (
-        "diff: 1 cell, 874 points, worst 0.000%, 0 near zero, 0 outside, "
+        "diff: 1 cell, 1250 points, worst 0.000%, 0 near zero, 0 outside, "
         "0 only in one file, 0 not compared")
     assert "only in" not in report.split("\n\n", 1)[1].rsplit("\n\n", 1)[0]
 
@@ -89,7 +89,7 @@ def test_one_value_three_percent(tmp_path):
     assert "0.0% to +2.5% 167 " + "#" * 40 in lines
     assert section(report, "cell_rise")[1].endswith("worst 0.000%")
     assert report.splitlines()[-1].startswith(
-        f"diff: 1 cell, 874 points, worst +3.000% at {places[0]} (cell_fall)")
+        f"diff: 1 cell, 1250 points, worst +3.000% at {places[0]} (cell_fall)")
 
     # The sign follows the first file
     report = diff_files(CLKINV, changed)
@@ -374,7 +374,7 @@ def test_cli(tmp_path, monkeypatch):
     result = runner.invoke(main, ["diff", str(changed), str(CLKINV)])
     assert result.exit_code == 0, result.output
     assert result.output.splitlines()[-1].startswith(
-        f"diff: 1 cell, 874 points, worst +3.000% at {places[0]}")
+        f"diff: 1 cell, 1250 points, worst +3.000% at {places[0]}")
 
     monkeypatch.chdir(tmp_path)
     result = runner.invoke(main, ["diff", str(changed), str(CLKINV), "--hist"])

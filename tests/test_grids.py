@@ -136,3 +136,47 @@ def test_saved_miss_is_written_and_read_back(tmp_path):
     path = grids.save_grid(tmp_path, "typ_1p20V_25C", "cell", {"A:Y": ([0.1, 0.2], [0.01, 0.02])}, miss="arc A:Y: 2 points")
     assert json.loads(path.read_text())["miss"] == "arc A:Y: 2 points"
     assert grids.load_grid(tmp_path, "typ_1p20V_25C", "cell")["A:Y"]["index_1"] == [0.1, 0.2]
+
+
+# Receiver grids
+
+def test_receiver_grids_round_trip(tmp_path):
+    from eclink.char.grids import load_receiver_grids, save_grid
+
+    arcs = {"A:Y": ([0.01, 0.1], [0.001, 0.01])}
+    receivers = {"A": ([0.01, 0.05, 0.1], [0.001, 0.01])}
+    save_grid(tmp_path, "tt_025C_1v80", "cell", arcs, receivers=receivers)
+    print(f"grids: receivers written and read back {load_receiver_grids(tmp_path, 'tt_025C_1v80', 'cell')}")
+    assert load_receiver_grids(tmp_path, "tt_025C_1v80", "cell") == {"A": ([0.01, 0.05, 0.1], [0.001, 0.01])}
+    assert load_receiver_grids(tmp_path, "tt_025C_1v80", "none") == {}
+
+
+@pytest.mark.parametrize("receivers", ['{"A": {"index_1": [0.1, 0.01], "index_2": [1, 2]}}',
+                                       '{"A": {"index_1": [0.1]}}', '["A"]'])
+def test_garbled_receiver_grid_fails(tmp_path, receivers):
+    from eclink.char.grids import GridError, load_receiver_grids
+
+    folder = tmp_path / "tt_025C_1v80"
+    folder.mkdir()
+    (folder / "cell.json").write_text('{"arcs": {}, "receivers": ' + receivers + '}')
+    print(f"grids: receiver grid {receivers} must fail")
+    with pytest.raises(GridError):
+        load_receiver_grids(tmp_path, "tt_025C_1v80", "cell")
+
+
+@pytest.mark.parametrize("middle, misses", [(1.0499, 0), (1.0501, 1), (0.9501, 0), (0.9499, 1)])
+def test_receiver_midpoint_just_past_the_bound(middle, misses):
+    from types import SimpleNamespace
+
+    from eclink.char.flow import receiver_misses
+    from eclink.char.receiver import KINDS
+
+    # Every table is 1 fF on the grid, so the midpoint interpolates to 1 fF against its own run
+    grid = ([0.1, 0.2], [0.01, 0.02])
+    results = {(x, y): {kind: 0.001 for kind in KINDS} for x in grid[0] for y in grid[1]}
+    results[(0.15, 0.015)] = {kind: (0.001 / middle if kind == KINDS[2] else 0.001) for kind in KINDS}
+    job = SimpleNamespace(grid=grid, results=results)
+    found, ratios = receiver_misses(job, 1.0)
+    print(f"grids: receiver midpoint run at 1/{middle} of the table: {len(found)} misses, ratio {ratios}")
+    assert len(found) == misses
+    assert all(miss[0] == KINDS[2] for miss in found)

@@ -78,14 +78,14 @@ def merge_message(library, folder):
     return result.stderr.strip()
 
 
-@pytest.mark.parametrize("fault, count", [("short", 6), ("long", 8)])
+@pytest.mark.parametrize("fault, count", [("short", 8), ("long", 10)])
 def test_merge_names_the_cell_pin_and_table(place, fault, count):
     print(f"merge: the copy with a {fault} receiver row")
     library = bad_row_copy(place["folder"], fault)
     message = merge_message(library, place["folder"])
     assert message.startswith(f"eclink: {library}:")
-    assert message.endswith(f"receiver_capacitance1_rise (del_1_7_7): values row 3 has {count} values, "
-                            "index_2 has 7, in cell sky130_fd_sc_hd__a22oi_1, pin A1"), message
+    assert message.endswith(f"receiver_capacitance1_rise (del_1_11_9): values row 3 has {count} values, "
+                            "index_2 has 9, in cell sky130_fd_sc_hd__a22oi_1, pin A1"), message
 
 
 @pytest.mark.parametrize("fault", ["short", "long"])

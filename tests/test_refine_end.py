@@ -24,7 +24,8 @@ class FakeRunner:
 def setting(monkeypatch, tmp_path, half_misses, full_misses, values):
     """One cell and one arc whose midpoints always miss half the bound."""
     arc = SimpleNamespace(key="A:Y")
-    plan = SimpleNamespace(name="sg13g2_inv_4", arcs=[arc], grids={"A:Y": ([0.1, 0.2], [0.01, 0.03])})
+    plan = SimpleNamespace(name="sg13g2_inv_4", arcs=[arc], grids={"A:Y": ([0.1, 0.2], [0.01, 0.03])},
+                           receiver_grids={})
 
     def arc_misses(runner, plan, arc, share, with_axes):
         return {}, (half_misses if share < 1 else full_misses)
@@ -36,7 +37,7 @@ def setting(monkeypatch, tmp_path, half_misses, full_misses, values):
     monkeypatch.setattr(grid_rules, "split", split)
     saved = []
     monkeypatch.setattr(grid_rules, "save_grid",
-                        lambda folder, corner, cell, arcs, miss=None: saved.append((cell, miss is not None)))
+                        lambda folder, corner, cell, arcs, miss=None, receivers=None: saved.append((cell, miss is not None)))
     runner = FakeRunner()
     failed = flow.refine_grids(runner, [plan], tmp_path, "typ_1p20V_25C")
     return failed, saved, runner

@@ -25,7 +25,7 @@ from .grids import point_key
 from .jobs import (DISABLE_SHARE, PULL_OHMS, DelayJob, PinCapJob, job_rows, load_groups, run_delay_job,
                    run_pincap_job)
 from .leakage import GMIN, LeakageJob, leakage_states, power_unit, run_leakage_job
-from .receiver import ReceiverJob, capacitance_state, receiver_jobs, receiver_tables, run_receiver_job
+from .receiver import KINDS as RECEIVER_KINDS, ReceiverJob, capacitance_state, receiver_jobs, receiver_tables, run_receiver_job
 from .shipped import ShippedLibrary
 from .writer import cell_group, library_group, number as written_number, write_library
 
@@ -63,6 +63,8 @@ class CellPlan:
     kit_output_pf: dict = field(default_factory=dict)
     # Capacitance in pF that the kit's load index of each three-state output counts: the kit's own, or 0
     kit_index_pf: dict = field(default_factory=dict)
+    # Committed or refined receiver grid of each input, {pin: (index_1, index_2)}
+    receiver_grids: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -160,7 +162,8 @@ def plan_cell(kit, shipped, cell, netlist_dir, grid_dir, corner):
             kit_pf[arc.key] = counted[arc.pin]
         if committed:
             source = "mixed"
-    return CellPlan(cell, netlist, ports, pins, arcs, grids, source, kit_pf, counted)
+    receivers = grid_rules.load_receiver_grids(grid_dir, corner, cell)
+    return CellPlan(cell, netlist, ports, pins, arcs, grids, source, kit_pf, counted, receivers)
 
 
 def own_load_index(index_2, kit_pf, own_pf):
@@ -541,7 +544,8 @@ def refine_grids(runner, plans, grid_dir, corner_name):
                     failed[plan.name] = reason + describe_misses(arc, over)
 
                     # Keep the last simulated grids, so that the miss can be run again on them
-                    grid_rules.save_grid(grid_dir, corner_name, plan.name, plan.grids, miss=failed[plan.name])
+                    grid_rules.save_grid(grid_dir, corner_name, plan.name, plan.grids, miss=failed[plan.name],
+                                         receivers=plan.receiver_grids)
                     break
                 plan.grids[arc.key] = (new_1, new_2)
                 changed = True
@@ -549,8 +553,91 @@ def refine_grids(runner, plans, grid_dir, corner_name):
                 again.append(plan)
         for plan in active:
             if plan.name not in failed and plan not in again:
-                grid_rules.save_grid(grid_dir, corner_name, plan.name, plan.grids)
+                grid_rules.save_grid(grid_dir, corner_name, plan.name, plan.grids, receivers=plan.receiver_grids)
         active = again
+        if not active:
+            break
+    return failed
+
+
+def refinement_points(index_1, index_2):
+    """Grid points, centres and axis midpoints, keyed as the grids are."""
+    points = grid_rules.grid_points(index_1, index_2) + grid_rules.centre_points(index_1, index_2)
+    points += grid_rules.axis_points(index_1, index_2)
+    return sorted({(point_key(x), point_key(y)) for x, y in points})
+
+
+def receiver_misses(job, share):
+    """Misses and error ratios of a finished receiver job between its grid points."""
+    index_1, index_2 = job.grid
+    keyed_1 = [point_key(value) for value in index_1]
+    keyed_2 = [point_key(value) for value in index_2]
+    grid = set(grid_rules.grid_points(keyed_1, keyed_2))
+    tables = {kind: {point: job.results[point][kind] for point in grid} for kind in RECEIVER_KINDS}
+    simulated = {kind: {point: values[kind] for point, values in job.results.items() if point not in grid}
+                 for kind in RECEIVER_KINDS}
+    misses = grid_rules.check_midpoints(keyed_1, keyed_2, tables, simulated, bounds.RECEIVER, share, RECEIVER_KINDS)
+    ratios = grid_rules.error_ratios(keyed_1, keyed_2, tables, simulated, bounds.RECEIVER, RECEIVER_KINDS)
+    return misses, ratios
+
+
+def refine_receivers(runner, plans, grid_dir, corner_name, failed):
+    """Refine each input's receiver grid as the delay grids: split the intervals whose midpoints miss half the
+    bound, for at most MAX_PASSES passes and MAX_VALUES values an index, then write the grids."""
+    active = [plan for plan in plans if plan.name not in failed]
+    for number in range(1, grid_rules.MAX_PASSES + 2):
+        jobs = []
+        for plan in active:
+            try:
+                jobs += receiver_jobs(plan, runner.shipped, runner.run_root, runner.output_pf, refinement_points,
+                                      label=f"_refine{number}")
+            except EclinkError as error:
+                failed.setdefault(plan.name, str(error))
+        jobs = [job for job in jobs if job.cell not in failed]
+        if not jobs:
+            break
+        runner.progress.add(f"receiver refine pass {number}", len(jobs), sum(len(job.points) for job in jobs),
+                            sum(job_cost(job) for job in jobs))
+        done = []
+        with ThreadPoolExecutor(max_workers=runner.workers) as pool:
+            futures = {pool.submit(run_receiver_job, job, runner.shipped.thresholds, runner.corner, runner.models,
+                                   runner.vdd): job for job in jobs}
+            for future in as_completed(futures):
+                job = futures[future]
+                runner.progress.update(len(job.points), job_cost(job))
+                try:
+                    future.result()
+                except EclinkError as error:
+                    failed.setdefault(job.cell, str(error))
+                    continue
+                done.append(job)
+        again = set()
+        plans_by_name = {plan.name: plan for plan in active}
+        for job in done:
+            if job.cell in failed:
+                continue
+            plan = plans_by_name[job.cell]
+            misses, ratios = receiver_misses(job, grid_rules.REFINE_SHARE)
+            index_1, index_2 = job.grid
+            plan.receiver_grids[job.pin] = (list(index_1), list(index_2))
+            if not misses:
+                continue
+            new_1, new_2 = grid_rules.split([point_key(value) for value in index_1],
+                                            [point_key(value) for value in index_2], misses, ratios)
+            if number > grid_rules.MAX_PASSES or len(new_1) > grid_rules.MAX_VALUES or len(new_2) > grid_rules.MAX_VALUES:
+                # Keep the grid when every midpoint meets the whole bound, else fail the cell
+                over, _ = receiver_misses(job, 1.0)
+                if over:
+                    worst = max(over, key=lambda miss: abs(miss[3] - miss[4]) / miss[5])
+                    failed[plan.name] = (f"receiver refinement of pin {job.pin} did not meet the bound: {len(over)} "
+                                         f"points miss, worst {worst[0]} at slew {worst[1]:g} ns load {worst[2]:g} pF")
+                continue
+            plan.receiver_grids[job.pin] = (new_1, new_2)
+            again.add(plan.name)
+        for plan in active:
+            if plan.name not in failed:
+                grid_rules.save_grid(grid_dir, corner_name, plan.name, plan.grids, receivers=plan.receiver_grids)
+        active = [plan for plan in active if plan.name in again and plan.name not in failed]
         if not active:
             break
     return failed
@@ -805,6 +892,7 @@ def characterise(kit, corner_name, out_dir, cells=None, netlist_dir="build/extra
         if refine:
             failed.update(refine_grids(runner, [plan for plan in plans if plan.name not in failed], grid_dir,
                                        corner_name))
+            refine_receivers(runner, plans, grid_dir, corner_name, failed)
         else:
             failed.update(runner.run(grid, failed))
             missed = {}

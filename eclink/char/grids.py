@@ -75,14 +75,14 @@ def interval(index, value):
     return None
 
 
-def check_midpoints(index_1, index_2, tables, simulated, bound, share=1.0):
+def check_midpoints(index_1, index_2, tables, simulated, bound, share=1.0, names=TABLES):
     """Compare the interpolated tables with simulated points between grid points.
 
-    tables and simulated map each table name to {(slew, load): ns}. Returns the
+    tables and simulated map each table name of names to {(slew, load): value}. Returns the
     misses as (table, slew, load, table value, simulated value, allowed).
     """
     misses = []
-    for name in TABLES:
+    for name in names:
         if name not in simulated:
             continue
         for point, reference in sorted(simulated[name].items()):
@@ -142,10 +142,10 @@ def split(index_1, index_2, misses, ratios=None):
     return divided(index_1, slew_splits), divided(index_2, load_splits)
 
 
-def error_ratios(index_1, index_2, tables, simulated, bound):
+def error_ratios(index_1, index_2, tables, simulated, bound, names=TABLES):
     """Worst error over the allowed error at each point between grid points."""
     ratios = {}
-    for name in TABLES:
+    for name in names:
         if name not in simulated:
             continue
         for point, reference in simulated[name].items():
@@ -198,8 +198,30 @@ def load_grid(grid_dir, corner, cell):
     return arcs
 
 
-def save_grid(grid_dir, corner, cell, arcs, miss=None):
-    """Write a cell's grids; miss names the bound that a failed refinement left unmet on them."""
+def load_receiver_grids(grid_dir, corner, cell):
+    """Committed receiver grids of a cell's inputs, {pin: (index_1, index_2)}, or {} without any."""
+    path = grid_path(grid_dir, corner, cell)
+    if not path.exists():
+        return {}
+    try:
+        data = json.loads(path.read_text())
+        found = {}
+        for pin, grid in data.get("receivers", {}).items():
+            axes = []
+            for axis in ("index_1", "index_2"):
+                values = [float(value) for value in grid[axis]]
+                if len(values) < 2 or values != sorted(values) or len(set(values)) != len(values):
+                    raise GridError(f"{path}: receiver {pin} {axis} is not a rising list of two or more values")
+                axes.append(values)
+            found[pin] = tuple(axes)
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise GridError(f"{path}: not a grid file ({error})") from None
+    return found
+
+
+def save_grid(grid_dir, corner, cell, arcs, miss=None, receivers=None):
+    """Write a cell's grids, and its receiver grids where given; miss names the bound that a failed refinement
+    left unmet on them."""
     path = grid_path(grid_dir, corner, cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     data = {
@@ -210,6 +232,8 @@ def save_grid(grid_dir, corner, cell, arcs, miss=None):
     if miss:
         data["miss"] = miss
     data["arcs"] = {key: {"index_1": grid[0], "index_2": grid[1]} for key, grid in sorted(arcs.items())}
+    if receivers:
+        data["receivers"] = {pin: {"index_1": grid[0], "index_2": grid[1]} for pin, grid in sorted(receivers.items())}
     temporary = path.with_suffix(".json.tmp")
     temporary.write_text(json.dumps(data, indent=2) + "\n")
     temporary.replace(path)

@@ -51,6 +51,8 @@ class ReceiverJob:
     results: dict = field(default_factory=dict)
     # Written capacitance in pF of a three-state output, which the output load index counts
     output_pf: float = 0.0
+    # The pin's receiver grid, (index_1, index_2), whose points the tables hold
+    grid: tuple = None
 
     @property
     def cost(self):
@@ -185,11 +187,11 @@ def run_receiver_job(job, thresholds, corner, models, vdd):
     return results
 
 
-def receiver_jobs(plan, shipped, run_root, output_pf=None):
-    """One job a cell input, on the kit's index values of the pin's first arc.
+def receiver_jobs(plan, shipped, run_root, output_pf=None, points=None, label=""):
+    """One job a cell input, on its committed receiver grid, else on the kit's index values of its first arc.
 
     A three-state output's load index counts its own written capacitance (output_pf, {(cell, pin): pF}) in place
-    of the kit's.
+    of the kit's. points, when given, maps (index_1, index_2) of a pin's grid to the points to simulate.
     """
     output_pf = output_pf or {}
     inputs = [name for name, info in plan.pins.items() if info["direction"] == "input"]
@@ -208,19 +210,30 @@ def receiver_jobs(plan, shipped, run_root, output_pf=None):
         if info["three_state"]:
             kit_pf = plan.kit_index_pf.get(arc.pin, 0.0)
             index_2 = [round(value - kit_pf + own_pf, 12) for value in index_2]
+        if pin in plan.receiver_grids:
+            index_1, index_2 = plan.receiver_grids[pin]
+        wanted = points(index_1, index_2) if points else [(slew, load) for slew in index_1 for load in index_2]
         jobs.append(ReceiverJob(
             plan.name, plan.netlist, pin, arc.pin, info["function"], info["three_state"],
-            capacitance_state(plan.arcs, pin, inputs), [(slew, load) for slew in index_1 for load in index_2],
-            plan.ports, Path(run_root) / plan.name / f"receiver_{pin}", name=f"receiver_{pin}", output_pf=own_pf,
+            capacitance_state(plan.arcs, pin, inputs), wanted,
+            plan.ports, Path(run_root) / plan.name / f"receiver_{pin}{label}", name=f"receiver_{pin}{label}",
+            output_pf=own_pf, grid=(list(index_1), list(index_2)),
         ))
     return jobs
 
 
 def receiver_tables(job):
-    """index_1, index_2 and {kind: {(slew, load): pF}} of a finished job."""
-    index_1 = sorted({slew for slew, _ in job.points})
-    index_2 = sorted({load for _, load in job.points})
-    values = {kind: {point: job.results[point][kind] for point in job.points} for kind in KINDS}
+    """index_1, index_2 and {kind: {(slew, load): pF}} of a finished job, on the job's grid."""
+    if job.grid is None:
+        index_1 = sorted({slew for slew, _ in job.points})
+        index_2 = sorted({load for _, load in job.points})
+    else:
+        index_1, index_2 = job.grid
+    points = [(slew, load) for slew in index_1 for load in index_2]
+    missing = [point for point in points if point not in job.results]
+    if missing:
+        raise ReceiverError(f"{job.cell} pin {job.pin}: no result at {len(missing)} grid points, first {missing[0]}")
+    values = {kind: {point: job.results[point][kind] for point in points} for kind in KINDS}
     return index_1, index_2, values
 
 

@@ -66,7 +66,7 @@ One ngspice process serves one job: a cell, an arc, a side state and a group of 
 | Delay | input crossing of input_threshold_pct to output crossing of output_threshold_pct |
 | Transition | output 20% to 80% time, divided by the slew derate |
 | Pin capacitance | charge delivered by the input source over the swing, rise and fall, at 0.1 ns with the output unloaded: one transient from the DC operating point with a rise and, 3 ns later, a fall, so the fall follows a recent rise |
-| Receiver capacitance | `receiver_capacitance1_rise` and `_fall`: charge from the rail to the input threshold over that swing; `receiver_capacitance2_rise` and `_fall`: charge from the input threshold to the far slew threshold (80% of a rise, 20% of a fall) over that swing. Each against input slew and the pin's own output load, on the kit's index values of the pin's first arc, with the other inputs as for the pin capacitance |
+| Receiver capacitance | `receiver_capacitance1_rise` and `_fall`: charge from the rail to the input threshold over that swing; `receiver_capacitance2_rise` and `_fall`: charge from the input threshold to the far slew threshold (80% of a rise, 20% of a fall) over that swing. Each against input slew and the pin's own output load, with the other inputs as for the pin capacitance, on the pin's committed receiver grid (the `receivers` entry of `grids/CORNER/CELL.json`), which `--refine` refines from the kit's index values of the pin's first arc as it refines the delay grids, each interval whose midpoint misses half of a 5% bound split; a cell without that entry takes the kit's index values. `tests/test_receiver_between.py` holds every sky130 receiver table to 5% of a run at 0.35 of every interval of both axes; the sg13g2 receiver tables are still on the kit's index values and are not tested between grid points |
 | Table value of an arc | the slowest side state at each grid point |
 | three_state_enable | control input threshold to output threshold, the output starting high impedance at the other rail (it floats at the operating point, is pulled there through 5 kohm and is released 0.3 ns before the edge) |
 | three_state_disable | control input threshold to the output moving 10% of the swing away from its driven level, with 10 kohm from the output to the other rail beside the load |
