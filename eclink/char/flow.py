@@ -598,19 +598,7 @@ def refine_receivers(runner, plans, grid_dir, corner_name, failed):
             break
         runner.progress.add(f"receiver refine pass {number}", len(jobs), sum(len(job.points) for job in jobs),
                             sum(job_cost(job) for job in jobs))
-        done = []
-        with ThreadPoolExecutor(max_workers=runner.workers) as pool:
-            futures = {pool.submit(run_receiver_job, job, runner.shipped.thresholds, runner.corner, runner.models,
-                                   runner.vdd): job for job in jobs}
-            for future in as_completed(futures):
-                job = futures[future]
-                runner.progress.update(len(job.points), job_cost(job))
-                try:
-                    future.result()
-                except EclinkError as error:
-                    failed.setdefault(job.cell, str(error))
-                    continue
-                done.append(job)
+        done = run_receiver_jobs(runner, jobs, failed)
         again = set()
         plans_by_name = {plan.name: plan for plan in active}
         for job in done:
@@ -786,11 +774,19 @@ def receiver_results(runner, plans, failed):
     jobs.sort(key=lambda job: -job.cost)
     settle_phase(runner, "receiver", jobs)
     results = {}
+    for job in run_receiver_jobs(runner, jobs, failed):
+        results.setdefault(job.cell, {})[job.pin] = receiver_tables(job)
+        if runner.result:
+            runner.result.transients += len({slew for slew, _ in job.points})
+    return results
+
+
+def run_receiver_jobs(runner, jobs, failed):
+    """Run receiver jobs on the runner's workers; returns those that finished, and a failed job fails its cell."""
+    done = []
     with ThreadPoolExecutor(max_workers=runner.workers) as pool:
-        futures = {
-            pool.submit(run_receiver_job, job, runner.shipped.thresholds, runner.corner, runner.models, runner.vdd): job
-            for job in jobs
-        }
+        futures = {pool.submit(run_receiver_job, job, runner.shipped.thresholds, runner.corner, runner.models,
+                               runner.vdd): job for job in jobs}
         for future in as_completed(futures):
             job = futures[future]
             runner.progress.update(len(job.points), job_cost(job))
@@ -799,10 +795,8 @@ def receiver_results(runner, plans, failed):
             except EclinkError as error:
                 failed.setdefault(job.cell, str(error))
                 continue
-            results.setdefault(job.cell, {})[job.pin] = receiver_tables(job)
-            if runner.result:
-                runner.result.transients += len({slew for slew, _ in job.points})
-    return results
+            done.append(job)
+    return done
 
 
 def plan_later_phases(runner, plans):
