@@ -262,7 +262,7 @@ The design review of the architecture (its first section) gives findings R1 to R
      - Four more corners at about 6 minutes each on two cores (a whole inverter, a multi-state cell and a signoff run a corner) bring CI to 69 minutes before the corner rings and the sg13g2 gates; the sg13g2 sample of inv_4 and mux2_2 alone is about 1,330 points, 590 s a corner.
      - high
      - CI rebuilds a fixed sample of cells at each kit's typical corner (sky130 clkinv_4, mux2_4 and ebufn_2; sg13g2 inv_4, nand3_1, mux2_2 and ebufn_2), signs off the committed libraries whole, and runs the link, path and ring gates on the committed libraries with fresh decks. A point costs less: each transient holds one edge from its DC operating point and ends once the largest load has settled, and a job holds up to 24 slew values. A link deck holds every row of one driver arc, side state and run length, so the models load once a deck and no link steps on beside much longer ones. Every sky130 deck reads a pruned copy of its model section without the subcircuits that no cell uses, which loads in about 1 s instead of 10 s with the same figures, and a ring deck runs 7 predicted periods instead of 10. pytest runs its files on every allowed core. The corner issues sample nets only.
-     - The two-core run of ``.ci/run`` in the README's budget table (section CI), measured part by part on a clean clone: 1948 s (32.5 minutes) at commit e57fc89, within the 40 minutes, against 3153 s at commit 983ee09.
+     - The two-core run of ``.ci/run`` in the README's budget table (section CI), measured part by part on a clean clone: 2001 s (33.4 minutes) at commit abf3d40, within the 40 minutes (1948 s at commit e57fc89), against 3153 s at commit 983ee09.
    * - S3-2
      - sky130_fd_sc_hd__dfrtp_1 with RESET_B high holds Q in a latch, so one DC operating point a vector has two solutions and can rest at the latch's metastable point, which the guard of 5% beyond a rail does not catch.
      - high

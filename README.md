@@ -190,26 +190,25 @@ The faults of the statement of work are `[[fault]]` entries: `tests/faults/halve
 | sky130A, tt_025C_1v80 | clkinv_4, mux2_4, ebufn_2 | buf_8, nand3_2, a22oi_1 |
 | ihp-sg13g2, typ_1p20V_25C | inv_4, nand3_1, mux2_2, and ebufn_2 as a miss report | buf_8, a22oi_1 |
 
-The nets that CI simulates afresh are every row of `tests/cases/link_points.csv` with every side state of its driver arc, the ordering pair of the link gate, the four timed paths of the path gate and the six rings of `tests/cases/ro/rings.csv`, all on `lib/ecl_tt.lib` and the extracted netlists.
+The nets that CI simulates afresh are every row of `tests/cases/link_points.csv` with every side state of its driver arc, the ordering pair of the link gate, the four timed paths of the path gate, the three chains of `tests/cases/path/chains.csv`, the rings of `tests/cases/ro/rings.csv`, the five stack-node points of `tests/test_stack_gmin.py` and every sky130 receiver table at 0.35 of its intervals, all on `lib/ecl_tt.lib` and the extracted netlists.
 
 The sample lists are fixed in the Makefile (`SAMPLE`, `SG_SAMPLE`) and are never edited after a miss. A sample cell that stands in `signoff/pending` as `brief:cell:NAME` misses the bound, so its make target runs it with `eclink char --misses`, which writes `NAME.misses.csv` (every point between grid points that misses, with its error) in place of its Liberty file, in a folder of its own (`build/sample/misses`, `build/sg13g2/misses`) that no signoff configuration reads. `tests/test_sample_misses.py` holds the worst miss to the figure of the row (`worst miss N%`). It fails when the miss grows past that figure, and when the cell meets the bound while its row still stands.
 
 pytest runs the test files on every allowed core with pytest-xdist, each file on one worker, with the ring and link gates first because they run longest. Each step of `make test` prints the time at which it starts.
 
-The budget below is one run of `.ci/run` on a clean clone with an empty `HOME`, under `taskset -c 0,1` with nothing else running (commit e57fc89, 2026-12-21). The limit of CI is 60 minutes on two cores, and this release keeps it within 40 minutes, so that the slow and fast corners of both kits fit.
+The budget below is one run of `.ci/run` on a clean clone with an empty `HOME`, under `taskset -c 0,1` with nothing else running (commit abf3d40, 2026-12-21). The limit of CI is 60 minutes on two cores, and this release keeps it within 40 minutes, so that the slow and fast corners of both kits fit.
 
 | Step | Count | Two cores |
 |---|---|---|
-| Set-up: Debian packages, tool check, venv and Python packages | | 56 s |
-| Extraction, both kits | 12 cells | 7 s |
-| sky130 sample at tt_025C_1v80 | 3 cells, 36 jobs, 2167 points | 177 s |
-| sg13g2 sample at typ_1p20V_25C | 3 cells, 37 jobs, 1957 points | 336 s |
-| sg13g2_ebufn_2 miss report | 18 jobs, 1487 points | 464 s |
-| pytest on two workers | 1392 tests, with the link gate (51 rows), the ring gate (9 rings), the path gate (4 paths) | 845 s |
-| signoff, four configurations | 2 samples, 2 committed libraries, 2 faults | 63 s |
-| Total `.ci/run` | | 1948 s (32.5 min) |
+| Set-up: Debian packages, tool check, venv and Python packages | | 43 s |
+| Extraction, both kits | 12 cells | 6 s |
+| sky130 sample at tt_025C_1v80 | 3 cells, 36 jobs | 188 s |
+| sg13g2 sample at typ_1p20V_25C, with the sg13g2_ebufn_2 miss report | 3 cells and 1 miss report | 863 s |
+| pytest on two workers | 1449 tests, with the link gate (51 rows), the ring gate (9 rings), the path gate (4 paths), the chain gate (3 chains) and the receiver tables between grid points (990 points) | 844 s |
+| signoff, four configurations | 2 samples, 2 committed libraries, 2 faults | 57 s |
+| Total `.ci/run` | | 2001 s (33.4 min) |
 
-Within pytest, the link gate's 32 decks took 139 s of process time, its 20 held-output runs 833 s and its 14 driver state runs 57 s, on two cores shared with the other test files. The run before the pruned model section, the link decks grouped by run length and the ring runs of 7 periods (commit 983ee09) took 3153 s.
+In the run of commit e57fc89, within pytest, the link gate's 32 decks took 139 s of process time, its 20 held-output runs 833 s and its 14 driver state runs 57 s, on two cores shared with the other test files. The run before the pruned model section, the link decks grouped by run length and the ring runs of 7 periods (commit 983ee09) took 3153 s.
 
 ## CharLib peer
 
@@ -232,7 +231,7 @@ The peer guide (`doc/peer.rst`) gives the histograms, the medians, the throughpu
 
 | Folder | Contents |
 |---|---|
-| `eclink/` | the package: `kit.py`, `spice.py`, `extract/`, `char/` (deck templates in `char/decks/`), `liberty/`, `link/` (the link models and decks), `ro/`, and `sta/` (every OpenSTA run: the timed path, the link anchor, and the `link` command's report that reads them), which build on `link/`, which imports none of them |
+| `eclink/` | the package: `kit.py`, `spice.py`, `extract/`, `char/` (deck templates in `char/decks/`), `liberty/`, `link/` (the link models and decks), `ro/`, and `sta/` (every OpenSTA run: the timed path, the chain path, the link anchor, and the `link` command's report that reads them), which build on `link/`, which imports none of them |
 | `grids/` | committed index grids, one folder a corner |
 | `sta/`, `synth/` | Tcl for OpenSTA and Yosys scripts |
 | `lib/` | committed Liberty samples: `ecl_tt.lib` (merged) and `cells/`, one a cell, `ecl_sg13g2_typ.lib` and `sg13g2/cells/`, and `peer/charlib_tt.lib` from the CharLib peer run |
