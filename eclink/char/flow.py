@@ -21,7 +21,7 @@ from ..extract.runner import subckt_header
 from ..outputs import check_folder
 from . import grids as grid_rules
 from .arcs import Function, combinational_arcs, sense_groups, three_state_arcs
-from .grids import point_key
+from .grids import own_load_index, point_key
 from .jobs import (DISABLE_SHARE, PULL_OHMS, DelayJob, PinCapJob, job_rows, load_groups, run_delay_job,
                    run_pincap_job)
 from .leakage import GMIN, LeakageJob, leakage_states, power_unit, run_leakage_job
@@ -164,12 +164,6 @@ def plan_cell(kit, shipped, cell, netlist_dir, grid_dir, corner):
             source = "mixed"
     receivers = grid_rules.load_receiver_grids(grid_dir, corner, cell)
     return CellPlan(cell, netlist, ports, pins, arcs, grids, source, kit_pf, counted, receivers)
-
-
-def own_load_index(index_2, kit_pf, own_pf):
-    """A three-state output's load index from the kit's: the kit's capacitors beside the output (its index less
-    kit_pf, the capacitance that the kit's index counts), plus the output's own written capacitance."""
-    return [round(value - kit_pf + own_pf, 12) for value in index_2]
 
 
 def move_kit_grids(plans, output_pf):

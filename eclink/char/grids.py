@@ -24,6 +24,12 @@ def point_key(value):
     return float(f"{value:.10g}")
 
 
+def own_load_index(index_2, kit_pf, own_pf):
+    """A three-state output's load index from the kit's: the kit's capacitors beside the output (its index less
+    kit_pf, the capacitance that the kit's index counts), plus the output's own written capacitance."""
+    return [round(value - kit_pf + own_pf, 12) for value in index_2]
+
+
 def bilinear(index_1, index_2, values, x, y):
     """Interpolate a table held as values[(x, y)] at a point inside the grid."""
     def bracket(index, point):

@@ -7,6 +7,7 @@ from pathlib import Path
 from ..errors import EclinkError
 from ..spice import DECK_DIR, fill_template, run_deck
 from .arcs import Function
+from .grids import own_load_index
 from .jobs import (POWER_NODES, SETTLE_SHARE, edge_plan, edge_transient, format_number, job_rows, setting_values,
                    single_ramp_points, stop_condition)
 
@@ -208,8 +209,7 @@ def receiver_jobs(plan, shipped, run_root, output_pf=None, points=None, label=""
         info = plan.pins[arc.pin]
         own_pf = output_pf.get((plan.name, arc.pin), 0.0)
         if info["three_state"]:
-            kit_pf = plan.kit_index_pf.get(arc.pin, 0.0)
-            index_2 = [round(value - kit_pf + own_pf, 12) for value in index_2]
+            index_2 = own_load_index(index_2, plan.kit_index_pf.get(arc.pin, 0.0), own_pf)
         if pin in plan.receiver_grids:
             index_1, index_2 = plan.receiver_grids[pin]
         wanted = points(index_1, index_2) if points else [(slew, load) for slew in index_1 for load in index_2]
