@@ -247,3 +247,42 @@ The current table is played back in ngspice as an XSPICE ``table2D`` source (inp
      - 0.241 ns
      - 
      - 0.307 ns
+
+Three-state driver
+------------------
+
+A table into a three-state output takes the net's total capacitance, with the output's own written capacitance, as its load index, because OpenSTA adds that capacitance to the load of the net (see the README, section Characterisation). For sky130 ebufn_2 Z that capacitance is 4.381 fF, so the first load index of its tables, 4.881 fF, is a capacitor of 0.5 fF beside Z. The Rdr fit, the current-source driver, the reduced model and equation (1) read these tables on the load beside the output, which is the index less 4.381 fF. A link's load C is then read in the written table at C + 4.381 fF, where OpenSTA reads it, and Cdr and Cout hold Z's own capacitance. Both ``driver`` reports say so in one line, and every load that they print is a load beside Z.
+
+Run: ``eclink driver lib/ecl_tt.lib --cell ebufn_2 --arc A:Z --load 0.09366 --slew 0.1``, and the same with ``--csm``, on 2026-12-21. The point is the whole load of the statement's example link beside Z (wires, lump and the receiver's first part), with TE_B low. The written table is read at 0.09804 pF.
+
+.. list-table:: ebufn_2 A:Z
+   :header-rows: 1
+
+   * - Edge
+     - Window beside Z (pF)
+     - Rdr (kohm)
+     - Cdr (pF)
+     - a Rdr (Cdr + C)
+     - Written table
+     - Difference
+     - Cout
+   * - rise
+     - 0.01989 to 0.1254
+     - 11.37
+     - 0.01526
+     - 0.85856 ns
+     - 0.85822 ns
+     - +0.04%
+     - 2.199 fF
+   * - fall
+     - 0.01989 to 0.1254
+     - 3.919
+     - 0.06404
+     - 0.42833 ns
+     - 0.42829 ns
+     - +0.01%
+     - 4.128 fF
+
+The current-source driver's Cout is fitted at the loads 0.0199, 0.0499 and 0.1254 pF beside Z, and it leaves at most 0.10% against the written table there (rise, +0.10% at 0.0199 pF and -0.10% at 0.0499 pF). Of the 112 windows of the arc none is refused. Nine fall windows at the slews of 0.65 ns and more fit a Cdr above the largest load (0.145 pF to 0.222 pF against 0.125 pF), because a slow input, not the load, then sets most of the delay.
+
+``tests/test_three_state_driver.py`` holds the fitted term within 1% of the written table at the load plus 4.381 fF, and plays Rdr and Cdr back in ngspice as the second simulation of the figure: 0.85950 ns rise (+0.15%) and 0.43021 ns fall (+0.45%) against the written table. It also reads the view off the grid in both axes and in the last interval of a table whose corners all differ, and fails a written capacitance that is missing, garbled or negative and a load index that starts below it. The link points ``ebufn_statement_example`` and ``ebufn_short_to_clkinv`` of the link guide drive whole links with this arc.

@@ -101,7 +101,9 @@ def find_timing(cell, related, pin_name):
         raise CsmError(str(error)) from None
 
 
-def delay_table(library, cell, timing, edge):
+def delay_table(library, cell, timing, edge, own_pf=0.0):
+    """The delay table of an edge on the load beside an output of written capacitance own_pf, as
+    driver.beside_output gives it."""
     group = timing.group(f"cell_{edge}")
     if group is None:
         raise CsmError(f"{cell.name} {timing.attr('related_pin')} has no cell_{edge} table")
@@ -109,7 +111,10 @@ def delay_table(library, cell, timing, edge):
     variables = (template.attr("variable_1"), template.attr("variable_2")) if template else None
     if variables != ("input_net_transition", "total_output_net_capacitance"):
         raise CsmError(f"{cell.name} cell_{edge}: template {group.name} is not indexed by input slew, then load")
-    return table_from_group(group, library)
+    try:
+        return driver.beside_output(table_from_group(group, library), own_pf)
+    except driver.DriverError as error:
+        raise CsmError(f"{cell.name} {timing.attr('related_pin')}: {error}") from None
 
 
 def library_thresholds(library):
@@ -130,6 +135,7 @@ class ArcSetup:
     corner: Corner
     tables: dict
     states: list = field(default_factory=list)
+    own_pf: float = 0.0
 
     @property
     def arc(self):
@@ -198,6 +204,12 @@ def arc_setup(library_path, kit, cell_name, arc_name, netlist_dir, state=0):
     if abs(voltage - corner.vdd) > 1e-6:
         raise CsmError(f"{library_path}: operating voltage {voltage} V is not that of corner {corner_name}")
 
+    # Read the tables into a three-state output on the load beside it
+    try:
+        own_pf = driver.own_capacitance(cell, pin_name)
+    except driver.DriverError as error:
+        raise CsmError(str(error)) from None
+
     full = kit.full_name(cell.name)
     netlist = Path(netlist_dir) / f"{full}.spice"
     if not netlist.is_file():
@@ -205,7 +217,8 @@ def arc_setup(library_path, kit, cell_name, arc_name, netlist_dir, state=0):
     setup = ArcSetup(
         cell=full, short=kit.short_name(full), related=related, pin=pin_name, state=arcs[0].states[0],
         ports=kit.ports(full), netlist=netlist, thresholds=library_thresholds(library), corner=corner,
-        tables={edge: delay_table(library, cell, timing, edge) for edge in EDGES}, states=list(arcs[0].states),
+        tables={edge: delay_table(library, cell, timing, edge, own_pf) for edge in EDGES}, states=list(arcs[0].states),
+        own_pf=own_pf,
     )
     return setup.for_state(state)
 
@@ -668,6 +681,7 @@ def csm_command(library, kit, cell, arc_name, slew=None, netlist_dir="build/extr
     lines = [
         f"{setup.cell} {setup.arc} current-source driver at slew {slew_ns:g} ns, state {setup.state.when() or 'none'}, "
         f"Cout fitted around {load_pf:g} pF",
+        *filter(None, [driver.beside_note(setup.pin, setup.own_pf)]),
         f"{'edge':<5} {'input':<5} {'Cout (fF)':>10} {'load (pF)':>10} {'model (ns)':>11} {'table (ns)':>11} {'error (%)':>10}",
     ]
     for edge in EDGES:

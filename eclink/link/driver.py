@@ -10,7 +10,7 @@ from ..char.jobs import LEAD_NS, SETTLE_SHARE, format_number, single_ramp_points
 from ..char.thresholds import NAMES, Thresholds
 from ..errors import EclinkError
 from ..liberty import Group, parse_file, table_from_group
-from ..liberty.table import check_shapes
+from ..liberty.table import Table, check_shapes
 from ..spice import fill_template, run_deck
 from ..units import library_value
 from .coefficients import lumped_coefficient
@@ -169,14 +169,44 @@ def delay_table(library, cell, timing, arc_name, edge):
 
 
 def arc_table(library, cell, timing, arc_name, kind):
-    """The two-dimensional table of one kind (cell_rise, fall_transition) of an arc's timing group."""
+    """The two-dimensional table of one kind (cell_rise, fall_transition) of an arc's timing group, on the load
+    beside the output (see beside_output)."""
     group = timing.group(kind)
     if group is None:
         raise DriverError(f"{cell.name} arc {arc_name} has no {kind} table")
     table = table_from_group(group, library)
     if table.dimension != 2:
         raise DriverError(f"{cell.name} arc {arc_name} {kind} is not a table of slew and load")
-    return table
+    return beside_output(table, own_capacitance(cell, split_arc(arc_name)[1]))
+
+
+def own_capacitance(cell, pin_name):
+    """Written capacitance of a three-state output, which the load index of the tables into it counts; else 0."""
+    pin = cell.group("pin", pin_name)
+    if pin is None or not pin.attr("three_state"):
+        return 0.0
+    text = pin.attr("capacitance")
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise DriverError(f"{cell.name} three-state output {pin_name} has no written capacitance "
+                          f"(capacitance {text!r})") from None
+    if not value >= 0:
+        raise DriverError(f"{cell.name} three-state output {pin_name} has a capacitance of {value:g}")
+    return value
+
+
+def beside_output(table, own):
+    """A table into an output whose load index counts the output's own capacitance own, on the load beside the
+    output: its index less own. OpenSTA adds the output's written capacitance to the net's load, so a model that
+    reads this table at the capacitance of its link reads the written table at that load plus own."""
+    if own == 0:
+        return table
+    loads = [round(value - own, 12) for value in table.index_2]
+    if loads[0] < 0:
+        raise DriverError(f"the {table.kind or 'table'} load index starts at {table.index_2[0]:g}, below the output's "
+                          f"own written capacitance {own:g}, so it does not count that capacitance")
+    return Table(table.index_1, loads, table.values, filename=table.filename, line=table.line, kind=table.kind)
 
 
 def library_thresholds(library):
@@ -378,14 +408,26 @@ def middle_text(table, where, edge):
     )
 
 
+def beside_note(pin_name, own):
+    """The line that says that the loads of a three-state output pin_name of capacitance own are those beside it,
+    or None."""
+    if own == 0:
+        return None
+    return (f"{pin_name} is a three-state output: each load here is the capacitance beside it, the load index of its "
+            f"tables less its written capacitance of {own:g} pF, which OpenSTA adds to the net's load")
+
+
 def fit_table(library, cell, arc_name):
     """Headline at the middle of the table, then every slew row and every load window of both edges."""
     group = find_cell(library, cell)
     timing = find_timing(group, arc_name)
+    pin_name = split_arc(arc_name)[1]
+    note = beside_note(pin_name, own_capacitance(group, pin_name))
     lines = [
         "",
         f"{group.name} {arc_name}: delay = a Rdr (Cdr + C), a = {coefficient():.6f}, "
         f"windows centred on each grid load, refused over {RESIDUAL_LIMIT:.0%}",
+        *([note] if note else []),
     ]
     middles = []
     refused = outside = 0
@@ -434,8 +476,11 @@ def fit_table(library, cell, arc_name):
 
 def point_text(library, cell, arc_name, load, slew):
     models = [driver_model(library, cell, arc_name, edge, load, slew) for edge in EDGES]
+    pin_name = split_arc(arc_name)[1]
+    note = beside_note(pin_name, own_capacitance(find_cell(library, cell), pin_name))
     lines = [
         f"{models[0].cell} {arc_name} at load {load:g} pF, slew {slew:g} ns: a = {coefficient():.6f}",
+        *([note] if note else []),
         f"{'edge':<5} {'Rdr (kohm)':>11} {'Cdr (pF)':>10} {'residual (%)':>13} {'window (pF)':>17} "
         f"{'a Rdr (Cdr + C) (ns)':>21} {'table (ns)':>11} {'difference (%)':>15}",
     ]

@@ -152,7 +152,9 @@ Without `--load`, `driver` first prints a headline with Rdr and Cdr of both edge
 
 A fit exactly at a limit is inside the range, and a fit with Rdr at or below zero is also refused. With `--csm`, `driver` writes a line before the held-output run, naming its folder, and one before the Cout fit of each edge.
 
-`link` checks the given `--slew` against the slew index of the driver arc's delay tables, and the capacitance of the wires and the lump against its load index, before any model runs. The error names the options and the range. The receiver pin adds its own capacitance inside the model, so a link within a few fF of the last load index can still stop there with the model's own message. `--spef` must name a file ending in `.spef`, other than the library.
+The tables into a three-state output, such as ebufn_2 Z, take the net's total capacitance with the output's own written capacitance as their load index (see Characterisation). `driver`, `link` and every model of a link read them on the load beside the output, which is that index less the written capacitance, so a link's load is read in the table at that load plus the output's capacitance, as OpenSTA reads it, and Rdr, Cdr and Cout hold the output's own capacitance. Both `driver` reports then say so in one line, and their loads are those beside the output.
+
+`link` checks the given `--slew` against the slew index of the driver arc's delay tables, and the capacitance of the wires and the lump against its load index (the load beside a three-state output), before any model runs. The error names the options and the range. The receiver pin adds its own capacitance inside the model, so a link within a few fF of the last load index can still stop there with the model's own message. `--spef` must name a file ending in `.spef`, other than the library.
 
 A weak driver through a long resistive wire can give the receiver pin a slew past its `max_transition` and past the slew index of its receiver capacitance table. The link is still reported in full. The report gives one `max_transition` line an edge with the pin's limit (its own `max_transition`, else the library's `default_max_transition`), the current-source model's pin slew and the slack, marked `VIOLATED` as OpenSTA marks it. The current-source and reduced models then take the receiver capacitance at the last slew of the table's index and say so on their own lines, because the receiver table holds no value past it. The deck and OpenSTA need no table value there. The unseen link point `a22oi_weak_long_to_clkinv` is of this kind.
 
