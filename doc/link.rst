@@ -85,7 +85,7 @@ A Liberty delay table holds the slowest sensitising side state at each point, so
 Deck batches
 ------------
 
-Every ngspice process of a link deck first loads the kit's device models, which took about 8 s with the whole sky130 library, while the transient of one link takes under a second. The link points therefore run their decks in batches. Since then every deck reads the pruned copy of the model section (benchmark guide, section Pruned model library), which loads in about 1 s, and the batches still save that second a deck. ``eclink.link.deck.LinkBatches`` writes one deck for each driver arc and side state, and every link of that arc is an instance of its own in it, with its own input source, driver, wires and receiver. The names of its nodes, elements and measures end in ``_1``, ``_2`` and so on. All instances run in the same two transients, one an input edge, and each transient lasts until the latest of their run plans for that edge ends. Each link keeps its own edge times and measures. A deck holds only the links whose runs end within twice the shortest run among them (``RUN_RATIO``), so that no link steps on for long beside the edges of another, and an arc and state with links of very different lengths gets a deck for each length (folders ``deck_..._s0_r1``, ``_r2``). ``tests/test_link_gates.py`` and ``scripts/link_points.py`` run the 51 link points in 32 decks instead of 72, in one pool with the current-source, held-output and OpenSTA runs, the largest deck first. In the gate's run of 2026-12-21 on six cores the 32 decks took 162 s of process time, the longest 30 s.
+Every ngspice process of a link deck first loads the kit's device models, which took about 8 s with the whole sky130 library, while the transient of one link takes under a second. The link points therefore run their decks in batches. Since then every deck reads the pruned copy of the model section (benchmark guide, section Pruned model library), which loads in about 1 s, and the batches still save that second a deck. ``eclink.link.deck.LinkBatches`` writes one deck for each driver arc and side state, and every link of that arc is an instance of its own in it, with its own input source, driver, wires and receiver. The names of its nodes, elements and measures end in ``_1``, ``_2`` and so on. All instances run in the same two transients, one an input edge, and each transient lasts until the latest of their run plans for that edge ends. Each link keeps its own edge times and measures. A deck holds only the links whose runs end within twice the shortest run among them (``RUN_RATIO``), so that no link steps on for long beside the edges of another, and an arc and state with links of very different lengths gets a deck for each length (folders ``deck_..._s0_r1``, ``_r2``). ``tests/test_link_gates.py`` and ``scripts/link_points.py`` run the 53 link points in 34 decks instead of 74, in one pool with the current-source, held-output and OpenSTA runs, the largest deck first. In the gate's run of 2026-12-21 on eight cores (the run of the three-state driver rows) the 34 decks took 90.0 s of process time, the longest 13.0 s.
 
 A deck of one link, as ``eclink link --deck`` writes it in each state folder, comes from the same templates (``eclink/link/decks/link.sp``, ``link_instance.sp`` and ``link_edge_measures.sp``) with plain names, and you can run it by hand with ``ngspice -b link.sp``.
 
@@ -121,11 +121,12 @@ On two cores (``taskset -c 2,3``) the gate module took 792 s, against 810 s with
 Link points
 -----------
 
-``tests/cases/link_points.csv`` lists the link points, each in the set ``fit``, ``unseen`` or ``unseen2``. Each set of unseen rows was written and committed before any model that it judges ran on it:
+``tests/cases/link_points.csv`` lists the link points, each in the set ``fit``, ``unseen`` or ``unseen2``. Each set of unseen rows but the last two rows was written and committed before any model that it judges ran on it:
 
 - the first thirteen ``unseen`` rows with the first release, and seventeen more with the receiver model and the side states (short links into clkinv_4 and buf_8 inputs, mux2_4, a22oi_1 and nand3_2 drivers on several arcs, and a link into every input pin of the six cells);
 - one more ``unseen`` row, ``a22oi_weak_long_to_clkinv`` (a22oi_1 A1:Y through 800 um and 250 um of met2 into clkinv_4 A), written and committed before any model ran on it: a weak driver through a long resistive wire, whose receiver-pin rise slew runs past the receiver's ``max_transition`` of 1.5 ns and past the slew index of its receiver capacitance table. In the link gate's run of 2026-12-21 (``tests/test_link_gates.py`` on six cores) the deck's pin rise slew was 1.57 ns to 2.05 ns over the three side states of a22oi_1, and the whole load, 92 fF with the receiver's first part, lies past the driver table's last load of 88.8 fF. The current-source delay was within -0.86% (rise) and -0.15% (fall) of the deck, the reduced delay within -1.57% and -2.00%, equation (1) within -1.12% and +5.34%, and OpenSTA's default calculator within -1.78% and +3.08%;
-- the thirteen ``unseen2`` rows with the reduction, in a commit of their own before the reduced model was written: long and very long links on met2 and met3 from buf_8, clkinv_4, nand3_2, mux2_4 and a22oi_1, a slow input, two links with no wire resistance (buf_8 into 50 fF, the case of review finding S2-3, and clkinv_4 into mux2_4 S) and one with a zero-length driver-side wire only.
+- the thirteen ``unseen2`` rows with the reduction, in a commit of their own before the reduced model was written: long and very long links on met2 and met3 from buf_8, clkinv_4, nand3_2, mux2_4 and a22oi_1, a slow input, two links with no wire resistance (buf_8 into 50 fF, the case of review finding S2-3, and clkinv_4 into mux2_4 S) and one with a zero-length driver-side wire only;
+- two more ``unseen`` rows with ebufn_2 A:Z as the driver, TE_B low: ``ebufn_statement_example`` (the statement's example link) and ``ebufn_short_to_clkinv`` (50 um of met2 and 5 fF into clkinv_4 A). The models had run on these two links before the rows were written, because they are the failing case of the three-state driver (driver guide, section Three-state driver); they judge the reading of a three-state output's tables, and no model was fitted on them.
 
 The output capacitance of the current-source driver is fitted at lumped loads of the library table. The classes of the reduced model and of equation (1) were chosen on the fit and unseen rows and committed before any model ran on the ``unseen2`` rows.
 
@@ -160,121 +161,127 @@ The class of both is a shielding ratio of at least 0.70, between those ratios. T
 On the ``unseen2`` rows (run below), 14 of the 26 rows lie inside the class:
 
 - the reduced delay's class figure is -8.45% (buf_met3_very_long, rise, at 0.769), inside its 10%; outside the class it reaches -16.04% (buf_long_to_nand_b, rise);
-- equation (1)'s class figure is +7.44% (buf_met3_very_long, rise), inside its 10%, so equation (1) no longer stands in ``signoff/pending`` for its class. Outside it reaches +16.73% (clkinv_very_long_no_rx, fall), and that row stays in ``signoff/pending``;
-- the current-source delay stays within 0.90% of the deck on every ``unseen2`` row (mux_a1_long_to_nand_a, fall), and within 1.61% on every row of all three sets (slow_input, fall).
+- equation (1)'s class figure is +7.43% (buf_met3_very_long, rise), inside its 10%, so equation (1) no longer stands in ``signoff/pending`` for its class. Outside it reaches +16.72% (clkinv_very_long_no_rx, fall), and that row stays in ``signoff/pending``;
+- the current-source delay stays within 0.90% of the deck on every ``unseen2`` row (mux_a1_long_to_nand_a, fall), and within 1.62% on every row of all three sets (slow_input, fall).
 
 The long clkinv_4 links of the ring stage (clkinv_long_ring_stage and clkinv_very_long_no_rx, 1800 and 2000 um of met2) lie outside both classes, at shielding ratios of 0.57 to 0.58, where the reduced delay errs by -12% to -14% and equation (1) by up to +16.7%. The ring model uses the current-source delay.
 
-OpenSTA's default calculator is within 0.78% of the deck at the median of all 100 rows and within 4.89% on every ``unseen2`` row; its worst row is a22oi_short_to_clkinv fall (+10.74%), the same pin-capacitance case as equation (1)'s. Its two-pole calculator reaches -15.04% (wire_dominated_lump, rise). The reduced delay is fast on every row but one (a22oi_a1_to_nand_c rise, +0.02%; median -1.94%); OpenSTA's own effective capacitance, with a driver resistance behind its ramp, is the closer one on wire-dominated links.
+OpenSTA's default calculator is within 0.97% of the deck at the median of all 106 rows. Its worst rows are the rises of the two links driven by the select of mux2_4: mux_s_to_mux_s (-17.41%) and mux_s_met3_to_a22oi_a2 (-10.02%). The OpenSTA netlist of a link ties the driver's side inputs to the arc's first sensitising state (A0 low, A1 high for mux2_4 S), while the deck and the current-source delay take the slowest state (A0 high, A1 low). mux2_4 S is written as a positive_unate and a negative_unate group, so OpenSTA's constant propagation times the positive_unate group, whose ``cell_rise`` is 18% below that of the other at that link's load. ``signoff/pending`` keeps this open as ``brief:anchor:driver_side_state``. Outside those two rows, OpenSTA's default calculator is within 4.89% on every ``unseen2`` row (clkinv_very_long_no_rx, rise), and its worst row is a22oi_short_to_clkinv fall (+10.72%), the same pin-capacitance case as equation (1)'s. Its two-pole calculator reaches -17.35% on mux_s_to_mux_s rise, and -15.04% elsewhere (wire_dominated_lump, rise). The reduced delay is fast on every row but two (nand3_b_to_buf fall, +0.15%, and a22oi_a1_to_nand_c rise, +0.04%; median -1.84%); OpenSTA's own effective capacitance, with a driver resistance behind its ramp, is the closer one on wire-dominated links.
 
 Results
 ^^^^^^^
 
-Run: ``scripts/link_points.py --set all --lib lib/ecl_tt.lib -j 7`` on 2026-12-20, after the class choice was committed, which writes ``build/link/points_all.csv`` (here ``--out build/link_all``). ``tests/test_link_gates.py`` runs the same rows on the committed library in every CI run, with fresh decks. ``scripts/link_table.py`` writes the table below from that CSV; the links themselves are the rows of ``tests/cases/link_points.csv``. An error is the model's delay against the deck, and ``no path`` marks OpenSTA's two-pole calculator on a link with no wire resistance.
+Run: ``scripts/link_points.py --set all --lib lib/ecl_tt.lib -j 7`` on 2026-12-21, on the library and models of the three-state driver, which writes ``build/link/points_all.csv`` (here ``--out build/link_all``). ``tests/test_link_gates.py`` runs the same rows on the committed library in every CI run, with fresh decks. ``scripts/link_table.py`` writes the table below from that CSV; the links themselves are the rows of ``tests/cases/link_points.csv``. An error is the model's delay against the deck, and ``no path`` marks OpenSTA's two-pole calculator on a link with no wire resistance.
 
 .. csv-table::
    :header: "Set", "Point", "Edge", "Driver state", "R wire / Rdr", "Shielding", "ngspice (ps)", "Current source (ps)", "Error", "Reduced (ps)", "Error", "Equation (1) (ps)", "Error", "OpenSTA default (ps)", "Error", "OpenSTA two-pole (ps)", "Error", "Class"
 
-   "fit", "long even", "rise", "none", "1.340", "0.424", "444.79", "442.80", "-0.45%", "371.61", "-16.45%", "501.91", "+12.84%", "422.50", "-5.01%", "412.30", "-7.30%", "outside"
-   "fit", "long even", "fall", "none", "3.034", "0.198", "370.87", "369.51", "-0.37%", "338.13", "-8.83%", "420.23", "+13.31%", "371.10", "+0.06%", "346.70", "-6.52%", "outside"
-   "fit", "long tx", "rise", "none", "1.474", "0.380", "440.02", "438.10", "-0.44%", "370.03", "-15.91%", "495.51", "+12.61%", "420.90", "-4.35%", "401.90", "-8.66%", "outside"
-   "fit", "long tx", "fall", "none", "3.337", "0.237", "385.56", "384.65", "-0.24%", "360.38", "-6.53%", "431.58", "+11.94%", "386.60", "+0.27%", "365.60", "-5.18%", "outside"
-   "fit", "long no rx", "rise", "none", "2.010", "0.336", "543.63", "541.57", "-0.38%", "458.95", "-15.58%", "614.29", "+13.00%", "518.80", "-4.57%", "485.30", "-10.73%", "outside"
-   "fit", "long no rx", "fall", "none", "4.550", "0.228", "477.78", "477.09", "-0.15%", "450.65", "-5.68%", "533.71", "+11.70%", "473.20", "-0.96%", "455.50", "-4.66%", "outside"
-   "fit", "short even", "rise", "none", "0.264", "0.889", "148.94", "147.67", "-0.85%", "145.23", "-2.49%", "151.04", "+1.41%", "148.90", "-0.03%", "149.10", "+0.11%", "inside"
-   "fit", "short even", "fall", "none", "0.514", "0.800", "169.01", "168.12", "-0.53%", "165.66", "-1.99%", "171.02", "+1.19%", "169.70", "+0.41%", "170.10", "+0.64%", "inside"
-   "fit", "met3 even", "rise", "none", "0.117", "0.948", "227.78", "226.73", "-0.46%", "223.98", "-1.67%", "230.45", "+1.17%", "227.60", "-0.08%", "227.70", "-0.04%", "inside"
+   "fit", "long even", "rise", "none", "1.340", "0.424", "444.81", "442.82", "-0.45%", "371.62", "-16.45%", "501.91", "+12.84%", "422.50", "-5.02%", "412.30", "-7.31%", "outside"
+   "fit", "long even", "fall", "none", "3.034", "0.198", "370.87", "369.52", "-0.36%", "338.14", "-8.83%", "420.23", "+13.31%", "371.10", "+0.06%", "346.70", "-6.52%", "outside"
+   "fit", "long tx", "rise", "none", "1.474", "0.380", "440.04", "438.12", "-0.44%", "370.04", "-15.91%", "495.51", "+12.61%", "420.90", "-4.35%", "401.90", "-8.67%", "outside"
+   "fit", "long tx", "fall", "none", "3.337", "0.237", "385.56", "384.66", "-0.23%", "360.38", "-6.53%", "431.58", "+11.94%", "386.60", "+0.27%", "365.60", "-5.18%", "outside"
+   "fit", "long no rx", "rise", "none", "2.010", "0.336", "543.64", "541.57", "-0.38%", "458.97", "-15.58%", "614.29", "+13.00%", "518.80", "-4.57%", "485.30", "-10.73%", "outside"
+   "fit", "long no rx", "fall", "none", "4.550", "0.228", "477.77", "477.10", "-0.14%", "450.66", "-5.67%", "533.71", "+11.71%", "473.20", "-0.96%", "455.50", "-4.66%", "outside"
+   "fit", "short even", "rise", "none", "0.264", "0.889", "148.97", "147.67", "-0.87%", "145.23", "-2.51%", "151.04", "+1.39%", "148.90", "-0.05%", "149.10", "+0.09%", "inside"
+   "fit", "short even", "fall", "none", "0.514", "0.800", "169.02", "168.12", "-0.53%", "165.65", "-1.99%", "171.02", "+1.19%", "169.70", "+0.40%", "170.10", "+0.64%", "inside"
+   "fit", "met3 even", "rise", "none", "0.117", "0.948", "227.79", "226.75", "-0.46%", "223.99", "-1.67%", "230.45", "+1.17%", "227.60", "-0.08%", "227.70", "-0.04%", "inside"
    "fit", "met3 even", "fall", "none", "0.247", "0.886", "207.30", "206.72", "-0.28%", "204.07", "-1.56%", "210.17", "+1.38%", "207.80", "+0.24%", "208.00", "+0.34%", "inside"
-   "fit", "ring stage", "rise", "none", "0.017", "0.987", "117.28", "117.16", "-0.10%", "116.80", "-0.41%", "118.15", "+0.74%", "118.00", "+0.61%", "118.00", "+0.61%", "inside"
-   "fit", "ring stage", "fall", "none", "0.017", "0.987", "109.83", "109.75", "-0.08%", "109.45", "-0.35%", "114.00", "+3.80%", "114.00", "+3.80%", "114.00", "+3.80%", "inside"
-   "fit", "mid no lump", "rise", "none", "0.662", "0.740", "189.07", "187.55", "-0.80%", "177.40", "-6.17%", "196.47", "+3.92%", "186.00", "-1.62%", "188.50", "-0.30%", "inside"
+   "fit", "ring stage", "rise", "none", "0.017", "0.987", "117.30", "117.25", "-0.04%", "116.89", "-0.35%", "118.15", "+0.73%", "118.00", "+0.60%", "118.00", "+0.60%", "inside"
+   "fit", "ring stage", "fall", "none", "0.017", "0.987", "109.84", "109.72", "-0.11%", "109.42", "-0.38%", "114.00", "+3.79%", "114.00", "+3.79%", "114.00", "+3.79%", "inside"
+   "fit", "mid no lump", "rise", "none", "0.662", "0.740", "189.08", "187.56", "-0.81%", "177.40", "-6.18%", "196.47", "+3.91%", "186.00", "-1.63%", "188.50", "-0.31%", "inside"
    "fit", "mid no lump", "fall", "none", "1.364", "0.548", "196.40", "195.17", "-0.63%", "187.14", "-4.71%", "203.72", "+3.73%", "195.80", "-0.31%", "197.70", "+0.66%", "outside"
-   "unseen", "statement example", "rise", "none", "0.332", "0.788", "190.49", "189.06", "-0.75%", "180.58", "-5.21%", "199.06", "+4.50%", "189.20", "-0.68%", "190.30", "-0.10%", "inside"
-   "unseen", "statement example", "fall", "none", "0.704", "0.589", "192.93", "191.52", "-0.73%", "183.90", "-4.68%", "201.76", "+4.58%", "192.30", "-0.33%", "193.60", "+0.35%", "outside"
-   "unseen", "wire dominated lump", "rise", "none", "1.477", "0.242", "698.46", "696.55", "-0.27%", "562.36", "-19.49%", "819.53", "+17.33%", "674.70", "-3.40%", "593.40", "-15.04%", "outside"
-   "unseen", "wire dominated lump", "fall", "none", "3.372", "0.156", "592.16", "591.75", "-0.07%", "550.39", "-7.05%", "678.37", "+14.56%", "601.70", "+1.61%", "554.00", "-6.44%", "outside"
-   "unseen", "wire dominated no lump", "rise", "none", "2.684", "0.286", "719.61", "716.49", "-0.43%", "610.97", "-15.10%", "804.88", "+11.85%", "686.00", "-4.67%", "629.70", "-12.49%", "outside"
-   "unseen", "wire dominated no lump", "fall", "none", "6.112", "0.210", "633.23", "632.47", "-0.12%", "602.20", "-4.90%", "694.54", "+9.68%", "623.00", "-1.62%", "606.30", "-4.25%", "outside"
-   "unseen", "mixed met3 met2", "rise", "none", "0.453", "0.902", "325.56", "324.10", "-0.45%", "314.97", "-3.25%", "333.27", "+2.37%", "324.60", "-0.29%", "325.40", "-0.05%", "inside"
-   "unseen", "mixed met3 met2", "fall", "none", "1.025", "0.767", "258.55", "257.23", "-0.51%", "248.34", "-3.95%", "267.64", "+3.52%", "256.50", "-0.79%", "258.80", "+0.10%", "inside"
-   "unseen", "mixed met2 met3", "rise", "none", "0.376", "0.755", "286.98", "285.61", "-0.48%", "266.91", "-6.99%", "307.38", "+7.11%", "281.70", "-1.84%", "284.90", "-0.72%", "inside"
-   "unseen", "mixed met2 met3", "fall", "none", "0.825", "0.474", "243.16", "241.40", "-0.72%", "224.91", "-7.51%", "265.37", "+9.13%", "241.30", "-0.76%", "241.50", "-0.68%", "outside"
-   "unseen", "no lump", "rise", "none", "1.063", "0.589", "262.31", "260.63", "-0.64%", "234.68", "-10.54%", "281.28", "+7.23%", "253.20", "-3.47%", "256.40", "-2.25%", "outside"
-   "unseen", "no lump", "fall", "none", "2.252", "0.369", "246.98", "245.89", "-0.44%", "231.40", "-6.31%", "266.44", "+7.88%", "246.40", "-0.23%", "241.70", "-2.14%", "outside"
-   "unseen", "zero tx", "rise", "none", "0.399", "0.975", "226.78", "225.69", "-0.48%", "222.00", "-2.11%", "225.25", "-0.68%", "226.30", "-0.21%", "226.40", "-0.17%", "inside"
+   "unseen", "statement example", "rise", "none", "0.332", "0.788", "190.51", "189.06", "-0.76%", "180.58", "-5.21%", "199.06", "+4.49%", "189.20", "-0.69%", "190.30", "-0.11%", "inside"
+   "unseen", "statement example", "fall", "none", "0.704", "0.589", "192.91", "191.51", "-0.73%", "183.90", "-4.67%", "201.76", "+4.59%", "192.30", "-0.32%", "193.60", "+0.36%", "outside"
+   "unseen", "wire dominated lump", "rise", "none", "1.477", "0.242", "698.47", "696.57", "-0.27%", "562.36", "-19.49%", "819.53", "+17.33%", "674.70", "-3.40%", "593.40", "-15.04%", "outside"
+   "unseen", "wire dominated lump", "fall", "none", "3.372", "0.156", "592.15", "591.75", "-0.07%", "550.39", "-7.05%", "678.37", "+14.56%", "601.70", "+1.61%", "554.00", "-6.44%", "outside"
+   "unseen", "wire dominated no lump", "rise", "none", "2.684", "0.286", "719.63", "716.67", "-0.41%", "611.02", "-15.09%", "804.94", "+11.85%", "686.00", "-4.67%", "629.70", "-12.50%", "outside"
+   "unseen", "wire dominated no lump", "fall", "none", "6.111", "0.210", "633.22", "632.47", "-0.12%", "602.20", "-4.90%", "694.54", "+9.68%", "623.00", "-1.61%", "606.30", "-4.25%", "outside"
+   "unseen", "mixed met3 met2", "rise", "none", "0.453", "0.902", "325.57", "324.10", "-0.45%", "314.97", "-3.25%", "333.27", "+2.36%", "324.60", "-0.30%", "325.40", "-0.05%", "inside"
+   "unseen", "mixed met3 met2", "fall", "none", "1.025", "0.767", "258.55", "257.22", "-0.51%", "248.33", "-3.95%", "267.64", "+3.52%", "256.50", "-0.79%", "258.80", "+0.10%", "inside"
+   "unseen", "mixed met2 met3", "rise", "none", "0.376", "0.755", "286.99", "285.61", "-0.48%", "266.91", "-7.00%", "307.38", "+7.10%", "281.70", "-1.84%", "284.90", "-0.73%", "inside"
+   "unseen", "mixed met2 met3", "fall", "none", "0.825", "0.474", "243.15", "241.40", "-0.72%", "224.90", "-7.50%", "265.37", "+9.14%", "241.30", "-0.76%", "241.50", "-0.68%", "outside"
+   "unseen", "no lump", "rise", "none", "1.063", "0.589", "262.33", "260.65", "-0.64%", "234.69", "-10.54%", "281.28", "+7.23%", "253.20", "-3.48%", "256.40", "-2.26%", "outside"
+   "unseen", "no lump", "fall", "none", "2.252", "0.369", "246.97", "245.88", "-0.44%", "231.39", "-6.31%", "266.44", "+7.88%", "246.40", "-0.23%", "241.70", "-2.13%", "outside"
+   "unseen", "zero tx", "rise", "none", "0.399", "0.975", "226.79", "225.71", "-0.48%", "222.02", "-2.11%", "225.25", "-0.68%", "226.30", "-0.22%", "226.40", "-0.17%", "inside"
    "unseen", "zero tx", "fall", "none", "0.845", "0.946", "210.45", "210.08", "-0.17%", "206.59", "-1.83%", "209.37", "-0.51%", "210.90", "+0.21%", "211.30", "+0.40%", "inside"
-   "unseen", "zero rx", "rise", "none", "0.082", "0.951", "193.31", "192.23", "-0.56%", "190.21", "-1.60%", "195.00", "+0.88%", "193.10", "-0.11%", "193.20", "-0.06%", "inside"
+   "unseen", "zero rx", "rise", "none", "0.082", "0.951", "193.31", "192.24", "-0.56%", "190.22", "-1.60%", "195.03", "+0.89%", "193.10", "-0.11%", "193.20", "-0.06%", "inside"
    "unseen", "zero rx", "fall", "none", "0.173", "0.896", "190.60", "189.84", "-0.40%", "188.15", "-1.28%", "192.24", "+0.86%", "191.20", "+0.31%", "191.30", "+0.37%", "inside"
-   "unseen", "clkinv ring stage", "rise", "none", "0.018", "0.987", "112.66", "112.51", "-0.13%", "112.14", "-0.46%", "113.61", "+0.84%", "113.40", "+0.66%", "113.40", "+0.66%", "inside"
-   "unseen", "clkinv ring stage", "fall", "none", "0.017", "0.987", "106.11", "106.03", "-0.08%", "105.71", "-0.38%", "110.47", "+4.10%", "110.30", "+3.95%", "110.30", "+3.95%", "inside"
-   "unseen", "clkinv long", "rise", "none", "0.754", "0.676", "265.37", "264.98", "-0.14%", "237.73", "-10.41%", "287.82", "+8.46%", "257.00", "-3.15%", "261.60", "-1.42%", "outside"
-   "unseen", "clkinv long", "fall", "none", "0.720", "0.666", "258.73", "258.45", "-0.11%", "233.51", "-9.75%", "288.91", "+11.66%", "254.70", "-1.56%", "257.60", "-0.44%", "outside"
-   "unseen", "nand3 driver", "rise", "B&C", "0.101", "0.953", "331.48", "330.39", "-0.33%", "324.84", "-2.00%", "334.66", "+0.96%", "330.10", "-0.42%", "330.20", "-0.39%", "inside"
-   "unseen", "nand3 driver", "fall", "B&C", "0.098", "0.954", "310.08", "309.56", "-0.17%", "305.38", "-1.52%", "328.29", "+5.87%", "322.90", "+4.13%", "323.00", "+4.17%", "inside"
-   "unseen", "mux2 driver", "rise", "!A1&!S", "0.070", "0.965", "472.44", "471.98", "-0.10%", "467.50", "-1.04%", "476.74", "+0.91%", "473.00", "+0.12%", "473.10", "+0.14%", "inside"
-   "unseen", "mux2 driver", "fall", "A1&!S", "0.148", "0.934", "495.93", "493.36", "-0.52%", "489.68", "-1.26%", "490.94", "-1.01%", "495.70", "-0.05%", "495.90", "-0.01%", "inside"
-   "unseen", "slow input", "rise", "none", "0.598", "0.713", "256.49", "253.18", "-1.29%", "239.69", "-6.55%", "266.74", "+4.00%", "251.00", "-2.14%", "253.90", "-1.01%", "inside"
-   "unseen", "slow input", "fall", "none", "1.251", "0.498", "297.85", "293.05", "-1.61%", "283.67", "-4.76%", "307.20", "+3.14%", "294.60", "-1.09%", "296.40", "-0.49%", "outside"
-   "unseen", "a22oi short to clkinv", "rise", "A1&!A2&B2", "0.005", "0.997", "443.44", "441.09", "-0.53%", "440.09", "-0.75%", "434.64", "-1.98%", "434.50", "-2.02%", "434.50", "-2.02%", "inside"
-   "unseen", "a22oi short to clkinv", "fall", "A1&!A2&B2", "0.014", "0.992", "154.60", "154.32", "-0.18%", "153.97", "-0.40%", "171.52", "+10.94%", "171.20", "+10.74%", "171.20", "+10.74%", "inside"
-   "unseen", "nand3 b to buf", "rise", "A&C", "0.004", "0.998", "171.32", "170.97", "-0.20%", "170.94", "-0.22%", "173.86", "+1.48%", "174.00", "+1.56%", "174.00", "+1.56%", "inside"
-   "unseen", "nand3 b to buf", "fall", "A&C", "0.004", "0.997", "154.57", "154.38", "-0.12%", "154.37", "-0.13%", "160.68", "+3.95%", "160.80", "+4.03%", "160.80", "+4.03%", "inside"
-   "unseen", "nand3 c to clkinv", "rise", "A&B", "0.050", "0.974", "258.43", "257.75", "-0.26%", "255.43", "-1.16%", "259.03", "+0.23%", "257.70", "-0.28%", "257.80", "-0.24%", "inside"
-   "unseen", "nand3 c to clkinv", "fall", "A&B", "0.049", "0.973", "225.63", "225.31", "-0.14%", "223.68", "-0.86%", "239.73", "+6.25%", "237.80", "+5.39%", "237.80", "+5.39%", "inside"
-   "unseen", "mux a0 to nand b", "rise", "!A1&!S", "0.162", "0.923", "297.76", "296.66", "-0.37%", "293.15", "-1.55%", "300.24", "+0.83%", "298.90", "+0.38%", "299.10", "+0.45%", "inside"
-   "unseen", "mux a0 to nand b", "fall", "A1&!S", "0.270", "0.893", "401.27", "397.26", "-1.00%", "396.63", "-1.16%", "395.93", "-1.33%", "403.10", "+0.46%", "403.30", "+0.51%", "inside"
-   "unseen", "mux a1 to a22oi a2", "rise", "!A0&S", "0.053", "0.975", "378.89", "378.59", "-0.08%", "375.96", "-0.77%", "380.54", "+0.44%", "378.90", "+0.00%", "378.90", "+0.00%", "inside"
-   "unseen", "mux a1 to a22oi a2", "fall", "A0&S", "0.111", "0.957", "448.93", "447.51", "-0.32%", "442.15", "-1.51%", "444.05", "-1.09%", "445.40", "-0.79%", "445.40", "-0.79%", "inside"
-   "unseen", "mux s to mux s", "rise", "A0&!A1", "0.163", "0.923", "342.29", "341.52", "-0.23%", "338.18", "-1.20%", "344.87", "+0.75%", "344.30", "+0.59%", "344.50", "+0.65%", "inside"
-   "unseen", "mux s to mux s", "fall", "A0&!A1", "0.270", "0.890", "422.39", "417.93", "-1.06%", "415.63", "-1.60%", "416.38", "-1.42%", "423.20", "+0.19%", "423.40", "+0.24%", "inside"
-   "unseen", "mux a0 lumped", "rise", "!A1&!S", "0.000", "1.000", "254.26", "253.81", "-0.18%", "253.46", "-0.31%", "252.41", "-0.73%", "254.30", "+0.02%", "no path", "no path", "inside"
-   "unseen", "mux a0 lumped", "fall", "A1&!S", "0.000", "1.000", "369.45", "367.76", "-0.46%", "367.51", "-0.52%", "362.69", "-1.83%", "369.10", "-0.09%", "no path", "no path", "inside"
-   "unseen", "a22oi a1 to nand c", "rise", "A2&B1&!B2", "0.010", "0.995", "589.56", "590.51", "+0.16%", "589.68", "+0.02%", "592.39", "+0.48%", "591.70", "+0.36%", "591.70", "+0.36%", "inside"
-   "unseen", "a22oi a1 to nand c", "fall", "A2&!B1&!B2", "0.029", "0.987", "231.60", "231.34", "-0.11%", "230.66", "-0.41%", "237.04", "+2.35%", "236.40", "+2.07%", "236.40", "+2.07%", "inside"
-   "unseen", "a22oi b2 to a22oi b1", "rise", "A1&!A2&B1", "0.002", "0.999", "721.95", "721.58", "-0.05%", "721.29", "-0.09%", "722.64", "+0.09%", "722.70", "+0.10%", "722.70", "+0.10%", "inside"
-   "unseen", "a22oi b2 to a22oi b1", "fall", "A1&!A2&B1", "0.006", "0.997", "264.00", "263.93", "-0.03%", "263.67", "-0.12%", "266.91", "+1.10%", "266.80", "+1.06%", "266.80", "+1.06%", "inside"
-   "unseen", "a22oi a2 slow to clkinv", "rise", "A1&B1&!B2", "0.008", "0.995", "737.09", "734.49", "-0.35%", "733.18", "-0.53%", "724.69", "-1.68%", "724.20", "-1.75%", "724.20", "-1.75%", "inside"
-   "unseen", "a22oi a2 slow to clkinv", "fall", "A1&!B1&!B2", "0.023", "0.989", "293.13", "292.66", "-0.16%", "291.38", "-0.60%", "309.18", "+5.47%", "309.30", "+5.52%", "309.30", "+5.52%", "inside"
-   "unseen", "buf to mux a0", "rise", "none", "0.530", "0.765", "186.67", "185.26", "-0.75%", "176.36", "-5.52%", "193.92", "+3.89%", "184.60", "-1.11%", "186.30", "-0.20%", "inside"
-   "unseen", "buf to mux a0", "fall", "none", "1.091", "0.569", "193.36", "192.14", "-0.63%", "184.59", "-4.53%", "200.14", "+3.51%", "192.40", "-0.50%", "194.10", "+0.38%", "outside"
-   "unseen", "clkinv short to mux a1", "rise", "none", "0.021", "0.994", "61.34", "61.07", "-0.45%", "60.75", "-0.96%", "60.90", "-0.72%", "61.40", "+0.10%", "61.40", "+0.10%", "inside"
-   "unseen", "clkinv short to mux a1", "fall", "none", "0.019", "0.994", "52.04", "51.76", "-0.55%", "51.49", "-1.07%", "52.25", "+0.39%", "52.70", "+1.27%", "52.70", "+1.27%", "inside"
-   "unseen", "buf to ebufn a", "rise", "none", "0.117", "0.940", "216.36", "215.37", "-0.46%", "212.25", "-1.90%", "219.15", "+1.29%", "216.10", "-0.12%", "216.20", "-0.07%", "inside"
-   "unseen", "buf to ebufn a", "fall", "none", "0.247", "0.869", "202.44", "201.93", "-0.25%", "198.85", "-1.77%", "205.12", "+1.32%", "202.60", "+0.08%", "202.90", "+0.23%", "inside"
-   "unseen", "clkinv to ebufn te b", "rise", "none", "0.200", "0.898", "125.19", "125.10", "-0.07%", "122.13", "-2.44%", "127.77", "+2.06%", "125.30", "+0.09%", "125.40", "+0.17%", "inside"
-   "unseen", "clkinv to ebufn te b", "fall", "none", "0.189", "0.897", "119.05", "118.97", "-0.07%", "116.31", "-2.30%", "123.71", "+3.92%", "120.80", "+1.47%", "121.00", "+1.64%", "inside"
-   "unseen", "buf short to buf", "rise", "none", "0.094", "0.963", "108.92", "107.80", "-1.03%", "107.23", "-1.56%", "109.00", "+0.07%", "109.00", "+0.07%", "109.00", "+0.07%", "inside"
-   "unseen", "buf short to buf", "fall", "none", "0.144", "0.952", "142.45", "142.53", "+0.05%", "141.40", "-0.74%", "143.20", "+0.53%", "143.30", "+0.60%", "143.30", "+0.60%", "inside"
-   "unseen", "nand3 short to buf", "rise", "B&C", "0.008", "0.996", "151.48", "151.04", "-0.30%", "150.68", "-0.53%", "151.47", "-0.01%", "154.90", "+2.26%", "154.90", "+2.26%", "inside"
-   "unseen", "nand3 short to buf", "fall", "B&C", "0.007", "0.997", "119.54", "119.35", "-0.16%", "118.90", "-0.54%", "123.16", "+3.02%", "127.40", "+6.58%", "127.40", "+6.58%", "inside"
-   "unseen", "a22oi b1 to a22oi b2", "rise", "A1&!A2&B2", "0.007", "0.997", "450.18", "450.45", "+0.06%", "449.83", "-0.08%", "450.90", "+0.16%", "450.90", "+0.16%", "450.90", "+0.16%", "inside"
-   "unseen", "a22oi b1 to a22oi b2", "fall", "A1&!A2&B2", "0.021", "0.990", "174.56", "174.49", "-0.04%", "174.03", "-0.30%", "177.34", "+1.59%", "177.00", "+1.40%", "177.00", "+1.40%", "inside"
-   "unseen2", "buf long to nand b", "rise", "none", "2.010", "0.324", "557.00", "554.56", "-0.44%", "467.64", "-16.04%", "627.51", "+12.66%", "532.20", "-4.45%", "494.20", "-11.27%", "outside"
-   "unseen2", "buf long to nand b", "fall", "none", "4.550", "0.219", "487.19", "486.47", "-0.15%", "459.07", "-5.77%", "541.60", "+11.17%", "484.20", "-0.61%", "463.60", "-4.84%", "outside"
-   "unseen2", "buf long no rx to clkinv", "rise", "none", "0.997", "0.593", "260.26", "258.11", "-0.83%", "232.45", "-10.68%", "280.22", "+7.67%", "250.50", "-3.75%", "253.70", "-2.52%", "outside"
-   "unseen2", "buf long no rx to clkinv", "fall", "none", "2.111", "0.379", "242.57", "241.21", "-0.56%", "227.11", "-6.37%", "266.09", "+9.70%", "244.10", "+0.63%", "239.70", "-1.18%", "outside"
-   "unseen2", "clkinv long ring stage", "rise", "none", "0.906", "0.580", "347.22", "345.83", "-0.40%", "298.84", "-13.93%", "383.18", "+10.36%", "330.60", "-4.79%", "333.50", "-3.95%", "outside"
-   "unseen2", "clkinv long ring stage", "fall", "none", "0.866", "0.573", "332.17", "331.40", "-0.23%", "290.56", "-12.53%", "386.53", "+16.37%", "328.90", "-0.98%", "327.40", "-1.44%", "outside"
-   "unseen2", "clkinv very long no rx", "rise", "none", "1.006", "0.583", "346.01", "344.43", "-0.46%", "298.60", "-13.70%", "382.69", "+10.60%", "329.10", "-4.89%", "332.60", "-3.88%", "outside"
-   "unseen2", "clkinv very long no rx", "fall", "none", "0.960", "0.577", "330.56", "329.65", "-0.27%", "289.98", "-12.27%", "385.85", "+16.73%", "328.00", "-0.77%", "327.80", "-0.83%", "outside"
-   "unseen2", "nand3 long to buf", "rise", "B&C", "0.252", "0.895", "569.54", "568.53", "-0.18%", "544.85", "-4.34%", "591.48", "+3.85%", "568.90", "-0.11%", "570.80", "+0.22%", "inside"
-   "unseen2", "nand3 long to buf", "fall", "B&C", "0.245", "0.894", "556.85", "556.42", "-0.08%", "536.99", "-3.57%", "591.04", "+6.14%", "565.10", "+1.48%", "567.10", "+1.84%", "inside"
-   "unseen2", "mux a1 long to nand a", "rise", "!A0&S", "0.535", "0.733", "547.74", "546.42", "-0.24%", "504.61", "-7.88%", "584.64", "+6.74%", "535.30", "-2.27%", "543.00", "-0.87%", "inside"
-   "unseen2", "mux a1 long to nand a", "fall", "A0&S", "1.121", "0.539", "559.80", "554.77", "-0.90%", "523.89", "-6.42%", "590.37", "+5.46%", "554.90", "-0.88%", "561.50", "+0.30%", "outside"
-   "unseen2", "mux s met3 to a22oi a2", "rise", "A0&!A1", "0.117", "0.949", "610.29", "609.92", "-0.06%", "601.74", "-1.40%", "618.21", "+1.30%", "610.90", "+0.10%", "611.20", "+0.15%", "inside"
-   "unseen2", "mux s met3 to a22oi a2", "fall", "A0&!A1", "0.246", "0.892", "569.85", "565.44", "-0.77%", "559.74", "-1.77%", "566.41", "-0.60%", "569.20", "-0.11%", "569.90", "+0.01%", "inside"
-   "unseen2", "buf met3 very long", "rise", "none", "0.472", "0.769", "573.57", "572.42", "-0.20%", "525.12", "-8.45%", "616.22", "+7.44%", "559.50", "-2.45%", "567.80", "-1.01%", "inside"
-   "unseen2", "buf met3 very long", "fall", "none", "1.079", "0.483", "390.48", "389.08", "-0.36%", "350.02", "-10.36%", "439.45", "+12.54%", "384.90", "-1.43%", "379.80", "-2.74%", "outside"
-   "unseen2", "a22oi long to clkinv", "rise", "A2&B1&!B2", "0.024", "0.988", "1053.58", "1047.84", "-0.54%", "1043.23", "-0.98%", "1036.30", "-1.64%", "1032.10", "-2.04%", "1032.20", "-2.03%", "inside"
-   "unseen2", "a22oi long to clkinv", "fall", "A2&!B1&!B2", "0.069", "0.968", "380.00", "379.54", "-0.12%", "375.48", "-1.19%", "401.36", "+5.62%", "397.10", "+4.50%", "397.20", "+4.53%", "inside"
-   "unseen2", "buf slow long", "rise", "none", "1.201", "0.467", "427.42", "424.36", "-0.72%", "375.02", "-12.26%", "466.86", "+9.23%", "412.10", "-3.58%", "408.90", "-4.33%", "outside"
-   "unseen2", "buf slow long", "fall", "none", "2.557", "0.279", "475.73", "472.13", "-0.76%", "450.91", "-5.22%", "512.51", "+7.73%", "475.70", "-0.01%", "461.40", "-3.01%", "outside"
-   "unseen2", "buf zero wires", "rise", "none", "0.000", "1.000", "142.78", "141.92", "-0.60%", "141.93", "-0.60%", "142.28", "-0.35%", "142.40", "-0.27%", "no path", "no path", "inside"
-   "unseen2", "buf zero wires", "fall", "none", "0.000", "1.000", "163.21", "163.04", "-0.10%", "163.09", "-0.07%", "162.79", "-0.26%", "163.60", "+0.24%", "no path", "no path", "inside"
-   "unseen2", "clkinv zero wires to mux s", "rise", "none", "0.000", "1.000", "82.17", "81.89", "-0.34%", "81.75", "-0.52%", "82.26", "+0.11%", "83.00", "+1.01%", "no path", "no path", "inside"
-   "unseen2", "clkinv zero wires to mux s", "fall", "none", "0.000", "1.000", "75.00", "74.74", "-0.35%", "74.57", "-0.57%", "75.73", "+0.97%", "76.60", "+2.13%", "no path", "no path", "inside"
-   "unseen2", "clkinv zero tx long rx", "rise", "none", "0.402", "0.921", "193.90", "193.65", "-0.13%", "187.09", "-3.51%", "196.87", "+1.54%", "194.10", "+0.10%", "194.70", "+0.41%", "inside"
-   "unseen2", "clkinv zero tx long rx", "fall", "none", "0.383", "0.919", "190.94", "190.68", "-0.14%", "184.48", "-3.38%", "195.89", "+2.60%", "192.10", "+0.61%", "192.80", "+0.97%", "inside"
+   "unseen", "clkinv ring stage", "rise", "none", "0.018", "0.987", "112.71", "112.60", "-0.09%", "112.23", "-0.42%", "113.61", "+0.80%", "113.40", "+0.61%", "113.40", "+0.61%", "inside"
+   "unseen", "clkinv ring stage", "fall", "none", "0.017", "0.987", "106.14", "106.00", "-0.13%", "105.68", "-0.43%", "110.47", "+4.08%", "110.30", "+3.92%", "110.30", "+3.92%", "inside"
+   "unseen", "clkinv long", "rise", "none", "0.754", "0.676", "265.37", "264.99", "-0.15%", "237.75", "-10.41%", "287.82", "+8.46%", "257.00", "-3.15%", "261.60", "-1.42%", "outside"
+   "unseen", "clkinv long", "fall", "none", "0.720", "0.666", "258.74", "258.45", "-0.11%", "233.52", "-9.75%", "288.91", "+11.66%", "254.70", "-1.56%", "257.60", "-0.44%", "outside"
+   "unseen", "nand3 driver", "rise", "B&C", "0.101", "0.953", "331.49", "330.47", "-0.31%", "324.91", "-1.99%", "334.66", "+0.95%", "330.10", "-0.42%", "330.20", "-0.39%", "inside"
+   "unseen", "nand3 driver", "fall", "B&C", "0.098", "0.954", "310.09", "309.53", "-0.18%", "305.34", "-1.53%", "328.29", "+5.87%", "322.90", "+4.13%", "323.00", "+4.16%", "inside"
+   "unseen", "mux2 driver", "rise", "!A1&!S", "0.070", "0.965", "472.44", "472.00", "-0.09%", "467.52", "-1.04%", "476.74", "+0.91%", "473.00", "+0.12%", "473.10", "+0.14%", "inside"
+   "unseen", "mux2 driver", "fall", "A1&!S", "0.146", "0.934", "495.94", "494.36", "-0.32%", "489.84", "-1.23%", "491.65", "-0.87%", "495.90", "-0.01%", "496.10", "+0.03%", "inside"
+   "unseen", "slow input", "rise", "none", "0.598", "0.713", "256.49", "253.20", "-1.28%", "239.70", "-6.55%", "266.74", "+4.00%", "251.00", "-2.14%", "253.90", "-1.01%", "inside"
+   "unseen", "slow input", "fall", "none", "1.251", "0.498", "297.87", "293.04", "-1.62%", "283.67", "-4.77%", "307.20", "+3.13%", "294.60", "-1.10%", "296.40", "-0.49%", "outside"
+   "unseen", "a22oi short to clkinv", "rise", "A1&!A2&B2", "0.005", "0.997", "443.43", "441.35", "-0.47%", "440.47", "-0.67%", "434.64", "-1.98%", "434.50", "-2.01%", "434.50", "-2.01%", "inside"
+   "unseen", "a22oi short to clkinv", "fall", "A1&!A2&B2", "0.014", "0.992", "154.63", "154.28", "-0.22%", "153.90", "-0.47%", "171.55", "+10.94%", "171.20", "+10.72%", "171.20", "+10.72%", "inside"
+   "unseen", "nand3 b to buf", "rise", "A&C", "0.004", "0.998", "171.32", "170.97", "-0.21%", "170.94", "-0.22%", "173.86", "+1.48%", "174.00", "+1.56%", "174.00", "+1.56%", "inside"
+   "unseen", "nand3 b to buf", "fall", "A&C", "0.004", "0.997", "154.58", "154.83", "+0.16%", "154.81", "+0.15%", "161.22", "+4.30%", "161.30", "+4.35%", "161.30", "+4.35%", "inside"
+   "unseen", "nand3 c to clkinv", "rise", "A&B", "0.050", "0.974", "258.44", "257.76", "-0.26%", "255.46", "-1.15%", "259.03", "+0.23%", "257.70", "-0.29%", "257.80", "-0.25%", "inside"
+   "unseen", "nand3 c to clkinv", "fall", "A&B", "0.049", "0.973", "225.64", "226.46", "+0.36%", "224.81", "-0.37%", "240.89", "+6.76%", "239.00", "+5.92%", "239.00", "+5.92%", "inside"
+   "unseen", "mux a0 to nand b", "rise", "!A1&!S", "0.162", "0.923", "297.76", "296.67", "-0.37%", "293.16", "-1.55%", "300.28", "+0.85%", "299.00", "+0.42%", "299.20", "+0.48%", "inside"
+   "unseen", "mux a0 to nand b", "fall", "A1&!S", "0.270", "0.896", "401.27", "397.25", "-1.00%", "396.79", "-1.12%", "395.93", "-1.33%", "403.30", "+0.51%", "403.50", "+0.56%", "inside"
+   "unseen", "mux a1 to a22oi a2", "rise", "!A0&S", "0.053", "0.975", "378.89", "378.62", "-0.07%", "375.99", "-0.77%", "380.55", "+0.44%", "378.90", "+0.00%", "379.00", "+0.03%", "inside"
+   "unseen", "mux a1 to a22oi a2", "fall", "A0&S", "0.111", "0.958", "448.95", "447.51", "-0.32%", "442.22", "-1.50%", "444.06", "-1.09%", "445.50", "-0.77%", "445.50", "-0.77%", "inside"
+   "unseen", "mux s to mux s", "rise", "A0&!A1", "0.163", "0.923", "344.12", "343.35", "-0.22%", "340.03", "-1.19%", "346.71", "+0.75%", "284.20", "-17.41%", "284.40", "-17.35%", "inside"
+   "unseen", "mux s to mux s", "fall", "A0&!A1", "0.270", "0.890", "422.40", "418.93", "-0.82%", "416.67", "-1.36%", "417.43", "-1.18%", "418.20", "-0.99%", "418.40", "-0.95%", "inside"
+   "unseen", "mux a0 lumped", "rise", "!A1&!S", "0.000", "1.000", "254.27", "253.81", "-0.18%", "253.47", "-0.31%", "252.41", "-0.73%", "254.30", "+0.01%", "no path", "no path", "inside"
+   "unseen", "mux a0 lumped", "fall", "A1&!S", "0.000", "1.000", "369.45", "367.75", "-0.46%", "367.50", "-0.53%", "362.69", "-1.83%", "369.10", "-0.09%", "no path", "no path", "inside"
+   "unseen", "a22oi a1 to nand c", "rise", "A2&B1&!B2", "0.010", "0.995", "594.03", "595.11", "+0.18%", "594.26", "+0.04%", "596.65", "+0.44%", "596.00", "+0.33%", "596.00", "+0.33%", "inside"
+   "unseen", "a22oi a1 to nand c", "fall", "A2&!B1&!B2", "0.029", "0.987", "231.61", "231.32", "-0.12%", "230.64", "-0.42%", "237.04", "+2.35%", "236.40", "+2.07%", "236.40", "+2.07%", "inside"
+   "unseen", "a22oi b2 to a22oi b1", "rise", "A1&!A2&B1", "0.002", "0.999", "721.99", "721.64", "-0.05%", "721.35", "-0.09%", "722.64", "+0.09%", "722.70", "+0.10%", "722.70", "+0.10%", "inside"
+   "unseen", "a22oi b2 to a22oi b1", "fall", "A1&!A2&B1", "0.006", "0.997", "264.01", "264.20", "+0.07%", "263.94", "-0.03%", "267.19", "+1.20%", "267.00", "+1.13%", "267.00", "+1.13%", "inside"
+   "unseen", "a22oi a2 slow to clkinv", "rise", "A1&B1&!B2", "0.008", "0.995", "741.69", "739.61", "-0.28%", "738.16", "-0.48%", "729.50", "-1.64%", "729.00", "-1.71%", "729.00", "-1.71%", "inside"
+   "unseen", "a22oi a2 slow to clkinv", "fall", "A1&!B1&!B2", "0.023", "0.989", "293.14", "292.80", "-0.11%", "291.55", "-0.54%", "309.40", "+5.55%", "309.50", "+5.58%", "309.50", "+5.58%", "inside"
+   "unseen", "buf to mux a0", "rise", "none", "0.530", "0.765", "186.68", "185.26", "-0.76%", "176.36", "-5.53%", "193.92", "+3.88%", "184.60", "-1.11%", "186.30", "-0.20%", "inside"
+   "unseen", "buf to mux a0", "fall", "none", "1.091", "0.569", "193.35", "192.14", "-0.62%", "184.59", "-4.53%", "200.14", "+3.51%", "192.40", "-0.49%", "194.10", "+0.39%", "outside"
+   "unseen", "clkinv short to mux a1", "rise", "none", "0.021", "0.994", "61.33", "61.07", "-0.44%", "60.75", "-0.95%", "60.90", "-0.72%", "61.40", "+0.11%", "61.40", "+0.11%", "inside"
+   "unseen", "clkinv short to mux a1", "fall", "none", "0.019", "0.994", "52.03", "51.76", "-0.51%", "51.49", "-1.04%", "52.25", "+0.42%", "52.70", "+1.29%", "52.70", "+1.29%", "inside"
+   "unseen", "buf to ebufn a", "rise", "none", "0.117", "0.940", "216.38", "215.38", "-0.46%", "212.25", "-1.91%", "219.15", "+1.28%", "216.10", "-0.13%", "216.20", "-0.08%", "inside"
+   "unseen", "buf to ebufn a", "fall", "none", "0.247", "0.869", "202.43", "201.92", "-0.25%", "198.85", "-1.77%", "205.12", "+1.33%", "202.60", "+0.08%", "202.90", "+0.23%", "inside"
+   "unseen", "clkinv to ebufn te b", "rise", "none", "0.200", "0.898", "125.20", "125.10", "-0.08%", "122.13", "-2.45%", "127.77", "+2.06%", "125.30", "+0.08%", "125.40", "+0.16%", "inside"
+   "unseen", "clkinv to ebufn te b", "fall", "none", "0.189", "0.897", "119.06", "118.82", "-0.20%", "116.17", "-2.43%", "123.71", "+3.91%", "120.80", "+1.46%", "121.00", "+1.63%", "inside"
+   "unseen", "buf short to buf", "rise", "none", "0.094", "0.963", "108.95", "107.80", "-1.05%", "107.23", "-1.58%", "109.00", "+0.04%", "109.00", "+0.05%", "109.00", "+0.05%", "inside"
+   "unseen", "buf short to buf", "fall", "none", "0.144", "0.953", "142.45", "142.46", "+0.01%", "141.33", "-0.78%", "143.20", "+0.53%", "143.30", "+0.60%", "143.30", "+0.60%", "inside"
+   "unseen", "nand3 short to buf", "rise", "B&C", "0.008", "0.996", "151.49", "151.04", "-0.30%", "150.68", "-0.54%", "151.47", "-0.01%", "154.90", "+2.25%", "154.90", "+2.25%", "inside"
+   "unseen", "nand3 short to buf", "fall", "B&C", "0.007", "0.997", "119.56", "119.18", "-0.31%", "118.73", "-0.69%", "123.16", "+3.01%", "127.40", "+6.56%", "127.40", "+6.56%", "inside"
+   "unseen", "a22oi b1 to a22oi b2", "rise", "A1&!A2&B2", "0.007", "0.997", "450.70", "450.75", "+0.01%", "450.13", "-0.13%", "451.04", "+0.07%", "451.10", "+0.09%", "451.10", "+0.09%", "inside"
+   "unseen", "a22oi b1 to a22oi b2", "fall", "A1&!A2&B2", "0.021", "0.990", "174.58", "174.49", "-0.05%", "174.03", "-0.31%", "177.37", "+1.60%", "177.10", "+1.44%", "177.10", "+1.44%", "inside"
+   "unseen", "a22oi weak long to clkinv", "rise", "A2&B1&!B2", "0.043", "0.980", "1610.68", "1597.80", "-0.80%", "1586.28", "-1.52%", "1593.63", "-1.06%", "1582.90", "-1.72%", "1583.00", "-1.72%", "inside"
+   "unseen", "a22oi weak long to clkinv", "fall", "A2&!B1&!B2", "0.121", "0.946", "580.60", "579.72", "-0.15%", "569.02", "-2.00%", "611.63", "+5.34%", "598.50", "+3.08%", "599.00", "+3.17%", "inside"
+   "unseen", "ebufn statement example", "rise", "!TE_B", "0.039", "0.973", "866.65", "864.88", "-0.20%", "858.63", "-0.93%", "878.79", "+1.40%", "868.80", "+0.25%", "868.90", "+0.26%", "inside"
+   "unseen", "ebufn statement example", "fall", "!TE_B", "0.114", "0.920", "434.16", "433.30", "-0.20%", "426.17", "-1.84%", "448.58", "+3.32%", "436.90", "+0.63%", "437.30", "+0.72%", "inside"
+   "unseen", "ebufn short to clkinv", "rise", "!TE_B", "0.004", "0.996", "278.56", "277.29", "-0.46%", "277.50", "-0.38%", "276.81", "-0.63%", "277.60", "-0.34%", "277.60", "-0.34%", "inside"
+   "unseen", "ebufn short to clkinv", "fall", "!TE_B", "0.011", "0.991", "218.44", "217.50", "-0.43%", "217.31", "-0.52%", "225.77", "+3.36%", "227.90", "+4.33%", "227.90", "+4.33%", "inside"
+   "unseen2", "buf long to nand b", "rise", "none", "2.010", "0.324", "557.01", "554.61", "-0.43%", "467.69", "-16.04%", "627.56", "+12.67%", "532.30", "-4.44%", "494.30", "-11.26%", "outside"
+   "unseen2", "buf long to nand b", "fall", "none", "4.550", "0.219", "487.19", "486.48", "-0.15%", "459.08", "-5.77%", "541.60", "+11.17%", "484.20", "-0.61%", "463.60", "-4.84%", "outside"
+   "unseen2", "buf long no rx to clkinv", "rise", "none", "0.997", "0.593", "260.28", "258.16", "-0.82%", "232.50", "-10.67%", "280.22", "+7.66%", "250.50", "-3.76%", "253.70", "-2.53%", "outside"
+   "unseen2", "buf long no rx to clkinv", "fall", "none", "2.111", "0.379", "242.55", "241.19", "-0.56%", "227.09", "-6.37%", "266.09", "+9.71%", "244.10", "+0.64%", "239.70", "-1.18%", "outside"
+   "unseen2", "clkinv long ring stage", "rise", "none", "0.906", "0.580", "347.22", "345.88", "-0.39%", "298.84", "-13.93%", "383.18", "+10.36%", "330.60", "-4.79%", "333.50", "-3.95%", "outside"
+   "unseen2", "clkinv long ring stage", "fall", "none", "0.866", "0.573", "332.18", "331.39", "-0.24%", "290.53", "-12.54%", "386.53", "+16.36%", "328.90", "-0.99%", "327.40", "-1.44%", "outside"
+   "unseen2", "clkinv very long no rx", "rise", "none", "1.006", "0.583", "346.01", "344.47", "-0.44%", "298.60", "-13.70%", "382.69", "+10.60%", "329.10", "-4.89%", "332.60", "-3.88%", "outside"
+   "unseen2", "clkinv very long no rx", "fall", "none", "0.960", "0.577", "330.57", "329.64", "-0.28%", "289.96", "-12.28%", "385.85", "+16.72%", "328.00", "-0.78%", "327.80", "-0.84%", "outside"
+   "unseen2", "nand3 long to buf", "rise", "B&C", "0.252", "0.895", "569.55", "568.55", "-0.18%", "544.85", "-4.34%", "591.48", "+3.85%", "568.90", "-0.11%", "570.80", "+0.22%", "inside"
+   "unseen2", "nand3 long to buf", "fall", "B&C", "0.245", "0.894", "556.86", "556.40", "-0.08%", "536.97", "-3.57%", "591.04", "+6.14%", "565.10", "+1.48%", "567.10", "+1.84%", "inside"
+   "unseen2", "mux a1 long to nand a", "rise", "!A0&S", "0.535", "0.733", "547.74", "546.44", "-0.24%", "504.63", "-7.87%", "584.64", "+6.74%", "535.30", "-2.27%", "543.00", "-0.87%", "inside"
+   "unseen2", "mux a1 long to nand a", "fall", "A0&S", "1.121", "0.544", "559.82", "554.78", "-0.90%", "524.68", "-6.28%", "590.38", "+5.46%", "555.90", "-0.70%", "562.80", "+0.53%", "outside"
+   "unseen2", "mux s met3 to a22oi a2", "rise", "A0&!A1", "0.117", "0.949", "612.00", "611.84", "-0.03%", "603.60", "-1.37%", "620.06", "+1.32%", "550.70", "-10.02%", "551.00", "-9.97%", "inside"
+   "unseen2", "mux s met3 to a22oi a2", "fall", "A0&!A1", "0.246", "0.892", "569.86", "566.38", "-0.61%", "560.78", "-1.59%", "567.45", "-0.42%", "563.90", "-1.05%", "564.50", "-0.94%", "inside"
+   "unseen2", "buf met3 very long", "rise", "none", "0.472", "0.769", "573.59", "572.42", "-0.20%", "525.13", "-8.45%", "616.22", "+7.43%", "559.50", "-2.46%", "567.80", "-1.01%", "inside"
+   "unseen2", "buf met3 very long", "fall", "none", "1.079", "0.484", "390.48", "389.08", "-0.36%", "350.02", "-10.36%", "439.45", "+12.54%", "384.90", "-1.43%", "379.80", "-2.74%", "outside"
+   "unseen2", "a22oi long to clkinv", "rise", "A2&B1&!B2", "0.024", "0.988", "1057.15", "1052.12", "-0.48%", "1047.40", "-0.92%", "1040.20", "-1.60%", "1036.00", "-2.00%", "1036.10", "-1.99%", "inside"
+   "unseen2", "a22oi long to clkinv", "fall", "A2&!B1&!B2", "0.069", "0.968", "380.01", "379.54", "-0.12%", "375.47", "-1.19%", "401.36", "+5.62%", "397.10", "+4.50%", "397.20", "+4.52%", "inside"
+   "unseen2", "buf slow long", "rise", "none", "1.201", "0.467", "427.44", "424.38", "-0.72%", "375.03", "-12.26%", "466.86", "+9.22%", "412.10", "-3.59%", "408.90", "-4.34%", "outside"
+   "unseen2", "buf slow long", "fall", "none", "2.557", "0.279", "475.73", "472.14", "-0.76%", "450.92", "-5.22%", "512.51", "+7.73%", "475.70", "-0.01%", "461.40", "-3.01%", "outside"
+   "unseen2", "buf zero wires", "rise", "none", "0.000", "1.000", "142.80", "141.92", "-0.62%", "141.93", "-0.61%", "142.28", "-0.36%", "142.40", "-0.28%", "no path", "no path", "inside"
+   "unseen2", "buf zero wires", "fall", "none", "0.000", "1.000", "163.22", "163.04", "-0.11%", "163.08", "-0.08%", "162.79", "-0.26%", "163.60", "+0.23%", "no path", "no path", "inside"
+   "unseen2", "clkinv zero wires to mux s", "rise", "none", "0.000", "1.000", "82.18", "81.89", "-0.35%", "81.75", "-0.52%", "82.28", "+0.12%", "83.00", "+1.00%", "no path", "no path", "inside"
+   "unseen2", "clkinv zero wires to mux s", "fall", "none", "0.000", "1.000", "74.99", "74.74", "-0.33%", "74.57", "-0.56%", "75.73", "+0.98%", "76.60", "+2.15%", "no path", "no path", "inside"
+   "unseen2", "clkinv zero tx long rx", "rise", "none", "0.402", "0.921", "193.90", "193.67", "-0.12%", "187.11", "-3.50%", "196.87", "+1.53%", "194.10", "+0.10%", "194.70", "+0.41%", "inside"
+   "unseen2", "clkinv zero tx long rx", "fall", "none", "0.383", "0.919", "190.94", "190.68", "-0.14%", "184.48", "-3.38%", "195.89", "+2.59%", "192.10", "+0.61%", "192.80", "+0.97%", "inside"
 
 The worst current-source error is -1.61% (slow_input, fall), against +3.84% before the receiver model and the side states. The two classes that missed at review of the receiver model are inside the bound: the multi-input drivers into clkinv_4 (a22oi_short_to_clkinv -0.18%, nand3_c_to_clkinv -0.14%, fall) and the mux2_4 data inputs into NAND inputs (mux_a0_to_nand_b -1.00%, fall). The current-source delay errs slightly fast on most rows (-0.1% to -1.6%). The largest errors are on the slowest input (0.3 ns); their cause was not isolated.
 
