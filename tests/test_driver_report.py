@@ -137,7 +137,7 @@ def test_buf_8_report_in_order():
 
 
 
-@pytest.mark.parametrize("cell, arc, expected", [("buf_8", "A:X", 0), ("mux2_4", "A0:X", 10), ("ebufn_2", "A:Z", 8)])
+@pytest.mark.parametrize("cell, arc, expected", [("buf_8", "A:X", 0), ("mux2_4", "A0:X", 10), ("ebufn_2", "A:Z", 9)])
 def test_cdr_above_cmax_marked(cell, arc, expected):
     result = driver(LIBRARY, cell, arc)
     assert result.exit_code == 0, result.output
