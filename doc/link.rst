@@ -121,7 +121,7 @@ On two cores (``taskset -c 2,3``) the gate module took 792 s, against 810 s with
 Link points
 -----------
 
-``tests/cases/link_points.csv`` lists the link points, each in the set ``fit``, ``unseen`` or ``unseen2``. Each set of unseen rows but the last two rows was written and committed before any model that it judges ran on it:
+``tests/cases/link_points.csv`` lists the link points, each in the set ``fit``, ``unseen`` or ``unseen2``. Each set of unseen rows below was written and committed before any model that it judges ran on it, but for the last two rows:
 
 - the first thirteen ``unseen`` rows with the first release, and seventeen more with the receiver model and the side states (short links into clkinv_4 and buf_8 inputs, mux2_4, a22oi_1 and nand3_2 drivers on several arcs, and a link into every input pin of the six cells);
 - one more ``unseen`` row, ``a22oi_weak_long_to_clkinv`` (a22oi_1 A1:Y through 800 um and 250 um of met2 into clkinv_4 A), written and committed before any model ran on it: a weak driver through a long resistive wire, whose receiver-pin rise slew runs past the receiver's ``max_transition`` of 1.5 ns and past the slew index of its receiver capacitance table. In the link gate's run of 2026-12-21 (``tests/test_link_gates.py`` on six cores) the deck's pin rise slew was 1.57 ns to 2.05 ns over the three side states of a22oi_1, and the whole load, 92 fF with the receiver's first part, lies past the driver table's last load of 88.8 fF. The current-source delay was within -0.86% (rise) and -0.15% (fall) of the deck, the reduced delay within -1.57% and -2.00%, equation (1) within -1.12% and +5.34%, and OpenSTA's default calculator within -1.78% and +3.08%;
@@ -166,7 +166,7 @@ On the ``unseen2`` rows (run below), 14 of the 26 rows lie inside the class:
 
 The long clkinv_4 links of the ring stage (clkinv_long_ring_stage and clkinv_very_long_no_rx, 1800 and 2000 um of met2) lie outside both classes, at shielding ratios of 0.57 to 0.58, where the reduced delay errs by -12% to -14% and equation (1) by up to +16.7%. The ring model uses the current-source delay.
 
-OpenSTA's default calculator is within 0.97% of the deck at the median of all 106 rows. Its worst rows are the rises of the two links driven by the select of mux2_4: mux_s_to_mux_s (-17.41%) and mux_s_met3_to_a22oi_a2 (-10.02%). The OpenSTA netlist of a link ties the driver's side inputs to the arc's first sensitising state (A0 low, A1 high for mux2_4 S), while the deck and the current-source delay take the slowest state (A0 high, A1 low). mux2_4 S is written as a positive_unate and a negative_unate group, so OpenSTA's constant propagation times the positive_unate group, whose ``cell_rise`` is 18% below that of the other at that link's load. ``signoff/pending`` keeps this open as ``brief:anchor:driver_side_state``. Outside those two rows, OpenSTA's default calculator is within 4.89% on every ``unseen2`` row (clkinv_very_long_no_rx, rise), and its worst row is a22oi_short_to_clkinv fall (+10.72%), the same pin-capacitance case as equation (1)'s. Its two-pole calculator reaches -17.35% on mux_s_to_mux_s rise, and -15.04% elsewhere (wire_dominated_lump, rise). The reduced delay is fast on every row but two (nand3_b_to_buf fall, +0.15%, and a22oi_a1_to_nand_c rise, +0.04%; median -1.84%); OpenSTA's own effective capacitance, with a driver resistance behind its ramp, is the closer one on wire-dominated links.
+OpenSTA's default calculator is within 0.97% of the deck at the median of all 106 rows. Its worst rows are the rises of the two links driven by the select of mux2_4: mux_s_to_mux_s (-17.41%) and mux_s_met3_to_a22oi_a2 (-10.02%). The OpenSTA netlist of a link ties the driver's side inputs to the arc's first sensitising state (A0 low, A1 high for mux2_4 S), while the deck and the current-source delay take the slowest state (A0 high, A1 low). mux2_4 S is written as a positive_unate and a negative_unate group, so OpenSTA's constant propagation times the positive_unate group, whose ``cell_rise`` is 18% below that of the other at the load of mux_s_to_mux_s (54.7 fF at 0.1 ns). ``signoff/pending`` keeps this open as ``brief:anchor:driver_side_state``. Outside those two rows, OpenSTA's default calculator is within 4.89% on every ``unseen2`` row (clkinv_very_long_no_rx, rise), and its worst row is a22oi_short_to_clkinv fall (+10.72%), the same pin-capacitance case as equation (1)'s. Its two-pole calculator reaches -17.35% on mux_s_to_mux_s rise, and -15.04% elsewhere (wire_dominated_lump, rise). The reduced delay is fast on every row but two (nand3_b_to_buf fall, +0.15%, and a22oi_a1_to_nand_c rise, +0.04%; median -1.84%); OpenSTA's own effective capacitance, with a driver resistance behind its ramp, is the closer one on wire-dominated links.
 
 Results
 ^^^^^^^
