@@ -11,7 +11,7 @@ from ..char.jobs import LEAD_NS, POWER_NODES, format_number, single_ramp_points
 from ..char.thresholds import NAMES, Thresholds
 from ..errors import EclinkError
 from ..kit import Corner
-from ..liberty import parse_file, table_from_group
+from ..liberty import parse_file
 from ..outputs import quiet
 from ..spice import fill_template, run_deck
 from ..units import library_value
@@ -101,9 +101,8 @@ def find_timing(cell, related, pin_name):
         raise CsmError(str(error)) from None
 
 
-def delay_table(library, cell, timing, edge, own_pf=0.0):
-    """The delay table of an edge on the load beside an output of written capacitance own_pf, as
-    driver.beside_output gives it."""
+def delay_table(library, cell, timing, arc_name, edge):
+    """The delay table of an edge, on the load beside a three-state output as driver.arc_table gives it."""
     group = timing.group(f"cell_{edge}")
     if group is None:
         raise CsmError(f"{cell.name} {timing.attr('related_pin')} has no cell_{edge} table")
@@ -112,9 +111,9 @@ def delay_table(library, cell, timing, edge, own_pf=0.0):
     if variables != ("input_net_transition", "total_output_net_capacitance"):
         raise CsmError(f"{cell.name} cell_{edge}: template {group.name} is not indexed by input slew, then load")
     try:
-        return driver.beside_output(table_from_group(group, library), own_pf)
+        return driver.arc_table(library, cell, timing, arc_name, f"cell_{edge}")
     except driver.DriverError as error:
-        raise CsmError(f"{cell.name} {timing.attr('related_pin')}: {error}") from None
+        raise CsmError(str(error)) from None
 
 
 def library_thresholds(library):
@@ -217,7 +216,7 @@ def arc_setup(library_path, kit, cell_name, arc_name, netlist_dir, state=0):
     setup = ArcSetup(
         cell=full, short=kit.short_name(full), related=related, pin=pin_name, state=arcs[0].states[0],
         ports=kit.ports(full), netlist=netlist, thresholds=library_thresholds(library), corner=corner,
-        tables={edge: delay_table(library, cell, timing, edge, own_pf) for edge in EDGES}, states=list(arcs[0].states),
+        tables={edge: delay_table(library, cell, timing, arc_name, edge) for edge in EDGES}, states=list(arcs[0].states),
         own_pf=own_pf,
     )
     return setup.for_state(state)

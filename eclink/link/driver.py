@@ -177,7 +177,11 @@ def arc_table(library, cell, timing, arc_name, kind):
     table = table_from_group(group, library)
     if table.dimension != 2:
         raise DriverError(f"{cell.name} arc {arc_name} {kind} is not a table of slew and load")
-    return beside_output(table, own_capacitance(cell, split_arc(arc_name)[1]))
+    own = own_capacitance(cell, split_arc(arc_name)[1])
+    try:
+        return beside_output(table, own)
+    except DriverError as error:
+        raise DriverError(f"{cell.name} arc {arc_name}: {error}") from None
 
 
 def own_capacitance(cell, pin_name):
