@@ -21,7 +21,7 @@ from eclink.link.evaluate import DriverCache, csm_delay, csm_link
 from eclink.link.model import Link, parse_lump, parse_wire
 from eclink.link.reduce import reduced_delay
 from eclink.link.points import (CLASS_SET, UNSEEN, equation_class_misses, evaluate_points, link_gate_misses,
-                                read_points, reduced_class_misses, worst, write_results)
+                                read_points, reduced_class_misses, sta_misses, worst, write_results)
 from eclink.pending import read_rows
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,6 +32,9 @@ OUT = ROOT / "build" / "link"
 
 # Rows held to their own single-link decks: three drivers, the last with three side states
 ALONE = ("statement_example", "clkinv_long", "a22oi_long_to_clkinv")
+
+# Rows whose OpenSTA default figure is held to the timed-path bound against their deck
+STA_HELD = (("mux_s_to_mux_s", "rise"),)
 
 # Row of the command-line run, whose decks serve as the last row's own
 COMMAND_ROW = "a22oi_long_to_clkinv"
@@ -130,6 +133,16 @@ def test_every_row_has_the_reduced_delay_and_openSTA(results):
         assert row.reduced is not None and row.shield is not None and row.sta is not None, row.point.name
         if row.sta_two_pole is None:
             assert row.point.link.wire_resistance == 0, f"{row.point.name}: OpenSTA's two-pole calculator found no path"
+
+
+def test_openSTA_default_on_held_rows_within_timed_path_bound(results):
+    """OpenSTA with the link SPEF, timed at the deck's driver state, within 10% of the deck on the held rows."""
+    misses = sta_misses(results, STA_HELD)
+    for name, edge in STA_HELD:
+        row = next(row for row in results if row.point.name == name and row.edge == edge)
+        print(f"link gates: OpenSTA default {name} {edge} {row.sta * 1e12:.2f} ps against the deck's "
+              f"{row.deck * 1e12:.2f} ps at {row.deck_state}, {100 * row.sta_error:+.2f}%")
+    assert not misses, [(row.point.name, row.edge, f"{100 * row.sta_error:+.2f}%") for row in misses]
 
 
 def test_reduced_class_figure_on_unseen2(results):

@@ -7,7 +7,7 @@ import pytest
 from eclink import bounds
 from eclink.kit import Kit
 from eclink.link.points import (Point, PointsError, Result, equation_class_misses, link_gate_misses, read_points,
-                                reduced_class_misses, worst)
+                                reduced_class_misses, sta_misses, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -41,12 +41,13 @@ def test_missing_points_fail(tmp_path):
 
 
 def result(deck_ps, csm_ps, equation_ps=None, ratio=0.5, chosen="unseen", name="x", edge="rise", reduced_ps=None,
-           shield=None):
+           shield=None, sta_ps=None):
     point = Point(chosen, name, None)
     equation_ps = csm_ps if equation_ps is None else equation_ps
     reduced = None if reduced_ps is None else reduced_ps * 1e-12
+    sta = None if sta_ps is None else sta_ps * 1e-12
     return Result(point, edge, deck_ps * 1e-12, csm_ps * 1e-12, equation_ps * 1e-12, ratio, reduced=reduced,
-                  shield=shield)
+                  shield=shield, sta=sta)
 
 
 def test_link_bound_just_past_percentage():
@@ -108,3 +109,29 @@ def test_worst_in_both_orders(order):
 def test_worst_of_nothing_fails():
     with pytest.raises(PointsError):
         worst([], lambda row: row.csm_ratio())
+
+
+def test_sta_bound_just_past_ten_percent():
+    print("points: OpenSTA held to 10% of a 300 ps deck delay, 30 ps")
+    held = [("x", "rise")]
+    assert not sta_misses([result(300.0, 300.0, sta_ps=270.1)], held)
+    assert sta_misses([result(300.0, 300.0, sta_ps=269.9)], held)
+    assert sta_misses([result(300.0, 300.0, sta_ps=330.1)], held)
+    print("points: below 200 ps the timed-path bound has no picosecond floor")
+    assert sta_misses([result(20.0, 20.0, sta_ps=22.1)], held)
+
+
+def test_sta_bound_only_on_held_rows():
+    rows = [result(300.0, 300.0, sta_ps=200.0, name="x", edge="fall"), result(300.0, 300.0, sta_ps=300.0, name="x")]
+    assert not sta_misses(rows, [("x", "rise")])
+    assert sta_misses(rows, [("x", "fall")]) == [rows[0]]
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "0 results of x rise"),
+    ([result(300.0, 300.0, sta_ps=300.0), result(300.0, 300.0, sta_ps=300.0)], "2 results of x rise"),
+    ([result(300.0, 300.0)], "no OpenSTA figure"),
+])
+def test_sta_bound_without_its_row_fails(rows, message):
+    with pytest.raises(PointsError, match=message):
+        sta_misses(rows, [("x", "rise")])

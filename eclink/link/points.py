@@ -112,6 +112,16 @@ class Result:
     def reduced_ratio(self, bound=bounds.REDUCED_CLASS):
         return abs(self.reduced - self.deck) * 1e9 / bound.allowed(self.deck * 1e9)
 
+    @property
+    def sta_error(self):
+        if self.sta is None:
+            raise PointsError(f"{self.point.name} {self.edge}: no OpenSTA figure")
+        return (self.sta - self.deck) / self.deck
+
+    def sta_ratio(self, bound=bounds.PATH):
+        """OpenSTA's default error over its allowed error; a row without OpenSTA's figure fails."""
+        return abs(self.sta_error) * self.deck * 1e9 / bound.allowed(self.deck * 1e9)
+
 
 def worst(results, measure):
     """The result with the largest measure(result); an empty list is an error."""
@@ -136,6 +146,18 @@ def equation_class_misses(results, bound=bounds.EQUATION_CLASS):
 
 def reduced_class_misses(results, bound=bounds.REDUCED_CLASS):
     return [result for result in judged(results) if result.in_class and result.reduced_ratio(bound) > 1.0]
+
+
+def sta_misses(results, held, bound=bounds.PATH):
+    """Rows of held, (name, edge) pairs, whose OpenSTA default figure misses the bound; a held row not found fails."""
+    misses = []
+    for name, edge in held:
+        found = [result for result in results if result.point.name == name and result.edge == edge]
+        if len(found) != 1:
+            raise PointsError(f"{len(found)} results of {name} {edge}, not one")
+        if found[0].sta_ratio(bound) > 1.0:
+            misses.append(found[0])
+    return misses
 
 
 def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None, deck=None, csm=None, reduced=None,
