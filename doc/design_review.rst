@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture (its first section) gives findings R1 to R9, its review of the second release plan gives S2-1 to S2-5, and its review of the third release plan gives S3-1 to S3-3; all are the work of reviewers who read only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. S1 and S2 are the cases of an earlier second review that held for the plan. C1 to C7 are from the review of the changes made to the plan during the build (characterisation jobs, refinement, three-state definitions, scale decimals, current-source driver, equation (1) class, merged library, pin capacitance), by one reviewer who read only the statement of work, the plan and the list of changes. A finding whose part a later issue builds stays open until that part and its cover exist. F1 to F10 are the survivors of a random draw of 30 single-token faults in the Liberty, link, ring and characterisation code: six that no test caught, and four that were read at review as changing nothing a user can see. Each was applied to a copy of the tree, and each new test was run there with the fault and on the clean tree. K1, L1 to L3, P1, B1 to B10 and D1 are the cases that the issues of this release brought from trying the product: the kit's Liberty files, links, rings and bad input. S3-4 to S3-9 are the cases that the issues of the third release brought: the three-state paths and links, gmin, the mux select, the receiver grids and the order of the capacitance edges.
+The design review of the architecture (its first section) gives findings R1 to R9, its review of the second release plan gives S2-1 to S2-5, and its review of the third release plan gives S3-1 to S3-3; all are the work of reviewers who read only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. S1 and S2 are the cases of an earlier second review that held for the plan. C1 to C7 are from the review of the changes made to the plan during the build (characterisation jobs, refinement, three-state definitions, scale decimals, current-source driver, equation (1) class, merged library, pin capacitance), by one reviewer who read only the statement of work, the plan and the list of changes. A finding whose part a later issue builds stays open until that part and its cover exist. F1 to F10 are the survivors of a random draw of 30 single-token faults in the Liberty, link, ring and characterisation code: six that no test caught, and four that were read at review as changing nothing a user can see. Each was applied to a copy of the tree, and each new test was run there with the fault and on the clean tree. K1, L1 to L3, P1, B1 to B10 and D1 are the cases that the issues of this release brought from trying the product: the kit's Liberty files, links, rings and bad input. S3-4 to S3-10 are the cases that the issues of the third release brought: the three-state paths and links, gmin, the mux select, the receiver grids, the order of the capacitance edges and the side state of a link in OpenSTA.
 
 .. list-table::
    :header-rows: 1
@@ -303,3 +303,8 @@ The design review of the architecture (its first section) gives findings R1 to R
      - high
      - The link and driver models read a three-state output's tables on the load beside it.
      - ``tests/test_link_gates.py`` (two ebufn_2 rows), ``tests/test_three_state_driver.py``.
+   * - S3-10
+     - OpenSTA timed mux2_4 S links at the first side state, not the deck's: -17.41%.
+     - low
+     - OpenSTA ties each edge's side inputs as the deck's state of that edge.
+     - ``tests/test_link_gates.py`` (mux_s_to_mux_s rise), ``tests/test_anchor.py``.

@@ -54,7 +54,7 @@ A link with no resistance between driver and receiver (zero-length wires) is not
 OpenSTA anchor
 --------------
 
-``eclink.link.anchor`` writes the timed path's netlist of the driver and the receiver with the link SPEF, and runs ``sta/link.tcl`` once with OpenSTA's default calculator and once with ``set_delay_calculator dmp_ceff_two_pole``. The delay is the arrival at the receiver pin on ``report_checks -rise_through`` and ``-fall_through`` that pin, from the driver input at time zero with the library's input slew. Every report line must parse, and a warning fails. In OpenSTA 3.1.0 the default gave the same figures as ``dmp_ceff_elmore`` on the long_even link, the one link where both were run (422.5 ps and 371.1 ps, rise and fall).
+``eclink.sta.anchor`` writes the timed path's netlist of the driver and the receiver with the link SPEF, and runs ``sta/link.tcl`` once with OpenSTA's default calculator and once with ``set_delay_calculator dmp_ceff_two_pole``. The delay is the arrival at the receiver pin on ``report_checks -rise_through`` and ``-fall_through`` that pin, from the driver input at time zero with the library's input slew. Every report line must parse, and a warning fails. The netlist ties the driver's side inputs as the state at which the deck reports that edge, or, without ``--deck``, as the state of the current-source delay, and each OpenSTA line of the report names it; an edge of each state is timed in a netlist of its own. In OpenSTA 3.1.0 the default gave the same figures as ``dmp_ceff_elmore`` on the long_even link, the one link where both were run (422.5 ps and 371.1 ps, rise and fall).
 
 OpenSTA's two-pole calculator finds no path through a link with no wire resistance: the SPEF joins the two pins with a zero-ohm resistor (without it OpenSTA leaves the receiver pin out of the load), and that calculator reports ``No paths found.`` The anchor then prints ``finds no path`` for it, the row ``brief:anchor:two_pole_zero_resistance`` of ``signoff/pending`` lists it, and any other missing path fails. ``tests/test_anchor.py`` holds the default calculator on a zero-resistance link within 0.1 ps of the table delay at the lump and the pin capacitance, and fails a garbled, warned or incomplete report.
 
@@ -85,7 +85,7 @@ A Liberty delay table holds the slowest sensitising side state at each point, so
 Deck batches
 ------------
 
-Every ngspice process of a link deck first loads the kit's device models, which took about 8 s with the whole sky130 library, while the transient of one link takes under a second. The link points therefore run their decks in batches. Since then every deck reads the pruned copy of the model section (benchmark guide, section Pruned model library), which loads in about 1 s, and the batches still save that second a deck. ``eclink.link.deck.LinkBatches`` writes one deck for each driver arc and side state, and every link of that arc is an instance of its own in it, with its own input source, driver, wires and receiver. The names of its nodes, elements and measures end in ``_1``, ``_2`` and so on. All instances run in the same two transients, one an input edge, and each transient lasts until the latest of their run plans for that edge ends. Each link keeps its own edge times and measures. A deck holds only the links whose runs end within twice the shortest run among them (``RUN_RATIO``), so that no link steps on for long beside the edges of another, and an arc and state with links of very different lengths gets a deck for each length (folders ``deck_..._s0_r1``, ``_r2``). ``tests/test_link_gates.py`` and ``scripts/link_points.py`` run the 53 link points in 34 decks instead of 74, in one pool with the current-source, held-output and OpenSTA runs, the largest deck first. In the gate's run of 2026-12-21 on eight cores (the run of the three-state driver rows) the 34 decks took 90.0 s of process time, the longest 13.0 s.
+Every ngspice process of a link deck first loads the kit's device models, which took about 8 s with the whole sky130 library, while the transient of one link takes under a second. The link points therefore run their decks in batches. Since then every deck reads the pruned copy of the model section (benchmark guide, section Pruned model library), which loads in about 1 s, and the batches still save that second a deck. ``eclink.link.deck.LinkBatches`` writes one deck for each driver arc and side state, and every link of that arc is an instance of its own in it, with its own input source, driver, wires and receiver. The names of its nodes, elements and measures end in ``_1``, ``_2`` and so on. All instances run in the same two transients, one an input edge, and each transient lasts until the latest of their run plans for that edge ends. Each link keeps its own edge times and measures. A deck holds only the links whose runs end within twice the shortest run among them (``RUN_RATIO``), so that no link steps on for long beside the edges of another, and an arc and state with links of very different lengths gets a deck for each length (folders ``deck_..._s0_r1``, ``_r2``). ``tests/test_link_gates.py`` and ``scripts/link_points.py`` run the 53 link points in 34 decks instead of 74, in one pool with the current-source and held-output runs, the largest deck first, and then OpenSTA at each deck's driver states. In the gate's run of 2026-12-21 on eight cores (the run of the three-state driver rows) the 34 decks took 90.0 s of process time, the longest 13.0 s.
 
 A deck of one link, as ``eclink link --deck`` writes it in each state folder, comes from the same templates (``eclink/link/decks/link.sp``, ``link_instance.sp`` and ``link_edge_measures.sp``) with plain names, and you can run it by hand with ``ngspice -b link.sp``.
 
@@ -166,12 +166,12 @@ On the ``unseen2`` rows (run below), 14 of the 26 rows lie inside the class:
 
 The long clkinv_4 links of the ring stage (clkinv_long_ring_stage and clkinv_very_long_no_rx, 1800 and 2000 um of met2) lie outside both classes, at shielding ratios of 0.57 to 0.58, where the reduced delay errs by -12% to -14% and equation (1) by up to +16.7%. The ring model uses the current-source delay.
 
-OpenSTA's default calculator is within 0.97% of the deck at the median of all 106 rows. Its worst rows are the rises of the two links driven by the select of mux2_4: mux_s_to_mux_s (-17.41%) and mux_s_met3_to_a22oi_a2 (-10.02%). The OpenSTA netlist of a link ties the driver's side inputs to the arc's first sensitising state (A0 low, A1 high for mux2_4 S), while the deck and the current-source delay take the slowest state (A0 high, A1 low). mux2_4 S is written as a positive_unate and a negative_unate group, so OpenSTA's constant propagation times the positive_unate group, whose ``cell_rise`` is 18% below that of the other at the load of mux_s_to_mux_s (54.7 fF at 0.1 ns). ``signoff/pending`` keeps this open as ``brief:anchor:driver_side_state``. Outside those two rows, OpenSTA's default calculator is within 4.89% on every ``unseen2`` row (clkinv_very_long_no_rx, rise), and its worst row is a22oi_short_to_clkinv fall (+10.72%), the same pin-capacitance case as equation (1)'s. Its two-pole calculator reaches -17.35% on mux_s_to_mux_s rise, and -15.04% elsewhere (wire_dominated_lump, rise). The reduced delay is fast on every row but two (nand3_b_to_buf fall, +0.15%, and a22oi_a1_to_nand_c rise, +0.04%; median -1.84%); OpenSTA's own effective capacitance, with a driver resistance behind its ramp, is the closer one on wire-dominated links.
+OpenSTA's default calculator is within 0.76% of the deck at the median of all 106 rows. OpenSTA times each edge of a link with the driver's side inputs tied as the state at which the deck reports that edge, the slowest one, so the two compare one circuit; mux2_4 S, written as a positive_unate and a negative_unate group, is timed at A0 high, A1 low on both its links (mux_s_to_mux_s rise +0.58%, mux_s_met3_to_a22oi_a2 rise +0.13%). ``tests/test_link_gates.py`` holds mux_s_to_mux_s rise to the timed-path bound of 10%. OpenSTA's default calculator is within 4.89% on every ``unseen2`` row (clkinv_very_long_no_rx, rise), and its worst row is a22oi_short_to_clkinv fall (+10.72%), the same pin-capacitance case as equation (1)'s. Its two-pole calculator reaches -15.04% (wire_dominated_lump, rise). The reduced delay is fast on every row but two (nand3_b_to_buf fall, +0.15%, and a22oi_a1_to_nand_c rise, +0.04%; median -1.84%); OpenSTA's own effective capacitance, with a driver resistance behind its ramp, is the closer one on wire-dominated links.
 
 Results
 ^^^^^^^
 
-Run: ``scripts/link_points.py --set all --lib lib/ecl_tt.lib -j 7`` on 2026-12-21, on the library and models of the three-state driver, which writes ``build/link/points_all.csv`` (here ``--out build/link_all``). ``tests/test_link_gates.py`` runs the same rows on the committed library in every CI run, with fresh decks. ``scripts/link_table.py`` writes the table below from that CSV; the links themselves are the rows of ``tests/cases/link_points.csv``. An error is the model's delay against the deck, and ``no path`` marks OpenSTA's two-pole calculator on a link with no wire resistance.
+Run: ``scripts/link_points.py --set all --lib lib/ecl_tt.lib -j 4`` on 2026-12-21, with OpenSTA at the deck's driver state of each edge, which writes ``build/link/points_all.csv`` (here ``--out build/link_all``). ``tests/test_link_gates.py`` runs the same rows on the committed library in every CI run, with fresh decks. ``scripts/link_table.py`` writes the table below from that CSV; the links themselves are the rows of ``tests/cases/link_points.csv``. An error is the model's delay against the deck, and ``no path`` marks OpenSTA's two-pole calculator on a link with no wire resistance.
 
 .. csv-table::
    :header: "Set", "Point", "Edge", "Driver state", "R wire / Rdr", "Shielding", "ngspice (ps)", "Current source (ps)", "Error", "Reduced (ps)", "Error", "Equation (1) (ps)", "Error", "OpenSTA default (ps)", "Error", "OpenSTA two-pole (ps)", "Error", "Class"
@@ -226,8 +226,8 @@ Run: ``scripts/link_points.py --set all --lib lib/ecl_tt.lib -j 7`` on 2026-12-2
    "unseen", "mux a0 to nand b", "fall", "A1&!S", "0.270", "0.896", "401.27", "397.25", "-1.00%", "396.79", "-1.12%", "395.93", "-1.33%", "403.30", "+0.51%", "403.50", "+0.56%", "inside"
    "unseen", "mux a1 to a22oi a2", "rise", "!A0&S", "0.053", "0.975", "378.89", "378.62", "-0.07%", "375.99", "-0.77%", "380.55", "+0.44%", "378.90", "+0.00%", "379.00", "+0.03%", "inside"
    "unseen", "mux a1 to a22oi a2", "fall", "A0&S", "0.111", "0.958", "448.95", "447.51", "-0.32%", "442.22", "-1.50%", "444.06", "-1.09%", "445.50", "-0.77%", "445.50", "-0.77%", "inside"
-   "unseen", "mux s to mux s", "rise", "A0&!A1", "0.163", "0.923", "344.12", "343.35", "-0.22%", "340.03", "-1.19%", "346.71", "+0.75%", "284.20", "-17.41%", "284.40", "-17.35%", "inside"
-   "unseen", "mux s to mux s", "fall", "A0&!A1", "0.270", "0.890", "422.40", "418.93", "-0.82%", "416.67", "-1.36%", "417.43", "-1.18%", "418.20", "-0.99%", "418.40", "-0.95%", "inside"
+   "unseen", "mux s to mux s", "rise", "A0&!A1", "0.163", "0.923", "344.12", "343.35", "-0.22%", "340.03", "-1.19%", "346.71", "+0.75%", "346.10", "+0.58%", "346.30", "+0.63%", "inside"
+   "unseen", "mux s to mux s", "fall", "A0&!A1", "0.270", "0.890", "422.40", "418.93", "-0.82%", "416.67", "-1.36%", "417.43", "-1.18%", "424.20", "+0.43%", "424.40", "+0.47%", "inside"
    "unseen", "mux a0 lumped", "rise", "!A1&!S", "0.000", "1.000", "254.27", "253.81", "-0.18%", "253.47", "-0.31%", "252.41", "-0.73%", "254.30", "+0.01%", "no path", "no path", "inside"
    "unseen", "mux a0 lumped", "fall", "A1&!S", "0.000", "1.000", "369.45", "367.75", "-0.46%", "367.50", "-0.53%", "362.69", "-1.83%", "369.10", "-0.09%", "no path", "no path", "inside"
    "unseen", "a22oi a1 to nand c", "rise", "A2&B1&!B2", "0.010", "0.995", "594.03", "595.11", "+0.18%", "594.26", "+0.04%", "596.65", "+0.44%", "596.00", "+0.33%", "596.00", "+0.33%", "inside"
@@ -268,8 +268,8 @@ Run: ``scripts/link_points.py --set all --lib lib/ecl_tt.lib -j 7`` on 2026-12-2
    "unseen2", "nand3 long to buf", "fall", "B&C", "0.245", "0.894", "556.86", "556.40", "-0.08%", "536.97", "-3.57%", "591.04", "+6.14%", "565.10", "+1.48%", "567.10", "+1.84%", "inside"
    "unseen2", "mux a1 long to nand a", "rise", "!A0&S", "0.535", "0.733", "547.74", "546.44", "-0.24%", "504.63", "-7.87%", "584.64", "+6.74%", "535.30", "-2.27%", "543.00", "-0.87%", "inside"
    "unseen2", "mux a1 long to nand a", "fall", "A0&S", "1.121", "0.544", "559.82", "554.78", "-0.90%", "524.68", "-6.28%", "590.38", "+5.46%", "555.90", "-0.70%", "562.80", "+0.53%", "outside"
-   "unseen2", "mux s met3 to a22oi a2", "rise", "A0&!A1", "0.117", "0.949", "612.00", "611.84", "-0.03%", "603.60", "-1.37%", "620.06", "+1.32%", "550.70", "-10.02%", "551.00", "-9.97%", "inside"
-   "unseen2", "mux s met3 to a22oi a2", "fall", "A0&!A1", "0.246", "0.892", "569.86", "566.38", "-0.61%", "560.78", "-1.59%", "567.45", "-0.42%", "563.90", "-1.05%", "564.50", "-0.94%", "inside"
+   "unseen2", "mux s met3 to a22oi a2", "rise", "A0&!A1", "0.117", "0.949", "612.00", "611.84", "-0.03%", "603.60", "-1.37%", "620.06", "+1.32%", "612.80", "+0.13%", "613.00", "+0.16%", "inside"
+   "unseen2", "mux s met3 to a22oi a2", "fall", "A0&!A1", "0.246", "0.892", "569.86", "566.38", "-0.61%", "560.78", "-1.59%", "567.45", "-0.42%", "570.30", "+0.08%", "570.90", "+0.18%", "inside"
    "unseen2", "buf met3 very long", "rise", "none", "0.472", "0.769", "573.59", "572.42", "-0.20%", "525.13", "-8.45%", "616.22", "+7.43%", "559.50", "-2.46%", "567.80", "-1.01%", "inside"
    "unseen2", "buf met3 very long", "fall", "none", "1.079", "0.484", "390.48", "389.08", "-0.36%", "350.02", "-10.36%", "439.45", "+12.54%", "384.90", "-1.43%", "379.80", "-2.74%", "outside"
    "unseen2", "a22oi long to clkinv", "rise", "A2&B1&!B2", "0.024", "0.988", "1057.15", "1052.12", "-0.48%", "1047.40", "-0.92%", "1040.20", "-1.60%", "1036.00", "-2.00%", "1036.10", "-1.99%", "inside"

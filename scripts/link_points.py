@@ -41,7 +41,7 @@ def main():
         deck=decks,
         csm=lambda link, library_path, cache, edge: csm_link(link, library, cache, edge),
         reduced=lambda link, library_path, edge: reduced_delay(link, library, edge),
-        anchor=lambda link, run_dir: sta_link_delays(link, kit, arguments.lib, run_dir),
+        anchor=lambda link, run_dir, states: sta_link_delays(link, kit, arguments.lib, run_dir, states),
     )
     path = write_results(results, out / f"points_{arguments.chosen}.csv")
     print(path.read_text())

@@ -6,7 +6,7 @@ import pytest
 
 from eclink.kit import Kit
 from eclink.liberty import parse_file
-from eclink.sta.anchor import AnchorError, NoPathError, receiver_arrivals, sta_link_delays
+from eclink.sta.anchor import CALCULATORS, AnchorError, NoPathError, receiver_arrivals, sta_link_delays
 from eclink.link.driver import delay_table, find_cell, find_timing
 from eclink.link.equation import receiver_capacitance
 from eclink.link.model import Link, parse_lump, parse_wire
@@ -15,6 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "ecl_tt.lib"
 NETLISTS = ROOT / "build" / "extracted"
 CASES = ROOT / "tests" / "cases" / "anchor"
+
+# Driver state of both edges of a driver without side inputs
+NO_SIDE = {"rise": "none", "fall": "none"}
 
 # OpenSTA's output of the clkinv_long link with its default calculator, from sta/link.tcl on lib/ecl_tt.lib
 REPORT = CASES / "clkinv_long_default.txt"
@@ -58,7 +61,7 @@ def zero_link(kit):
 def test_zero_resistance_link_against_the_table(kit, tmp_path):
     """With no wire resistance OpenSTA's delay is the table delay at the lump and the pin capacitance."""
     link = zero_link(kit)
-    delays = sta_link_delays(link, kit, str(LIBRARY), tmp_path, netlist_dir=NETLISTS)
+    delays = sta_link_delays(link, kit, str(LIBRARY), tmp_path, NO_SIDE, netlist_dir=NETLISTS)
     library = parse_file(LIBRARY)
     cell = find_cell(library, link.driver)
     timing = find_timing(cell, link.arc)
@@ -77,7 +80,7 @@ def test_zero_resistance_link_against_the_table(kit, tmp_path):
 def test_resistive_link_has_both_calculators(kit, tmp_path):
     link = Link("sky130_fd_sc_hd__buf_8", "A:X", parse_wire("met2:2000u", kit.tlef), parse_lump("20f"),
                 parse_wire("met2:0u", kit.tlef), "sky130_fd_sc_hd__nand3_2", "A", 0.1)
-    delays = sta_link_delays(link, kit, str(LIBRARY), tmp_path, netlist_dir=NETLISTS)
+    delays = sta_link_delays(link, kit, str(LIBRARY), tmp_path, NO_SIDE, netlist_dir=NETLISTS)
     print(f"anchor: met2 2000 um, default {delays['default']}, two-pole {delays['dmp_ceff_two_pole']}")
     for edge in ("rise", "fall"):
         assert delays["dmp_ceff_two_pole"][edge] != delays["default"][edge]
@@ -85,4 +88,52 @@ def test_resistive_link_has_both_calculators(kit, tmp_path):
 
 def test_missing_library_fails(kit, tmp_path):
     with pytest.raises(AnchorError):
-        sta_link_delays(zero_link(kit), kit, str(tmp_path / "none.lib"), tmp_path, netlist_dir=NETLISTS)
+        sta_link_delays(zero_link(kit), kit, str(tmp_path / "none.lib"), tmp_path, NO_SIDE, netlist_dir=NETLISTS)
+
+
+# Driver state of each edge
+
+def mux_link(kit):
+    return Link("sky130_fd_sc_hd__mux2_4", "S:X", parse_wire("met2:400u", kit.tlef), parse_lump("10f"),
+                parse_wire("met2:100u", kit.tlef), "sky130_fd_sc_hd__mux2_4", "S", 0.1)
+
+
+def tied(folder):
+    """Side inputs of the driver in the OpenSTA netlist of folder."""
+    line = next(line for line in (folder / "path.v").read_text().splitlines() if " udrv (" in line)
+    return {pin: level for pin, level in (item.strip(" .);").split("(") for item in line.split("(", 1)[1].split(", "))
+            if pin in ("A0", "A1")}
+
+
+def test_each_edge_timed_at_its_state(kit, tmp_path):
+    """mux2_4 S:X is written as two groups, one a state; OpenSTA times each edge at the state it is given."""
+    link = mux_link(kit)
+    first = sta_link_delays(link, kit, str(LIBRARY), tmp_path / "first", {"rise": "!A0&A1", "fall": "!A0&A1"},
+                            netlist_dir=NETLISTS)
+    second = sta_link_delays(link, kit, str(LIBRARY), tmp_path / "second", {"rise": "A0&!A1", "fall": "A0&!A1"},
+                             netlist_dir=NETLISTS)
+    assert tied(tmp_path / "first") == {"A0": "1'b0", "A1": "1'b1"}
+    assert tied(tmp_path / "second") == {"A0": "1'b1", "A1": "1'b0"}
+    for edge in ("rise", "fall"):
+        print(f"anchor: mux2_4 S:X {edge} at !A0&A1 {first['default'][edge] * 1e12:.2f} ps, "
+              f"at A0&!A1 {second['default'][edge] * 1e12:.2f} ps")
+        assert abs(first["default"][edge] - second["default"][edge]) > 5e-12
+
+    # Two states at once: each edge takes its own state's figure, each state in a folder of its own
+    mixed = sta_link_delays(link, kit, str(LIBRARY), tmp_path / "mixed", {"rise": "A0&!A1", "fall": "!A0&A1"},
+                            netlist_dir=NETLISTS)
+    assert tied(tmp_path / "mixed" / "state1") == {"A0": "1'b1", "A1": "1'b0"}
+    assert tied(tmp_path / "mixed" / "state0") == {"A0": "1'b0", "A1": "1'b1"}
+    for name in CALCULATORS:
+        assert mixed[name] == {"rise": second[name]["rise"], "fall": first[name]["fall"]}
+
+
+@pytest.mark.parametrize("states, message", [
+    ({"rise": "A0&!A1"}, "no driver state for the fall edge"),
+    ({}, "no driver state for the rise and fall edge"),
+    ({"rise": "A0&A1", "fall": "A0&!A1"}, "has 0 sensitising states 'A0&A1', not one"),
+    ({"rise": "none", "fall": "none"}, "has 0 sensitising states 'none'"),
+])
+def test_wrong_driver_state_fails(kit, tmp_path, states, message):
+    with pytest.raises(AnchorError, match=message):
+        sta_link_delays(mux_link(kit), kit, str(LIBRARY), tmp_path, states, netlist_dir=NETLISTS)

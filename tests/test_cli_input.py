@@ -111,7 +111,8 @@ def test_link_prints_the_report_before_a_late_error(folder, monkeypatch):
     def solved(link, library, cache, edge):
         return LinkDelay(edge, 200e-12, 0.05, "none", 2e-15, 2.5e-15, 1e-15, 1)
 
-    def anchored(link, kit, library_path, folder, netlist_dir):
+    def anchored(link, kit, library_path, folder, states, netlist_dir):
+        assert states == {"rise": "none", "fall": "none"}
         return {"default": {"rise": 201e-12, "fall": 202e-12}, "dmp_ceff_two_pole": None}
 
     def full_disk(link, crx, path, driver_pin):
@@ -126,7 +127,7 @@ def test_link_prints_the_report_before_a_late_error(folder, monkeypatch):
     assert lines[0] == f"library: {LIBRARY}"
     assert lines[-5].startswith("current-source delay fall: 200.00 ps")
     assert lines[-3].startswith("max_transition fall: receiver pin sky130_fd_sc_hd__nand3_2:A limit 1.5000 ns")
-    assert lines[-1] == "OpenSTA fall: default 202.00 ps, dmp_ceff_two_pole finds no path"
+    assert lines[-1] == "OpenSTA fall: default 202.00 ps, dmp_ceff_two_pole finds no path, driver state none"
     assert result.stderr.splitlines()[-1] == "eclink: x.spef: No space left on device"
 
 

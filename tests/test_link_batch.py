@@ -194,6 +194,28 @@ def test_points_refuse_decks_of_other_links(kit, tmp_path):
         evaluate_points(points, LIBRARY, kit, None, tmp_path, deck=decks)
 
 
+
+def test_points_time_openSTA_at_the_deck_states(kit, tmp_path):
+    print("batch: OpenSTA of a point is asked for at the driver state of each edge that its deck reports")
+    link = make_link(kit, "met2:400u", "10f", "met2:100u", driver="mux2_4", arc="S:X", receiver="mux2_4", pin="S")
+    decks = SimpleNamespace(links=[link], batches=[], run=None, results=lambda: [
+        {"rise": 344e-12, "fall": 422e-12, "state_rise": "A0&!A1", "state_fall": "!A0&A1"}])
+    asked = []
+
+    def anchor(link, run_dir, states):
+        asked.append(states)
+        return {"default": {"rise": 346e-12, "fall": 418e-12}, "dmp_ceff_two_pole": None}
+
+    rows = evaluate_points(
+        [Point("unseen", "mux", link)], LIBRARY, kit, None, tmp_path, deck=decks,
+        equation=lambda link, library, edge: SimpleNamespace(total=300e-12, rdr_kohm=1.0),
+        csm=lambda link, library, cache, edge: 340e-12, anchor=anchor,
+    )
+    assert asked == [{"rise": "A0&!A1", "fall": "!A0&A1"}]
+    assert [(row.edge, row.deck_state, row.sta) for row in rows] == [
+        ("rise", "A0&!A1", 346e-12), ("fall", "!A0&A1", 418e-12)]
+
+
 # Batched against single-link figures
 
 def test_check_batch_limit():

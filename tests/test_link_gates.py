@@ -87,7 +87,8 @@ def gate(setting):
         deck=decks,
         csm=lambda link, path, cache, edge: csm_link(link, library, cache, edge),
         reduced=lambda link, path, edge: reduced_delay(link, library, edge),
-        anchor=lambda link, run_dir: sta_link_delays(link, kit, str(LIBRARY), run_dir, netlist_dir=NETLISTS),
+        anchor=lambda link, run_dir, states: sta_link_delays(link, kit, str(LIBRARY), run_dir, states,
+                                                            netlist_dir=NETLISTS),
     )
     path = write_results(rows, OUT / "points_all.csv")
     print(path.read_text())
@@ -260,7 +261,7 @@ def test_command_line_progress(gate):
     assert "link: solving the current-source delay, receiver pin rise" in command.steps
     assert any(line.startswith("link: 3 driver state runs of a22oi_1 A1:Y at 0.1 ns into ") for line in command.steps)
     assert any(line.startswith("link: held-output run of a22oi_1 A1:Y at 0.1 ns, driver state ") for line in command.steps)
-    assert command.steps[-4] == "link: OpenSTA on the link SPEF"
-    assert command.steps[-3:] == [
+    assert command.steps[-4:-1] == [
         f"link: deck run, driver state {state} of 3, in {COMMAND_DECK / f'state{state - 1}'}" for state in (1, 2, 3)
     ]
+    assert command.steps[-1] == "link: OpenSTA on the link SPEF"

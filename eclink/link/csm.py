@@ -153,6 +153,14 @@ class ArcSetup:
     def state_text(self):
         return self.state.when() or "none"
 
+    def state_index(self, text):
+        """Index of the sensitising state whose state_text is text."""
+        names = [state.when() or "none" for state in self.states]
+        if names.count(text) != 1:
+            raise CsmError(f"{self.cell} {self.arc} has {names.count(text)} sensitising states {text!r}, not one; "
+                           f"its states are {', '.join(names)}")
+        return names.index(text)
+
     def input_edge(self, edge):
         """Input edge that moves the output along edge."""
         return edge if self.state.positive else ("fall" if edge == "rise" else "rise")

@@ -168,14 +168,15 @@ def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None
     holds the link decks of the points (a LinkBatches of their links, in
     their order): its batches, run(batch) and results(). reduced(link,
     library, edge) gives the reduced delay with its shielding ratio, and
-    anchor(link, run_dir) OpenSTA's delays by calculator.
+    anchor(link, run_dir, states) OpenSTA's delays by calculator, each edge
+    timed at the driver state {edge: name} at which the deck reports it;
+    OpenSTA runs once the decks have given their states.
     """
     run_root = Path(run_root)
     if list(deck.links) != [point.link for point in points]:
         raise PointsError("the link decks were set up for other links than the points")
 
     def models(point):
-        stas = anchor(point.link, run_root / point.name / "sta") if anchor else {}
         edges = {}
         for edge in ("rise", "fall"):
             solved = csm(point.link, library, cache, edge)
@@ -184,10 +185,13 @@ def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None
                 (solved.delay, solved.state) if hasattr(solved, "delay") else (solved, ""),
                 reduced(point.link, library, edge) if reduced else None,
             )
-        return stas, edges
+        return edges
 
-    def rows(point, modelled, decks):
-        stas, edges = modelled
+    def anchored(point, decks):
+        states = {edge: decks[f"state_{edge}"] for edge in ("rise", "fall") if f"state_{edge}" in decks}
+        return anchor(point.link, run_root / point.name / "sta", states)
+
+    def rows(point, edges, stas, decks):
         found = []
         for edge in ("rise", "fall"):
             result, (delay, state), short = edges[edge]
@@ -207,8 +211,11 @@ def evaluate_points(points, library, kit, cache, run_root, jobs=2, equation=None
         for run in runs:
             run.result()
         simulated = deck.results()
-        results = [row for point, future, decks in zip(points, modelled, simulated)
-                   for row in rows(point, future.result(), decks)]
+
+        # Time each point in OpenSTA at its deck's driver states
+        stas = [pool.submit(anchored, point, decks) if anchor else None for point, decks in zip(points, simulated)]
+        results = [row for point, future, sta, decks in zip(points, modelled, stas, simulated)
+                   for row in rows(point, future.result(), sta.result() if sta else {}, decks)]
     return results
 
 

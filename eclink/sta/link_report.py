@@ -158,13 +158,23 @@ def report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlis
     for edge in EDGES:
         lines.append(transition_check(link, edge, solved[edge].receiver_slew_ns, limit))
 
+    # Run the deck when asked, first, so that OpenSTA times each edge at the deck's driver state
+    simulated = None
+    if deck_dir:
+        from ..link.deck import run_link_deck
+
+        corner = Corner.parse(library.attr("default_operating_conditions"))
+        simulated = run_link_deck(link, kit, library_path, corner, Path(deck_dir), netlist_dir=netlist_dir,
+                                  progress=progress)
+    states = {edge: simulated[f"state_{edge}"] if simulated else solved[edge].state for edge in EDGES}
+
     # Anchor on OpenSTA's own delay calculation of the link SPEF
     progress("link: OpenSTA on the link SPEF")
-    anchored = sta_link_delays(link, kit, library_path, Path(run_root) / "link_sta", netlist_dir=netlist_dir)
+    anchored = sta_link_delays(link, kit, library_path, Path(run_root) / "link_sta", states, netlist_dir=netlist_dir)
     for edge in EDGES:
         shown = [f"{name} {values[edge] * 1e12:.2f} ps" if values else f"{name} finds no path"
                  for name, values in anchored.items()]
-        lines.append(f"OpenSTA {edge}: {', '.join(shown)}")
+        lines.append(f"OpenSTA {edge}: {', '.join(shown)}, driver state {states[edge]}")
 
     if spef:
         from ..link.spef import write_spef
@@ -173,12 +183,7 @@ def report_lines(lines, link, kit, library, library_path, spef, deck_dir, netlis
         crx = receiver_capacitance(library, link.receiver, link.receiver_pin, "rise")
         pin = link.arc.split(":", 1)[1]
         lines.append(f"SPEF: {write_spef(link, crx, spef, driver_pin=pin)}")
-    if deck_dir:
-        from ..link.deck import run_link_deck
-
-        corner = Corner.parse(library.attr("default_operating_conditions"))
-        simulated = run_link_deck(link, kit, library_path, corner, Path(deck_dir), netlist_dir=netlist_dir,
-                                  progress=progress)
+    if simulated:
         for edge in EDGES:
             reference = simulated[edge]
             models = [("current-source delay", delays[edge]), ("reduced", reduced[edge].delay),

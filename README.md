@@ -139,7 +139,7 @@ A table whose values do not fit its indices ends every command that reads the li
     eclink link --driver buf_8 --tx met2:400u --lump 50f --rx met2:100u --load nand3_2:A
     eclink link --driver clkinv_4 --tx met3:200u --lump 20f --load clkinv_4:A
 
-`driver` fits Rdr and Cdr of delay = a Rdr (Cdr + C) locally to an arc's delay table, or with `--csm` builds the current-source driver from one held-output ngspice run. `link` prints the reduced delay (the link's moments, its pi model, the driver's table delay at the effective capacitance and the D2M wire delay) and equation (1) of Impact of On-Chip Interconnect on the Performance of 3-D Integrated Circuits With Through-Silicon Vias: Part II, section II term by term, each marked inside or outside its class, then the current-source delay, which is the judged link delay, at the driver's slowest side state and with the receiver's two-piece capacitance, then OpenSTA's delay of the same link SPEF with its default and its two-pole calculator. With `--spef` and `--deck` it writes the SPEF and runs the 20-segment ngspice deck, and prints every model's error against it. The driver models guide (`doc/driver.rst`) and the link guide (`doc/link.rst`) give the method, the gates and the measured figures.
+`driver` fits Rdr and Cdr of delay = a Rdr (Cdr + C) locally to an arc's delay table, or with `--csm` builds the current-source driver from one held-output ngspice run. `link` prints the reduced delay (the link's moments, its pi model, the driver's table delay at the effective capacitance and the D2M wire delay) and equation (1) of Impact of On-Chip Interconnect on the Performance of 3-D Integrated Circuits With Through-Silicon Vias: Part II, section II term by term, each marked inside or outside its class, then the current-source delay, which is the judged link delay, at the driver's slowest side state and with the receiver's two-piece capacitance, then OpenSTA's delay of the same link SPEF with its default and its two-pole calculator. With `--spef` and `--deck` it writes the SPEF and runs the 20-segment ngspice deck, and prints every model's error against it. OpenSTA times each edge with the driver's side inputs tied as the deck's state of that edge, or, without `--deck`, as the current-source delay's state, and its line names the state. The driver models guide (`doc/driver.rst`) and the link guide (`doc/link.rst`) give the method, the gates and the measured figures.
 
 Without `--load`, `driver` first prints a headline with Rdr and Cdr of both edges at the middle slew and load index of the table (the lower of the two middle values for an even count). Then it prints the fit of every window, and two counts under the table. A window whose residual exceeds 5% is marked `refused`. A fit outside the physical range is marked on its row, and each mark is counted under the table:
 
