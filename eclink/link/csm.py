@@ -121,6 +121,11 @@ def library_thresholds(library):
     return Thresholds.from_attributes(values, source=library.filename or "library")
 
 
+def state_name(state):
+    """Name of a sensitising state, as the deck, the driver and OpenSTA give it: its when string, or none."""
+    return state.when() or "none"
+
+
 @dataclass
 class ArcSetup:
     cell: str
@@ -151,11 +156,11 @@ class ArcSetup:
         return replace(self, state=self.states[index])
 
     def state_text(self):
-        return self.state.when() or "none"
+        return state_name(self.state)
 
     def state_index(self, text):
         """Index of the sensitising state whose state_text is text."""
-        names = [state.when() or "none" for state in self.states]
+        names = [state_name(state) for state in self.states]
         if names.count(text) != 1:
             raise CsmError(f"{self.cell} {self.arc} has {names.count(text)} sensitising states {text!r}, not one; "
                            f"its states are {', '.join(names)}")
@@ -476,7 +481,7 @@ def held_output_run(setup, kit, slew_ns, run_dir, tail_ns=HOLD_TAIL_NS, inputs=N
         "cell": setup.cell,
         "arc": setup.arc,
         "slew": format_number(slew_ns),
-        "state": setup.state.when() or "none",
+        "state": setup.state_text(),
         "count": LEVELS,
         **kit.model_values(setup.corner),
         "netlist": setup.netlist.resolve(),
@@ -504,7 +509,7 @@ def held_output_run(setup, kit, slew_ns, run_dir, tail_ns=HOLD_TAIL_NS, inputs=N
         tables[edge] = CurrentTable(
             edge=edge, input_edge=input_edge, times=grid, levels=levels, currents=resampled, vdd=vdd,
             input_crossing=crossing, slew_ns=slew_ns, cell=setup.cell, arc=setup.arc,
-            state=setup.state.when() or "none", netlist=setup.netlist.name, deck="held_output.sp",
+            state=setup.state_text(), netlist=setup.netlist.name, deck="held_output.sp",
         )
     return tables
 
@@ -686,7 +691,7 @@ def csm_command(library, kit, cell, arc_name, slew=None, netlist_dir="build/extr
     )
     setup = result.setup
     lines = [
-        f"{setup.cell} {setup.arc} current-source driver at slew {slew_ns:g} ns, state {setup.state.when() or 'none'}, "
+        f"{setup.cell} {setup.arc} current-source driver at slew {slew_ns:g} ns, state {setup.state_text()}, "
         f"Cout fitted around {load_pf:g} pF",
         *filter(None, [driver.beside_note(setup.pin, setup.own_pf)]),
         f"{'edge':<5} {'input':<5} {'Cout (fF)':>10} {'load (pF)':>10} {'model (ns)':>11} {'table (ns)':>11} {'error (%)':>10}",
