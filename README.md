@@ -198,17 +198,17 @@ The sample lists are fixed in the Makefile (`SAMPLE`, `SG_SAMPLE`) and are never
 
 pytest runs the test files on every allowed core with pytest-xdist, each file on one worker, with the ring and link gates first because they run longest. Each step of `make test` prints the time at which it starts.
 
-The budget below is one run of `.ci/run` on a clean clone with an empty `HOME`, under `taskset -c 0,1` with nothing else running (commit a374099, 2026-12-21). The limit of CI is 60 minutes on two cores, and this release keeps it within 40 minutes, so that the slow and fast corners of both kits fit.
+The budget below is one run of `.ci/run` on a clean clone with an empty `HOME`, under `taskset -c 0,1` with nothing else running (commit f39cabd, 2026-12-21). The limit of CI is 60 minutes on two cores, and this release keeps it within 40 minutes, so that the slow and fast corners of both kits fit.
 
 | Step | Count | Two cores |
 |---|---|---|
-| Set-up: Debian packages, tool check, venv and Python packages | | 23 s |
+| Set-up: Debian packages, tool check, venv and Python packages | | 26 s |
 | Extraction, both kits | 12 cells | 3 s |
-| sky130 sample at tt_025C_1v80 | 3 cells, 36 jobs | 103 s |
-| sg13g2 sample at typ_1p20V_25C, with the sg13g2_ebufn_2 miss report | 3 cells and 1 miss report | 452 s |
-| pytest on two workers | 1477 tests, with the link gate (53 rows), the ring gate (9 rings), the path gate (4 paths), the chain gate (3 chains) and the receiver tables between grid points (990 points) | 422 s |
+| sky130 sample at tt_025C_1v80 | 3 cells, 36 jobs | 105 s |
+| sg13g2 sample at typ_1p20V_25C, with the sg13g2_ebufn_2 miss report | 3 cells and 1 miss report | 425 s |
+| pytest on two workers | 1477 tests, with the link gate (53 rows), the ring gate (9 rings), the path gate (4 paths), the chain gate (3 chains) and the receiver tables between grid points (990 points) | 413 s |
 | signoff, four configurations | 2 samples, 2 committed libraries, 2 faults | 26 s |
-| Total `.ci/run` | | 1031 s (17.2 min) |
+| Total `.ci/run` | | 998 s (16.6 min) |
 
 In the run of commit e57fc89, within pytest, the link gate's 32 decks took 139 s of process time, its 20 held-output runs 833 s and its 14 driver state runs 57 s, on two cores shared with the other test files. The run before the pruned model section, the link decks grouped by run length and the ring runs of 7 periods (commit 983ee09) took 3153 s.
 
